@@ -1,0 +1,3 @@
+* etchloop_hv__fill_1, written by etchloop.schematic from the topology and cells/sizes.toml
+.subckt etchloop_hv__fill_1 VGND VNB VPB VPWR
+.ends

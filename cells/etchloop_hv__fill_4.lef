@@ -1,0 +1,51 @@
+# etchloop_hv__fill_4, written by etchloop.views from build/gds/etchloop_hv__fill_4.gds
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+MACRO etchloop_hv__fill_4
+  CLASS CORE SPACER ;
+  FOREIGN etchloop_hv__fill_4 ;
+  ORIGIN 0 0 ;
+  SIZE 1.920 BY 4.070 ;
+  SYMMETRY X Y ;
+  SITE etchloop_hv_site ;
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.920 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 1.920 2.280 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.280 1.920 4.070 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.830 1.920 4.310 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.125 1.920 0.125 ;
+      RECT 0.000 3.945 1.920 4.195 ;
+  END
+END etchloop_hv__fill_4
+
+END LIBRARY

@@ -1,0 +1,51 @@
+# etchloop_hv__fill_8, written by etchloop.views from build/gds/etchloop_hv__fill_8.gds
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+MACRO etchloop_hv__fill_8
+  CLASS CORE SPACER ;
+  FOREIGN etchloop_hv__fill_8 ;
+  ORIGIN 0 0 ;
+  SIZE 3.840 BY 4.070 ;
+  SYMMETRY X Y ;
+  SITE etchloop_hv_site ;
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 3.840 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 3.840 2.280 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.280 3.840 4.070 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.830 3.840 4.310 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.125 3.840 0.125 ;
+      RECT 0.000 3.945 3.840 4.195 ;
+  END
+END etchloop_hv__fill_8
+
+END LIBRARY

@@ -1,0 +1,69 @@
+# etchloop_hv__inv_1, written by etchloop.views from build/gds/etchloop_hv__inv_1.gds
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+MACRO etchloop_hv__inv_1
+  CLASS CORE ;
+  FOREIGN etchloop_hv__inv_1 ;
+  ORIGIN 0 0 ;
+  SIZE 1.440 BY 4.070 ;
+  SYMMETRY X Y ;
+  SITE etchloop_hv_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.615 1.930 0.825 2.510 ;
+    END
+  END A
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.440 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 1.440 2.280 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.280 1.440 4.070 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.830 1.440 4.310 ;
+    END
+  END VPWR
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.025 0.930 1.235 3.740 ;
+    END
+  END Y
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.125 1.440 0.125 ;
+      RECT 0.000 3.945 1.440 4.195 ;
+      RECT 0.205 0.125 0.415 1.660 ;
+      RECT 0.205 2.650 0.415 3.945 ;
+  END
+END etchloop_hv__inv_1
+
+END LIBRARY

@@ -1,0 +1,53 @@
+# etchloop_hv__tap_1, written by etchloop.views from build/gds/etchloop_hv__tap_1.gds
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+MACRO etchloop_hv__tap_1
+  CLASS CORE WELLTAP ;
+  FOREIGN etchloop_hv__tap_1 ;
+  ORIGIN 0 0 ;
+  SIZE 0.960 BY 4.070 ;
+  SYMMETRY X Y ;
+  SITE etchloop_hv_site ;
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 0.960 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 0.960 2.280 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 2.280 0.960 4.070 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.830 0.960 4.310 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.125 0.960 0.125 ;
+      RECT 0.000 3.945 0.960 4.195 ;
+      RECT 0.375 0.125 0.585 0.490 ;
+      RECT 0.375 2.990 0.585 3.945 ;
+  END
+END etchloop_hv__tap_1
+
+END LIBRARY

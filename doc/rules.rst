@@ -1,0 +1,858 @@
+Rule table
+==========
+
+``etchloop/rules.toml`` holds every design rule that the cell generators, the
+row template and the project's margin deck use: the kit's value of the rule,
+the project's published margin, and the value the cells are drawn to. It is read
+only through ``etchloop.rules``, which checks the file whenever it loads it.
+
+Where the values come from
+--------------------------
+
+The kit gives its rules in three files, and the table records the value each of
+them gives for every rule, or that it has none:
+
+* **Magic's technology file**, ``$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech``,
+  its ``drc`` section (the file writes nm; the table gives um). Magic checks the
+  thick-oxide ("mv") devices with their own rule lines, which carry the
+  thin-oxide rule numbers (``diff/tap.14``, ``poly.13``).
+* **The sign-off KLayout deck**, ``$PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc``.
+* **The kit's full KLayout deck**, ``$PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A.lydrc``.
+
+The source values were taken by reading each rule in the three files: the whole
+``drc`` section of Magic's technology file (with the templayers of its ``drc``
+CIF style that those rules use) and every rule of both decks. No script
+extracted them. The table below was then written out from ``rules.toml``, and a
+test (``tests/test_rules.py``) checks that the two agree.
+
+**The kit value is the largest value that the three sources give**, so a cell
+that meets it meets all three. The only exceptions are the two latch-up rules,
+LU.2 and LU.3, which are maxima (a largest distance to a tap): for them the kit
+value is the smallest. ``etchloop.rules`` refuses to load a table whose kit value
+is not the strictest source value.
+
+Rule names are the kit manual's (the SkyWater periphery rules). The full deck
+uses them for most rules; where a source names a rule otherwise, or checks
+something else under the same name, the rule's *What* says so in brackets. Four
+names differ from the full deck's because its own name differs from the manual's:
+``hvi.2a`` (full deck ``hvi.2``), ``licon.5a`` (``licon.5``), ``via.5a``
+(``via1.5a``) and the implant rules ``n/psd.*`` (``nsdm.1``, ``psdm.1``,
+``n/psdm.*``; the sign-off deck numbers them ``nsdm.1`` for spacing and
+``nsdm.2`` for width). ``nsd.10b`` is Magic's name for its tap area rule.
+
+A *condition* is a rule with nothing to size, such as "diffusion may not straddle
+HVI". It has the value 0 in each source that checks it, and margin 0.
+
+Margins and drawn values
+------------------------
+
+The margins are the project's published ones (architecture, "Published margins"),
+kept in the ``[margins]`` table of ``rules.toml``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Margin (um)
+   * - diffusion and tap, poly, licon, li1, mcon: width, spacing, enclosure, extension
+     - +0.02
+   * - met1 and via: width, spacing, enclosure
+     - +0.02
+   * - wells, implants (nsdm, psdm, npc), HVI, HVNTM
+     - +0.05
+   * - latch-up tap distance, LU.2 and LU.3 (15 um in the kit)
+     - drawn as 12 um (-3)
+
+Exact cut sizes (``licon.1``, ``ct.1``, ``via.1a``), areas and conditions get
+margin 0. So do the two device parameters, the minimum thick-oxide gate length
+``hvpoly.13`` (0.5 um) and the minimum transistor width ``difftap.2`` (0.42 um):
+gate L and W are set by the model range (L 0.5 to 20 um, W 0.42 to 1000 um), not
+by a layout margin. The diffusion width inside HVI, ``hvdifftap.14``, is a
+layout width and takes +0.02.
+
+The drawn value is kit + margin rounded up to the 0.005 um grid (an area to the
+grid squared; the latch-up maxima, rounded down). ``etchloop.rules`` refuses to
+load a table whose drawn value or margin does not follow these rules.
+
+Rules that only the full deck checks
+------------------------------------
+
+Sign-off runs Magic and the sign-off KLayout deck. **The thick-oxide rules
+hvdifftap.18 and .24 (0.43 um) and hvntm.3 to .6 (hvntm.3, .4, .5 and .6a,
+0.185 um) are checked only by the full deck**: the sign-off deck has no such
+rules, and Magic checks N+ diffusion to nwell at its thin-oxide 0.34 um
+(``diff/tap.9``) and makes its own HVNTM. The same holds for hvdifftap.20
+(P+ tap to HV nwell 0.43 um, where Magic uses its thin-oxide 0.13 um), and for
+these, whose kit value only the full deck gives: ``hvdifftap.21``,
+``hvdifftap.22``, ``hvdifftap.23``, ``hvdifftap.25``, ``hvpoly.14``, ``hvi.4``,
+``hvntm.9``, ``poly.10``, ``licon.11c``, ``licon.15``, ``licon.18``, ``npc.4``,
+``n/psd.7``, ``n/psd.10a``, ``n/psd.10b`` and the VHVI rules ``hv.*``.
+
+Three facts about the full deck limit what it catches:
+
+* As shipped it sets ``FEOL = false`` (line 46) with no switch to turn it on from
+  the command line, so run unchanged it checks no front-end rule at all (none of
+  the above, and no diffusion, poly, licon, well or implant rule): only li1 and
+  up and the grid. It checks these rules only in a copy with ``FEOL = true``.
+* Its hvntm.3 picks diffusion inside nwell (P+, not the HV N+ diffusion that
+  the rule is about), and its hvntm.4, .5 and .6a pick only shapes outside HVI.
+  In a cell whose every diffusion and tap lies inside HVI none of the four can
+  fire, so on etchloop cells only the margin deck checks hvntm.3 to .6a.
+* Its hvpoly.13 is coded at 0.35 um although its message says 0.5 um; the kit
+  value 0.5 um comes from Magic.
+
+The sign-off deck, for its part, checks front-end rules only when it is run
+with ``feol=1``.
+
+Rules read and left out
+-----------------------
+
+These rules of the three files were read and left out because they concern
+layers or devices that etchloop never draws: ``hvtp.*`` and ``hvtr.*``
+(thin-oxide threshold layers 78/44 and 18/20), the sign-off deck's ``thkox.1``
+and ``thkox.2`` (layer 75/21), Magic's MV varactor, MV diode (including its
+1.07 um "hvntm.2 + 2 * hvntm.3") and extended-drain (LDNFET, LDPFET) rules, the
+butting-tap rules ``difftap.4`` to ``.7`` and ``licon.5b`` (full deck
+``licon.6``), since no cell butts a tap to diffusion, ``poly.11``, ``poly.12``,
+``licon.12``, ``m1.3ab`` and ``m1.7``. The full deck's ``hv.poly.6`` is
+commented out, and ``hvnwell.7``, ``hvntm.7`` and ``npc.5`` are in none of the
+three files. The VHVI rules (``hv.*``) are kept in the table for completeness,
+marked as such, though etchloop never draws VHVI.
+
+Reading the table from Python
+-----------------------------
+
+.. code-block:: python
+
+   from etchloop import rules
+
+   rules.kit("hvdifftap.18")     # 0.43, the kit value in um
+   rules.margin("hvdifftap.18")  # 0.05, the published margin
+   rules.drawn("hvdifftap.18")   # 0.48, what the cells are drawn to
+   rules.table()                 # every rule, with each source's value
+   rules.load(path)              # another table file, checked the same way
+
+An unknown name raises ``KeyError`` with the name. A table that fails a check
+raises ``rules.RulesError`` (a ``ValueError``) naming the file and the rule.
+
+The table
+---------
+
+.. list-table:: Rule table (um; areas in um2)
+   :header-rows: 1
+   :widths: 10 44 12 6 10 6 6
+
+   * - Rule
+     - What
+     - Magic / sign-off / full
+     - Kit
+     - Kit from
+     - Margin
+     - Drawn
+   * - ``difftap.1``
+     - Diffusion or tap width; inside HVI it binds taps only, since hvdifftap.14 covers diffusion (Magic: diff/tap.1, also MV tap; sign-off deck: difftap.1_a, difftap.1_c)
+     - 0.15 / 0.15 / 0.15
+     - 0.15
+     - Magic, sign-off, full
+     - 0.02
+     - 0.17
+   * - ``difftap.2``
+     - Minimum transistor width W; a device parameter (model W 0.42 to 1000 um), so margin 0 (Magic: diff/tap.2; the sign-off deck's difftap.2 is another rule, core diffusion width 0.14)
+     - 0.42 / – / 0.42
+     - 0.42
+     - Magic, full
+     - 0
+     - 0.42
+   * - ``difftap.3``
+     - Diffusion or tap spacing; inside HVI it binds diffusion to tap, which hvdifftap.15a does not cover (Magic: diff/tap.3, also MV diffusion to MV tap)
+     - 0.27 / 0.27 / 0.27
+     - 0.27
+     - Magic, sign-off, full
+     - 0.02
+     - 0.29
+   * - ``hvdifftap.14``
+     - Diffusion width inside HVI, except P+ diffusion resistors (Magic: diff/tap.14)
+     - 0.29 / – / 0.29
+     - 0.29
+     - Magic, full
+     - 0.02
+     - 0.31
+   * - ``hvdifftap.14a``
+     - P+ diffusion resistor width inside HVI; etchloop draws no resistor (Magic: diff/tap.14a)
+     - 0.15 / – / 0.15
+     - 0.15
+     - Magic, full
+     - 0.02
+     - 0.17
+   * - ``hvdifftap.15a``
+     - Diffusion to diffusion spacing inside HVI (Magic: diff/tap.15a)
+     - 0.3 / – / 0.3
+     - 0.3
+     - Magic, full
+     - 0.02
+     - 0.32
+   * - ``hvdifftap.15b``
+     - HV N+ diffusion to non-abutting P+ tap spacing (Magic: diff/tap.15b, MV N diffusion to MV P tap; the full deck checks N+ to P+ diffusion instead)
+     - 0.37 / – / 0.37
+     - 0.37
+     - Magic, full
+     - 0.02
+     - 0.39
+   * - ``hvdifftap.16``
+     - Width of a tap butting diffusion inside HVI; etchloop butts no taps (Magic: diff/tap.16, butting tap length)
+     - 0.7 / – / 0.7
+     - 0.7
+     - Magic, full
+     - 0.02
+     - 0.72
+   * - ``hvdifftap.25``
+     - HV N+ diffusion spacing across a non-abutting P+ tap (full deck only)
+     - – / – / 1.07
+     - 1.07
+     - full
+     - 0.02
+     - 1.09
+   * - ``nsd.10b``
+     - N+ or P+ tap minimum area, um2 (Magic only, named nsd.10b and psd.10b there; not the manual's n/psd.10b, the psdm area)
+     - 0.07011 / – / –
+     - 0.07011
+     - Magic
+     - 0
+     - 0.070125
+   * - ``hv.diff.1``
+     - VHVI diffusion spacing; applies only under VHVI (74/21), which etchloop never draws (full deck only)
+     - – / – / 0.3
+     - 0.3
+     - full
+     - 0.02
+     - 0.32
+   * - ``poly.1a``
+     - Poly width (the gate length is hvpoly.13)
+     - 0.15 / 0.15 / 0.15
+     - 0.15
+     - Magic, sign-off, full
+     - 0.02
+     - 0.17
+   * - ``poly.2``
+     - Poly spacing
+     - 0.21 / 0.21 / 0.21
+     - 0.21
+     - Magic, sign-off, full
+     - 0.02
+     - 0.23
+   * - ``poly.4``
+     - Poly on field to diffusion spacing
+     - 0.075 / – / 0.075
+     - 0.075
+     - Magic, full
+     - 0.02
+     - 0.095
+   * - ``poly.5``
+     - Poly on field to tap spacing (Magic also for MV taps)
+     - 0.055 / – / 0.055
+     - 0.055
+     - Magic, full
+     - 0.02
+     - 0.075
+   * - ``poly.6``
+     - Gate to abutting tap spacing (Magic also MV tap to MV gate; the full deck checks any tap, in projection)
+     - 0.3 / – / 0.3
+     - 0.3
+     - Magic, full
+     - 0.02
+     - 0.32
+   * - ``poly.7``
+     - Diffusion extension past the gate, source or drain length (Magic also MV devices)
+     - 0.25 / – / 0.25
+     - 0.25
+     - Magic, full
+     - 0.02
+     - 0.27
+   * - ``poly.8``
+     - Poly extension past diffusion, gate endcap
+     - 0.13 / – / 0.13
+     - 0.13
+     - Magic, full
+     - 0.02
+     - 0.15
+   * - ``poly.9``
+     - Poly resistor to poly or diffusion spacing; etchloop draws no resistor
+     - 0.48 / – / 0.48
+     - 0.48
+     - Magic, full
+     - 0.02
+     - 0.5
+   * - ``poly.10``
+     - Condition: poly may not overlap a diffusion corner (full deck only)
+     - – / – / 0
+     - 0
+     - full
+     - 0
+     - 0
+   * - ``hvpoly.13``
+     - Minimum thick-oxide gate length L; a device parameter (model L 0.5 to 20 um), so margin 0 (Magic: poly.13, MV gate length; the full deck's check is coded at 0.35 although its message says 0.5)
+     - 0.5 / – / 0.35
+     - 0.5
+     - Magic
+     - 0
+     - 0.5
+   * - ``hv.poly.2``
+     - VHVI poly to diffusion spacing; applies only under VHVI (74/21), which etchloop never draws (full deck only)
+     - – / – / 0.3
+     - 0.3
+     - full
+     - 0.02
+     - 0.32
+   * - ``licon.1``
+     - Licon size, exact square (Magic: contact width, also MV contacts; sign-off deck: licon.3 width, its licon.1 checks rectangles)
+     - 0.17 / 0.17 / 0.17
+     - 0.17
+     - Magic, sign-off, full
+     - 0
+     - 0.17
+   * - ``licon.2``
+     - Licon spacing
+     - 0.17 / 0.17 / 0.17
+     - 0.17
+     - Magic, sign-off, full
+     - 0.02
+     - 0.19
+   * - ``licon.5a``
+     - Diffusion enclosure of licon (full deck: licon.5; the sign-off deck's licon.5 is licon.17)
+     - 0.04 / – / 0.04
+     - 0.04
+     - Magic, full
+     - 0.02
+     - 0.06
+   * - ``licon.5c``
+     - Diffusion enclosure of licon on one of two adjacent sides (Magic only, 'in one direction')
+     - 0.06 / – / –
+     - 0.06
+     - Magic
+     - 0.02
+     - 0.08
+   * - ``licon.7``
+     - Tap enclosure of licon on one of two sides (Magic: in one direction; full deck: one of two opposite edges)
+     - 0.12 / – / 0.12
+     - 0.12
+     - Magic, full
+     - 0.02
+     - 0.14
+   * - ``licon.8``
+     - Poly enclosure of poly licon
+     - 0.05 / – / 0.05
+     - 0.05
+     - Magic, full
+     - 0.02
+     - 0.07
+   * - ``licon.8a``
+     - Poly enclosure of poly licon on one of two sides (Magic: in one direction; full deck: one of two opposite edges)
+     - 0.08 / – / 0.08
+     - 0.08
+     - Magic, full
+     - 0.02
+     - 0.1
+   * - ``licon.10``
+     - Licon on tap to varactor channel spacing; etchloop draws no varactor
+     - 0.25 / – / 0.25
+     - 0.25
+     - Magic, full
+     - 0.02
+     - 0.27
+   * - ``licon.11``
+     - Diffusion licon to gate spacing (Magic: 0.055 for MV gates; under the same name it also checks 0.075 to SONOS, 0.05 to standard-cell and 0.04 to SRAM gates)
+     - 0.055 / – / 0.055
+     - 0.055
+     - Magic, full
+     - 0.02
+     - 0.075
+   * - ``licon.11a``
+     - Diffusion licon to gate spacing inside areaid.sc (Magic: licon.11 for standard-cell gates)
+     - 0.05 / – / 0.05
+     - 0.05
+     - Magic, full
+     - 0.02
+     - 0.07
+   * - ``licon.11c``
+     - Diffusion licon to gate spacing in a few named kit cells (full deck only)
+     - – / – / 0.04
+     - 0.04
+     - full
+     - 0.02
+     - 0.06
+   * - ``licon.14``
+     - Poly licon to diffusion or tap spacing
+     - 0.19 / – / 0.19
+     - 0.19
+     - Magic, full
+     - 0.02
+     - 0.21
+   * - ``licon.16``
+     - Condition: every tap holds a licon (Magic: all taps must be contacted)
+     - 0 / – / 0
+     - 0
+     - Magic, full
+     - 0
+     - 0
+   * - ``licon.17``
+     - Condition: a licon may not overlap both poly and diffusion or tap (sign-off deck: licon.5; the full deck's licon.17 checks instead that tap does not straddle poly)
+     - – / 0 / –
+     - 0
+     - sign-off
+     - 0
+     - 0
+   * - ``licon.9``
+     - Poly licon to P+ diffusion spacing, as Magic checks it ('licon.9 + psdm.5a'); the manual's licon.9, poly licon to psdm, is coded in neither KLayout deck; implant margin, as both parts are measured to the psdm edge
+     - 0.235 / – / –
+     - 0.235
+     - Magic
+     - 0.05
+     - 0.285
+   * - ``licon.13``
+     - npc to licon on diffusion or tap spacing (sign-off deck: licon.4)
+     - – / 0.09 / 0.09
+     - 0.09
+     - sign-off, full
+     - 0.05
+     - 0.14
+   * - ``licon.15``
+     - npc enclosure of poly licon (full deck only; Magic draws npc itself, 0.1 around poly contacts; the sign-off deck's licon.6 is the core rule, 0.045)
+     - – / – / 0.1
+     - 0.1
+     - full
+     - 0.05
+     - 0.15
+   * - ``licon.18``
+     - Condition: every npc shape encloses a poly licon (full deck only)
+     - – / – / 0
+     - 0
+     - full
+     - 0
+     - 0
+   * - ``npc.1``
+     - npc width
+     - – / 0.27 / 0.27
+     - 0.27
+     - sign-off, full
+     - 0.05
+     - 0.32
+   * - ``npc.2``
+     - npc spacing (merge if less)
+     - – / 0.27 / 0.27
+     - 0.27
+     - sign-off, full
+     - 0.05
+     - 0.32
+   * - ``npc.4``
+     - npc to gate spacing (full deck only)
+     - – / – / 0.09
+     - 0.09
+     - full
+     - 0.05
+     - 0.14
+   * - ``n/psd.1``
+     - nsdm or psdm width (full deck: nsdm.1, psdm.1; sign-off deck: nsdm.2, psdm.2)
+     - – / 0.38 / 0.38
+     - 0.38
+     - sign-off, full
+     - 0.05
+     - 0.43
+   * - ``n/psd.2``
+     - nsdm or psdm spacing, merge if less (full deck: n/psdm.1; sign-off deck: nsdm.1, psdm.1)
+     - – / 0.38 / 0.38
+     - 0.38
+     - sign-off, full
+     - 0.05
+     - 0.43
+   * - ``n/psd.5a``
+     - nsdm or psdm enclosure of diffusion, except butting edges (full deck: n/psdm.5a; Magic: nsd.5a, psd.5a, checked across butted junctions only)
+     - 0.125 / – / 0.125
+     - 0.125
+     - Magic, full
+     - 0.05
+     - 0.175
+   * - ``n/psd.5b``
+     - nsdm or psdm enclosure of tap, except butting edges (full deck: n/psdm.5b; Magic: nsd.5b, psd.5b, checked across butted junctions only)
+     - 0.125 / – / 0.125
+     - 0.125
+     - Magic, full
+     - 0.05
+     - 0.175
+   * - ``n/psd.7``
+     - nsdm diffusion or tap to psdm diffusion or tap spacing, except butting edges (full deck: n/psdm.7)
+     - – / – / 0.13
+     - 0.13
+     - full
+     - 0.05
+     - 0.18
+   * - ``n/psd.10a``
+     - nsdm minimum area, um2 (full deck: n/psdm.10a)
+     - – / – / 0.265
+     - 0.265
+     - full
+     - 0
+     - 0.265
+   * - ``n/psd.10b``
+     - psdm minimum area, um2 (full deck: n/psdm.10b)
+     - – / – / 0.265
+     - 0.265
+     - full
+     - 0
+     - 0.265
+   * - ``li.1``
+     - li1 width
+     - 0.17 / 0.17 / 0.17
+     - 0.17
+     - Magic, sign-off, full
+     - 0.02
+     - 0.19
+   * - ``li.3``
+     - li1 spacing
+     - 0.17 / 0.17 / 0.17
+     - 0.17
+     - Magic, sign-off, full
+     - 0.02
+     - 0.19
+   * - ``li.5``
+     - li1 enclosure of licon on one of two sides (Magic: in one direction; sign-off deck: adjacent edges; full deck: opposite edges)
+     - 0.08 / 0.08 / 0.08
+     - 0.08
+     - Magic, sign-off, full
+     - 0.02
+     - 0.1
+   * - ``li.6``
+     - li1 minimum area, um2
+     - 0.0561 / 0.0561 / 0.0561
+     - 0.0561
+     - Magic, sign-off, full
+     - 0
+     - 0.0561
+   * - ``ct.1``
+     - mcon size, exact square (Magic: mcon.1; sign-off deck: ct.1_a, ct.1_b)
+     - 0.17 / 0.17 / 0.17
+     - 0.17
+     - Magic, sign-off, full
+     - 0
+     - 0.17
+   * - ``ct.2``
+     - mcon spacing (Magic: mcon.2)
+     - 0.19 / 0.19 / 0.19
+     - 0.19
+     - Magic, sign-off, full
+     - 0.02
+     - 0.21
+   * - ``ct.4``
+     - li1 enclosure of mcon; the decks check only that li1 covers mcon, value 0 (Magic's mcon sits on li1 by its contact type)
+     - – / 0 / 0
+     - 0
+     - sign-off, full
+     - 0.02
+     - 0.02
+   * - ``m1.1``
+     - met1 width (Magic: met1.1)
+     - 0.14 / 0.14 / 0.14
+     - 0.14
+     - Magic, sign-off, full
+     - 0.02
+     - 0.16
+   * - ``m1.2``
+     - met1 spacing (Magic: met1.2)
+     - 0.14 / 0.14 / 0.14
+     - 0.14
+     - Magic, sign-off, full
+     - 0.02
+     - 0.16
+   * - ``m1.4``
+     - met1 enclosure of mcon (Magic: met1.4; sign-off deck: 791_m1.4)
+     - 0.03 / 0.03 / 0.03
+     - 0.03
+     - Magic, sign-off, full
+     - 0.02
+     - 0.05
+   * - ``m1.5``
+     - met1 enclosure of mcon on one of two sides (Magic: met1.5, in one direction; sign-off deck: adjacent edges; full deck: opposite edges, but it picks mcons through a poly enclosure and so seldom fires)
+     - 0.06 / 0.06 / 0.06
+     - 0.06
+     - Magic, sign-off, full
+     - 0.02
+     - 0.08
+   * - ``m1.6``
+     - met1 minimum area, um2 (Magic: met1.6)
+     - 0.083 / 0.083 / 0.083
+     - 0.083
+     - Magic, sign-off, full
+     - 0
+     - 0.083
+   * - ``via.1a``
+     - via (met1 to met2) size, exact square (sign-off deck: via.1a_a, via.1a_b; Magic draws via with its met1 enclosure, 0.26 = via.1a + 2 via.4a)
+     - – / 0.15 / 0.15
+     - 0.15
+     - sign-off, full
+     - 0
+     - 0.15
+   * - ``via.2``
+     - via spacing (Magic checks its enlarged via at 0.06 = via.2 - 2 via.4a)
+     - – / 0.17 / 0.17
+     - 0.17
+     - sign-off, full
+     - 0.02
+     - 0.19
+   * - ``via.4a``
+     - met1 enclosure of via
+     - – / 0.055 / 0.055
+     - 0.055
+     - sign-off, full
+     - 0.02
+     - 0.075
+   * - ``via.5a``
+     - met1 enclosure of via on one of two sides (full deck: via1.5a, opposite edges; sign-off deck: adjacent edges; Magic: 0.03 past its enlarged via, via.5a - via.4a)
+     - – / 0.085 / 0.085
+     - 0.085
+     - sign-off, full
+     - 0.02
+     - 0.105
+   * - ``nwell.1``
+     - nwell width
+     - 0.84 / 0.84 / 0.84
+     - 0.84
+     - Magic, sign-off, full
+     - 0.05
+     - 0.89
+   * - ``nwell.2a``
+     - nwell spacing (merge if less)
+     - 1.27 / 1.27 / 1.27
+     - 1.27
+     - Magic, sign-off, full
+     - 0.05
+     - 1.32
+   * - ``difftap.8``
+     - nwell enclosure of P+ diffusion, thin oxide; hvdifftap.17 is larger (Magic: diff/tap.8)
+     - 0.18 / – / 0.18
+     - 0.18
+     - Magic, full
+     - 0.05
+     - 0.23
+   * - ``difftap.9``
+     - N+ diffusion to nwell spacing, thin oxide; hvdifftap.18 and .24 are larger (Magic: diff/tap.9, also for MV N diffusion)
+     - 0.34 / – / 0.34
+     - 0.34
+     - Magic, full
+     - 0.05
+     - 0.39
+   * - ``difftap.10``
+     - nwell enclosure of N+ tap, thin oxide; hvdifftap.19 is larger (Magic: diff/tap.10)
+     - 0.18 / – / 0.18
+     - 0.18
+     - Magic, full
+     - 0.05
+     - 0.23
+   * - ``difftap.11``
+     - P+ tap to nwell spacing, thin oxide; hvdifftap.20 is larger (Magic: diff/tap.11, also for MV P taps)
+     - 0.13 / – / 0.13
+     - 0.13
+     - Magic, full
+     - 0.05
+     - 0.18
+   * - ``hvdifftap.17``
+     - HV nwell enclosure of P+ diffusion (Magic: diff/tap.17)
+     - 0.33 / – / 0.33
+     - 0.33
+     - Magic, full
+     - 0.05
+     - 0.38
+   * - ``hvdifftap.18``
+     - HV N+ diffusion to nwell spacing, measured from the HV nwell (Magic applies its thin-oxide diff/tap.9 to MV N diffusion)
+     - 0.34 / – / 0.43
+     - 0.43
+     - full
+     - 0.05
+     - 0.48
+   * - ``hvdifftap.19``
+     - HV nwell enclosure of N+ tap (Magic: diff/tap.19)
+     - 0.33 / – / 0.33
+     - 0.33
+     - Magic, full
+     - 0.05
+     - 0.38
+   * - ``hvdifftap.20``
+     - P+ tap to HV nwell spacing (Magic applies its thin-oxide diff/tap.11 to MV P taps, and checks 'diff/tap.20 + diff/tap.17,19' as 0.76 from HV P+ diffusion or N+ tap in nwell to a P tap)
+     - 0.13 / – / 0.43
+     - 0.43
+     - full
+     - 0.05
+     - 0.48
+   * - ``hvdifftap.24``
+     - HV N+ diffusion to nwell spacing, measured from the HV diffusion (Magic applies its thin-oxide diff/tap.9)
+     - 0.34 / – / 0.43
+     - 0.43
+     - full
+     - 0.05
+     - 0.48
+   * - ``hvnwell.8``
+     - HV nwell to another nwell spacing (Magic: nwell.8, MV nwell to LV or MV nwell; full deck message: hvnwelli.8)
+     - 2 / – / 2
+     - 2
+     - Magic, full
+     - 0.05
+     - 2.05
+   * - ``hv.nwell.1``
+     - VHVI nwell to nwell spacing; applies only under VHVI (74/21), which etchloop never draws (full deck only)
+     - – / – / 2.5
+     - 2.5
+     - full
+     - 0.05
+     - 2.55
+   * - ``hv.diff.2``
+     - VHVI nwell to N+ diffusion spacing; applies only under VHVI (74/21), which etchloop never draws (full deck only)
+     - – / – / 0.43
+     - 0.43
+     - full
+     - 0.05
+     - 0.48
+   * - ``hv.diff.3a``
+     - VHVI N+ diffusion to nwell spacing; applies only under VHVI (74/21), which etchloop never draws (full deck only)
+     - – / – / 0.55
+     - 0.55
+     - full
+     - 0.05
+     - 0.6
+   * - ``hv.poly.3``
+     - VHVI poly to nwell spacing; applies only under VHVI (74/21), which etchloop never draws (full deck only)
+     - – / – / 0.55
+     - 0.55
+     - full
+     - 0.05
+     - 0.6
+   * - ``hv.poly.4``
+     - nwell enclosure of VHVI poly; applies only under VHVI (74/21), which etchloop never draws (full deck only)
+     - – / – / 0.3
+     - 0.3
+     - full
+     - 0.05
+     - 0.35
+   * - ``hvi.1``
+     - HVI width
+     - – / 0.6 / 0.6
+     - 0.6
+     - sign-off, full
+     - 0.05
+     - 0.65
+   * - ``hvi.2a``
+     - HVI spacing, merge if less (full deck: hvi.2; Magic checks it as part of its hvi.5, HVI to HVI or LV nwell)
+     - 0.7 / 0.7 / 0.7
+     - 0.7
+     - Magic, sign-off, full
+     - 0.05
+     - 0.75
+   * - ``hvi.4``
+     - Condition: HVI may not overlap tunm (full deck only)
+     - – / – / 0
+     - 0
+     - full
+     - 0
+     - 0
+   * - ``hvi.5``
+     - HVI to LV nwell spacing (Magic only; it also checks 'hvi.5 + nsd/psd.5' as 0.825 from MV diffusion outside HVI to LV nwell); every etchloop nwell lies inside HVI
+     - 0.7 / – / –
+     - 0.7
+     - Magic
+     - 0.05
+     - 0.75
+   * - ``hvnwell.9``
+     - Condition: an nwell that touches HVI lies inside it (sign-off deck: nwell.9; the full deck's hvnwel.9 checks instead that areaid.hl lies inside HVI)
+     - – / 0 / –
+     - 0
+     - sign-off
+     - 0
+     - 0
+   * - ``hvdifftap.21``
+     - Condition: diffusion or tap may not straddle HVI (full deck only; Magic's diff/tap.21 checks instead that an HV nwell holds only HV diffusion)
+     - – / – / 0
+     - 0
+     - full
+     - 0
+     - 0
+   * - ``hvdifftap.22``
+     - HVI enclosure of diffusion or tap (full deck only; Magic checks 'diff/tap.23 + diff/tap.22' as 0.36 between LV and MV diffusion)
+     - – / – / 0.18
+     - 0.18
+     - full
+     - 0.05
+     - 0.23
+   * - ``hvdifftap.23``
+     - HVI to diffusion or tap outside HVI spacing (full deck only; see hvdifftap.22 for Magic)
+     - – / – / 0.18
+     - 0.18
+     - full
+     - 0.05
+     - 0.23
+   * - ``hvpoly.14``
+     - Condition: poly (the gate) may not straddle HVI (full deck only)
+     - – / – / 0
+     - 0
+     - full
+     - 0
+     - 0
+   * - ``hvntm.1``
+     - HVNTM width (Magic checks the HVNTM it makes itself from MV N diffusion grown by 0.185)
+     - 0.7 / 0.7 / 0.7
+     - 0.7
+     - Magic, sign-off, full
+     - 0.05
+     - 0.75
+   * - ``hvntm.2``
+     - HVNTM spacing (Magic: on the HVNTM it makes itself)
+     - 0.7 / 0.7 / 0.7
+     - 0.7
+     - Magic, sign-off, full
+     - 0.05
+     - 0.75
+   * - ``hvntm.3``
+     - HVNTM enclosure of HV N+ diffusion (full deck only, and its check picks diffusion inside nwell, which is P+)
+     - – / – / 0.185
+     - 0.185
+     - full
+     - 0.05
+     - 0.235
+   * - ``hvntm.4``
+     - HVNTM to N+ diffusion outside HVI spacing (full deck only)
+     - – / – / 0.185
+     - 0.185
+     - full
+     - 0.05
+     - 0.235
+   * - ``hvntm.5``
+     - HVNTM to P+ diffusion spacing (full deck only, and it checks only diffusion outside HVI)
+     - – / – / 0.185
+     - 0.185
+     - full
+     - 0.05
+     - 0.235
+   * - ``hvntm.6a``
+     - HVNTM to P+ tap spacing, except along a diffusion-butting edge (full deck only, and it checks only taps outside HVI; Magic keeps the HVNTM it makes 0.185 from MV P taps)
+     - – / – / 0.185
+     - 0.185
+     - full
+     - 0.05
+     - 0.235
+   * - ``hvntm.9``
+     - Condition: HVNTM may not overlap areaid.ce (full deck only)
+     - – / – / 0
+     - 0
+     - full
+     - 0
+     - 0
+   * - ``LU.2``
+     - Largest distance from N diffusion to a P tap (Magic only, measured from the tap's licon centre); a maximum, drawn as 12 um
+     - 15 / – / –
+     - 15
+     - Magic
+     - -3
+     - 12
+   * - ``LU.3``
+     - Largest distance from P diffusion to an N tap (Magic only, measured from the tap's licon centre); a maximum, drawn as 12 um
+     - 15 / – / –
+     - 15
+     - Magic
+     - -3
+     - 12
