@@ -1,0 +1,54 @@
+PYTHON ?= python3
+VENV := build/venv
+PY := $(VENV)/bin/python
+SIGNOFF := signoff
+
+.PHONY: all library install cells arrays extract check-devices test signoff testrows pending check clean
+
+all: library
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+install: $(VENV)/installed
+
+cells: install
+	$(PY) -m etchloop.build
+
+arrays: cells
+	$(PY) -m etchloop.arrays
+
+library: cells arrays
+
+extract: cells
+	$(SIGNOFF) extract signoff/etchloop.toml
+
+check-devices: extract
+	$(PY) -m etchloop.checks.devices
+
+test: install
+	$(PY) -m pytest -q tests
+
+testrows: arrays
+	$(SIGNOFF) run signoff/testrows.toml --only drc
+
+signoff: library
+	$(SIGNOFF) run signoff/etchloop.toml
+
+pending:
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+# each step prints its minutes, so the budget of the design's build, test and CI table can be followed
+check: install
+	@for step in library test check-devices testrows signoff pending; do \
+		start=$$(date +%s); \
+		$(MAKE) --no-print-directory $$step || exit 1; \
+		echo "step $$step took $$(( ($$(date +%s) - start) / 60 )) min $$(( ($$(date +%s) - start) % 60 )) s"; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,32 @@
+# etchloop
+
+etchloop sizes and draws differential cascode voltage switch logic (DCVSL) standard cells for SKY130 thick-oxide rows. The cells use the kit's `sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5` at 3.3 V on a 4.07 um row with a 0.48 um site. Every layout is generated from source with klayout.db PCells, extracted and judged by the sign-off command, and simulated in ngspice on the extracted netlist.
+
+## Getting started
+
+On a fresh machine, from the repository root:
+
+| command | what it does |
+|---|---|
+| `make` | creates a Python environment in build/venv, installs etchloop into it, and builds the library: every cell's GDS, schematic, LEF and Verilog, and the test layouts of the row template |
+| `make check` | runs the tests, the device check, sign-off's DRC on the test layouts and `signoff run signoff/etchloop.toml`, then prints the open items |
+
+`.ci/run` installs the Debian packages it needs and calls `make check`.
+
+## Tools
+
+The project needs the tools of the machine image on PATH: `signoff`, Magic, Netgen, ngspice and KLayout, with the kit in `$PDK_ROOT/sky130A`.
+
+The sign-off is `signoff run signoff/etchloop.toml`. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds one row for every figure, cell, check and fault not met or not built yet.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| etchloop/ | the package: rule table, row template, device PCell, cell generators, schematic and view writers, checks |
+| cells/ | sizes.toml and the generated schematics, LEF and Verilog of every cell (each names its generator) |
+| signoff/ | the sign-off configuration, the locked limits and the open items |
+| tests/ | pytest, with cases/ (inputs written for the tests), fixtures/ (files taken from elsewhere) and faults/ (planted test bugs) |
+| doc/ | the reference manual |
+
+GDS, extracted netlists and all other built files go into build/ and are never committed.
