@@ -3,7 +3,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 SIGNOFF := signoff
 
-.PHONY: all library install cells arrays extract check-devices test signoff testrows pending check clean
+.PHONY: all library install cells views arrays extract check-devices test signoff testrows pending check clean
 
 all: library
 
@@ -17,6 +17,9 @@ install: $(VENV)/installed
 
 cells: install
 	$(PY) -m etchloop.build
+
+views: cells
+	cp build/views/*.spice build/views/*.lef build/views/*.v cells/
 
 arrays: cells
 	$(PY) -m etchloop.arrays

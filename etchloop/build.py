@@ -33,7 +33,10 @@ def build(root, names=None, sizes_file="cells/sizes.toml"):
     root = Path(root)
     sizes = load_sizes(root / sizes_file)
     modules = cell_modules()
-    (root / "cells" / f"{template.SITE_NAME}.lef").write_text(views.site_lef())
+    # views go to build/views; make views copies them over the committed ones in cells/
+    folder = root / "build" / "views"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{template.SITE_NAME}.lef").write_text(views.site_lef())
     for name in names or sorted(modules):
         module = modules[name]
         canvas, manifest = draw(name, module, sizes)
@@ -45,9 +48,9 @@ def build(root, names=None, sizes_file="cells/sizes.toml"):
         record = root / "build" / "cells" / f"{name}.devices.json"
         record.parent.mkdir(parents=True, exist_ok=True)
         record.write_text(json.dumps({"cell": name, "fingers": manifest}, indent=1) + "\n")
-        (root / "cells" / f"{name}.spice").write_text(schematic.netlist(name, module, sizes.get(name, {})))
-        (root / "cells" / f"{name}.lef").write_text(views.lef(name, module, canvas.cell))
-        (root / "cells" / f"{name}.v").write_text(views.verilog(name, module))
+        (folder / f"{name}.spice").write_text(schematic.netlist(name, module, sizes.get(name, {})))
+        (folder / f"{name}.lef").write_text(views.lef(name, module, canvas.cell))
+        (folder / f"{name}.v").write_text(views.verilog(name, module))
         print(f"built {name}: {canvas.width:.2f} x {template.ROW} um")
 
 

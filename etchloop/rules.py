@@ -1,32 +1,3 @@
-"""The project's rule table: kit minimums, published margins and drawn values.
-
-The table lives in ``etchloop/rules.toml`` (see ``doc/rules.rst``).  Each rule
-records the value that each of the kit's three rule sources gives (Magic's
-technology file, the sign-off KLayout deck and the kit's full KLayout deck), the
-kit value (the strictest of them), the project's published margin and the drawn
-value.  All values are in um (areas in um2).
-
-    >>> from etchloop import rules
-    >>> rules.kit("hvdifftap.18"), rules.drawn("hvdifftap.18")
-    (0.43, 0.48)
-
-The file is checked when it is loaded.  It fails to load, with a ValueError
-(RulesError) that names the file and the rule, when:
-
-* the kit value is not the strictest source value: the largest for a minimum
-  rule, the smallest for a maximum distance (kind "distance", the latch-up
-  rules);
-* the drawn value is not kit + margin rounded to the grid on the safe side: up
-  for a minimum rule, down for a maximum distance; an area is rounded to the
-  grid squared;
-* the margin is not the published margin of the rule's group (the [margins]
-  table) for a width, spacing, enclosure, extension or distance, or is not 0
-  for an exact size, an area, a condition or a device parameter;
-* the file is missing, is not TOML, or a rule lacks a field or has a wrong one.
-
-An unknown rule name raises KeyError with the name.
-"""
-
 from __future__ import annotations
 
 import dataclasses
@@ -214,8 +185,6 @@ class RuleTable:
             raise RulesError(
                 f"{where}: drawn value {drawn} is not kit {kit} + margin {_d(rule.margin)} "
                 f"rounded {how} to the {grid} grid, which is {expected.normalize()}")
-
-    # Look-ups.
 
     def rule(self, name: str) -> Rule:
         try:

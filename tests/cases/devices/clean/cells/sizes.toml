@@ -1,0 +1,8 @@
+[etchloop_hv__inv_1]
+n = {w = 0.75, l = 0.5}
+p = {w = 1.05, l = 0.5}
+
+[etchloop_hv__tie_1]
+n = {w = 0.65, l = 0.5}
+p = {w = 0.65, l = 0.5}
+drive = {w = 0.65, l = 0.5, fingers = 2}
