@@ -18,7 +18,11 @@ def netlist(name, module, sizes):
             suffix = f"_{finger}" if fingers(device, sizes) > 1 else ""
             lines.append(
                 f"X{device.name}{suffix} {device.drain} {device.gate} {device.source} {device.bulk} "
-                f"{MODELS[device.kind]} w={size['w']:g} l={size['l']:g}"
+                f"{MODELS[device.kind]} w={_um(size['w'])} l={_um(size['l'])}"
             )
     lines.append(".ends")
     return "\n".join(lines) + "\n"
+
+
+def _um(value):
+    return f"{value:.4f}".rstrip("0").rstrip(".")

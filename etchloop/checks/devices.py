@@ -15,6 +15,7 @@ W_RANGE = (0.42, 1000.0)
 
 # sizes agree when they are equal to the nanometre
 TOLERANCE = 0.0005
+# float slack at the range limits, far under the 5 nm grid
 SLACK = 1e-9
 
 NETLIST = "build/extracted/{}.spice"
@@ -40,7 +41,11 @@ class Finger:
 
     def describe(self):
         ends = "/".join(sorted(self.ends))
-        return f"{short(self.model)} W {self.w:g} L {self.l:g} um, gate {self.gate}, drain/source {ends}"
+        return f"{short(self.model)} W {um(self.w)} L {um(self.l)} um, gate {self.gate}, drain/source {ends}"
+
+
+def um(value):
+    return f"{value:.4f}".rstrip("0").rstrip(".")
 
 
 def short(model):
@@ -55,7 +60,7 @@ def inside(value, limits):
     return limits[0] - SLACK <= value <= limits[1] + SLACK
 
 
-def number(value):
+def numeric(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool)
 
 
@@ -86,7 +91,7 @@ def requested(name, module, text):
         if not isinstance(size, dict):
             raise CheckError(f"sizes file {SIZES} has no size {device.size} for device {device.name}")
         count = size.get("fingers", 1)
-        if not (number(size.get("w")) and number(size.get("l")) and isinstance(count, int) and not isinstance(count, bool) and count >= 1):
+        if not (numeric(size.get("w")) and numeric(size.get("l")) and isinstance(count, int) and not isinstance(count, bool) and count >= 1):
             raise CheckError(f"size {device.size} of {name} in {SIZES} needs numbers w and l and a whole fingers of 1 or more")
         ends = frozenset((device.drain, device.source))
         finger = Finger(device.name, MODELS[device.kind], device.gate, ends, float(size["w"]), float(size["l"]))
@@ -192,9 +197,9 @@ def pair(asked, found):
         if match.model != finger.model:
             problems.append(f"wrong type: {match.label} is {short(match.model)}, {finger.label} asks {short(finger.model)}")
         if not equal(match.w, finger.w):
-            problems.append(f"W off: {match.label} has W {match.w:g} um, {finger.label} asks {finger.w:g} um")
+            problems.append(f"W off: {match.label} has W {um(match.w)} um, {finger.label} asks {um(finger.w)} um")
         if not equal(match.l, finger.l):
-            problems.append(f"L off: {match.label} has L {match.l:g} um, {finger.label} asks {finger.l:g} um")
+            problems.append(f"L off: {match.label} has L {um(match.l)} um, {finger.label} asks {um(finger.l)} um")
     problems += [f"extra {f.label} ({f.describe()})" for f in left]
     return problems
 
@@ -203,9 +208,9 @@ def ranges(fingers, source):
     problems = []
     for finger in fingers:
         if not inside(finger.w, W_RANGE):
-            problems.append(f"out of range: {finger.label} {source} W {finger.w:g} um, model range {W_RANGE[0]:g} to {W_RANGE[1]:g} um")
+            problems.append(f"out of range: {finger.label} {source} W {um(finger.w)} um, model range {W_RANGE[0]:g} to {W_RANGE[1]:g} um")
         if not inside(finger.l, L_RANGE):
-            problems.append(f"out of range: {finger.label} {source} L {finger.l:g} um, model range {L_RANGE[0]:g} to {L_RANGE[1]:g} um")
+            problems.append(f"out of range: {finger.label} {source} L {um(finger.l)} um, model range {L_RANGE[0]:g} to {L_RANGE[1]:g} um")
     return problems
 
 

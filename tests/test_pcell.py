@@ -1,0 +1,229 @@
+import functools
+import math
+
+import klayout.db as db
+import pytest
+
+from etchloop import pcell, rules, template
+from etchloop.layers import DBU, LAYERS
+
+ORIGIN = (template.SITE, template.N_BAND[0])
+
+DEVICES = [
+    ("n", 0.42, 0.5, 1),
+    ("n", 0.435, 0.5, 1),
+    ("n", 0.645, 0.5, 2),
+    ("n", 0.65, 0.5, 1),
+    ("n", 0.655, 0.8, 3),
+    ("p", 0.65, 0.6, 2),
+    ("p", 0.885, 0.5, 4),
+    ("p", 1.2, 1.0, 3),
+]
+
+# A W of an odd number of 5 nm steps centres the licon column on a 2.5 nm half
+# step, and pcell.draw snaps each licon edge on its own. Most such widths from
+# 0.425 to 1.995 um come out with licons 0.165 or 0.175 um tall or 0.185 um apart.
+HALF_STEP = {
+    "licon.1": {("n", 0.435, 0.5, 1): "licons drawn 0.17 x 0.175 um"},
+    "licon.2": {("n", 0.655, 0.8, 3): "licons drawn 0.185 um apart, against 0.19 um drawn (0.17 um kit)"},
+}
+
+
+def cases(name=None):
+    found = []
+    for device in DEVICES:
+        kind, w, l, fingers = device
+        marks = ()
+        if device in HALF_STEP.get(name, {}):
+            reason = f"{name}: W {w} um is an odd number of 5 nm steps; {HALF_STEP[name][device]}"
+            marks = pytest.mark.xfail(strict=True, reason=reason)
+        found.append(pytest.param(*device, marks=marks, id=f"{kind}-w{w}-l{l}-nf{fingers}"))
+    return found
+
+
+def units(value):
+    return round(value / DBU)
+
+
+def rule(name):
+    return units(rules.drawn(name))
+
+
+@functools.lru_cache(maxsize=None)
+def drawn(kind, w, l, fingers):
+    """Place one device through the PCell library and read its shapes back, flattened."""
+    layout = db.Layout()
+    layout.dbu = DBU
+    canvas = template.Canvas(layout, "device", 8)
+    placed = pcell.place(canvas, kind, w, l, fingers, *ORIGIN)
+    shapes = {}
+    for name in ("diff", "poly", "licon1", "li1"):
+        found = []
+        shapes_of = canvas.cell.begin_shapes_rec(layout.layer(*LAYERS[name]))
+        while not shapes_of.at_end():
+            found.append(shapes_of.shape().box.transformed(shapes_of.trans()))
+            shapes_of.next()
+        shapes[name] = sorted(found, key=lambda box: (box.left, box.bottom))
+    return placed, shapes
+
+
+def diffusion(shapes):
+    assert len(shapes["diff"]) == 1, f"one diffusion box expected, found {len(shapes['diff'])}"
+    return shapes["diff"][0]
+
+
+def columns(shapes):
+    """Licons grouped by their x position, left to right."""
+    grouped = {}
+    for box in shapes["licon1"]:
+        grouped.setdefault(box.center().x, []).append(box)
+    return [sorted(grouped[x], key=lambda box: box.bottom) for x in sorted(grouped)]
+
+
+def gap(a, b):
+    dx = max(0, b.left - a.right, a.left - b.right)
+    dy = max(0, b.bottom - a.top, a.bottom - b.top)
+    overlap = a.left < b.right and b.left < a.right and a.bottom < b.top and b.bottom < a.top
+    return -1.0 if overlap else math.hypot(dx, dy)
+
+
+def fitting(w):
+    """How many licons fit across a node of width w at the drawn rules."""
+    size, space, enclosure = rule("licon.1"), rule("licon.2"), rule("licon.5a")
+    return max(1, (units(w) - 2 * enclosure + space) // (size + space))
+
+
+@pytest.mark.parametrize("w, count", [(0.65, 2), (0.645, 1)])
+def test_two_licons_from_065(w, count):
+    device = pcell.plan("n", w, 0.5, 2)
+    assert [len(node) for node in device.contacts] == [count] * 3
+    _, shapes = drawn("n", w, 0.5, 2)
+    assert [len(column) for column in columns(shapes)] == [count] * 3
+
+
+def test_threshold_follows_rules():
+    least = rules.drawn("licon.1") * 2 + rules.drawn("licon.2") + rules.drawn("licon.5a") * 2
+    assert round(least, 3) == 0.65, "two licons need 0.65 um at the drawn rules, as published"
+
+
+@pytest.mark.parametrize("kind, w, l, fingers", cases())
+def test_every_node_holds_what_fits(kind, w, l, fingers):
+    _, shapes = drawn(kind, w, l, fingers)
+    counts = [len(column) for column in columns(shapes)]
+    assert counts == [fitting(w)] * (fingers + 1), f"licons a node {counts}, {fitting(w)} fit in W {w}"
+
+
+@pytest.mark.parametrize("kind, w, l, fingers", cases("licon.1"))
+def test_licon_square(kind, w, l, fingers):
+    _, shapes = drawn(kind, w, l, fingers)
+    size = rule("licon.1")
+    odd = [str(box) for box in shapes["licon1"] if (box.width(), box.height()) != (size, size)]
+    assert shapes["licon1"] and not odd, f"licon.1: licons not {size} nm square: {odd}"
+
+
+@pytest.mark.parametrize("kind, w, l, fingers", cases("licon.2"))
+def test_licon_spacing(kind, w, l, fingers):
+    _, shapes = drawn(kind, w, l, fingers)
+    licons = shapes["licon1"]
+    least = min(gap(a, b) for k, a in enumerate(licons) for b in licons[k + 1:]) if len(licons) > 1 else math.inf
+    assert least >= rule("licon.2"), f"licon.2: licons {least:g} nm apart, drawn rule {rule('licon.2')} nm"
+
+
+@pytest.mark.parametrize("kind, w, l, fingers", cases())
+def test_diffusion_encloses_licons(kind, w, l, fingers):
+    _, shapes = drawn(kind, w, l, fingers)
+    diff = diffusion(shapes)
+    every, one = rule("licon.5a"), rule("licon.5c")
+    for licon in shapes["licon1"]:
+        sides = (licon.left - diff.left, licon.bottom - diff.bottom, diff.right - licon.right, diff.top - licon.top)
+        assert min(sides) >= every, f"licon.5a: diffusion encloses licon {licon} by {sides} nm, drawn rule {every} nm"
+        # each pair of adjacent sides needs one side at licon.5c
+        pairs = list(zip(sides, sides[1:] + sides[:1]))
+        assert all(max(pair) >= one for pair in pairs), f"licon.5c: diffusion encloses licon {licon} by {sides} nm, drawn rule {one} nm"
+
+
+@pytest.mark.parametrize("kind, w, l, fingers", cases())
+def test_licon_to_gate(kind, w, l, fingers):
+    _, shapes = drawn(kind, w, l, fingers)
+    diff = diffusion(shapes)
+    gates = [poly & diff for poly in shapes["poly"]]
+    least = min(gap(licon, gate) for licon in shapes["licon1"] for gate in gates)
+    assert least >= rule("licon.11"), f"licon.11: licon {least:g} nm from a gate, drawn rule {rule('licon.11')} nm"
+
+
+@pytest.mark.parametrize("kind, w, l, fingers", cases())
+def test_poly_end_cap(kind, w, l, fingers):
+    _, shapes = drawn(kind, w, l, fingers)
+    diff = diffusion(shapes)
+    cap = rule("poly.8")
+    for poly in shapes["poly"]:
+        below, above = diff.bottom - poly.bottom, poly.top - diff.top
+        assert min(below, above) >= cap, f"poly.8: gate {poly} passes the diffusion by {below} and {above} nm, drawn rule {cap} nm"
+
+
+@pytest.mark.parametrize("kind, w, l, fingers", cases())
+def test_drawn_w_and_l_are_asked(kind, w, l, fingers):
+    # compared with the sizes asked for, never with the plan, so a W drawn one
+    # grid step off fails here even when the plan carries the same error
+    _, shapes = drawn(kind, w, l, fingers)
+    diff = diffusion(shapes)
+    assert abs(diff.height() * DBU - w) < 0.001, f"diffusion drawn {diff.height() * DBU:.3f} um wide, W asked {w} um"
+    assert (diff.left, diff.bottom) == (units(ORIGIN[0]), units(ORIGIN[1])), "diffusion corner off the placed origin"
+    lengths = [(poly & diff).width() * DBU for poly in shapes["poly"]]
+    assert len(lengths) == fingers and all(abs(length - l) < 0.001 for length in lengths), f"gates drawn {lengths} um long, L asked {l} um"
+
+
+@pytest.mark.parametrize("kind, w, l, fingers", cases())
+def test_fingers_alternate_with_nodes(kind, w, l, fingers):
+    placed, shapes = drawn(kind, w, l, fingers)
+    gates = sorted(shapes["poly"], key=lambda box: box.left)
+    nodes = columns(shapes)
+    assert (len(gates), len(nodes)) == (fingers, fingers + 1), f"{len(gates)} gates and {len(nodes)} nodes for {fingers} fingers"
+    for k, gate in enumerate(gates):
+        assert nodes[k][0].right < gate.left and gate.right < nodes[k + 1][0].left, f"gate {k} not between nodes {k} and {k + 1}"
+    for k, node in enumerate(nodes[1:-1], start=1):
+        assert len(node) == fitting(w), f"inner node {k} holds {len(node)} licons, {fitting(w)} fit"
+        straps = [box for box in shapes["li1"] if all(box.contains(licon.p1) and box.contains(licon.p2) for licon in node)]
+        assert straps, f"inner node {k} has no li1 over its licons"
+    # the manifest pairs extracted fingers by these gate positions
+    for k, gate in enumerate(gates):
+        left, right = placed.gate(k)
+        assert (units(left), units(right)) == (gate.left, gate.right), f"plan puts gate {k} at {left}..{right} um, drawn at {gate}"
+
+
+def test_plan_length_matches_drawing():
+    placed, shapes = drawn("n", 0.65, 0.5, 3)
+    assert units(placed.device.length) == diffusion(shapes).width()
+
+
+def test_pcell_refuses_short_gate():
+    declaration = pcell.library().layout().pcell_declaration("fet")
+    with pytest.raises(ValueError, match="0.5 um"):
+        declaration.coerce_parameters(db.Layout(), ["n", 0.65, 0.495, 1])
+    assert declaration.coerce_parameters(db.Layout(), ["n", 0.65, 0.5, 1])[2] == 0.5
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "hvpoly.13: pcell.place and pcell.plan accept L = 0.45 um; only the PCell's parameter check refuses it, "
+    "and KLayout turns that refusal into an empty variant with a message on stderr, so the generator draws no device"))
+def test_place_refuses_short_gate():
+    layout = db.Layout()
+    layout.dbu = DBU
+    canvas = template.Canvas(layout, "short", 4)
+    with pytest.raises(ValueError):
+        pcell.place(canvas, "n", 0.65, 0.45, 1, *ORIGIN)
+
+
+@pytest.mark.parametrize("kind", ["nmos", "N", ""])
+def test_unknown_kind_refused(kind):
+    with pytest.raises(ValueError, match="kind"):
+        pcell.plan(kind, 0.65, 0.5, 1)
+    layout = db.Layout()
+    layout.dbu = DBU
+    with pytest.raises(ValueError, match="kind"):
+        pcell.place(template.Canvas(layout, "unknown", 4), kind, 0.65, 0.5, 1, *ORIGIN)
+
+
+def test_no_fingers_refused():
+    with pytest.raises(ValueError, match="finger"):
+        pcell.plan("n", 0.65, 0.5, 0)
