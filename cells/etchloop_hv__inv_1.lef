@@ -14,7 +14,7 @@ MACRO etchloop_hv__inv_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.615 1.930 0.825 2.510 ;
+        RECT 0.615 1.560 0.825 2.415 ;
     END
   END A
   PIN VGND
@@ -54,14 +54,14 @@ MACRO etchloop_hv__inv_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.025 0.930 1.235 3.740 ;
+        RECT 1.025 0.945 1.305 3.740 ;
     END
   END Y
   OBS
     LAYER li1 ;
       RECT 0.000 -0.125 1.440 0.125 ;
       RECT 0.000 3.945 1.440 4.195 ;
-      RECT 0.205 0.125 0.415 1.660 ;
+      RECT 0.205 0.125 0.415 1.675 ;
       RECT 0.205 2.650 0.415 3.945 ;
   END
 END etchloop_hv__inv_1

@@ -45,7 +45,7 @@ MACRO etchloop_hv__tap_1
     LAYER li1 ;
       RECT 0.000 -0.125 0.960 0.125 ;
       RECT 0.000 3.945 0.960 4.195 ;
-      RECT 0.375 0.125 0.585 0.490 ;
+      RECT 0.375 0.125 0.585 0.505 ;
       RECT 0.375 2.990 0.585 3.945 ;
   END
 END etchloop_hv__tap_1

@@ -46,7 +46,7 @@ MACRO etchloop_hv__tie_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.985 3.030 2.195 3.760 ;
+        RECT 1.985 3.030 2.265 3.760 ;
     END
   END HI
   PIN LO
@@ -54,7 +54,7 @@ MACRO etchloop_hv__tie_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.345 0.880 0.555 1.610 ;
+        RECT 0.135 0.895 0.555 1.770 ;
     END
   END LO
   OBS
@@ -63,10 +63,10 @@ MACRO etchloop_hv__tie_1
       RECT 0.000 3.945 3.360 4.195 ;
       RECT 0.345 2.045 0.965 2.415 ;
       RECT 0.345 2.415 0.555 3.760 ;
-      RECT 1.165 0.125 1.375 1.610 ;
+      RECT 1.165 0.125 1.375 1.625 ;
       RECT 1.165 3.030 1.375 3.945 ;
       RECT 1.575 2.045 2.605 2.415 ;
-      RECT 1.985 0.880 2.195 2.045 ;
+      RECT 1.985 0.895 2.195 2.045 ;
       RECT 2.805 3.030 3.015 3.945 ;
   END
 END etchloop_hv__tie_1

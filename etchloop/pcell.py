@@ -39,8 +39,14 @@ def _column(w, enclosure):
     span = count * size + (count - 1) * space
     if span + 2 * enclosure > w + 1e-9:
         raise ValueError(f"no licon fits in a diffusion {w} um wide")
-    first = (w - span) / 2 + size / 2
-    return [first + k * (size + space) for k in range(count)]
+    # start on the 5 nm grid, so that a W of an odd number of steps leaves the
+    # extra 5 nm above the column instead of splitting it into half steps
+    first = _snap_down((w - span) / 2) + size / 2
+    return [round(first + k * (size + space), 4) for k in range(count)]
+
+
+def _snap_down(value):
+    return round(int(round(value / 0.005, 6)) * 0.005, 3)
 
 
 def plan(kind, w, l, fingers):
@@ -48,6 +54,8 @@ def plan(kind, w, l, fingers):
         raise ValueError(f"unknown device kind {kind!r}")
     if fingers < 1:
         raise ValueError("a device needs at least one finger")
+    if l < rules.drawn("hvpoly.13") - 1e-9:
+        raise ValueError(f"thick-oxide gates are at least {rules.drawn('hvpoly.13')} um long, not {l}")
     size = rules.drawn("licon.1")
     to_gate = rules.drawn("licon.11")
     inner = rules.drawn("licon.5a")

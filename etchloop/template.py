@@ -16,9 +16,9 @@ LI1_OFFSET = 0.24
 RAIL_MET1_HALF = 0.24
 RAIL_LI1_HALF = 0.125
 
-PSDM_STRIP = 0.625
-HVNTM_BOTTOM = 0.685
-N_BAND = (0.92, 1.80)
+PSDM_STRIP = 0.64
+HVNTM_BOTTOM = 0.70
+N_BAND = (0.935, 1.80)
 P_BAND = (2.66, 3.72)
 GATE_ROW = 2.23
 NWELL_BOTTOM = 2.28
@@ -28,7 +28,7 @@ HVNTM_TOP = 2.035
 HVI_OVERHANG = 0.50
 
 TAP_SITES = 2
-P_TAP = (0.25, 0.16, 0.71, 0.45)
+P_TAP = (0.25, 0.175, 0.71, 0.465)
 N_TAP = (0.25, 2.885, 0.71, 3.465)
 TAP_NWELL_OVERHANG = 0.25
 TAP_HVI_OVERHANG = 0.30
@@ -71,7 +71,7 @@ class Canvas:
 
     def pin(self, layer, text, x1, y1, x2, y2):
         self.box(f"{layer}.pin", x1, y1, x2, y2)
-        self.label(f"{layer}.label", text, round((x1 + x2) / 2, 3), round((y1 + y2) / 2, 3))
+        self.label(f"{layer}.label", text, snap((x1 + x2) / 2), snap((y1 + y2) / 2))
 
 
 def snap(value):

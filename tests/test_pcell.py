@@ -20,24 +20,12 @@ DEVICES = [
     ("p", 1.2, 1.0, 3),
 ]
 
-# A W of an odd number of 5 nm steps centres the licon column on a 2.5 nm half
-# step, and pcell.draw snaps each licon edge on its own. Most such widths from
-# 0.425 to 1.995 um come out with licons 0.165 or 0.175 um tall or 0.185 um apart.
-HALF_STEP = {
-    "licon.1": {("n", 0.435, 0.5, 1): "licons drawn 0.17 x 0.175 um"},
-    "licon.2": {("n", 0.655, 0.8, 3): "licons drawn 0.185 um apart, against 0.19 um drawn (0.17 um kit)"},
-}
 
-
-def cases(name=None):
+def cases():
     found = []
     for device in DEVICES:
         kind, w, l, fingers = device
-        marks = ()
-        if device in HALF_STEP.get(name, {}):
-            reason = f"{name}: W {w} um is an odd number of 5 nm steps; {HALF_STEP[name][device]}"
-            marks = pytest.mark.xfail(strict=True, reason=reason)
-        found.append(pytest.param(*device, marks=marks, id=f"{kind}-w{w}-l{l}-nf{fingers}"))
+        found.append(pytest.param(*device, id=f"{kind}-w{w}-l{l}-nf{fingers}"))
     return found
 
 
@@ -50,7 +38,7 @@ def rule(name):
 
 
 @functools.lru_cache(maxsize=None)
-def drawn(kind, w, l, fingers):
+def draw_device(kind, w, l, fingers):
     """Place one device through the PCell library and read its shapes back, flattened."""
     layout = db.Layout()
     layout.dbu = DBU
@@ -59,10 +47,10 @@ def drawn(kind, w, l, fingers):
     shapes = {}
     for name in ("diff", "poly", "licon1", "li1"):
         found = []
-        shapes_of = canvas.cell.begin_shapes_rec(layout.layer(*LAYERS[name]))
-        while not shapes_of.at_end():
-            found.append(shapes_of.shape().box.transformed(shapes_of.trans()))
-            shapes_of.next()
+        iterator = canvas.cell.begin_shapes_rec(layout.layer(*LAYERS[name]))
+        while not iterator.at_end():
+            found.append(iterator.shape().box.transformed(iterator.trans()))
+            iterator.next()
         shapes[name] = sorted(found, key=lambda box: (box.left, box.bottom))
     return placed, shapes
 
@@ -97,7 +85,7 @@ def fitting(w):
 def test_two_licons_from_065(w, count):
     device = pcell.plan("n", w, 0.5, 2)
     assert [len(node) for node in device.contacts] == [count] * 3
-    _, shapes = drawn("n", w, 0.5, 2)
+    _, shapes = draw_device("n", w, 0.5, 2)
     assert [len(column) for column in columns(shapes)] == [count] * 3
 
 
@@ -108,30 +96,30 @@ def test_threshold_follows_rules():
 
 @pytest.mark.parametrize("kind, w, l, fingers", cases())
 def test_every_node_holds_what_fits(kind, w, l, fingers):
-    _, shapes = drawn(kind, w, l, fingers)
+    _, shapes = draw_device(kind, w, l, fingers)
     counts = [len(column) for column in columns(shapes)]
-    assert counts == [fitting(w)] * (fingers + 1), f"licons a node {counts}, {fitting(w)} fit in W {w}"
+    assert counts == [fitting(w)] * (fingers + 1), f"licons per node {counts}, {fitting(w)} fit in W {w}"
 
 
-@pytest.mark.parametrize("kind, w, l, fingers", cases("licon.1"))
+@pytest.mark.parametrize("kind, w, l, fingers", cases())
 def test_licon_square(kind, w, l, fingers):
-    _, shapes = drawn(kind, w, l, fingers)
+    _, shapes = draw_device(kind, w, l, fingers)
     size = rule("licon.1")
     odd = [str(box) for box in shapes["licon1"] if (box.width(), box.height()) != (size, size)]
     assert shapes["licon1"] and not odd, f"licon.1: licons not {size} nm square: {odd}"
 
 
-@pytest.mark.parametrize("kind, w, l, fingers", cases("licon.2"))
+@pytest.mark.parametrize("kind, w, l, fingers", cases())
 def test_licon_spacing(kind, w, l, fingers):
-    _, shapes = drawn(kind, w, l, fingers)
+    _, shapes = draw_device(kind, w, l, fingers)
     licons = shapes["licon1"]
-    least = min(gap(a, b) for k, a in enumerate(licons) for b in licons[k + 1:]) if len(licons) > 1 else math.inf
+    least = min(gap(a, b) for k, a in enumerate(licons) for b in licons[k + 1:])
     assert least >= rule("licon.2"), f"licon.2: licons {least:g} nm apart, drawn rule {rule('licon.2')} nm"
 
 
 @pytest.mark.parametrize("kind, w, l, fingers", cases())
 def test_diffusion_encloses_licons(kind, w, l, fingers):
-    _, shapes = drawn(kind, w, l, fingers)
+    _, shapes = draw_device(kind, w, l, fingers)
     diff = diffusion(shapes)
     every, one = rule("licon.5a"), rule("licon.5c")
     for licon in shapes["licon1"]:
@@ -144,7 +132,7 @@ def test_diffusion_encloses_licons(kind, w, l, fingers):
 
 @pytest.mark.parametrize("kind, w, l, fingers", cases())
 def test_licon_to_gate(kind, w, l, fingers):
-    _, shapes = drawn(kind, w, l, fingers)
+    _, shapes = draw_device(kind, w, l, fingers)
     diff = diffusion(shapes)
     gates = [poly & diff for poly in shapes["poly"]]
     least = min(gap(licon, gate) for licon in shapes["licon1"] for gate in gates)
@@ -153,7 +141,7 @@ def test_licon_to_gate(kind, w, l, fingers):
 
 @pytest.mark.parametrize("kind, w, l, fingers", cases())
 def test_poly_end_cap(kind, w, l, fingers):
-    _, shapes = drawn(kind, w, l, fingers)
+    _, shapes = draw_device(kind, w, l, fingers)
     diff = diffusion(shapes)
     cap = rule("poly.8")
     for poly in shapes["poly"]:
@@ -165,7 +153,7 @@ def test_poly_end_cap(kind, w, l, fingers):
 def test_drawn_w_and_l_are_asked(kind, w, l, fingers):
     # compared with the sizes asked for, never with the plan, so a W drawn one
     # grid step off fails here even when the plan carries the same error
-    _, shapes = drawn(kind, w, l, fingers)
+    _, shapes = draw_device(kind, w, l, fingers)
     diff = diffusion(shapes)
     assert abs(diff.height() * DBU - w) < 0.001, f"diffusion drawn {diff.height() * DBU:.3f} um wide, W asked {w} um"
     assert (diff.left, diff.bottom) == (units(ORIGIN[0]), units(ORIGIN[1])), "diffusion corner off the placed origin"
@@ -175,7 +163,7 @@ def test_drawn_w_and_l_are_asked(kind, w, l, fingers):
 
 @pytest.mark.parametrize("kind, w, l, fingers", cases())
 def test_fingers_alternate_with_nodes(kind, w, l, fingers):
-    placed, shapes = drawn(kind, w, l, fingers)
+    placed, shapes = draw_device(kind, w, l, fingers)
     gates = sorted(shapes["poly"], key=lambda box: box.left)
     nodes = columns(shapes)
     assert (len(gates), len(nodes)) == (fingers, fingers + 1), f"{len(gates)} gates and {len(nodes)} nodes for {fingers} fingers"
@@ -192,7 +180,7 @@ def test_fingers_alternate_with_nodes(kind, w, l, fingers):
 
 
 def test_plan_length_matches_drawing():
-    placed, shapes = drawn("n", 0.65, 0.5, 3)
+    placed, shapes = draw_device("n", 0.65, 0.5, 3)
     assert units(placed.device.length) == diffusion(shapes).width()
 
 
@@ -203,9 +191,6 @@ def test_pcell_refuses_short_gate():
     assert declaration.coerce_parameters(db.Layout(), ["n", 0.65, 0.5, 1])[2] == 0.5
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "hvpoly.13: pcell.place and pcell.plan accept L = 0.45 um; only the PCell's parameter check refuses it, "
-    "and KLayout turns that refusal into an empty variant with a message on stderr, so the generator draws no device"))
 def test_place_refuses_short_gate():
     layout = db.Layout()
     layout.dbu = DBU

@@ -212,25 +212,25 @@ def test_implant_widths(cell, stack):
             at_least(high - low, "n/psd.1", f"{layer} from {low:g} to {high:g} um in a lone {cell} cell")
 
 
-def rows(lower, upper, rail):
-    """Implant spans of a cell and of the cell mirrored onto it about a rail."""
+def rows(cell, neighbour, rail):
+    """Implant spans of a cell and of its neighbour row mirrored onto it about a rail."""
     flip = about_vgnd if rail == "VGND" else about_vpwr
     joined = {}
     for layer in ("psdm", "nsdm"):
-        spans = list(lower[layer]) + [(flip(high), flip(low)) for low, high in upper[layer]]
+        spans = list(cell[layer]) + [(flip(high), flip(low)) for low, high in neighbour[layer]]
         joined[layer] = merged(spans)
     return joined
 
 
-PAIRS = [(a, b, rail) for a in ("logic", "tap") for b in ("logic", "tap") for rail in ("VGND", "VPWR")]
 STACKS = {"logic": LOGIC, "tap": TAP}
+PAIRS = [(cell, neighbour, rail) for cell in STACKS for neighbour in STACKS for rail in ("VGND", "VPWR")]
 
 
-@pytest.mark.parametrize("lower, upper, rail", PAIRS, ids=[f"{a}-{b}-{r}" for a, b, r in PAIRS])
-def test_implant_spacing_across_mirrored_rows(lower, upper, rail):
-    for layer, spans in rows(STACKS[lower], STACKS[upper], rail).items():
+@pytest.mark.parametrize("cell, neighbour, rail", PAIRS, ids=[f"{a}-{b}-{r}" for a, b, r in PAIRS])
+def test_implant_spacing_across_mirrored_rows(cell, neighbour, rail):
+    for layer, spans in rows(STACKS[cell], STACKS[neighbour], rail).items():
         for (_, top), (bottom, _) in zip(spans, spans[1:]):
-            at_least(bottom - top, "n/psd.2", f"{layer} gap from {top:g} to {bottom:g} um, {lower} and {upper} mirrored about {rail}")
+            at_least(bottom - top, "n/psd.2", f"{layer} gap from {top:g} to {bottom:g} um, {cell} cell with {neighbour} mirrored about {rail}")
 
 
 def test_implant_spacing_side_by_side():
@@ -250,9 +250,6 @@ def test_psdm_encloses_p_band():
     at_least(ROW - P_TOP, "n/psd.5a", "psdm above the P band in a lone cell")
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "n/psd.5b: in a lone tap cell, or a tap cell with no row below VGND, psdm starts at y = 0 and "
-    "encloses the P tap by 0.16 um below it, against 0.175 um drawn (0.125 um kit)"))
 def test_psdm_encloses_p_tap():
     at_least(template.PSDM_STRIP - P_TAP_TOP, "n/psd.5b", "psdm above the P tap")
     at_least(P_TAP_LEFT, "n/psd.5b", "psdm left of the P tap")

@@ -1,6 +1,6 @@
 from etchloop import pcell, rules, template
 from etchloop.cells import Device
-from etchloop.cells.wiring import gate_contact, li1, strap_to_rail
+from etchloop.cells.wiring import gate_contact, li1, pin, strap_to_rail
 
 NAMES = ["etchloop_hv__inv_1"]
 INPUTS = ["A"]
@@ -27,10 +27,10 @@ def draw(canvas, sizes):
     cap = rules.drawn("poly.8")
     gate_left, gate_right = nfet.gate(0)
     canvas.box("poly", gate_left, nfet.top + cap, gate_right, pfet.y - cap)
-    gate_contact(canvas, (gate_left + gate_right) / 2, template.GATE_ROW, pin="A")
+    gate_contact(canvas, (gate_left + gate_right) / 2, template.GATE_ROW, name="A")
     strap_to_rail(canvas, nfet, 0, "VGND")
     strap_to_rail(canvas, pfet, 0, "VPWR")
     low = nfet.strap(1)
     high = pfet.strap(1)
-    li1(canvas, low[0], low[1], low[2], high[3], pin="Y")
+    pin(canvas, (low[0], low[1], low[2], high[3]), "Y", "up")
     return nfet.manifest("n") + pfet.manifest("p")

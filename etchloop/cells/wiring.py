@@ -19,20 +19,12 @@ def poly_contact(canvas, x, y):
     return (x - half - side, y - half - over, x + half + side, y + half + over)
 
 
-def pin_span(y):
-    """li1 from the met1 track below y to the one above, so two free tracks reach it."""
-    tracks = template.free_met1_tracks()
-    below = max(t for t in tracks if t < y - 0.1)
-    above = min(t for t in tracks if t > y + 0.1)
-    reach = rules.drawn("ct.1") / 2 + rules.drawn("ct.4")
-    return below - reach, above + reach
-
-
-def gate_contact(canvas, x, y, pin=None):
+def gate_contact(canvas, x, y, name=None):
     pad = poly_contact(canvas, x, y)
-    if pin:
-        low, high = pin_span(y)
-        li1(canvas, pad[0], min(pad[1], low), pad[2], max(pad[3], high), pin=pin)
+    if name:
+        # a gate pin reaches the track below the contact row and the one above
+        below = max(t for t in template.free_met1_tracks() if reach(t)[1] <= pad[1] + 1e-9)
+        pin(canvas, (pad[0], reach(below)[0], pad[2], pad[3]), name, "up")
     else:
         li1(canvas, *pad)
     return pad
@@ -46,25 +38,28 @@ def strap_to_rail(canvas, placed, region, rail):
         li1(canvas, x1, y1, x2, template.ROW)
 
 
-def reach(y):
-    """The li1 span that a mcon on the met1 track at y needs."""
+def reach(centre):
+    """The li1 span that a mcon centred on a track needs."""
     half = rules.drawn("ct.1") / 2 + rules.drawn("ct.4")
-    return y - half, y + half
+    return centre - half, centre + half
 
 
-def pin_strap(canvas, placed, region, pin, toward):
-    """A node's strap as a pin, stretched toward the row's middle until two free tracks reach it."""
-    x1, y1, x2, y2 = placed.strap(region)
+def pin(canvas, box, name, toward):
+    """li1 stretched over its nearest li1 track and toward the row's middle until two free met1 tracks reach it."""
+    x1, y1, x2, y2 = box
+    width = canvas.width
+    track = min(template.li1_tracks(width), key=lambda x: abs(x - (x1 + x2) / 2))
+    x1, x2 = min(x1, reach(track)[0]), max(x2, reach(track)[1])
     tracks = template.free_met1_tracks()
-    inside = [t for t in tracks if y1 <= reach(t)[0] and reach(t)[1] <= y2]
-    ordered = sorted((t for t in tracks if t not in inside), key=lambda t: t if toward == "up" else -t)
-    while len(inside) < 2:
-        track = next(t for t in ordered if (t > y1 if toward == "up" else t < y2))
-        ordered.remove(track)
-        inside.append(track)
-        if toward == "up":
-            y2 = max(y2, reach(track)[1])
-        else:
-            y1 = min(y1, reach(track)[0])
-    li1(canvas, x1, y1, x2, y2, pin=pin)
+    if toward == "up":
+        ahead = sorted(t for t in tracks if reach(t)[0] >= y1 - 1e-9)
+        y2 = max(y2, reach(ahead[1])[1])
+    else:
+        ahead = sorted((t for t in tracks if reach(t)[1] <= y2 + 1e-9), reverse=True)
+        y1 = min(y1, reach(ahead[1])[0])
+    li1(canvas, x1, y1, x2, y2, pin=name)
     return (x1, y1, x2, y2)
+
+
+def pin_strap(canvas, placed, region, name, toward):
+    return pin(canvas, placed.strap(region), name, toward)

@@ -1,0 +1,355 @@
+Row template
+============
+
+Every ``etchloop_hv`` cell is drawn on one row template, so that any two cells
+abut side by side and meet the rows above and below in either flip. The
+template is the module ``etchloop.template``. It fixes the row height, the site,
+the routing tracks, the rails, the wells, implants, HVI and HVNTM, the bulk
+ports and the boundary. The cell generators draw their devices and wiring inside
+it, and the tap cell draws its own variant of it. Every coordinate in this
+document is taken from that module, and every derivation names rules of the rule table
+(see the document Rule table) by their drawn value, the kit's value plus the
+published margin.
+
+Row and site
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - Value
+   * - Row height
+     - 4.07 um
+   * - Site
+     - ``etchloop_hv_site``, 0.48 um by 4.07 um, class CORE, symmetry Y
+   * - Cell width
+     - a whole number of sites
+   * - Placement
+     - rows alternate in flip, so a cell meets the rows above and below
+       mirrored about a shared rail
+   * - Boundary
+     - prBoundary (235/4) on the cell outline, from x = 0 to the cell width
+       and from y = 0 to 4.07 um
+
+The site is written to ``cells/etchloop_hv_site.lef``. Each cell's LEF names
+the site and gives the cell symmetry X and Y. The test layouts take each cell's
+width from its prBoundary, and sign-off's lef check compares the LEF size with
+the layout.
+
+Routing tracks
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 15 15 30
+
+   * - Layer
+     - Direction
+     - Pitch (um)
+     - Offset (um)
+     - Tracks in a cell
+   * - met1
+     - horizontal
+     - 0.37
+     - 0.185
+     - 11, of which 9 are free
+   * - li1 and met2
+     - vertical
+     - 0.48
+     - 0.24
+     - one on the centre of each site
+
+The met1 tracks lie at y = 0.185, 0.555, 0.925, 1.295, 1.665, 2.035, 2.405,
+2.775, 3.145, 3.515 and 3.885 um. The row height is exactly eleven pitches, and
+the offset is half a pitch, so rows flipped about either rail keep the same
+grid. The tracks at 0.185 and 3.885 um lie under the rails. The other nine, from
+0.555 to 3.515 um, are free: a met1 wire on any of them keeps the drawn met1
+spacing m1.2 (0.16 um) from the rail beside it. The vertical tracks stand at
+x = 0.24 um plus whole multiples of 0.48 um, so they map onto themselves when a
+cell is flipped in x.
+
+Rails
+-----
+
+VGND runs along the lower edge of the cell, centred on y = 0, and VPWR along
+the upper edge, centred on y = 4.07 um. Each rail is met1, 0.48 um wide, over an
+li1 rail 0.25 um wide, and the two are stitched by one mcon (0.17 um square) on
+the li1 track of every site. The met1 rail reaches 0.24 um past the cell edge, so it
+coincides with the rail of the flipped row next to it and the two rows share it.
+
+The rail meets its rules with room to spare. The li1 rail encloses each mcon by
+0.04 um (ct.4, 0.02 um), the met1 rail encloses it by 0.155 um (m1.4, 0.05 um,
+and m1.5, 0.08 um), neighbouring mcons stand 0.31 um apart (ct.2, 0.21 um), and
+the li1 rail is wider than li.1 (0.19 um). The rails carry the met1 pins VGND
+and VPWR of every cell.
+
+Vertical plan
+-------------
+
+The table lists the template from the bottom edge to the top edge. All layers
+run across the full width of the cell. The derivation gives the rule that fixes
+each edge and the other rules that the edge meets.
+
+.. list-table:: Vertical plan (um)
+   :header-rows: 1
+   :widths: 18 20 62
+
+   * - Item
+     - y
+     - Derivation
+   * - VGND rail
+     - met1 -0.24 to 0.24, li1 -0.125 to 0.125
+     - Centred on the lower edge, as in the section Rails.
+   * - P tap (tap cell only)
+     - 0.16 to 0.45
+     - The tap is 0.29 um tall, one licon.1 (0.17 um) with licon.5a
+       (0.06 um) above and below it. Its lower edge at 0.16 um puts the P taps
+       of two tap cells mirrored about VGND 0.32 um apart, which meets
+       difftap.3 (0.29 um) and hvdifftap.15a (0.32 um).
+   * - psdm strip along VGND
+     - 0 to 0.625
+     - The top is the P tap's top plus n/psd.5b (0.175 um). The strips of rows
+       mirrored about VGND merge into one strip 1.25 um tall. In a cell alone
+       the strip is 0.625 um tall, more than n/psd.1 (0.43 um).
+   * - HVNTM strip
+     - 0.685 to 2.035
+     - The bottom is the P tap's top plus hvntm.6a (0.235 um). The top is the
+       N band's top plus hvntm.3 (0.235 um). The strip is 1.35 um tall
+       (hvntm.1, 0.75 um). The strips of rows mirrored about VGND stand
+       1.37 um apart (hvntm.2, 0.75 um), and the strip stands 0.625 um below
+       the P band (hvntm.5, 0.235 um).
+   * - nsdm
+     - 0.625 to 2.28
+     - Fills the space between the psdm strip and the implant edge.
+   * - N band
+     - 0.92 to 1.80
+     - The bottom is the HVNTM strip's bottom plus hvntm.3 (0.235 um). It also
+       stands 0.47 um above the P tap (hvdifftap.15b, 0.39 um) and 0.295 um
+       above the psdm strip (n/psd.5a, 0.175 um), and the N bands of rows
+       mirrored about VGND stand 1.84 um apart across a P tap
+       (hvdifftap.25, 1.09 um). The top is the nwell edge less hvdifftap.18
+       and hvdifftap.24 (0.48 um).
+   * - Gate contact row
+     - centre 2.23, licon 2.145 to 2.315, npc 1.995 to 2.465
+     - The row lies midway between the N band's top and the P band's bottom.
+       Its licon stands 0.345 um from each band (licon.14, 0.21 um, and
+       licon.9, 0.285 um, toward the P+ diffusion). The npc encloses the licon
+       by licon.15 (0.15 um), which makes it 0.47 um square (npc.1, 0.32 um)
+       and leaves 0.195 um to the gates of each band (npc.4, 0.14 um). The row
+       sits between the free met1 tracks at 2.035 and 2.405 um.
+   * - nsdm and psdm edge
+     - 2.28
+     - Placed on the nwell edge. The nsdm then encloses the N band by 0.48 um
+       and the psdm encloses the P band by 0.38 um (n/psd.5a, 0.175 um).
+   * - nwell
+     - 2.28 to 4.27
+     - The edge is the N band's top plus hvdifftap.18 (0.48 um), and the P
+       band's bottom less hvdifftap.17 (0.38 um). The nwell runs 0.20 um past
+       the top edge, so that in a cell alone it encloses the P band by 0.55 um
+       above (hvdifftap.17, 0.38 um). Rows mirrored about VPWR share one nwell.
+       No logic or fill cell has any other nwell edge.
+   * - P band
+     - 2.66 to 3.72
+     - The bottom is the nwell edge plus hvdifftap.17 (0.38 um). The top is the
+       value that the architecture proposed. It leaves 0.35 um to the VPWR
+       rail's centre, so that the P bands of rows mirrored about VPWR stand
+       0.70 um apart (hvdifftap.15a, 0.32 um) and their gate end caps 0.40 um
+       apart (poly.2, 0.23 um), and the psdm encloses the band by 0.35 um in a
+       cell alone (n/psd.5a, 0.175 um).
+   * - VPWR rail
+     - met1 3.83 to 4.31, li1 3.945 to 4.195
+     - Centred on the upper edge, as in the section Rails.
+   * - HVI
+     - -0.50 to 4.57
+     - HVI covers the full width and reaches 0.50 um past the bottom and top
+       edges, 0.30 um further than the nwell, so that every nwell lies inside
+       HVI in a cell alone (hvnwell.9). The HVI of abutted and mirrored rows
+       overlaps into one region.
+
+The N to P gap, from the N band's top to the P band's bottom, is 0.86 um, which
+is hvdifftap.18 and hvdifftap.17 together. The nwell edge and the implant edge
+both lie at 2.28 um.
+
+Devices in the bands
+--------------------
+
+An NMOS is drawn from the bottom of the N band upward, and a PMOS from the top
+of the P band downward. A device narrower than its band leaves the rest of the
+band empty, on the side of the gap. One finger can therefore be at most 0.88 um
+wide in the N band and 1.06 um wide in the P band, so W_N + W_P is at most
+1.94 um a finger. Wider devices use fingers.
+
+Every gate that needs a contact takes it in the gate contact row, where a poly
+column that crosses the gap carries a licon, its npc and an li1 pad. The gap
+holds one such row, so a column carries at most one gate contact.
+
+Pins
+----
+
+Signal pins are drawn on li1. A router reaches a pin with an mcon from a met1
+track, and the mcon needs the pin to cover it with the li1 enclosure ct.4
+(0.02 um), which is 0.105 um either side of the track. The template asks that
+each pin be reachable in this way from at least two free met1 tracks. An input
+on a gate contact is therefore stretched on li1 from the free track below the
+gate contact row to the one above it, from 1.93 to 2.51 um.
+
+Bulk ports
+----------
+
+Every cell has the bulk ports VPB and VNB besides VPWR and VGND. VPB is the
+nwell, labelled on the nwell layer (64/5) at the middle of the cell's nwell. VNB
+is the substrate, labelled on the pwell label layer (64/59) between the psdm
+strip and the N band. The LEF gives VPB as the nwell inside the cell outline and
+VNB as the rest of the outline. Only the tap cell ties the wells to the rails.
+No logic or fill cell has a tap.
+
+Tap cell
+--------
+
+The tap cell, ``etchloop_hv__tap_1``, is two sites wide (0.96 um). Its LEF class
+is CORE WELLTAP, and it is the tap that sign-off places beside each row cell.
+It draws the rails, the psdm strip along VGND, the nsdm below the implant edge
+and the HVNTM strip of every other cell, and the following.
+
+.. list-table:: Tap cell (um)
+   :header-rows: 1
+   :widths: 22 28 50
+
+   * - Item
+     - Extent
+     - Derivation
+   * - P tap
+     - x 0.25 to 0.71, y 0.16 to 0.45
+     - In the psdm strip along VGND, below the HVNTM strip, as in the
+       vertical plan. One licon, strapped on li1 to the VGND rail, ties VNB to
+       VGND. The tap stands 1.83 um from the nwell edge (hvdifftap.20,
+       0.48 um).
+   * - psdm between the nwell edge and the island
+     - y 2.28 to 2.71
+     - One implant width, n/psd.1 (0.43 um), above the implant edge.
+   * - nsdm island
+     - y 2.71 to 3.64
+     - Reaches from 0.43 um above the implant edge to 0.43 um below the top
+       edge (n/psd.1), so that the psdm along VPWR runs whole through the tap
+       cell.
+   * - N tap
+     - x 0.25 to 0.71, y 2.885 to 3.465
+     - Inside the island, which encloses it by n/psd.5b (0.175 um) above and
+       below. One licon, strapped on li1 to the VPWR rail, ties VPB to VPWR.
+       The tap stands 0.605 um above the nwell edge (hvdifftap.19, 0.38 um).
+   * - nwell
+     - x -0.25 to 1.21
+     - Reaches 0.25 um past each side, so that the nwell encloses the N tap by
+       0.50 um at the end of a row (hvdifftap.19, 0.38 um).
+   * - HVI
+     - x -0.30 to 1.26
+     - Reaches 0.30 um past each side, further than the nwell, so that the
+       nwell lies inside HVI (hvnwell.9).
+
+Both taps are 0.46 um wide, a licon of 0.17 um with 0.145 um of tap on either
+side (licon.7, 0.14 um), and stand 0.25 um in from each side of the cell. They
+lie wholly inside the tap cell and clear of the bands of the rows above and
+below. Because the N tap sits in an island, a row mirrored about VPWR at any
+horizontal offset meets the same implant edges over the tap cell as over a
+logic cell.
+
+Cells alone
+-----------
+
+A few drawn values are met only in a row, where the neighbouring cells continue
+the layers. A one-site cell alone (``etchloop_hv__fill_1``) draws nwell, HVI and
+HVNTM 0.48 um wide, narrower than nwell.1 (0.89 um), hvi.1 (0.65 um) and hvntm.1
+(0.75 um). In a tap cell alone, or in one with no row below VGND, the psdm
+encloses the P tap by 0.16 um below it, against n/psd.5b (0.175 um, with a kit
+value of 0.125 um). ``tests/test_template.py`` asserts the template's edges
+against the drawn values of the rule table and records these four cases as
+expected failures. Sign-off's drc judges every row cell between two tap cells.
+
+Test layouts
+------------
+
+``python3 -m etchloop.arrays`` places the built cells into four test layouts,
+each a flat GDS in ``build/tests``. Each row is placed either as drawn or flipped
+upside down in its place, and rows stack upward, so the rows of a layout meet
+mirrored about a shared rail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 44 28
+
+   * - Layout
+     - Rows, from the bottom, with their cells from the left
+     - Case
+   * - ``etchloop_hv__test_mirror_vgnd``
+     - Flipped: tap, inv_1, tie_1, fill_2, inv_1, tap. As drawn: tap, tie_1,
+       inv_1, fill_1, inv_1, tap.
+     - two rows mirrored about VGND, with cells at different offsets
+   * - ``etchloop_hv__test_mirror_vpwr``
+     - As drawn: tap, inv_1, tie_1, fill_2, inv_1, tap. Flipped: tap, tie_1,
+       inv_1, fill_1, inv_1, tap.
+     - two rows mirrored about VPWR
+   * - ``etchloop_hv__test_tap_above_below``
+     - As drawn: tap, inv_1, fill_1, tap, fill_1, tie_1, inv_1, tap. Flipped:
+       tap, tap, inv_1, tap, tie_1, inv_1, tap, tap. As drawn: tap, inv_1, tap,
+       fill_2, tie_1, tap, inv_1, tap.
+     - the tap cell above and below logic cells, across VPWR and across VGND,
+       and two tap cells side by side
+   * - ``etchloop_hv__test_fill_between``
+     - As drawn: tap, inv_1, fill_1, tie_1, fill_2, inv_1, fill_4, tie_1,
+       fill_8, inv_1, tap.
+     - every fill width between logic cells
+
+Each cell alone is covered by sign-off's own drc, which places a row cell
+between tap cells. Sign-off's abutment check places every pair of row cells side
+by side in every flip, and above and below it sets each cell against itself and
+a sample of the others. The test layouts add fixed cases of several rows.
+
+The test layouts are judged by ``signoff run signoff/testrows.toml --only drc``,
+which ``make testrows`` runs after building the cells and the layouts, and
+which ``make check`` includes. The configuration lists the four layouts as cells
+that are not row cells, so drc judges each as a whole, with Magic's rules and
+the kit's KLayout deck. LVS of the test layouts is not run, because no schematic
+of an array is generated yet. The project's margin deck and the kit's full
+KLayout deck, which the architecture also plans for these layouts, are not
+written or run yet. All three are open items in ``signoff/pending``.
+
+Departures from the architecture's proposal
+-------------------------------------------
+
+The architecture, section Row template, proposed an HVNTM strip from y = 0 in
+every logic and fill cell, and a tap cell with no HVNTM that leaves a window
+around its P tap. That template failed sign-off's abutment check. Runs of
+``signoff run signoff/etchloop.toml --only abutment`` on this project's first
+layouts showed three failures. A one-site fill between two tap cells left an
+HVNTM piece 0.48 um wide, against hvntm.1 (0.7 um). Tap windows in rows
+mirrored about VGND at an offset left HVNTM and implant necks 0.48 um wide,
+which broke hvntm.1 and the nsdm and psdm width and spacing rules. Magic's
+generated HVNTM bridged the N diffusions of mirrored rows diagonally across a
+tap window and left a piece 0.55 um wide, which broke hvntm.1 again.
+
+No two-site tap cell with an HVNTM window can serve both a fill_1 between two
+tap cells and two tap cells that abut. A fill_1 between two tap cells keeps only its own strip, 0.48 um wide, unless
+the tap cells carry strip beside their windows. Two abutting tap cells would
+then need a side piece of 0.375 um each, and a window of at least 0.75 um in a
+cell 0.96 um wide leaves too little room for that.
+
+The template therefore runs one HVNTM strip through every cell, the tap cell
+included. The strip starts above a psdm strip along VGND, in which the P tap
+sits, and the N band starts at 0.92 um. The strips of rows mirrored about VGND
+then stand 1.37 um apart (hvntm.2), and Magic's generated HVNTM does not bridge
+across VGND. The cost is device height. W_N + W_P of one finger is at most
+1.94 um, against 2.31 um for the proposal with the same gap.
+
+The fix of the design review's finding 3 moves with this change. The
+architecture asked for the P tap at least 0.185 um plus margin above y = 0, for
+hvntm.6a against a strip that started there. No HVNTM now lies below the P tap.
+It sits 0.16 um above VGND, and hvntm.6a holds between its top and the HVNTM
+strip above it.
+
+The architecture also expected an N to P gap of about 1.2 um, unless the
+template staggered gate contact columns, because a column that holds both an
+input-gate and a load-gate contact needs about 1.18 um. The template's gap is
+0.86 um and holds a single gate contact row, so such contacts go into separate
+columns.
