@@ -36,7 +36,7 @@ test: install
 	$(PY) -m pytest -q tests
 
 testrows: arrays
-	$(SIGNOFF) run signoff/testrows.toml --only drc
+	$(SIGNOFF) run signoff/testrows.toml --only drc,lvs
 
 signoff: library
 	$(SIGNOFF) run signoff/etchloop.toml

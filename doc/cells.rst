@@ -24,8 +24,8 @@ bulk ports VPB, the nwell, and VNB, the substrate.
    * - ``etchloop_hv__inv_1``
      - A
      - input
-     - 
-   * - 
+     -
+   * -
      - Y
      - output
      - Y = !A, a static inverter
@@ -33,17 +33,17 @@ bulk ports VPB, the nwell, and VNB, the substrate.
      - HI
      - output
      - HI = 1, driven from VPWR
-   * - 
+   * -
      - LO
      - output
      - LO = 0, driven from VGND
    * - ``etchloop_hv__tap_1``
      - none
-     - 
+     -
      - ties VPB to VPWR and VNB to VGND
    * - ``etchloop_hv__fill_1``, ``_2``, ``_4``, ``_8``
      - none
-     - 
+     -
      - filler, with no device
 
 The signal pins are on li1, and the supply pins VPWR and VGND on met1. The

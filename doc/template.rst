@@ -65,8 +65,8 @@ The met1 tracks lie at y = 0.185, 0.555, 0.925, 1.295, 1.665, 2.035, 2.405,
 2.775, 3.145, 3.515 and 3.885 um. The row height is exactly eleven pitches, and
 the offset is half a pitch, so rows flipped about either rail keep the same
 grid. The tracks at 0.185 and 3.885 um lie under the rails. The other nine, from
-0.555 to 3.515 um, are free: a met1 wire on any of them keeps the drawn met1
-spacing m1.2 (0.16 um) from the rail beside it. The vertical tracks stand at
+0.555 to 3.515 um, are free, because a met1 wire on any of them keeps the drawn
+met1 spacing m1.2 (0.16 um) from the rail beside it. The vertical tracks stand at
 x = 0.24 um plus whole multiples of 0.48 um, so they map onto themselves when a
 cell is flipped in x.
 
@@ -275,31 +275,64 @@ each a flat GDS in ``build/tests``. Each row is placed either as drawn or flippe
 upside down in its place, and rows stack upward, so the rows of a layout meet
 mirrored about a shared rail.
 
-.. list-table::
+.. list-table:: Test layouts, rows numbered from the bottom and cells listed from the left
    :header-rows: 1
-   :widths: 28 44 28
+   :widths: 30 6 12 52
 
    * - Layout
-     - Rows, from the bottom, with their cells from the left
+     - Row
+     - Placed
+     - Cells
+   * - ``etchloop_hv__test_mirror_vgnd``
+     - 1
+     - flipped
+     - tap, inv_1, tie_1, fill_2, inv_1, tap
+   * -
+     - 2
+     - as drawn
+     - tap, tie_1, inv_1, fill_1, inv_1, tap
+   * - ``etchloop_hv__test_mirror_vpwr``
+     - 1
+     - as drawn
+     - tap, inv_1, tie_1, fill_2, inv_1, tap
+   * -
+     - 2
+     - flipped
+     - tap, tie_1, inv_1, fill_1, inv_1, tap
+   * - ``etchloop_hv__test_tap_above_below``
+     - 1
+     - as drawn
+     - tap, inv_1, fill_1, tap, fill_1, tie_1, inv_1, tap
+   * -
+     - 2
+     - flipped
+     - tap, tap, inv_1, tap, tie_1, inv_1, tap, tap
+   * -
+     - 3
+     - as drawn
+     - tap, inv_1, tap, fill_2, tie_1, tap, inv_1, tap
+   * - ``etchloop_hv__test_fill_between``
+     - 1
+     - as drawn
+     - tap, inv_1, fill_1, tie_1, fill_2, inv_1, fill_4, tie_1,
+       fill_8, inv_1, tap
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Layout
      - Case
    * - ``etchloop_hv__test_mirror_vgnd``
-     - Flipped: tap, inv_1, tie_1, fill_2, inv_1, tap. As drawn: tap, tie_1,
-       inv_1, fill_1, inv_1, tap.
-     - two rows mirrored about VGND, with cells at different offsets
+     - Two rows mirrored about VGND, with cells at different offsets.
    * - ``etchloop_hv__test_mirror_vpwr``
-     - As drawn: tap, inv_1, tie_1, fill_2, inv_1, tap. Flipped: tap, tie_1,
-       inv_1, fill_1, inv_1, tap.
-     - two rows mirrored about VPWR
+     - Two rows mirrored about VPWR, with cells at different offsets.
    * - ``etchloop_hv__test_tap_above_below``
-     - As drawn: tap, inv_1, fill_1, tap, fill_1, tie_1, inv_1, tap. Flipped:
-       tap, tap, inv_1, tap, tie_1, inv_1, tap, tap. As drawn: tap, inv_1, tap,
-       fill_2, tie_1, tap, inv_1, tap.
-     - the tap cell above and below logic cells, across VPWR and across VGND,
-       and two tap cells side by side
+     - The tap cell above and below logic cells, across VPWR between
+       rows 1 and 2 and across VGND between rows 2 and 3, and tap
+       cells side by side.
    * - ``etchloop_hv__test_fill_between``
-     - As drawn: tap, inv_1, fill_1, tie_1, fill_2, inv_1, fill_4, tie_1,
-       fill_8, inv_1, tap.
-     - every fill width between logic cells
+     - Every fill width between logic cells.
 
 Each cell alone is covered by sign-off's own drc, which places a row cell
 between tap cells. Sign-off's abutment check places every pair of row cells side

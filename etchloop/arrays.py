@@ -4,8 +4,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-from etchloop import template
-from etchloop.layers import DBU, nm
+from etchloop import schematic, template
+from etchloop.build import load_sizes
+from etchloop.cells import cell_modules
+from etchloop.layers import DBU, LAYERS, nm
 
 TAP = "etchloop_hv__tap_1"
 INV = "etchloop_hv__inv_1"
@@ -69,17 +71,64 @@ def arrange(name, rows, gds_folder):
     return layout, top, instances
 
 
+def rails(rows):
+    """The net of each rail line: every VGND is one net through the substrate and its P taps, each VPWR its own."""
+    nets = {}
+    for index, (flip, _) in enumerate(rows):
+        low, high = (index + 1, index) if flip else (index, index + 1)
+        nets[low] = "VGND"
+        nets[high] = f"VPWR_{high}"
+    return nets
+
+
+def ports(rows):
+    return ["VGND"] + sorted({net for net in rails(rows).values() if net != "VGND"})
+
+
+def label(layout, top, rows, width):
+    """Drop the cells' own labels and name each rail line on met1 once, at its left end."""
+    for name in ("li1.label", "met1.label", "nwell.label", "pwell.label"):
+        index = layout.find_layer(*LAYERS[name])
+        if index is not None:
+            top.shapes(index).clear()
+    pins = layout.layer(*LAYERS["met1.pin"])
+    texts = layout.layer(*LAYERS["met1.label"])
+    half = template.RAIL_MET1_HALF
+    for line, net in sorted(rails(rows).items()):
+        y = line * template.ROW
+        top.shapes(pins).insert(db.Box(0, nm(template.snap(y - half)), nm(template.snap(width)), nm(template.snap(y + half))))
+        top.shapes(texts).insert(db.Text(net, db.Trans(nm(template.SITE / 2), nm(template.snap(y)))))
+
+
+def netlist(name, rows, instances, sizes):
+    """The array's schematic, written from each cell's topology and sizes with the rails of its row."""
+    modules = cell_modules()
+    nets = rails(rows)
+    lines = [f"* {name}, written by etchloop.arrays from the cells' topology and cells/sizes.toml", f".subckt {name} {' '.join(ports(rows))}"]
+    for number, (cell, row, _, flip) in enumerate(instances):
+        low, high = (row + 1, row) if flip else (row, row + 1)
+        supply = {"VGND": nets[low], "VNB": "VGND", "VPWR": nets[high], "VPB": nets[high]}
+        rename = lambda net, number=number, supply=supply: supply.get(net, f"i{number}_{net}")
+        lines += schematic.device_lines(cell, modules[cell], sizes.get(cell, {}), rename, prefix=f"i{number}_")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
 def build(root, names=None):
     root = Path(root)
     folder = root / "build" / "tests"
     folder.mkdir(parents=True, exist_ok=True)
+    sizes = load_sizes(root / "cells" / "sizes.toml")
     for name in names or LAYOUTS:
-        layout, top, instances = arrange(name, LAYOUTS[name], root / "build" / "gds")
+        rows = LAYOUTS[name]
+        layout, top, instances = arrange(name, rows, root / "build" / "gds")
         top.flatten(-1, True)
+        label(layout, top, rows, top.bbox_per_layer(layout.layer(*LAYERS["prboundary"])).width() * DBU)
         options = db.SaveLayoutOptions()
         options.add_cell(top.cell_index())
         layout.write(str(folder / f"{name}.gds"), options)
-        print(f"built {name}: {len(instances)} cells")
+        (folder / f"{name}.spice").write_text(netlist(name, rows, instances, sizes))
+        print(f"built {name}: {len(instances)} cells, ports {' '.join(ports(rows))}")
 
 
 def main(argv=None):

@@ -1,0 +1,141 @@
+Design review findings
+======================
+
+The etchloop plan was examined in a design review before any design work, and
+again in a second review of the plan. This document keeps the project's own
+record of each finding. It gives the failing case, the severity, the fix in the
+design or the reason why there is none yet, and the test or run that covers it
+now. A finding that nothing covers yet says so. The open items named here are
+rows of ``signoff/pending``.
+
+Design review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 8 32 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - An nwell that runs past the top edge while HVI stops at the outline
+       lies partly outside HVI, so every cell alone fails hvnwell.9.
+     - high
+     - HVI covers the full width and reaches 0.50 um past the top and bottom
+       edges, 0.30 um further than the nwell (the Row template document,
+       section Vertical plan).
+     - Sign-off's drc on every cell, and the drc of the test layouts
+       (``make testrows``).
+   * - 2
+     - The HVNTM strips of rows mirrored about VGND stand 0.23 um apart,
+       against hvntm.2 (0.7 um).
+     - high
+     - Changed from the review's fix. One HVNTM strip runs through every cell,
+       the tap cell included, from 0.685 to 2.035 um, above a psdm strip along
+       VGND, so mirrored strips stand 1.37 um apart. The review's own fix failed
+       sign-off's abutment check, as the Row template document, section
+       Departures from the architecture's proposal, explains.
+     - Sign-off's abutment check, and the drc of the test layouts mirrored
+       about VGND and VPWR.
+   * - 3
+     - A P tap centred on VGND comes too close to the mirrored row's NMOS band
+       (difftap.3 and hvdifftap.15b).
+     - high
+     - Both taps lie wholly inside the tap cell. The P tap sits in the psdm
+       strip 0.16 um above VGND, below the HVNTM strip, and the N tap in an
+       nsdm island above the nwell edge.
+     - Sign-off's abutment check, and the drc of the test layout with the tap
+       cell above and below logic cells. The routed block is not built yet.
+   * - 4
+     - Parallel sizing workers that share the GDS, schematic and netlist
+       paths can score one candidate on another's netlist.
+     - medium
+     - Each worker gets its own run folder laid out as a project root.
+     - None yet. The sizing loop is not built.
+   * - 5
+     - A device check whose reference comes from the PCell misses a W one
+       grid step off, and LVS's 1% misses it above 0.5 um.
+     - high
+     - The device check, ``etchloop.checks.devices``, takes type, W and L from
+       each cell's topology and ``cells/sizes.toml`` and matches them to 1 nm.
+       The manifest only names the fingers.
+     - The device check, ``make check-devices``, with its tests in
+       ``tests/test_devices.py``, and the planted fault
+       ``tests/faults/pcell_width_step.patch``, which sign-off's faults check
+       builds with ``make cells`` and requires ``make check-devices`` to fail on.
+   * - 6
+     - OpenROAD's ``tapcell -distance`` is a half pitch in interior rows, so a
+       wrong value leaves diffusion about 24 um from its nearest tap.
+     - high
+     - ``tapcell -distance 12`` with the tap cell as end cap, and a check of the
+       placed DEF that every diffusion lies within 12 um of a tap of its well.
+     - None yet. The block and the DEF check are not built.
+   * - 7
+     - CI overruns its 60 minutes, because ngspice spends 6 to 7 s loading a
+       corner for each short transient.
+     - high
+     - Each deck batches the runs of one cell or candidate and corner in one
+       ngspice process, and the full sizing grid runs outside CI.
+     - CI's log of each step's minutes, which the Makefile's ``check`` target
+       prints. The log is not compared with the budget automatically.
+   * - 8
+     - A ratio corner chosen on one device misses that stacked trees have
+       their least ratio at 3.0 V, not 3.6 V.
+     - medium
+     - The fs corner is at 125 C and 3.0 V, and the ratio rows of the locked
+       limits sweep -40 C and 125 C and 3.0 V and 3.6 V.
+     - Partly. ``tests/test_corners.py`` repeats the unit currents and the
+       single-device ratios at fs. The ratio bench is not written.
+   * - 9
+     - The N to P gap used the thin-oxide 0.34 um where the kit's full
+       KLayout deck asks 0.43 um (hvdifftap.18 and hvdifftap.24).
+     - medium
+     - ``etchloop/rules.toml`` takes the largest value that the kit's sources
+       give, and ``etchloop.rules`` refuses a table that does not. The N band
+       stands 0.48 um from the nwell edge.
+     - ``tests/test_rules.py``, and ``tests/test_template.py``, which asserts
+       the template against the drawn values. The margin deck and the runs of
+       the kit's full deck are not written, and the full deck as shipped has
+       its front-end checks switched off (the Rule table document, section
+       Rules that only the full deck checks).
+   * - 10
+     - A two-device tie settles with HI at 0 V and LO at VDD once a pull
+       toward the other rail is connected during power-up.
+     - medium
+     - The four-device tie, in which diode-connected devices hold the drivers'
+       gates. drive_hi is two fingers of 0.65 um, 1.3 um in all.
+     - The tie cell as drawn (the Cells document, section Tie cell). The tie
+       bench is not written.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 32 30
+
+   * - Case
+     - Failing case
+     - Rule or fix
+     - Covered by
+   * - 1
+     - A DCVSL output's Liberty delay ignores the load on the other output,
+       although each output rises only after the other has fallen.
+     - The characteriser characterises each output's arcs with the other
+       output at its published max_capacitance, and the block enforces that
+       limit.
+     - None yet. The characteriser is not built. Listed as
+       ``characterisation:other_output_load``.
+   * - 2
+     - Nothing requires the cells to beat the kit's own cells on area, delay
+       and energy.
+     - Each compared cell gets area, delay and energy limits below those of
+       its kit equivalent, as constraints of the sizing loop, gated in CI.
+     - Partly. Sign-off measures the area of inv_1 as 5.8608 um2, against
+       5.86 um2 for the kit's inv_1, both three sites wide, and its goals check
+       holds the figure against 5.86 um2, which stands open as
+       ``etchloop:goals:etchloop_hv__inv_1.area_um2``. Delay and energy are not
+       built yet, listed as ``goals:delay_energy_against_kit``.

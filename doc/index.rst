@@ -1,0 +1,30 @@
+etchloop reference manual
+=========================
+
+This manual describes ``etchloop_hv``, the library of DCVSL standard cells for
+SKY130 thick-oxide rows that etchloop sizes and draws. It begins with the rules
+and the row template that every cell is drawn on, goes on to the cells and the
+corners they are simulated at, and ends with the project's record of the design
+review findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Document
+     - Contents
+   * - Rule table
+     - The kit's design rules, the published margins and the drawn values that
+       the generators, the template and the margin deck use.
+   * - Row template
+     - The row, site, tracks, rails, wells, implants, tap cell and test layouts
+       that every cell shares, with the rule behind each dimension.
+   * - Cells
+     - The cells built so far, with their ports, functions, sizes, devices and
+       views.
+   * - Corners
+     - The process, voltage and temperature corners and how ngspice runs are
+       made at them.
+   * - Design review findings
+     - The findings of the design review and of the second review of the plan,
+       each with its fix and what covers it.
