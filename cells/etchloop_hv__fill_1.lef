@@ -43,8 +43,8 @@ MACRO etchloop_hv__fill_1
   END VPWR
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.125 0.480 0.125 ;
-      RECT 0.000 3.945 0.480 4.195 ;
+      RECT 0.000 -0.120 0.480 0.120 ;
+      RECT 0.000 3.950 0.480 4.190 ;
   END
 END etchloop_hv__fill_1
 

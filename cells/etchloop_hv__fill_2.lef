@@ -43,8 +43,8 @@ MACRO etchloop_hv__fill_2
   END VPWR
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.125 0.960 0.125 ;
-      RECT 0.000 3.945 0.960 4.195 ;
+      RECT 0.000 -0.120 0.960 0.120 ;
+      RECT 0.000 3.950 0.960 4.190 ;
   END
 END etchloop_hv__fill_2
 

@@ -43,8 +43,8 @@ MACRO etchloop_hv__fill_4
   END VPWR
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.125 1.920 0.125 ;
-      RECT 0.000 3.945 1.920 4.195 ;
+      RECT 0.000 -0.120 1.920 0.120 ;
+      RECT 0.000 3.950 1.920 4.190 ;
   END
 END etchloop_hv__fill_4
 

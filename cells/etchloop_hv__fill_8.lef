@@ -43,8 +43,8 @@ MACRO etchloop_hv__fill_8
   END VPWR
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.125 3.840 0.125 ;
-      RECT 0.000 3.945 3.840 4.195 ;
+      RECT 0.000 -0.120 3.840 0.120 ;
+      RECT 0.000 3.950 3.840 4.190 ;
   END
 END etchloop_hv__fill_8
 

@@ -59,10 +59,10 @@ MACRO etchloop_hv__inv_1
   END Y
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.125 1.440 0.125 ;
-      RECT 0.000 3.945 1.440 4.195 ;
-      RECT 0.205 0.125 0.415 1.675 ;
-      RECT 0.205 2.650 0.415 3.945 ;
+      RECT 0.000 -0.120 1.440 0.120 ;
+      RECT 0.000 3.950 1.440 4.190 ;
+      RECT 0.205 0.120 0.415 1.675 ;
+      RECT 0.205 2.650 0.415 3.950 ;
   END
 END etchloop_hv__inv_1
 

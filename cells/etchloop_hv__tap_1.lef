@@ -43,10 +43,10 @@ MACRO etchloop_hv__tap_1
   END VPWR
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.125 0.960 0.125 ;
-      RECT 0.000 3.945 0.960 4.195 ;
-      RECT 0.375 0.125 0.585 0.505 ;
-      RECT 0.375 2.990 0.585 3.945 ;
+      RECT 0.000 -0.120 0.960 0.120 ;
+      RECT 0.000 3.950 0.960 4.190 ;
+      RECT 0.375 0.120 0.585 0.505 ;
+      RECT 0.375 2.700 0.585 3.950 ;
   END
 END etchloop_hv__tap_1
 

@@ -59,15 +59,15 @@ MACRO etchloop_hv__tie_1
   END LO
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.125 3.360 0.125 ;
-      RECT 0.000 3.945 3.360 4.195 ;
+      RECT 0.000 -0.120 3.360 0.120 ;
+      RECT 0.000 3.950 3.360 4.190 ;
       RECT 0.345 2.045 0.965 2.415 ;
       RECT 0.345 2.415 0.555 3.760 ;
-      RECT 1.165 0.125 1.375 1.625 ;
-      RECT 1.165 3.030 1.375 3.945 ;
+      RECT 1.165 0.120 1.375 1.625 ;
+      RECT 1.165 3.030 1.375 3.950 ;
       RECT 1.575 2.045 2.605 2.415 ;
       RECT 1.985 0.895 2.195 2.045 ;
-      RECT 2.805 3.030 3.015 3.945 ;
+      RECT 2.805 3.030 3.015 3.950 ;
   END
 END etchloop_hv__tie_1
 

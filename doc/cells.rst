@@ -3,15 +3,16 @@ Cells
 
 This document describes the cells of the ``etchloop_hv`` library that are built
 so far. They are the release 1 central cells other than the two DCVSL cells,
-namely the static inverter, the tie cell, the tap cell and four fill cells. Each is drawn
-from source by ``python3 -m etchloop.build`` on the row template (see the
-document Row template), with the device sizes of ``cells/sizes.toml``.
+namely the static inverter, the tie cell, the tap cell and four fill cells.
+Each is drawn from source by ``python3 -m etchloop.build`` on the row template
+(see the document Row template), with the device sizes of ``cells/sizes.toml``.
 
 Ports and functions
 -------------------
 
-Every cell also has the supply ports VPWR and VGND, on the met1 rails, and the
-bulk ports VPB, the nwell, and VNB, the substrate.
+The table gives the signal ports and the function of each cell. Every cell
+also has the supply ports VPWR and VGND, on the met1 rails, and the bulk ports
+VPB, the nwell, and VNB, the substrate.
 
 .. list-table::
    :header-rows: 1
@@ -46,9 +47,11 @@ bulk ports VPB, the nwell, and VNB, the substrate.
      -
      - filler, with no device
 
-The signal pins are on li1, and the supply pins VPWR and VGND on met1. The
-LEF class is CORE for the inverter and the tie cell, CORE WELLTAP for the tap
-cell and CORE SPACER for the fill cells.
+The signal pins are on li1, and the supply pins VPWR and VGND on met1. Each
+signal pin covers an mcon on one of the vertical li1 tracks and spans at least
+two free met1 tracks, as the row template asks, and ``tests/test_cells.py``
+asserts both for every pin. The LEF class is CORE for the inverter and the tie
+cell, CORE WELLTAP for the tap cell and CORE SPACER for the fill cells.
 
 Size
 ----
@@ -218,6 +221,15 @@ section Tap cell.
 
 A fill cell draws only the template, which gives it the rails, the wells, the
 implants, HVI, HVNTM, the bulk labels and the boundary.
+
+Known shortfall
+---------------
+
+The inverter's diffusions lie 0.165 um from the cell's sides. Beside a tap
+cell, whose nsdm island around the N tap reaches its sides, the psdm therefore
+encloses the inverter's P diffusion by 0.165 um, less than n/psd.5a drawn
+(0.175 um) though more than the kit's 0.125 um. ``tests/test_cells.py`` records
+this as an expected failure.
 
 Views
 -----

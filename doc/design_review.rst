@@ -1,8 +1,8 @@
 Design review findings
 ======================
 
-The etchloop plan was examined in a design review before any design work, and
-again in a second review of the plan. This document keeps the project's own
+The etchloop architecture was examined in a design review before any design
+work, and again in a second review. This document keeps the project's own
 record of each finding. It gives the failing case, the severity, the fix in the
 design or the reason why there is none yet, and the test or run that covers it
 now. A finding that nothing covers yet says so. The open items named here are
@@ -34,8 +34,8 @@ Design review
        against hvntm.2 (0.7 um).
      - high
      - Changed from the review's fix. One HVNTM strip runs through every cell,
-       the tap cell included, from 0.685 to 2.035 um, above a psdm strip along
-       VGND, so mirrored strips stand 1.37 um apart. The review's own fix failed
+       the tap cell included, from 0.70 to 2.035 um, above a psdm strip along
+       VGND, so mirrored strips stand 1.40 um apart. The review's own fix failed
        sign-off's abutment check, as the Row template document, section
        Departures from the architecture's proposal, explains.
      - Sign-off's abutment check, and the drc of the test layouts mirrored
@@ -45,7 +45,7 @@ Design review
        (difftap.3 and hvdifftap.15b).
      - high
      - Both taps lie wholly inside the tap cell. The P tap sits in the psdm
-       strip 0.16 um above VGND, below the HVNTM strip, and the N tap in an
+       strip 0.175 um above VGND, below the HVNTM strip, and the N tap in an
        nsdm island above the nwell edge.
      - Sign-off's abutment check, and the drc of the test layout with the tap
        cell above and below logic cells. The routed block is not built yet.
@@ -53,7 +53,8 @@ Design review
      - Parallel sizing workers that share the GDS, schematic and netlist
        paths can score one candidate on another's netlist.
      - medium
-     - Each worker gets its own run folder laid out as a project root.
+     - Each worker is to have its own run folder laid out as a project root
+       (the architecture, section Sizing loop).
      - None yet. The sizing loop is not built.
    * - 5
      - A device check whose reference comes from the PCell misses a W one
@@ -70,15 +71,17 @@ Design review
      - OpenROAD's ``tapcell -distance`` is a half pitch in interior rows, so a
        wrong value leaves diffusion about 24 um from its nearest tap.
      - high
-     - ``tapcell -distance 12`` with the tap cell as end cap, and a check of the
-       placed DEF that every diffusion lies within 12 um of a tap of its well.
+     - The block flow is to use ``tapcell -distance 12`` with the tap cell as
+       end cap, and a check of the placed DEF is to assert that every
+       diffusion lies within 12 um of a tap of its well.
      - None yet. The block and the DEF check are not built.
    * - 7
      - CI overruns its 60 minutes, because ngspice spends 6 to 7 s loading a
        corner for each short transient.
      - high
      - Each deck batches the runs of one cell or candidate and corner in one
-       ngspice process, and the full sizing grid runs outside CI.
+       ngspice process, as ``etchloop.spice`` and the corner test do now. The
+       full sizing grid is to run outside CI.
      - CI's log of each step's minutes, which the Makefile's ``check`` target
        prints. The log is not compared with the budget automatically.
    * - 8
@@ -110,8 +113,8 @@ Design review
      - The tie cell as drawn (the Cells document, section Tie cell). The tie
        bench is not written.
 
-Second review of the plan
--------------------------
+Second review
+-------------
 
 .. list-table::
    :header-rows: 1
@@ -124,18 +127,19 @@ Second review of the plan
    * - 1
      - A DCVSL output's Liberty delay ignores the load on the other output,
        although each output rises only after the other has fallen.
-     - The characteriser characterises each output's arcs with the other
-       output at its published max_capacitance, and the block enforces that
-       limit.
+     - The characteriser is to characterise each output's arcs with the
+       other output at its published max_capacitance, and the block is to
+       hold that limit.
      - None yet. The characteriser is not built. Listed as
        ``characterisation:other_output_load``.
    * - 2
      - Nothing requires the cells to beat the kit's own cells on area, delay
        and energy.
-     - Each compared cell gets area, delay and energy limits below those of
-       its kit equivalent, as constraints of the sizing loop, gated in CI.
+     - Each compared cell is to get area, delay and energy limits below those
+       of its kit equivalent, as constraints of the sizing loop, gated in CI.
      - Partly. Sign-off measures the area of inv_1 as 5.8608 um2, against
-       5.86 um2 for the kit's inv_1, both three sites wide, and its goals check
-       holds the figure against 5.86 um2, which stands open as
-       ``etchloop:goals:etchloop_hv__inv_1.area_um2``. Delay and energy are not
-       built yet, listed as ``goals:delay_energy_against_kit``.
+       5.86 um2 for the kit's inv_1, both three sites wide. Its goals check
+       holds the figure to at most 5.86 um2, which it does not meet, and the
+       goal stands open as ``etchloop:goals:etchloop_hv__inv_1.area_um2``.
+       Delay and energy are not built yet, listed as
+       ``goals:delay_energy_against_kit``.

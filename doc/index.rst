@@ -26,5 +26,5 @@ review findings.
      - The process, voltage and temperature corners and how ngspice runs are
        made at them.
    * - Design review findings
-     - The findings of the design review and of the second review of the plan,
-       each with its fix and what covers it.
+     - The findings of the design review and of the second review, each with
+       its fix and what covers it.

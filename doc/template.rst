@@ -7,9 +7,9 @@ template is the module ``etchloop.template``. It fixes the row height, the site,
 the routing tracks, the rails, the wells, implants, HVI and HVNTM, the bulk
 ports and the boundary. The cell generators draw their devices and wiring inside
 it, and the tap cell draws its own variant of it. Every coordinate in this
-document is taken from that module, and every derivation names rules of the rule table
-(see the document Rule table) by their drawn value, the kit's value plus the
-published margin.
+document is taken from that module. Every derivation names rules of the Rule
+table document and gives their drawn values, which are the kit's values plus
+the published margins.
 
 Row and site
 ------------
@@ -66,8 +66,8 @@ The met1 tracks lie at y = 0.185, 0.555, 0.925, 1.295, 1.665, 2.035, 2.405,
 the offset is half a pitch, so rows flipped about either rail keep the same
 grid. The tracks at 0.185 and 3.885 um lie under the rails. The other nine, from
 0.555 to 3.515 um, are free, because a met1 wire on any of them keeps the drawn
-met1 spacing m1.2 (0.16 um) from the rail beside it. The vertical tracks stand at
-x = 0.24 um plus whole multiples of 0.48 um, so they map onto themselves when a
+met1 spacing m1.2 (0.16 um) from the rail beside it. The vertical tracks stand
+at x = 0.24 um plus whole multiples of 0.48 um, so they map onto themselves when a
 cell is flipped in x.
 
 Rails
@@ -76,11 +76,12 @@ Rails
 VGND runs along the lower edge of the cell, centred on y = 0, and VPWR along
 the upper edge, centred on y = 4.07 um. Each rail is met1, 0.48 um wide, over an
 li1 rail 0.25 um wide, and the two are stitched by one mcon (0.17 um square) on
-the li1 track of every site. The met1 rail reaches 0.24 um past the cell edge, so it
-coincides with the rail of the flipped row next to it and the two rows share it.
+the li1 track of every site. The met1 rail reaches 0.24 um past the cell edge,
+so it coincides with the rail of the flipped row next to it and the two rows
+share it.
 
-The rail meets its rules with room to spare. The li1 rail encloses each mcon by
-0.04 um (ct.4, 0.02 um), the met1 rail encloses it by 0.155 um (m1.4, 0.05 um,
+The rails meet their rules with room to spare. The li1 rail encloses each mcon
+by 0.04 um (ct.4, 0.02 um), the met1 rail encloses it by 0.155 um (m1.4, 0.05 um,
 and m1.5, 0.08 um), neighbouring mcons stand 0.31 um apart (ct.2, 0.21 um), and
 the li1 rail is wider than li.1 (0.19 um). The rails carry the met1 pins VGND
 and VPWR of every cell.
@@ -88,9 +89,10 @@ and VPWR of every cell.
 Vertical plan
 -------------
 
-The table lists the template from the bottom edge to the top edge. All layers
-run across the full width of the cell. The derivation gives the rule that fixes
-each edge and the other rules that the edge meets.
+The table lists the template from the bottom edge to the top edge. The wells,
+implants, HVI and HVNTM of a logic or fill cell run across its full width. The
+derivation gives the rule that fixes each edge and the other rules that the
+edge meets.
 
 .. list-table:: Vertical plan (um)
    :header-rows: 1
@@ -103,32 +105,34 @@ each edge and the other rules that the edge meets.
      - met1 -0.24 to 0.24, li1 -0.125 to 0.125
      - Centred on the lower edge, as in the section Rails.
    * - P tap (tap cell only)
-     - 0.16 to 0.45
-     - The tap is 0.29 um tall, one licon.1 (0.17 um) with licon.5a
-       (0.06 um) above and below it. Its lower edge at 0.16 um puts the P taps
-       of two tap cells mirrored about VGND 0.32 um apart, which meets
-       difftap.3 (0.29 um) and hvdifftap.15a (0.32 um).
+     - 0.175 to 0.465
+     - The lower edge is n/psd.5b (0.175 um) above VGND, so that the psdm,
+       which starts at y = 0, encloses the tap in a tap cell alone or at the
+       bottom of a block. The tap is 0.29 um tall, one licon.1 (0.17 um) with
+       licon.5a (0.06 um) above and below it. The P taps of two tap cells
+       mirrored about VGND stand 0.35 um apart, which meets difftap.3
+       (0.29 um) and hvdifftap.15a (0.32 um).
    * - psdm strip along VGND
-     - 0 to 0.625
+     - 0 to 0.64
      - The top is the P tap's top plus n/psd.5b (0.175 um). The strips of rows
-       mirrored about VGND merge into one strip 1.25 um tall. In a cell alone
-       the strip is 0.625 um tall, more than n/psd.1 (0.43 um).
+       mirrored about VGND merge into one strip 1.28 um tall. In a cell alone
+       the strip is 0.64 um tall, more than n/psd.1 (0.43 um).
    * - HVNTM strip
-     - 0.685 to 2.035
+     - 0.70 to 2.035
      - The bottom is the P tap's top plus hvntm.6a (0.235 um). The top is the
-       N band's top plus hvntm.3 (0.235 um). The strip is 1.35 um tall
+       N band's top plus hvntm.3 (0.235 um). The strip is 1.335 um tall
        (hvntm.1, 0.75 um). The strips of rows mirrored about VGND stand
-       1.37 um apart (hvntm.2, 0.75 um), and the strip stands 0.625 um below
+       1.40 um apart (hvntm.2, 0.75 um), and the strip stands 0.625 um below
        the P band (hvntm.5, 0.235 um).
    * - nsdm
-     - 0.625 to 2.28
+     - 0.64 to 2.28
      - Fills the space between the psdm strip and the implant edge.
    * - N band
-     - 0.92 to 1.80
+     - 0.935 to 1.80
      - The bottom is the HVNTM strip's bottom plus hvntm.3 (0.235 um). It also
        stands 0.47 um above the P tap (hvdifftap.15b, 0.39 um) and 0.295 um
        above the psdm strip (n/psd.5a, 0.175 um), and the N bands of rows
-       mirrored about VGND stand 1.84 um apart across a P tap
+       mirrored about VGND stand 1.87 um apart across a P tap
        (hvdifftap.25, 1.09 um). The top is the nwell edge less hvdifftap.18
        and hvdifftap.24 (0.48 um).
    * - Gate contact row
@@ -146,10 +150,10 @@ each edge and the other rules that the edge meets.
    * - nwell
      - 2.28 to 4.27
      - The edge is the N band's top plus hvdifftap.18 (0.48 um), and the P
-       band's bottom less hvdifftap.17 (0.38 um). The nwell runs 0.20 um past
-       the top edge, so that in a cell alone it encloses the P band by 0.55 um
-       above (hvdifftap.17, 0.38 um). Rows mirrored about VPWR share one nwell.
-       No logic or fill cell has any other nwell edge.
+       band's bottom less hvdifftap.17 (0.38 um). The nwell reaches 0.20 um
+       past the top edge, so that in a cell alone it encloses the P band by
+       0.55 um above (hvdifftap.17, 0.38 um). Rows mirrored about VPWR share
+       one nwell. No logic or fill cell has any other nwell edge.
    * - P band
      - 2.66 to 3.72
      - The bottom is the nwell edge plus hvdifftap.17 (0.38 um). The top is the
@@ -164,9 +168,9 @@ each edge and the other rules that the edge meets.
    * - HVI
      - -0.50 to 4.57
      - HVI covers the full width and reaches 0.50 um past the bottom and top
-       edges, 0.30 um further than the nwell, so that every nwell lies inside
-       HVI in a cell alone (hvnwell.9). The HVI of abutted and mirrored rows
-       overlaps into one region.
+       edges, 0.30 um further than the nwell at the top, so that every nwell
+       lies inside HVI in a cell alone (hvnwell.9). The HVI of abutted and
+       mirrored rows overlaps into one region.
 
 The N to P gap, from the N band's top to the P band's bottom, is 0.86 um, which
 is hvdifftap.18 and hvdifftap.17 together. The nwell edge and the implant edge
@@ -177,9 +181,9 @@ Devices in the bands
 
 An NMOS is drawn from the bottom of the N band upward, and a PMOS from the top
 of the P band downward. A device narrower than its band leaves the rest of the
-band empty, on the side of the gap. One finger can therefore be at most 0.88 um
-wide in the N band and 1.06 um wide in the P band, so W_N + W_P is at most
-1.94 um a finger. Wider devices use fingers.
+band empty, on the side of the gap. One finger can therefore be at most
+0.865 um wide in the N band and 1.06 um wide in the P band, so W_N + W_P is at
+most 1.925 um a finger. Wider devices use fingers.
 
 Every gate that needs a contact takes it in the gate contact row, where a poly
 column that crosses the gap carries a licon, its npc and an li1 pad. The gap
@@ -188,12 +192,15 @@ holds one such row, so a column carries at most one gate contact.
 Pins
 ----
 
-Signal pins are drawn on li1. A router reaches a pin with an mcon from a met1
-track, and the mcon needs the pin to cover it with the li1 enclosure ct.4
-(0.02 um), which is 0.105 um either side of the track. The template asks that
-each pin be reachable in this way from at least two free met1 tracks. An input
-on a gate contact is therefore stretched on li1 from the free track below the
-gate contact row to the one above it, from 1.93 to 2.51 um.
+Signal pins are drawn on li1. A router reaches a pin with an mcon, so the pin
+has to cover the mcon with the li1 enclosure ct.4 (0.02 um), which takes
+0.105 um of li1 either side of the mcon's centre. The template asks that each
+pin cover such an mcon on one of the vertical li1 tracks, and that it be
+reachable in this way from at least two free met1 tracks. The wiring of the
+cell generators widens a pin over its nearest li1 track and stretches it toward
+the middle of the row until it spans two free met1 tracks. The inverter's input
+A, on its gate contact, thus reaches from 1.56 to 2.415 um and spans the tracks
+at 1.665 and 2.035 um.
 
 Bulk ports
 ----------
@@ -221,10 +228,10 @@ and the HVNTM strip of every other cell, and the following.
      - Extent
      - Derivation
    * - P tap
-     - x 0.25 to 0.71, y 0.16 to 0.45
+     - x 0.25 to 0.71, y 0.175 to 0.465
      - In the psdm strip along VGND, below the HVNTM strip, as in the
        vertical plan. One licon, strapped on li1 to the VGND rail, ties VNB to
-       VGND. The tap stands 1.83 um from the nwell edge (hvdifftap.20,
+       VGND. The tap stands 1.815 um from the nwell edge (hvdifftap.20,
        0.48 um).
    * - psdm between the nwell edge and the island
      - y 2.28 to 2.71
@@ -238,7 +245,8 @@ and the HVNTM strip of every other cell, and the following.
      - x 0.25 to 0.71, y 2.885 to 3.465
      - Inside the island, which encloses it by n/psd.5b (0.175 um) above and
        below. One licon, strapped on li1 to the VPWR rail, ties VPB to VPWR.
-       The tap stands 0.605 um above the nwell edge (hvdifftap.19, 0.38 um).
+       The nwell encloses the tap by 0.605 um below it (hvdifftap.19,
+       0.38 um).
    * - nwell
      - x -0.25 to 1.21
      - Reaches 0.25 um past each side, so that the nwell encloses the N tap by
@@ -251,9 +259,9 @@ and the HVNTM strip of every other cell, and the following.
 Both taps are 0.46 um wide, a licon of 0.17 um with 0.145 um of tap on either
 side (licon.7, 0.14 um), and stand 0.25 um in from each side of the cell. They
 lie wholly inside the tap cell and clear of the bands of the rows above and
-below. Because the N tap sits in an island, a row mirrored about VPWR at any
-horizontal offset meets the same implant edges over the tap cell as over a
-logic cell.
+below. Because the N tap sits in an island, the psdm along VPWR is unbroken in
+every cell, and the psdm of a row mirrored about VPWR joins it across the rail
+at any horizontal offset.
 
 Cells alone
 -----------
@@ -261,11 +269,9 @@ Cells alone
 A few drawn values are met only in a row, where the neighbouring cells continue
 the layers. A one-site cell alone (``etchloop_hv__fill_1``) draws nwell, HVI and
 HVNTM 0.48 um wide, narrower than nwell.1 (0.89 um), hvi.1 (0.65 um) and hvntm.1
-(0.75 um). In a tap cell alone, or in one with no row below VGND, the psdm
-encloses the P tap by 0.16 um below it, against n/psd.5b (0.175 um, with a kit
-value of 0.125 um). ``tests/test_template.py`` asserts the template's edges
-against the drawn values of the rule table and records these four cases as
-expected failures. Sign-off's drc judges every row cell between two tap cells.
+(0.75 um). ``tests/test_template.py`` asserts the template's edges against the
+drawn values of the rule table and records these three cases as expected
+failures. Sign-off's drc judges every row cell between two tap cells.
 
 Test layouts
 ------------
@@ -273,7 +279,12 @@ Test layouts
 ``python3 -m etchloop.arrays`` places the built cells into four test layouts,
 each a flat GDS in ``build/tests``. Each row is placed either as drawn or flipped
 upside down in its place, and rows stack upward, so the rows of a layout meet
-mirrored about a shared rail.
+mirrored about a shared rail. The cells' own labels are dropped, and each rail
+line is labelled once on met1. Every VGND line is the net VGND, since the P
+taps join them through the substrate, and each VPWR line is a net of its own,
+named ``VPWR_`` and the number of the line, counted from 0 at the bottom. The
+same module writes a schematic of each layout into ``build/tests``, from each
+cell's topology and ``cells/sizes.toml``, with the supplies of its row.
 
 .. list-table:: Test layouts, rows numbered from the bottom and cells listed from the left
    :header-rows: 1
@@ -339,14 +350,15 @@ between tap cells. Sign-off's abutment check places every pair of row cells side
 by side in every flip, and above and below it sets each cell against itself and
 a sample of the others. The test layouts add fixed cases of several rows.
 
-The test layouts are judged by ``signoff run signoff/testrows.toml --only drc``,
-which ``make testrows`` runs after building the cells and the layouts, and
-which ``make check`` includes. The configuration lists the four layouts as cells
-that are not row cells, so drc judges each as a whole, with Magic's rules and
-the kit's KLayout deck. LVS of the test layouts is not run, because no schematic
-of an array is generated yet. The project's margin deck and the kit's full
-KLayout deck, which the architecture also plans for these layouts, are not
-written or run yet. All three are open items in ``signoff/pending``.
+The test layouts are judged by
+``signoff run signoff/testrows.toml --only drc,lvs``, which ``make testrows``
+runs after building the cells and the layouts, and which ``make check``
+includes. The configuration lists the four layouts as cells
+that are not row cells, each with its rail ports. Sign-off's drc judges each
+layout as a whole with Magic's rules and the kit's KLayout deck, and its LVS
+matches each layout against its schematic. The project's margin deck and the
+kit's full KLayout deck, which the architecture also plans for these layouts,
+are not written or run yet, and both are open items in ``signoff/pending``.
 
 Departures from the architecture's proposal
 -------------------------------------------
@@ -363,22 +375,23 @@ generated HVNTM bridged the N diffusions of mirrored rows diagonally across a
 tap window and left a piece 0.55 um wide, which broke hvntm.1 again.
 
 No two-site tap cell with an HVNTM window can serve both a fill_1 between two
-tap cells and two tap cells that abut. A fill_1 between two tap cells keeps only its own strip, 0.48 um wide, unless
-the tap cells carry strip beside their windows. Two abutting tap cells would
-then need a side piece of 0.375 um each, and a window of at least 0.75 um in a
-cell 0.96 um wide leaves too little room for that.
+tap cells and two tap cells that abut. A fill_1 between two tap cells keeps
+only its own strip, 0.48 um wide, unless the tap cells carry strip beside their
+windows. Two abutting tap cells then join two such side pieces into one, which
+needs 0.375 um from each, and a window of at least 0.75 um in a cell 0.96 um
+wide leaves too little room for that.
 
 The template therefore runs one HVNTM strip through every cell, the tap cell
 included. The strip starts above a psdm strip along VGND, in which the P tap
-sits, and the N band starts at 0.92 um. The strips of rows mirrored about VGND
-then stand 1.37 um apart (hvntm.2), and Magic's generated HVNTM does not bridge
+sits, and the N band starts at 0.935 um. The strips of rows mirrored about VGND
+then stand 1.40 um apart (hvntm.2), and Magic's generated HVNTM does not bridge
 across VGND. The cost is device height. W_N + W_P of one finger is at most
-1.94 um, against 2.31 um for the proposal with the same gap.
+1.925 um, against 2.31 um for the proposal with the same gap.
 
 The fix of the design review's finding 3 moves with this change. The
 architecture asked for the P tap at least 0.185 um plus margin above y = 0, for
 hvntm.6a against a strip that started there. No HVNTM now lies below the P tap.
-It sits 0.16 um above VGND, and hvntm.6a holds between its top and the HVNTM
+It sits 0.175 um above VGND, and hvntm.6a holds between its top and the HVNTM
 strip above it.
 
 The architecture also expected an N to P gap of about 1.2 um, unless the

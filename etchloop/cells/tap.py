@@ -42,14 +42,12 @@ def draw(canvas, sizes):
     template.wells(canvas, nwell_overhang=template.TAP_NWELL_OVERHANG, hvi_overhang=template.TAP_HVI_OVERHANG)
     around = rules.drawn("n/psd.5a")
     n = template.N_TAP
-    # the n tap sits in an nsdm island, so the psdm stripe along VPWR stays
-    # whole and rows mirrored at any offset meet plain edges
-    island = (template.snap(n[1] - around), template.snap(n[3] + around))
+    # the nsdm of the n tap joins the nsdm below it, so the psdm stripe along
+    # VPWR stays whole and rows mirrored at any offset meet plain edges
+    top = template.snap(n[3] + around)
     canvas.box("psdm", 0, 0, canvas.width, template.PSDM_STRIP)
-    canvas.box("nsdm", 0, template.PSDM_STRIP, canvas.width, template.IMPLANT_EDGE)
-    canvas.box("psdm", 0, template.IMPLANT_EDGE, canvas.width, island[0])
-    canvas.box("nsdm", 0, island[0], canvas.width, island[1])
-    canvas.box("psdm", 0, island[1], canvas.width, template.ROW)
+    canvas.box("nsdm", 0, template.PSDM_STRIP, canvas.width, top)
+    canvas.box("psdm", 0, top, canvas.width, template.ROW)
     tap(canvas, template.P_TAP, "VGND")
     tap(canvas, n, "VPWR")
     template.bulk_labels(canvas)
