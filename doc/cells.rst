@@ -214,8 +214,8 @@ not written yet, so the drop of HI and the rise of LO are not measured.
 Tap and fill cells
 ~~~~~~~~~~~~~~~~~~
 
-The tap cell holds a P tap in the psdm strip along VGND and an N tap in an nsdm
-island above the nwell edge, each strapped on li1 to its rail. It is the only
+The tap cell holds a P tap in the psdm strip along VGND and an N tap in nsdm
+above the nwell edge, each strapped on li1 to its rail. It is the only
 cell that ties the wells. Its layout is given in the Row template document,
 section Tap cell.
 
@@ -226,7 +226,7 @@ Known shortfall
 ---------------
 
 The inverter's diffusions lie 0.165 um from the cell's sides. Beside a tap
-cell, whose nsdm island around the N tap reaches its sides, the psdm therefore
+cell, whose nsdm around the N tap reaches its sides, the psdm therefore
 encloses the inverter's P diffusion by 0.165 um, less than n/psd.5a drawn
 (0.175 um) though more than the kit's 0.125 um. ``tests/test_cells.py`` records
 this as an expected failure.

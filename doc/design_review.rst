@@ -38,17 +38,17 @@ Design review
        VGND, so mirrored strips stand 1.40 um apart. The review's own fix failed
        sign-off's abutment check, as the Row template document, section
        Departures from the architecture's proposal, explains.
-     - Sign-off's abutment check, and the drc of the test layouts mirrored
-       about VGND and VPWR.
+     - Sign-off's abutment check, and the drc and LVS of the test layouts
+       mirrored about VGND and VPWR.
    * - 3
      - A P tap centred on VGND comes too close to the mirrored row's NMOS band
        (difftap.3 and hvdifftap.15b).
      - high
      - Both taps lie wholly inside the tap cell. The P tap sits in the psdm
-       strip 0.175 um above VGND, below the HVNTM strip, and the N tap in an
-       nsdm island above the nwell edge.
-     - Sign-off's abutment check, and the drc of the test layout with the tap
-       cell above and below logic cells. The routed block is not built yet.
+       strip 0.175 um above VGND, below the HVNTM strip, and the N tap in nsdm
+       above the nwell edge.
+     - Sign-off's abutment check, and the drc and LVS of the test layout with
+       the tap cell above and below logic cells. The routed block is not built yet.
    * - 4
      - Parallel sizing workers that share the GDS, schematic and netlist
        paths can score one candidate on another's netlist.

@@ -75,13 +75,13 @@ Rails
 
 VGND runs along the lower edge of the cell, centred on y = 0, and VPWR along
 the upper edge, centred on y = 4.07 um. Each rail is met1, 0.48 um wide, over an
-li1 rail 0.25 um wide, and the two are stitched by one mcon (0.17 um square) on
+li1 rail 0.24 um wide, and the two are stitched by one mcon (0.17 um square) on
 the li1 track of every site. The met1 rail reaches 0.24 um past the cell edge,
 so it coincides with the rail of the flipped row next to it and the two rows
 share it.
 
 The rails meet their rules with room to spare. The li1 rail encloses each mcon
-by 0.04 um (ct.4, 0.02 um), the met1 rail encloses it by 0.155 um (m1.4, 0.05 um,
+by 0.035 um (ct.4, 0.02 um), the met1 rail encloses it by 0.155 um (m1.4, 0.05 um,
 and m1.5, 0.08 um), neighbouring mcons stand 0.31 um apart (ct.2, 0.21 um), and
 the li1 rail is wider than li.1 (0.19 um). The rails carry the met1 pins VGND
 and VPWR of every cell.
@@ -102,7 +102,7 @@ edge meets.
      - y
      - Derivation
    * - VGND rail
-     - met1 -0.24 to 0.24, li1 -0.125 to 0.125
+     - met1 -0.24 to 0.24, li1 -0.12 to 0.12
      - Centred on the lower edge, as in the section Rails.
    * - P tap (tap cell only)
      - 0.175 to 0.465
@@ -125,7 +125,7 @@ edge meets.
        1.40 um apart (hvntm.2, 0.75 um), and the strip stands 0.625 um below
        the P band (hvntm.5, 0.235 um).
    * - nsdm
-     - 0.64 to 2.28
+     - 0.64 to 2.48
      - Fills the space between the psdm strip and the implant edge.
    * - N band
      - 0.935 to 1.80
@@ -144,9 +144,11 @@ edge meets.
        and leaves 0.195 um to the gates of each band (npc.4, 0.14 um). The row
        sits between the free met1 tracks at 2.035 and 2.405 um.
    * - nsdm and psdm edge
-     - 2.28
-     - Placed on the nwell edge. The nsdm then encloses the N band by 0.48 um
-       and the psdm encloses the P band by 0.38 um (n/psd.5a, 0.175 um).
+     - 2.48
+     - Placed 0.165 um above the gate contact row's licons, so that every poly
+       contact lies in nsdm and clear of psdm, and 0.18 um below the P band,
+       so that the psdm encloses the band by n/psd.5a (0.175 um). The nsdm
+       encloses the N band by 0.68 um.
    * - nwell
      - 2.28 to 4.27
      - The edge is the N band's top plus hvdifftap.18 (0.48 um), and the P
@@ -163,7 +165,7 @@ edge meets.
        apart (poly.2, 0.23 um), and the psdm encloses the band by 0.35 um in a
        cell alone (n/psd.5a, 0.175 um).
    * - VPWR rail
-     - met1 3.83 to 4.31, li1 3.945 to 4.195
+     - met1 3.83 to 4.31, li1 3.95 to 4.19
      - Centred on the upper edge, as in the section Rails.
    * - HVI
      - -0.50 to 4.57
@@ -173,8 +175,8 @@ edge meets.
        mirrored rows overlaps into one region.
 
 The N to P gap, from the N band's top to the P band's bottom, is 0.86 um, which
-is hvdifftap.18 and hvdifftap.17 together. The nwell edge and the implant edge
-both lie at 2.28 um.
+is hvdifftap.18 and hvdifftap.17 together. The nwell edge lies at 2.28 um and
+the implant edge 0.20 um above it, at 2.48 um.
 
 Devices in the bands
 --------------------
@@ -233,20 +235,20 @@ and the HVNTM strip of every other cell, and the following.
        vertical plan. One licon, strapped on li1 to the VGND rail, ties VNB to
        VGND. The tap stands 1.815 um from the nwell edge (hvdifftap.20,
        0.48 um).
-   * - psdm between the nwell edge and the island
-     - y 2.28 to 2.71
-     - One implant width, n/psd.1 (0.43 um), above the implant edge.
-   * - nsdm island
-     - y 2.71 to 3.64
-     - Reaches from 0.43 um above the implant edge to 0.43 um below the top
-       edge (n/psd.1), so that the psdm along VPWR runs whole through the tap
-       cell.
+   * - nsdm
+     - y 0.64 to 3.64
+     - The nsdm of the row continues up past the implant edge and the nwell
+       edge to the N tap's top plus n/psd.5b (0.175 um), so the tap cell has
+       no implant island.
+   * - psdm along VPWR
+     - y 3.64 to 4.07
+     - One implant width, n/psd.1 (0.43 um), so that the psdm along VPWR runs
+       whole through the tap cell.
    * - N tap
-     - x 0.25 to 0.71, y 2.885 to 3.465
-     - Inside the island, which encloses it by n/psd.5b (0.175 um) above and
-       below. One licon, strapped on li1 to the VPWR rail, ties VPB to VPWR.
-       The nwell encloses the tap by 0.605 um below it (hvdifftap.19,
-       0.38 um).
+     - x 0.25 to 0.71, y 2.66 to 3.465
+     - The lower edge is the nwell edge plus hvdifftap.19 (0.38 um), the upper
+       edge lies n/psd.5b (0.175 um) below the psdm along VPWR. Two licons,
+       strapped on li1 to the VPWR rail, tie VPB to VPWR.
    * - nwell
      - x -0.25 to 1.21
      - Reaches 0.25 um past each side, so that the nwell encloses the N tap by
@@ -259,9 +261,15 @@ and the HVNTM strip of every other cell, and the following.
 Both taps are 0.46 um wide, a licon of 0.17 um with 0.145 um of tap on either
 side (licon.7, 0.14 um), and stand 0.25 um in from each side of the cell. They
 lie wholly inside the tap cell and clear of the bands of the rows above and
-below. Because the N tap sits in an island, the psdm along VPWR is unbroken in
-every cell, and the psdm of a row mirrored about VPWR joins it across the rail
-at any horizontal offset.
+below. Because the psdm along VPWR is unbroken in every cell, the psdm of a row
+mirrored about VPWR joins it across the rail at any horizontal offset.
+
+The nsdm of the tap cell meets the psdm of its neighbours along its sides
+between the implant edge and 3.64 um. A neighbour's P diffusion that lies
+0.165 um from its own side, as the inverter's does, is therefore enclosed by
+psdm by 0.165 um there, which meets the kit's n/psd.5a (0.125 um) but not the
+drawn 0.175 um. ``tests/test_cells.py`` records this as an expected failure,
+and it is an open item in ``signoff/pending``.
 
 Cells alone
 -----------
@@ -386,7 +394,7 @@ included. The strip starts above a psdm strip along VGND, in which the P tap
 sits, and the N band starts at 0.935 um. The strips of rows mirrored about VGND
 then stand 1.40 um apart (hvntm.2), and Magic's generated HVNTM does not bridge
 across VGND. The cost is device height. W_N + W_P of one finger is at most
-1.925 um, against 2.31 um for the proposal with the same gap.
+1.925 um, against about 2.2 um in the architecture's proposal.
 
 The fix of the design review's finding 3 moves with this change. The
 architecture asked for the P tap at least 0.185 um plus margin above y = 0, for
