@@ -39,7 +39,9 @@ def met1_tracks():
 
 
 def free_met1_tracks():
-    return [y for y in met1_tracks() if RAIL_MET1_HALF + rules.drawn("m1.2") <= y - 0.07 and y + 0.07 <= ROW - RAIL_MET1_HALF - rules.drawn("m1.2")]
+    """Tracks on which a met1 wire of the drawn width keeps the drawn spacing from both rails."""
+    half, space = rules.drawn("m1.1") / 2, rules.drawn("m1.2")
+    return [y for y in met1_tracks() if RAIL_MET1_HALF + space <= y - half and y + half <= ROW - RAIL_MET1_HALF - space]
 
 
 def li1_tracks(width):

@@ -44,9 +44,7 @@ def _pin_shapes(cell, layer):
 
 
 def lef(name, module, cell):
-    width = round(cell.bbox().width() * DBU, 3)
-    boundary = _region(cell, "prboundary").bbox()
-    width = round(boundary.width() * DBU, 3)
+    width = round(_region(cell, "prboundary").bbox().width() * DBU, 3)
     kind = name.split("__", 1)[1].rsplit("_", 1)[0]
     pins = {}
     for layer in ("li1", "met1"):

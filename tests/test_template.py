@@ -20,6 +20,12 @@ def at_least(value, name, what):
     assert value >= need, f"{name}: {what} is {value:g} um, drawn rule {need:g} um"
 
 
+def apart_or_merged(gap, name, what):
+    gap = round(gap, 6)
+    need = rules.drawn(name)
+    assert gap <= 0 or gap >= need, f"{name}: {what} stand {gap:g} um apart, drawn rule {need:g} um or merged"
+
+
 def about_vgnd(y):
     return -y
 
@@ -117,9 +123,7 @@ def test_hvntm_to_p_tap():
     ("VPWR", about_vpwr(template.HVNTM_TOP) - template.HVNTM_TOP),
 ])
 def test_mirrored_hvntm(rail, gap):
-    gap = round(gap, 6)
-    need = rules.drawn("hvntm.2")
-    assert gap <= 0 or gap >= need, f"hvntm.2: HVNTM strips mirrored about {rail} stand {gap:g} um apart, drawn rule {need:g} um or merged"
+    apart_or_merged(gap, "hvntm.2", f"HVNTM strips mirrored about {rail}")
 
 
 @pytest.mark.parametrize("band, gap", [
@@ -166,9 +170,7 @@ def test_nwell_encloses_n_tap():
     ("VPWR", about_vpwr(template.NWELL_TOP) - template.NWELL_TOP),
 ])
 def test_mirrored_nwell(mirrored, gap):
-    gap = round(gap, 6)
-    need = rules.drawn("nwell.2a")
-    assert gap <= 0 or gap >= need, f"nwell.2a: nwells mirrored about {mirrored} stand {gap:g} um apart, drawn rule {need:g} um or merged"
+    apart_or_merged(gap, "nwell.2a", f"nwells mirrored about {mirrored}")
 
 
 def test_hvi_reaches_past_nwell():
