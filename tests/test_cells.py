@@ -93,11 +93,11 @@ def test_diffusion_clear_of_cell_sides(built, name):
         assert min(left, right) >= half - 1e-9, f"{name}: diffusion {min(left, right):.3f} um from a side, half of hvdifftap.15a is {half}"
 
 
-# found by reading the tap cell against its neighbours: the nsdm island around
-# the N tap reaches the tap cell's sides, so a neighbour's P diffusion that lies
+# found by reading the tap cell against its neighbours: the nsdm around the
+# N tap reaches the tap cell's sides, so a neighbour's P diffusion that lies
 # 0.165 um from its own side edge is enclosed by its psdm by only that much there
 @pytest.mark.xfail(strict=True, reason=(
-    "n/psd.5a: the N tap's nsdm island meets the tap cell's sides, and the inverter's P diffusion lies 0.165 um "
+    "n/psd.5a: the N tap's nsdm meets the tap cell's sides, and the inverter's P diffusion lies 0.165 um "
     "from its side, so psdm encloses it by 0.165 um there against 0.175 um drawn (0.125 um kit)"))
 def test_psdm_encloses_p_diffusion_beside_a_tap(built):
     nearest = {}

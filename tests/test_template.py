@@ -65,7 +65,7 @@ def merged(spans):
     return joined
 
 
-def island():
+def n_tap_nsdm():
     for low, high in TAP["nsdm"]:
         if low <= N_TAP_BOTTOM and N_TAP_TOP <= high:
             return low, high
@@ -260,11 +260,11 @@ def test_psdm_encloses_p_tap():
 
 
 def test_nsdm_encloses_n_tap():
-    low, high = island()
-    at_least(N_TAP_BOTTOM - low, "n/psd.5b", "nsdm island below the N tap")
-    at_least(high - N_TAP_TOP, "n/psd.5b", "nsdm island above the N tap")
-    at_least(N_TAP_LEFT, "n/psd.5b", "nsdm island left of the N tap")
-    at_least(TAP_WIDTH - N_TAP_RIGHT, "n/psd.5b", "nsdm island right of the N tap")
+    low, high = n_tap_nsdm()
+    at_least(N_TAP_BOTTOM - low, "n/psd.5b", "nsdm below the N tap")
+    at_least(high - N_TAP_TOP, "n/psd.5b", "nsdm above the N tap")
+    at_least(N_TAP_LEFT, "n/psd.5b", "nsdm left of the N tap")
+    at_least(TAP_WIDTH - N_TAP_RIGHT, "n/psd.5b", "nsdm right of the N tap")
 
 
 def test_gate_contact_to_bands():
