@@ -292,17 +292,12 @@ def test_doc_states_how_the_values_were_taken():
     assert "taken by reading each rule in the three files" in " ".join(text.split())
 
 
-# Spot checks against the kit's files, where the kit is installed.
-
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-TECH = PDK_ROOT / "sky130A/libs.tech"
-
-
-@pytest.mark.skipif(not (TECH / "klayout/drc/sky130A.lydrc").exists(), reason="kit not installed")
 def test_spot_check_against_the_kit_files():
-    magic = (TECH / "magic/sky130A.tech").read_text()
-    signoff = (TECH / "klayout/drc/sky130A_mr.drc").read_text()
-    full = (TECH / "klayout/drc/sky130A.lydrc").read_text()
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set, so the kit's rule files cannot be read"
+    tech = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech"
+    magic = (tech / "magic/sky130A.tech").read_text()
+    signoff = (tech / "klayout/drc/sky130A_mr.drc").read_text()
+    full = (tech / "klayout/drc/sky130A.lydrc").read_text()
     # hvdifftap.18 and .24: 0.43 in the full deck, in neither sign-off source.
     assert re.search(r'separation\(diff, 0\.43, euclidian\)\.output\("hvdifftap\.18"', full)
     assert re.search(r'separation\(nwell, 0\.43, euclidian\)\.output\("hvdifftap\.24"', full)
