@@ -46,7 +46,7 @@ MACRO etchloop_hv__tap_1
       RECT 0.000 -0.120 0.960 0.120 ;
       RECT 0.000 3.950 0.960 4.190 ;
       RECT 0.375 0.120 0.585 0.505 ;
-      RECT 0.375 2.700 0.585 3.950 ;
+      RECT 0.375 2.695 0.585 3.950 ;
   END
 END etchloop_hv__tap_1
 

@@ -32,7 +32,7 @@ def _count(w, enclosure):
     return max(1, int((w - 2 * enclosure + space + 1e-9) // (size + space)))
 
 
-def _column(w, enclosure):
+def licon_column(w, enclosure):
     """Centres of the licons stacked across a diffusion node of width w."""
     size, space = rules.drawn("licon.1"), rules.drawn("licon.2")
     count = _count(w, enclosure)
@@ -84,7 +84,7 @@ def plan(kind, w, l, fingers):
             centre = (x1 + x2) / 2
             across = inner
         device.regions.append((x1, x2, centre))
-        device.contacts.append([(centre, y) for y in _column(w, across)])
+        device.contacts.append([(centre, y) for y in licon_column(w, across)])
         x = x2
         if region < fingers:
             device.gates.append((x, x + l))
@@ -107,13 +107,18 @@ def draw(cell, layout, device, origin=(0.0, 0.0)):
     for x1, x2 in device.gates:
         box("poly", x1, -cap, x2, w + cap)
     half = rules.drawn("licon.1") / 2
-    side = rules.margin("li.5")
-    over = rules.drawn("li.5")
     for column in device.contacts:
         for x, y in column:
             box("licon1", x - half, y - half, x + half, y + half)
-        x = column[0][0]
-        box("li1", x - half - side, column[0][1] - half - over, x + half + side, column[-1][1] + half + over)
+        box("li1", *strap(column))
+
+
+def strap(column):
+    """The li1 over a column of licons: x1, y1, x2, y2."""
+    half = rules.drawn("licon.1") / 2
+    side, over = rules.margin("li.5"), rules.drawn("li.5")
+    x = column[0][0]
+    return (x - half - side, column[0][1] - half - over, x + half + side, column[-1][1] + half + over)
 
 
 def _snap(value):
@@ -186,11 +191,7 @@ class Placed:
 
     def strap(self, index):
         """The li1 strap over a node's licons: x1, y1, x2, y2."""
-        half = rules.drawn("licon.1") / 2
-        column = self.contacts(index)
-        side, over = rules.margin("li.5"), rules.drawn("li.5")
-        x = column[0][0]
-        return (x - half - side, column[0][1] - half - over, x + half + side, column[-1][1] + half + over)
+        return strap(self.contacts(index))
 
     @property
     def top(self):

@@ -1,4 +1,4 @@
-from etchloop import rules, template
+from etchloop import pcell, rules, template
 from etchloop.cells.wiring import li1
 
 NAMES = ["etchloop_hv__tap_1"]
@@ -17,24 +17,18 @@ def tap(canvas, box, rail):
     """A tap with a column of licons, strapped on li1 to its rail."""
     x1, y1, x2, y2 = box
     canvas.box("tap", x1, y1, x2, y2)
-    size, space = rules.drawn("licon.1"), rules.drawn("licon.2")
-    enclosure = rules.drawn("licon.5a")
-    if (x2 - x1 - size) / 2 < rules.drawn("licon.7"):
+    half = rules.drawn("licon.1") / 2
+    if (x2 - x1) / 2 - half < rules.drawn("licon.7"):
         raise ValueError("a tap must enclose its licons by licon.7 across its width")
-    count = max(1, int((y2 - y1 - 2 * enclosure + space + 1e-9) // (size + space)))
-    span = count * size + (count - 1) * space
     x = (x1 + x2) / 2
-    half = size / 2
-    bottom = y1 + (y2 - y1 - span) / 2
-    for k in range(count):
-        y = bottom + k * (size + space)
-        canvas.box("licon1", template.snap(x - half), template.snap(y), template.snap(x + half), template.snap(y + size))
-    over = rules.drawn("li.5")
-    side = rules.margin("li.5")
+    column = [(x, y1 + y) for y in pcell.licon_column(y2 - y1, rules.drawn("licon.5a"))]
+    for cx, cy in column:
+        canvas.box("licon1", template.snap(cx - half), template.snap(cy - half), template.snap(cx + half), template.snap(cy + half))
+    left, bottom, right, top = pcell.strap(column)
     if rail == "VGND":
-        li1(canvas, x - half - side, 0, x + half + side, bottom + span + over)
+        li1(canvas, left, 0, right, top)
     else:
-        li1(canvas, x - half - side, bottom - over, x + half + side, template.ROW)
+        li1(canvas, left, bottom, right, template.ROW)
 
 
 def draw(canvas, sizes):
