@@ -26,10 +26,16 @@ arrays: cells
 library: cells arrays
 
 extract: cells
+	rm -rf build/extracted
 	$(SIGNOFF) extract signoff/etchloop.toml
 
-check-devices: extract
-	$(PY) -m etchloop.checks.devices
+# a cell whose extraction fails is reported missing by the device check, so
+# the other cells are still checked, and the target fails if either step does
+check-devices: cells
+	rm -rf build/extracted
+	$(SIGNOFF) extract signoff/etchloop.toml; extracted=$$?; \
+	$(PY) -m etchloop.checks.devices; checked=$$?; \
+	exit $$(( extracted || checked ))
 
 test: install
 	$(PY) -m pytest -q tests

@@ -49,7 +49,7 @@ def _snap_down(value):
     return round(int(round(value / 0.005, 6)) * 0.005, 3)
 
 
-def plan(kind, w, l, fingers):
+def plan(kind, w, l, fingers, bare=()):
     if kind not in MODELS:
         raise ValueError(f"unknown device kind {kind!r}")
     if fingers < 1:
@@ -84,7 +84,8 @@ def plan(kind, w, l, fingers):
             centre = (x1 + x2) / 2
             across = inner
         device.regions.append((x1, x2, centre))
-        device.contacts.append([(centre, y) for y in licon_column(w, across)])
+        # a bare region takes its contacts from the diffusion it is merged with
+        device.contacts.append([] if region in bare else [(centre, y) for y in licon_column(w, across)])
         x = x2
         if region < fingers:
             device.gates.append((x, x + l))
@@ -107,7 +108,7 @@ def draw(cell, layout, device, origin=(0.0, 0.0)):
     for x1, x2 in device.gates:
         box("poly", x1, -cap, x2, w + cap)
     half = rules.drawn("licon.1") / 2
-    for column in device.contacts:
+    for column in filter(None, device.contacts):
         for x, y in column:
             box("licon1", x - half, y - half, x + half, y + half)
         box("li1", *strap(column))
@@ -134,6 +135,7 @@ class Fet(db.PCellDeclarationHelper):
         self.param("w", self.TypeDouble, "width of one finger (um)", default=0.75)
         self.param("l", self.TypeDouble, "gate length (um)", default=0.5)
         self.param("fingers", self.TypeInt, "fingers", default=1)
+        self.param("bare", self.TypeString, "regions drawn without contacts, as comma-separated indices", default="")
 
     def display_text_impl(self):
         return f"{MODELS.get(self.kind, self.kind)} w={self.w} l={self.l} nf={self.fingers}"
@@ -143,7 +145,7 @@ class Fet(db.PCellDeclarationHelper):
             raise ValueError("thick-oxide gates are at least 0.5 um long")
 
     def produce_impl(self):
-        draw(self.cell, self.layout, plan(self.kind, self.w, self.l, self.fingers))
+        draw(self.cell, self.layout, plan(self.kind, self.w, self.l, self.fingers, regions(self.bare)))
 
 
 class Devices(db.Library):
@@ -163,12 +165,17 @@ def library():
     return _library
 
 
-def place(canvas, kind, w, l, fingers, x, y):
+def regions(text):
+    return tuple(int(word) for word in text.split(",") if word.strip())
+
+
+def place(canvas, kind, w, l, fingers, x, y, bare=()):
     """Instantiate the PCell with its diffusion's lower left corner at (x, y)."""
     lib = library()
-    variant = canvas.layout.add_pcell_variant(lib, lib.layout().pcell_id("fet"), {"kind": kind, "w": w, "l": l, "fingers": fingers})
+    parameters = {"kind": kind, "w": w, "l": l, "fingers": fingers, "bare": ",".join(str(region) for region in bare)}
+    variant = canvas.layout.add_pcell_variant(lib, lib.layout().pcell_id("fet"), parameters)
     canvas.cell.insert(db.CellInstArray(variant, db.Trans(nm(_snap(x)), nm(_snap(y)))))
-    device = plan(kind, w, l, fingers)
+    device = plan(kind, w, l, fingers, bare)
     return Placed(device, x, y)
 
 

@@ -125,8 +125,16 @@ def verilog(name, module):
     body += [f"  input {pin};" for pin in module.INPUTS]
     body += [f"  output {pin};" for pin in module.OUTPUTS]
     body += [f"  inout {pin};" for pin in SUPPLIES]
+    pairs = getattr(module, "PAIRS", [])
+    if pairs:
+        # a settled pair that is not complementary drives both outputs to x,
+        # so a miswired rail cannot pass a logic simulation of a block
+        body.append(f"  wire complementary = {' & '.join(f'({true} ^ {false})' for true, false in pairs)};")
     for output, expression in module.FUNCTIONS.items():
-        body.append(f"  assign {output} = {_verilog_expression(expression)};")
+        value = _verilog_expression(expression)
+        if pairs:
+            value = f"complementary ? {value} : 1'bx"
+        body.append(f"  assign {output} = {value};")
     body += ["endmodule", ""]
     return "\n".join(header + body)
 

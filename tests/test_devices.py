@@ -8,12 +8,15 @@ from etchloop.checks import devices
 CASES = Path(__file__).resolve().parent / "cases" / "devices"
 INV = "etchloop_hv__inv_1"
 TIE = "etchloop_hv__tie_1"
+DAND2 = "etchloop_hv__dand2_1"
+DXOR2 = "etchloop_hv__dxor2_1"
 
 SIZES = "cells/sizes.toml"
 INV_NETLIST = f"build/extracted/{INV}.spice"
 TIE_NETLIST = f"build/extracted/{TIE}.spice"
 INV_MANIFEST = f"build/cells/{INV}.devices.json"
 TIE_MANIFEST = f"build/cells/{TIE}.devices.json"
+DCVSL = [f"build/{folder}/{cell}.{suffix}" for cell in (DAND2, DXOR2) for folder, suffix in (("extracted", "spice"), ("cells", "devices.json"))]
 
 INV_N = "X0 Y A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 ad=0.22875 pd=2.11 as=0.22875 ps=2.11 w=0.75 l=0.5"
 INV_P = "X1 Y A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 ad=0.32025 pd=2.71 as=0.32025 ps=2.71 w=1.05 l=0.5"
@@ -23,7 +26,7 @@ TIE_DRIVE = "X2 VPWR hi_gate HI VPB sky130_fd_pr__pfet_g5v0d10v5 ad=0.21125 pd=1
 
 def root(tmp_path, edits=()):
     """The clean case laid out as a project root, with each (file, old, new) edit made once."""
-    for name in (SIZES, INV_NETLIST, TIE_NETLIST, INV_MANIFEST, TIE_MANIFEST):
+    for name in (SIZES, INV_NETLIST, TIE_NETLIST, INV_MANIFEST, TIE_MANIFEST, *DCVSL):
         path = tmp_path / name
         path.parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(CASES / Path(name).name, path)
@@ -46,6 +49,8 @@ def test_clean_case_passes_every_cell_with_devices(tmp_path, capsys):
     code, out = run(capsys, root(tmp_path))
     assert code == 0
     assert out.splitlines() == [
+        f"{DAND2}: ok, 10 devices in 10 fingers matched",
+        f"{DXOR2}: ok, 12 devices in 12 fingers matched",
         f"{INV}: ok, 2 devices in 2 fingers matched",
         f"{TIE}: ok, 4 devices in 5 fingers matched",
     ]
@@ -69,9 +74,9 @@ def test_clean_case_passes_every_cell_with_devices(tmp_path, capsys):
 def test_model_range_limits(tmp_path, capsys, size, value, passes):
     # the same size in sizes and netlist, so range is the only fault
     if size == "l":
-        edits = [(SIZES, "n = {w = 0.75, l = 0.5}", f"n = {{w = 0.75, l = {value}}}"), (INV_NETLIST, "w=0.75 l=0.5", f"w=0.75 l={value}")]
+        edits = [(SIZES, "\nn = {w = 0.75, l = 0.5}", f"\nn = {{w = 0.75, l = {value}}}"), (INV_NETLIST, "w=0.75 l=0.5", f"w=0.75 l={value}")]
     else:
-        edits = [(SIZES, "p = {w = 1.05, l = 0.5}", f"p = {{w = {value}, l = 0.5}}"), (INV_NETLIST, "w=1.05 l=0.5", f"w={value} l=0.5")]
+        edits = [(SIZES, "\np = {w = 1.05, l = 0.5}", f"\np = {{w = {value}, l = 0.5}}"), (INV_NETLIST, "w=1.05 l=0.5", f"w={value} l=0.5")]
     code, out = run(capsys, root(tmp_path, edits), INV)
     if passes:
         assert code == 0, out
@@ -84,7 +89,7 @@ def test_model_range_limits(tmp_path, capsys, size, value, passes):
 
 
 def test_size_out_of_range_in_sizes_alone_fails(tmp_path, capsys):
-    code, out = run(capsys, root(tmp_path, [(SIZES, "n = {w = 0.75, l = 0.5}", "n = {w = 0.415, l = 0.5}")]), INV)
+    code, out = run(capsys, root(tmp_path, [(SIZES, "\nn = {w = 0.75, l = 0.5}", "\nn = {w = 0.415, l = 0.5}")]), INV)
     assert code == 1
     assert "out of range: n asks W 0.415 um" in out
     assert "W off: X0 has W 0.75 um, n asks 0.415 um" in out
@@ -107,7 +112,7 @@ def test_size_out_of_range_in_sizes_alone_fails(tmp_path, capsys):
         (INV, [(INV_NETLIST, INV_P, INV_P.replace("l=0.5", "l=0.495"))], "L off: X1 has L 0.495 um, p asks 0.5 um"),
         (INV, [(INV_NETLIST, INV_N, INV_N.replace("Y A VGND", "Y Y VGND"))], "missing n"),
         (INV, [(INV_NETLIST, INV_N, INV_N.replace("Y A VGND", "Y A VPWR"))], "extra X0"),
-        (INV, [(SIZES, "n = {w = 0.75, l = 0.5}", "n = {w = 0.75, l = 0.5, fingers = 2}")], "missing n"),
+        (INV, [(SIZES, "\nn = {w = 0.75, l = 0.5}", "\nn = {w = 0.75, l = 0.5, fingers = 2}")], "missing n"),
     ],
     ids=["dropped", "dropped finger", "added", "type swapped", "W up one step", "W down one step", "W 1 nm off",
          "W off in one finger", "L up one step", "L down one step", "gate net", "source net", "fingers asked"],
@@ -241,5 +246,5 @@ def test_one_failing_cell_fails_the_run_and_the_other_still_reports(tmp_path, ca
     code, out = run(capsys, root(tmp_path, [(INV_NETLIST, INV_P + "\n", "")]))
     assert code == 1
     lines = out.splitlines()
-    assert lines[0].startswith(f"{INV}: FAIL, ")
-    assert lines[1] == f"{TIE}: ok, 4 devices in 5 fingers matched"
+    assert lines[2].startswith(f"{INV}: FAIL, ")
+    assert lines[3] == f"{TIE}: ok, 4 devices in 5 fingers matched"

@@ -16,10 +16,10 @@ SUPPLIES = ["VGND", "VNB", "VPB", "VPWR"]
 
 
 def cell_modules():
-    from etchloop.cells import fill, inv, tap, tie
+    from etchloop.cells import dand2, dxor2, fill, inv, tap, tie
 
     found = {}
-    for module in (inv, tie, tap, fill):
+    for module in (inv, dand2, dxor2, tie, tap, fill):
         for name in module.NAMES:
             found[name] = module
     return found

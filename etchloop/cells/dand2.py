@@ -1,4 +1,6 @@
+from etchloop import pcell, rules, template
 from etchloop.cells import Device, dcvsl
+from etchloop.cells.wiring import li1, met1_wire, reach_box, strap_to_rail
 
 NAMES = ["etchloop_hv__dand2_1"]
 INPUTS = dcvsl.INPUTS
@@ -6,6 +8,16 @@ OUTPUTS = dcvsl.OUTPUTS
 PAIRS = dcvsl.PAIRS
 FUNCTIONS = {"X": "A&B", "X_N": "!(A&B)"}
 SITES = 15
+
+# the tree strip, left to right: VGND, B_N, node_x_n, A_N, VGND, B, stack, A, node_x
+FINGERS = ["x_n_b", "x_n_a", "x_b", "x_a"]
+GATES = ["B_N", "A_N", "B", "A"]
+# side of its gate on which each input pin meets its li1 track, away from the risers
+SIDES = [-1, +1, +1, -1]
+TRACK = 3.515
+# diffusion 0.025 um further in from the sides than half of hvdifftap.15a,
+# which brings each input pin's li1 track clear of the risers beside it
+EDGE = 0.185
 
 
 def topology(name):
@@ -17,3 +29,42 @@ def topology(name):
         Device("x_n_a", "n", drain="node_x_n", gate="A_N", source="VGND", bulk="VNB", size="tree"),
         Device("x_n_b", "n", drain="node_x_n", gate="B_N", source="VGND", bulk="VNB", size="tree"),
     ] + dcvsl.stage()
+
+
+def draw(canvas, sizes):
+    tree = sizes["tree"]
+    reach = dcvsl.reach(sizes)
+
+    # X_N half, the tree and the X half, left to right
+    left, manifest = dcvsl.half(canvas, sizes, EDGE + dcvsl.end_length(sizes), "X_N", +1, "load_x")
+    strip = pcell.plan("n", tree["w"], tree["l"], 4)
+    x = template.snap(left.gate[1] + reach - strip.gates[0][0])
+    nfet = pcell.place(canvas, "n", tree["w"], tree["l"], 4, x, template.N_BAND[0])
+    right, more = dcvsl.half(canvas, sizes, template.snap(nfet.gate(3)[1] + reach), "X", -1, "load_x_n")
+    manifest += more + dcvsl.tree_fingers(nfet, FINGERS)
+    pins = {name: dcvsl.input_pin(canvas, nfet, finger, name, side) for finger, (name, side) in enumerate(zip(GATES, SIDES))}
+
+    # tree regions: VGND, node_x_n, VGND, stack, node_x
+    strap_to_rail(canvas, nfet, 0, "VGND")
+    strap_to_rail(canvas, nfet, 2, "VGND")
+    space, width = rules.drawn("li.3"), rules.drawn("li.1")
+    channel = template.snap(pins["B_N"][3] + space)
+
+    # node_x_n: up from the tree into a channel over it, across to the X half's load drain and back down to the X_N gate
+    riser = nfet.strap(1)
+    li1(canvas, riser[0], riser[1], riser[2], channel + width)
+    drain = right.load_drain
+    li1(canvas, drain[0], channel, drain[2], drain[3])
+    descent = template.snap(pins["B_N"][0] - space)
+    li1(canvas, descent - width, channel, drain[2], channel + width)
+    li1(canvas, descent - width, left.pad[1], descent, channel + width)
+    li1(canvas, left.pad[0], left.pad[1], descent, left.pad[3])
+
+    # node_x: along the gate contact row to the X gate, then on met1 to the X_N half's load drain
+    riser = nfet.strap(4)
+    li1(canvas, riser[0], riser[1], riser[2], right.pad[3])
+    li1(canvas, riser[0], right.pad[1], right.pad[2], right.pad[3])
+    landing = reach_box(right.column, TRACK)
+    li1(canvas, right.pad[0], right.pad[1], right.pad[2], landing[3])
+    met1_wire(canvas, right.column, left.load_contact, TRACK)
+    return manifest

@@ -1,11 +1,22 @@
+from etchloop import pcell, rules, template
 from etchloop.cells import Device, dcvsl
+from etchloop.cells.wiring import li1, mcon, met1_wire, reach_box, strap_to_rail
 
 NAMES = ["etchloop_hv__dxor2_1"]
 INPUTS = dcvsl.INPUTS
 OUTPUTS = dcvsl.OUTPUTS
 PAIRS = dcvsl.PAIRS
 FUNCTIONS = {"X": "A^B", "X_N": "!(A^B)"}
-SITES = 22
+SITES = 20
+
+# two tree strips, left to right:
+#   VGND, A, leg_a, B_N, node_x, B, leg_a_n | leg_a, B, node_x_n, B_N, leg_a_n, A_N, VGND
+FIRST = ["base_a", "x_b_n", "x_b"]
+SECOND = ["x_n_b", "x_n_b_n", "base_a_n"]
+EDGE = 0.185
+NODE_X = 2.775
+NODE_X_N = 3.515
+LEG = 0.925
 
 
 def topology(name):
@@ -19,3 +30,66 @@ def topology(name):
         Device("x_n_b", "n", drain="node_x_n", gate="B", source="leg_a", bulk="VNB", size="tree"),
         Device("x_n_b_n", "n", drain="node_x_n", gate="B_N", source="leg_a_n", bulk="VNB", size="tree"),
     ] + dcvsl.stage()
+
+
+def draw(canvas, sizes):
+    tree = sizes["tree"]
+    reach = dcvsl.reach(sizes)
+    space, width = rules.drawn("poly.2"), rules.drawn("poly.1a")
+
+    # X_N half, two tree strips and the X half
+    left, manifest = dcvsl.half(canvas, sizes, EDGE + dcvsl.end_length(sizes), "X_N", +1, "load_x")
+    strip = pcell.plan("n", tree["w"], tree["l"], 3)
+    # the first gate contact also keeps li.3 from the X_N half's load drain,
+    # which reaches down to the node_x track
+    clear = left.load_drain[2] + rules.drawn("li.3") + rules.drawn("licon.1") / 2 + rules.margin("li.5") - tree["l"] / 2
+    x = template.snap(max(left.gate[1] + reach, clear) - strip.gates[0][0])
+    first = pcell.place(canvas, "n", tree["w"], tree["l"], 3, x, template.N_BAND[0])
+    second = pcell.place(canvas, "n", tree["w"], tree["l"], 3, template.snap(first.right + rules.drawn("hvdifftap.15a")), template.N_BAND[0])
+    right, more = dcvsl.half(canvas, sizes, template.snap(second.gate(2)[1] + reach), "X", -1, "load_x_n")
+    manifest += more + dcvsl.tree_fingers(first, FIRST) + dcvsl.tree_fingers(second, SECOND)
+
+    # inputs, one contact each
+    dcvsl.input_pin(canvas, first, 0, "A", +1)
+    dcvsl.input_pin(canvas, second, 2, "A_N", +1)
+    dcvsl.input_pin(canvas, first, 1, "B_N", -1)
+    dcvsl.input_pin(canvas, first, 2, "B", +1)
+
+    # second B gate, joined to the first across the break at the contact's height
+    top = dcvsl.pad_top()
+    dcvsl.column(canvas, second, 0, top)
+    canvas.box("poly", first.gate(2)[1], template.snap(2 * template.GATE_ROW - top), second.gate(0)[0], top)
+
+    # second B_N gate, bridged over both B contacts
+    bar = template.snap(top + space)
+    for placed in (first, second):
+        dcvsl.column(canvas, placed, 1, bar + width)
+    canvas.box("poly", first.gate(1)[0], bar, second.gate(1)[1], bar + width)
+
+    strap_to_rail(canvas, first, 0, "VGND")
+    strap_to_rail(canvas, second, 3, "VGND")
+
+    # leg_a on li1 under the tree, leg_a_n on met1
+    low = rules.drawn("li.3") + template.RAIL_LI1_HALF
+    for placed, region in ((first, 1), (second, 0)):
+        strap = placed.strap(region)
+        li1(canvas, strap[0], template.snap(low), strap[2], strap[3])
+    li1(canvas, first.strap(1)[0], template.snap(low), second.strap(0)[2], template.snap(low + rules.drawn("li.1")))
+    for placed, region in ((first, 3), (second, 2)):
+        strap = placed.strap(region)
+        li1(canvas, strap[0], reach_box(0, LEG)[1], strap[2], strap[3])
+    met1_wire(canvas, first.contacts(3)[0][0], second.contacts(2)[0][0], LEG)
+
+    # node_x and node_x_n on met1 above the gate contact row
+    for placed, region, track in ((first, 2, NODE_X), (second, 1, NODE_X_N)):
+        strap = placed.strap(region)
+        li1(canvas, strap[0], strap[1], strap[2], reach_box(0, track)[3])
+    for half, track in ((right, NODE_X), (left, NODE_X_N)):
+        li1(canvas, half.pad[0], half.pad[1], half.pad[2], reach_box(0, track)[3])
+    drain = left.load_drain
+    li1(canvas, drain[0], reach_box(0, NODE_X)[1], drain[2], drain[3])
+    met1_wire(canvas, left.load_contact, right.column, NODE_X)
+    mcon(canvas, first.contacts(2)[0][0], NODE_X)
+    met1_wire(canvas, left.column, right.load_contact, NODE_X_N)
+    mcon(canvas, second.contacts(1)[0][0], NODE_X_N)
+    return manifest

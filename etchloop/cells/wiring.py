@@ -63,3 +63,35 @@ def pin(canvas, box, name, toward):
 
 def pin_strap(canvas, placed, region, name, toward):
     return pin(canvas, placed.strap(region), name, toward)
+
+
+def mcon(canvas, x, y):
+    """A mcon centred on (x, y), with the li1 under it enclosed by ct.4."""
+    half = rules.drawn("ct.1") / 2
+    canvas.box("mcon", template.snap(x - half), template.snap(y - half), template.snap(x + half), template.snap(y + half))
+    li1(canvas, *reach_box(x, y))
+
+
+def reach_box(x, y):
+    half = rules.drawn("ct.1") / 2 + rules.drawn("ct.4")
+    return x - half, y - half, x + half, y + half
+
+
+def met1_wire(canvas, x1, x2, track):
+    """A met1 wire along a horizontal track between two mcons centred at x1 and x2."""
+    half = rules.drawn("ct.1") / 2
+    across, along = half + rules.drawn("m1.4"), half + rules.drawn("m1.5")
+    left, right = sorted((x1, x2))
+    for x in (x1, x2):
+        mcon(canvas, x, track)
+    canvas.box("met1", template.snap(left - along), template.snap(track - across), template.snap(right + along), template.snap(track + across))
+
+
+def gap_pin(canvas, pad, track, name):
+    """An input pin in the gate contact row, over the li1 track at x = track, reached from the two met1 tracks of the gap."""
+    x1, y1, x2, y2 = pad
+    low, high = sorted(t for t in template.free_met1_tracks() if template.N_BAND[1] < t < template.P_BAND[0])
+    half = rules.drawn("ct.1") / 2 + rules.drawn("ct.4")
+    box = (min(x1, track - half), min(y1, low - half), max(x2, track + half), max(y2, high + half))
+    li1(canvas, *box, pin=name)
+    return box
