@@ -3,7 +3,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 SIGNOFF := signoff
 
-.PHONY: all library install cells views arrays extract check-devices test signoff testrows pending check clean
+.PHONY: all library install cells views arrays extract check-devices test signoff testrows pending check study clean
 
 all: library
 
@@ -37,7 +37,7 @@ check-devices: cells
 	$(PY) -m etchloop.checks.devices; checked=$$?; \
 	exit $$(( extracted || checked ))
 
-test: install
+test: library
 	$(PY) -m pytest -q tests
 
 testrows: arrays
@@ -45,6 +45,10 @@ testrows: arrays
 
 signoff: library
 	$(SIGNOFF) run signoff/etchloop.toml
+
+# the short sizing study of the DCVSL cells, recorded in doc/cells.rst; not run by CI
+study: install
+	$(PY) -m etchloop.study --workers 2
 
 pending:
 	@echo "open items (signoff/pending):"
