@@ -12,18 +12,20 @@ from etchloop.layers import DBU, LAYERS, nm
 TAP = "etchloop_hv__tap_1"
 INV = "etchloop_hv__inv_1"
 TIE = "etchloop_hv__tie_1"
+AND2 = "etchloop_hv__dand2_1"
+XOR2 = "etchloop_hv__dxor2_1"
 FILL = "etchloop_hv__fill_{}"
 
 # each row is (flip about its own lower edge, cells left to right); rows stack upward
 # and alternate in flip, so neighbours meet mirrored about a shared rail
 LAYOUTS = {
     "etchloop_hv__test_mirror_vgnd": [
-        (True, [TAP, INV, TIE, FILL.format(2), INV, TAP]),
-        (False, [TAP, TIE, INV, FILL.format(1), INV, TAP]),
+        (True, [TAP, INV, TIE, FILL.format(2), INV, AND2, XOR2, TAP]),
+        (False, [TAP, TIE, XOR2, INV, FILL.format(1), AND2, INV, TAP]),
     ],
     "etchloop_hv__test_mirror_vpwr": [
-        (False, [TAP, INV, TIE, FILL.format(2), INV, TAP]),
-        (True, [TAP, TIE, INV, FILL.format(1), INV, TAP]),
+        (False, [TAP, INV, TIE, FILL.format(2), INV, AND2, XOR2, TAP]),
+        (True, [TAP, TIE, XOR2, INV, FILL.format(1), AND2, INV, TAP]),
     ],
     "etchloop_hv__test_tap_above_below": [
         (False, [TAP, INV, FILL.format(1), TAP, FILL.format(1), TIE, INV, TAP]),
