@@ -2,8 +2,8 @@ Cells
 =====
 
 This document describes the cells of the ``etchloop_hv`` library that are built
-so far. They are the release 1 central cells other than the two DCVSL cells,
-namely the static inverter, the tie cell, the tap cell and four fill cells.
+so far, which are the release 1 central cells. They are the DCVSL AND2 and
+XOR2, the static inverter, the tie cell, the tap cell and four fill cells.
 Each is drawn from source by ``python3 -m etchloop.build`` on the row template
 (see the document Row template), with the device sizes of ``cells/sizes.toml``.
 
@@ -22,6 +22,30 @@ VPB, the nwell, and VNB, the substrate.
      - Signal port
      - Direction
      - Function
+   * - ``etchloop_hv__dand2_1``
+     - A, A_N, B, B_N
+     - input
+     - two complementary pairs
+   * -
+     - X
+     - output
+     - X = A & B
+   * -
+     - X_N
+     - output
+     - X_N = !(A & B)
+   * - ``etchloop_hv__dxor2_1``
+     - A, A_N, B, B_N
+     - input
+     - two complementary pairs
+   * -
+     - X
+     - output
+     - X = A ^ B
+   * -
+     - X_N
+     - output
+     - X_N = !(A ^ B)
    * - ``etchloop_hv__inv_1``
      - A
      - input
@@ -50,8 +74,14 @@ VPB, the nwell, and VNB, the substrate.
 The signal pins are on li1, and the supply pins VPWR and VGND on met1. Each
 signal pin covers an mcon on one of the vertical li1 tracks and spans at least
 two free met1 tracks, as the row template asks, and ``tests/test_cells.py``
-asserts both for every pin. The LEF class is CORE for the inverter and the tie
-cell, CORE WELLTAP for the tap cell and CORE SPACER for the fill cells.
+asserts both for every pin. The LEF class is CORE for the DCVSL cells, the
+inverter and the tie cell, CORE WELLTAP for the tap cell and CORE SPACER for
+the fill cells.
+
+The inputs of a DCVSL cell are legal only as complementary pairs, A_N = !A and
+B_N = !B, and sign-off is told so with ``legal = "(A ^ A_N) & (B ^ B_N)"``.
+The Verilog model drives both outputs to x whenever a settled pair is not
+complementary, so a miswired rail cannot pass a logic simulation of a block.
 
 Size
 ----
@@ -66,6 +96,14 @@ A cell is a whole number of 0.48 um sites wide and 4.07 um tall.
      - Sites
      - Width (um)
      - Area (um2)
+   * - ``etchloop_hv__dand2_1``
+     - 15
+     - 7.20
+     - 29.304
+   * - ``etchloop_hv__dxor2_1``
+     - 20
+     - 9.60
+     - 39.072
    * - ``etchloop_hv__inv_1``
      - 3
      - 1.44
@@ -95,9 +133,35 @@ A cell is a whole number of 0.48 um sites wide and 4.07 um tall.
      - 3.84
      - 15.6288
 
-Sign-off measures the area of each cell as the figure ``CELL.area_um2``. The
-inverter takes three sites, as the kit's own thick-oxide ``inv_1`` does, whose
-Liberty area is 5.86 um2.
+Sign-off measures the area of each cell as the figure ``CELL.area_um2``, and
+the goals of ``signoff/etchloop.toml`` hold three of them to the kit's own
+thick-oxide cells that do the same job, from their tt_025C_3v30 Liberty data.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 40 16 16
+
+   * - Cell
+     - Kit equivalent
+     - Kit area (um2)
+     - Goal met
+   * - ``etchloop_hv__inv_1``
+     - ``inv_1``
+     - 5.8608
+     - no, level with it
+   * - ``etchloop_hv__dand2_1``
+     - ``and2_1`` and ``nand2_1``
+     - 23.4432
+     - no
+   * - ``etchloop_hv__dxor2_1``
+     - ``xor2_1`` and ``xnor2_1``
+     - 42.9792
+     - yes
+
+The inverter takes three sites, as the kit's ``inv_1`` does. The goal of the
+inverter is 5.86 um2, the kit's area as the architecture rounds it, and both
+cells measure 5.8608 um2. Why the AND2 needs its fifteen sites is told in the
+section DCVSL layout. Both open goals are rows of ``signoff/pending``.
 
 Devices and sizes
 -----------------
@@ -121,6 +185,204 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
      - Fingers
      - Drain, gate, source
      - Bulk
+   * - ``dand2_1``
+     - x_a
+     - nfet
+     - tree
+     - 0.85
+     - 0.5
+     - 1
+     - node_x, A, stack
+     - VNB
+   * - ``dand2_1``
+     - x_b
+     - nfet
+     - tree
+     - 0.85
+     - 0.5
+     - 1
+     - stack, B, VGND
+     - VNB
+   * - ``dand2_1``
+     - x_n_a
+     - nfet
+     - tree
+     - 0.85
+     - 0.5
+     - 1
+     - node_x_n, A_N, VGND
+     - VNB
+   * - ``dand2_1``
+     - x_n_b
+     - nfet
+     - tree
+     - 0.85
+     - 0.5
+     - 1
+     - node_x_n, B_N, VGND
+     - VNB
+   * - ``dand2_1``
+     - load_x
+     - pfet
+     - load
+     - 0.42
+     - 0.5
+     - 1
+     - node_x, node_x_n, VPWR
+     - VPB
+   * - ``dand2_1``
+     - load_x_n
+     - pfet
+     - load
+     - 0.42
+     - 0.5
+     - 1
+     - node_x_n, node_x, VPWR
+     - VPB
+   * - ``dand2_1``
+     - x_down
+     - nfet
+     - inverter_n
+     - 0.75
+     - 0.5
+     - 1
+     - X, node_x, VGND
+     - VNB
+   * - ``dand2_1``
+     - x_up
+     - pfet
+     - inverter_p
+     - 1.05
+     - 0.5
+     - 1
+     - X, node_x, VPWR
+     - VPB
+   * - ``dand2_1``
+     - x_n_down
+     - nfet
+     - inverter_n
+     - 0.75
+     - 0.5
+     - 1
+     - X_N, node_x_n, VGND
+     - VNB
+   * - ``dand2_1``
+     - x_n_up
+     - pfet
+     - inverter_p
+     - 1.05
+     - 0.5
+     - 1
+     - X_N, node_x_n, VPWR
+     - VPB
+   * - ``dxor2_1``
+     - base_a
+     - nfet
+     - tree
+     - 0.85
+     - 0.5
+     - 1
+     - leg_a, A, VGND
+     - VNB
+   * - ``dxor2_1``
+     - base_a_n
+     - nfet
+     - tree
+     - 0.85
+     - 0.5
+     - 1
+     - leg_a_n, A_N, VGND
+     - VNB
+   * - ``dxor2_1``
+     - x_b_n
+     - nfet
+     - tree
+     - 0.85
+     - 0.5
+     - 1
+     - node_x, B_N, leg_a
+     - VNB
+   * - ``dxor2_1``
+     - x_b
+     - nfet
+     - tree
+     - 0.85
+     - 0.5
+     - 1
+     - node_x, B, leg_a_n
+     - VNB
+   * - ``dxor2_1``
+     - x_n_b
+     - nfet
+     - tree
+     - 0.85
+     - 0.5
+     - 1
+     - node_x_n, B, leg_a
+     - VNB
+   * - ``dxor2_1``
+     - x_n_b_n
+     - nfet
+     - tree
+     - 0.85
+     - 0.5
+     - 1
+     - node_x_n, B_N, leg_a_n
+     - VNB
+   * - ``dxor2_1``
+     - load_x
+     - pfet
+     - load
+     - 0.42
+     - 0.5
+     - 1
+     - node_x, node_x_n, VPWR
+     - VPB
+   * - ``dxor2_1``
+     - load_x_n
+     - pfet
+     - load
+     - 0.42
+     - 0.5
+     - 1
+     - node_x_n, node_x, VPWR
+     - VPB
+   * - ``dxor2_1``
+     - x_down
+     - nfet
+     - inverter_n
+     - 0.75
+     - 0.5
+     - 1
+     - X, node_x, VGND
+     - VNB
+   * - ``dxor2_1``
+     - x_up
+     - pfet
+     - inverter_p
+     - 1.05
+     - 0.5
+     - 1
+     - X, node_x, VPWR
+     - VPB
+   * - ``dxor2_1``
+     - x_n_down
+     - nfet
+     - inverter_n
+     - 0.75
+     - 0.5
+     - 1
+     - X_N, node_x_n, VGND
+     - VNB
+   * - ``dxor2_1``
+     - x_n_up
+     - pfet
+     - inverter_p
+     - 1.05
+     - 0.5
+     - 1
+     - X_N, node_x_n, VPWR
+     - VPB
    * - ``inv_1``
      - n
      - nfet
@@ -178,6 +440,29 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
 
 The tap and fill cells have no devices.
 
+DCVSL cells
+~~~~~~~~~~~
+
+``etchloop_hv__dand2_1`` and ``etchloop_hv__dxor2_1`` are differential cascode
+voltage switch logic. Each has two internal nodes. ``node_x`` is pulled low by
+the true tree, the NMOS network that conducts when the function is 1, and
+``node_x_n`` by the false tree, which conducts when it is 0. Two cross-coupled
+PMOS loads pull the other node up: ``load_x`` holds ``node_x`` high while
+``node_x_n`` is low, and ``load_x_n`` the reverse. A static inverter from each
+node drives an output, ``x_down`` and ``x_up`` from ``node_x`` to X, and
+``x_n_down`` and ``x_n_up`` from ``node_x_n`` to X_N, so each output's delay
+depends on its own load rather than on its partner's. The inverters have the
+sizes of ``inv_1``.
+
+The AND2's true tree is A over B in series (``x_a``, ``x_b``, through the node
+``stack``), and its false tree is A_N and B_N in parallel (``x_n_a``,
+``x_n_b``). The XOR2 shares its bottom devices between the trees. A
+(``base_a``) or A_N (``base_a_n``) pulls one of the nodes ``leg_a`` and
+``leg_a_n`` to VGND, and B or B_N steers that leg to ``node_x`` when A and B
+differ (``x_b_n``, ``x_b``) or to ``node_x_n`` when they agree (``x_n_b``,
+``x_n_b_n``). Every path from a node to VGND is thus two devices high in both
+cells.
+
 Inverter
 ~~~~~~~~
 
@@ -208,8 +493,11 @@ draws all three PMOS fingers with one W and L, so drive and p in
 
 drive_hi is two fingers of 0.65 um, 1.3 um in all, against the architecture's
 about 1.2 um for holding HI within 0.1 V of VPWR with 10 uA drawn at ss. The
-tie bench that measures this, from a supply ramp with the pulls connected, is
-not written yet, so the drop of HI and the rise of LO are not measured.
+tie bench (the Benches document, section Tie bench) starts the supply from 0 V
+with a 10 uA pull on each output toward the other rail. On the extracted cell,
+``signoff run signoff/etchloop.toml --only spec`` measured a drop of HI of
+56.6, 82.3 and 73.0 mV and a rise of LO of 34.4, 51.9 and 54.2 mV at tt, ss
+and fs, against a limit of 0.1 V.
 
 Tap and fill cells
 ~~~~~~~~~~~~~~~~~~
@@ -221,6 +509,291 @@ section Tap cell.
 
 A fill cell draws only the template, which gives it the rails, the wells, the
 implants, HVI, HVNTM, the bulk labels and the boundary.
+
+DCVSL layout
+------------
+
+Both DCVSL cells are drawn from the same two halves, one at each end of the
+cell, with the pull-down trees between them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Part
+     - Drawing
+   * - X_N half, left
+     - The inverter ``x_n_down`` and ``x_n_up`` on one poly column, with X_N
+       on the outer side. ``load_x``, whose gate is ``node_x_n`` like the
+       inverter's, stands on the inner side and shares the PMOS source. The
+       two gates are joined by a poly bar under the P band, so the pair takes
+       one contact in the gate contact row.
+   * - trees, middle
+     - The NMOS trees, in strips of shared diffusion with the inputs' gate
+       contacts and pins in the gate contact row.
+   * - X half, right
+     - The mirror image, ``x_down`` and ``x_up`` with ``load_x_n``.
+
+The load is 0.42 um wide and the inverter PMOS 1.05 um, so the shared source
+steps down from the full PMOS height to the load's. The step lies 0.305 um from
+the inverter's gate, far enough for poly.7 and for the source's own contact
+column, and the load's gate keeps poly.4 from the taller part. The nearest tree
+gate stands poly.2 from the load's gate, because the contacts of the tree's
+gates reach the height of the bar. This clearance, about 1.1 um on each side,
+is what makes the AND2 three sites wider than the kit's and2_1 and nand2_1
+together.
+
+The gate contact row is the only place for gate contacts, because the row
+template keeps every poly contact in nsdm and clear of psdm, and psdm covers
+the P band. Each input has one
+contact there. Its pin is the li1 around the contact, widened over the nearest
+li1 track on the side away from any node that rises past it, and reaches the
+met1 tracks at 2.035 and 2.405 um, which lie in the gap between the bands.
+Nodes that cannot stay on li1 without crossing another node use met1 on one of
+the free tracks above the gap. The output pins X_N and X are the straps that
+join each inverter's two drains, at the cell's ends.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Cell
+     - Tree and wiring
+   * - ``dand2_1``
+     - One strip, left to right VGND, B_N, ``node_x_n``, A_N, VGND, B,
+       ``stack``, A, ``node_x``. ``node_x`` runs along the gate contact row to
+       the X inverter's gate and on met1 (track 3.515 um) to ``load_x``'s drain
+       in the other half. ``node_x_n`` rises from the tree into an li1 channel
+       above the input pins, runs right to ``load_x_n``'s drain and left, down
+       beside the B_N pin, to the X_N inverter's gate.
+   * - ``dxor2_1``
+     - Two strips, VGND, A, ``leg_a``, B_N, ``node_x``, B, ``leg_a_n`` and
+       ``leg_a``, B, ``node_x_n``, B_N, ``leg_a_n``, A_N, VGND. The two B gates
+       face each other across the break and share one contact through a poly
+       bar at the contact's height. The two B_N gates are joined by a poly bar
+       0.23 um above the contacts, which passes over both B gates. ``leg_a``
+       runs on li1 under the tree and ``leg_a_n`` on met1 (track 0.925 um).
+       ``node_x`` (track 2.775 um) and ``node_x_n`` (track 3.515 um) run on
+       met1 from their tree regions to their inverter's gate and to the
+       opposite half's load drain.
+
+Every diffusion node at least 0.65 um wide has two licons or more. The loads'
+drains, 0.42 um wide, have one. The cells' own met1 takes one free track over
+most of the AND2's width (3.515 um), and three over parts of the XOR2's
+(0.925, 2.775 and 3.515 um). The router sees these wires as obstructions in
+the LEF.
+
+Sizing study
+------------
+
+No sizing loop exists yet, so the widths of the trees and the loads were chosen
+by a short study of the extracted cells, ``python3 -m etchloop.study`` (``make
+study``). It draws each candidate of a fixed grid in a project root of its own
+under ``build/study``, extracts it with ``signoff extract``, and runs the
+outputs bench at tt and ss and the ratio bench at fs with
+``signoff sim``. The delay is the mean of the four delays of the outputs bench
+with the partner unloaded (X and X_N, rise and fall, into 10 fF, input edge
+0.2 ns), the energy is that bench's switching energy, and the margin is the
+least of the ratio bench over fs at -40 and 125 C and 3.0 and 3.6 V. A
+candidate is kept if its margin is at least 1.5, and the kept candidate with
+the least product of delay, energy and area is chosen, delay and energy taken
+as the geometric mean of tt and ss. The inverters keep the sizes of inv_1 and
+all lengths are 0.5 um.
+
+The following tables come from the run of ``python3 -m etchloop.study
+--workers 3`` at commit 500bfb8.
+
+.. list-table:: ``etchloop_hv__dand2_1``, 7.20 um wide
+   :header-rows: 1
+
+   * - Tree W (um)
+     - Load W (um)
+     - Delay tt (ps)
+     - Delay ss (ps)
+     - Energy tt (fJ)
+     - Energy ss (fJ)
+     - Least margin
+   * - 0.75
+     - 0.42
+     - 430
+     - 611
+     - 549
+     - 454
+     - 1.999
+   * - 0.75
+     - 0.5
+     - 430
+     - 610
+     - 567
+     - 470
+     - 1.714
+   * - 0.75
+     - 0.6
+     - 436
+     - 619
+     - 593
+     - 493
+     - 1.441
+   * - 0.85
+     - 0.42
+     - 411
+     - 582
+     - 546
+     - 452
+     - 2.277 (chosen)
+   * - 0.85
+     - 0.5
+     - 409
+     - 577
+     - 562
+     - 466
+     - 1.953
+   * - 0.85
+     - 0.6
+     - 410
+     - 578
+     - 585
+     - 486
+     - 1.642
+
+.. list-table:: ``etchloop_hv__dxor2_1``, 9.60 um wide
+   :header-rows: 1
+
+   * - Tree W (um)
+     - Load W (um)
+     - Delay tt (ps)
+     - Delay ss (ps)
+     - Energy tt (fJ)
+     - Energy ss (fJ)
+     - Least margin
+   * - 0.75
+     - 0.42
+     - 569
+     - 832
+     - 679
+     - 565
+     - 1.999
+   * - 0.75
+     - 0.5
+     - 569
+     - 834
+     - 702
+     - 586
+     - 1.714
+   * - 0.75
+     - 0.6
+     - 580
+     - 855
+     - 738
+     - 619
+     - 1.441
+   * - 0.85
+     - 0.42
+     - 544
+     - 791
+     - 680
+     - 565
+     - 2.277 (chosen)
+   * - 0.85
+     - 0.5
+     - 539
+     - 783
+     - 700
+     - 582
+     - 1.953
+   * - 0.85
+     - 0.6
+     - 540
+     - 788
+     - 729
+     - 610
+     - 1.642
+
+Both cells keep the widest tree that the N band allows and the narrowest load.
+A wider load shortens the rise of a node but lengthens the fight that the
+falling node wins against it, so the mean delay hardly moves while the energy
+grows and the margin shrinks. The load of 0.6 um with the tree of 0.75 um falls
+under the 1.5 margin.
+
+Outputs and ratio margin
+------------------------
+
+The benches of the Benches document measure the chosen cells on their
+extracted netlists. The ratio margin of both cells is least at fs, 125 C and
+3.0 V, at 2.2768, against the limit of 1.5. Each output's delay into 10 fF,
+with its partner unloaded and with its partner at 383 fF, the max_capacitance
+of a driver of inv_1's size, came out as follows in the run of
+``signoff sim signoff/etchloop.toml outputs``. Delays are in ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 26 14 14 14 16
+
+   * - Cell
+     - Edge
+     - tt
+     - ss
+     - fs
+     - Partner 383 fF, fs
+   * - dand2_1
+     - X rise
+     - 341
+     - 475
+     - 456
+     - 456
+   * -
+     - X fall
+     - 482
+     - 689
+     - 645
+     - 637
+   * -
+     - X_N rise
+     - 265
+     - 356
+     - 330
+     - 330
+   * -
+     - X_N fall
+     - 557
+     - 807
+     - 770
+     - 750
+   * - dxor2_1
+     - X rise
+     - 357
+     - 508
+     - 491
+     - 491
+   * -
+     - X fall
+     - 723
+     - 1062
+     - 1000
+     - 979
+   * -
+     - X_N rise
+     - 363
+     - 516
+     - 499
+     - 499
+   * -
+     - X_N fall
+     - 735
+     - 1078
+     - 1015
+     - 995
+
+An unloaded partner is the slower case for every falling edge, and the rising
+edges do not move. The largest spread between the two partner loads is 2.65%
+(AND2, X_N fall, fs) against the 5% that the rows dand2_partner_load and
+dxor2_partner_load allow at every corner, tt, ss and fs.
+
+The falling outputs are slow. An output falls when its node rises, and the
+node rises only through the 0.42 um load once the other node has fallen. At
+tt the AND2's X falls in 482 ps, where the architecture's schematic-level study
+gave 336 ps, and the kit's and2_1 373 ps. Delay and energy against the kit's
+cells are not compared yet, which is a row of ``signoff/pending``.
 
 Known shortfall
 ---------------
@@ -280,10 +853,6 @@ Cells not built yet
 
    * - Cell
      - Release and function
-   * - ``etchloop_hv__dand2_1``
-     - release 1, DCVSL AND2 and NAND2
-   * - ``etchloop_hv__dxor2_1``
-     - release 1, DCVSL XOR2 and XNOR2
    * - ``etchloop_hv__dmux2_1``
      - release 2, DCVSL MUX2
    * - ``etchloop_hv__dao21_1``

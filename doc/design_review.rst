@@ -2,7 +2,8 @@ Design review findings
 ======================
 
 The etchloop architecture was examined in a design review before any design
-work, and again in a second review. This document keeps the project's own
+work, in a second review, and in the design review's second round after the
+first cells had landed. This document keeps the project's own
 record of each finding. It gives the failing case, the severity, the fix in the
 design or the reason why there is none yet, and the test or run that covers it
 now. A finding that nothing covers yet says so. The open items named here are
@@ -90,8 +91,14 @@ Design review
      - medium
      - The fs corner is at 125 C and 3.0 V, and the ratio rows of the locked
        limits sweep -40 C and 125 C and 3.0 V and 3.6 V.
-     - Partly. ``tests/test_corners.py`` repeats the unit currents and the
-       single-device ratios at fs. The ratio bench is not written.
+     - The ratio bench (the Benches document, section Ratio bench), which
+       sign-off runs on the extracted DCVSL cells at tt, ss and fs, each at
+       -40 and 125 C and 3.0 and 3.6 V, against the locked rows dand2_ratio
+       and dxor2_ratio. Both cells are least at fs, 125 C and 3.0 V, with
+       2.2768. The bench prints the unit currents in every run,
+       ``tests/test_corners.py`` repeats them, and ``tests/test_ratio.py``
+       compares the margin with a DC run of the same devices written in the
+       test.
    * - 9
      - The N to P gap used the thin-oxide 0.34 um where the kit's full
        KLayout deck asks 0.43 um (hvdifftap.18 and hvdifftap.24).
@@ -110,8 +117,12 @@ Design review
      - medium
      - The four-device tie, in which diode-connected devices hold the drivers'
        gates. drive_hi is two fingers of 0.65 um, 1.3 um in all.
-     - The tie cell as drawn (the Cells document, section Tie cell). The tie
-       bench is not written.
+     - The tie bench (the Benches document, section Tie bench), which
+       sign-off runs on the extracted tie cell at every corner against the
+       locked rows tie_hi and tie_lo. HI drops by at most 82.3 mV and LO
+       rises by at most 54.2 mV. ``tests/test_tie.py`` runs the same bench on
+       a two-device tie in ``tests/cases/tie`` and shows it latching the wrong
+       way at every corner, with a ramp of 1 ns, 1 us and 10 us.
 
 Second review
 -------------
@@ -126,20 +137,78 @@ Second review
      - Covered by
    * - 1
      - A DCVSL output's Liberty delay ignores the load on the other output,
-       although each output rises only after the other has fallen.
-     - The characteriser is to characterise each output's arcs with the
-       other output at its published max_capacitance, and the block is to
-       hold that limit.
-     - None yet. The characteriser is not built. Listed as
+       although an unbuffered output rises only after the other has fallen.
+     - Each output is buffered by a static inverter of inv_1's size (the
+       architecture, section DCVSL output stage), so an output's delay
+       depends on its own load. Liberty is to characterise each output with
+       its partner unloaded, its slowest case.
+     - The outputs bench (the Benches document), whose rows
+       dand2_partner_load and dxor2_partner_load hold the spread of each
+       output's delay into 10 fF between a partner at 0 fF and at 383 fF to
+       5% at tt, ss and fs. The largest spread is 2.65%. The same check on
+       the characterised tables waits for the characteriser, listed as
        ``characterisation:other_output_load``.
    * - 2
      - Nothing requires the cells to beat the kit's own cells on area, delay
        and energy.
      - Each compared cell is to get area, delay and energy limits below those
        of its kit equivalent, as constraints of the sizing loop, gated in CI.
-     - Partly. Sign-off measures the area of inv_1 as 5.8608 um2, against
-       5.86 um2 for the kit's inv_1, both three sites wide. Its goals check
-       holds the figure to at most 5.86 um2, which it does not meet, and the
-       goal stands open as ``etchloop:goals:etchloop_hv__inv_1.area_um2``.
-       Delay and energy are not built yet, listed as
+     - Partly. Sign-off's goals check holds three areas to the kit's. The
+       inverter measures 5.8608 um2 against a goal of 5.86 um2, level with
+       the kit's inv_1, both three sites wide. The AND2 measures 29.304 um2
+       against 23.4432 um2 for the kit's and2_1 and nand2_1 together. Both
+       goals stand open in ``signoff/pending``. The XOR2 meets its goal, with
+       39.072 um2 against 42.9792 um2 for the kit's xor2_1 and xnor2_1. Delay
+       and energy against the kit are not compared yet, listed as
        ``goals:delay_energy_against_kit``.
+   * - 3
+     - A block that feeds a DCVSL cell a pair that is not complementary, a
+       rail swapped or tied, still passes a logic simulation if the cell's
+       model reads only the true inputs.
+     - The Verilog model drives both outputs to x whenever a settled pair is
+       not complementary. The block flow is to check that every DCVSL input
+       pair of the routed netlist is complementary.
+     - The model part, by ``tests/test_verilog.py``, which simulates each
+       DCVSL model in Icarus Verilog over every legal vector and with each
+       pair held equal at either level. Sign-off's logic check runs the
+       transistors against the same models at tt, ss and fs with the legal
+       pairs. The block's pair check is not built, listed as
+       ``checks:pair_check``.
+
+Design review, second round
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 8 32 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - Release 2 characterisation at one load a transient overruns CI's
+       60 minutes.
+     - high
+     - Each transient carries the seven load points of one input slew, and
+       the characteriser logs its time a point.
+     - None yet. The characteriser is not built.
+   * - 12
+     - The block's pair check accepted only two forms of a complementary
+       pair, so the release 1 block itself would fail it.
+     - medium
+     - A pair is complementary in any of the five forms that the
+       architecture lists, section DCVSL output stage.
+     - None yet. The pair check comes with the block, listed as
+       ``checks:pair_check``.
+   * - 13
+     - An output's falling edge is slowest with its partner unloaded, through
+       the partner inverter's gate to drain capacitance.
+     - medium
+     - Every output is characterised with its partner unloaded, and a test
+       bounds the spread from 0 fF to max_capacitance on the partner to 5%.
+     - The outputs bench rows dand2_partner_load and dxor2_partner_load, at
+       tt, ss and fs on the extracted cells. Every falling edge is slower
+       with the partner unloaded, by at most 2.65%, and every rising edge
+       agrees within 1 ps.

@@ -3,9 +3,9 @@ etchloop reference manual
 
 This manual describes ``etchloop_hv``, the library of DCVSL standard cells for
 SKY130 thick-oxide rows that etchloop sizes and draws. It begins with the rules
-and the row template that every cell is drawn on, goes on to the cells and the
-corners they are simulated at, and ends with the project's record of the design
-review findings.
+and the row template that every cell is drawn on, goes on to the cells, the
+corners they are simulated at and the benches that judge them, and ends with
+the project's record of the design review findings.
 
 .. list-table::
    :header-rows: 1
@@ -25,6 +25,10 @@ review findings.
    * - Corners
      - The process, voltage and temperature corners and how ngspice runs are
        made at them.
+   * - Benches
+     - The project's own benches that sign-off runs: the ratio margin of the
+       DCVSL cells, the tie cell's outputs after power-up, and the DCVSL
+       outputs' partner load and switching energy.
    * - Design review findings
      - The findings of the design review and of the second review, each with
        its fix and what covers it.

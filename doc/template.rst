@@ -305,19 +305,19 @@ cell's topology and ``cells/sizes.toml``, with the supplies of its row.
    * - ``etchloop_hv__test_mirror_vgnd``
      - 1
      - flipped
-     - tap, inv_1, tie_1, fill_2, inv_1, tap
+     - tap, inv_1, tie_1, fill_2, inv_1, dand2_1, dxor2_1, tap
    * -
      - 2
      - as drawn
-     - tap, tie_1, inv_1, fill_1, inv_1, tap
+     - tap, tie_1, dxor2_1, inv_1, fill_1, dand2_1, inv_1, tap
    * - ``etchloop_hv__test_mirror_vpwr``
      - 1
      - as drawn
-     - tap, inv_1, tie_1, fill_2, inv_1, tap
+     - tap, inv_1, tie_1, fill_2, inv_1, dand2_1, dxor2_1, tap
    * -
      - 2
      - flipped
-     - tap, tie_1, inv_1, fill_1, inv_1, tap
+     - tap, tie_1, dxor2_1, inv_1, fill_1, dand2_1, inv_1, tap
    * - ``etchloop_hv__test_tap_above_below``
      - 1
      - as drawn
@@ -343,9 +343,11 @@ cell's topology and ``cells/sizes.toml``, with the supplies of its row.
    * - Layout
      - Case
    * - ``etchloop_hv__test_mirror_vgnd``
-     - Two rows mirrored about VGND, with cells at different offsets.
+     - Two rows mirrored about VGND, with cells at different offsets, the
+       DCVSL cells among them.
    * - ``etchloop_hv__test_mirror_vpwr``
-     - Two rows mirrored about VPWR, with cells at different offsets.
+     - Two rows mirrored about VPWR, with cells at different offsets, the
+       DCVSL cells among them.
    * - ``etchloop_hv__test_tap_above_below``
      - The tap cell above and below logic cells, across VPWR between
        rows 1 and 2 and across VGND between rows 2 and 3, and tap

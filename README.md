@@ -11,11 +11,11 @@ On a fresh machine, from the repository root:
 | `make` | creates a Python environment in build/venv, installs etchloop into it, and builds the library: every cell's GDS, schematic, LEF and Verilog, and the test layouts of the row template |
 | `make check` | runs the tests, the device check, sign-off's DRC and LVS on the test layouts and `signoff run signoff/etchloop.toml`, then prints the open items |
 
-`.ci/run` installs the Debian packages it needs and calls `make check`.
+`.ci/run` installs the Debian packages it needs and calls `make check`. `make study` reruns the short sizing study of the DCVSL cells that the Cells document records. CI does not run it.
 
 ## Tools
 
-The project needs the tools of the machine image on PATH: `signoff`, Magic, Netgen, ngspice and KLayout, with the kit in `$PDK_ROOT/sky130A`.
+The project needs the tools of the machine image on PATH: `signoff`, Magic, Netgen, ngspice, KLayout and Icarus Verilog, with the kit in `$PDK_ROOT/sky130A`.
 
 The sign-off is `signoff run signoff/etchloop.toml`. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds one row for every figure, cell, check and fault not met or not built yet.
 
@@ -23,8 +23,9 @@ The sign-off is `signoff run signoff/etchloop.toml`. Its last line gives the ver
 
 | path | contents |
 |---|---|
-| etchloop/ | the package: rule table, row template, device PCell, cell generators, schematic and view writers, checks |
+| etchloop/ | the package: rule table, row template, device PCell, cell generators, schematic and view writers, checks, the ratio bench and the sizing study |
 | cells/ | sizes.toml and the generated schematics, LEF and Verilog of every cell (each names its generator) |
+| benches/ | the project's ngspice benches that sign-off runs (tie cell, DCVSL outputs) |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | tests/ | pytest, with cases/ (inputs written for the tests), fixtures/ (files taken from elsewhere) and faults/ (planted test bugs) |
 | doc/ | the reference manual |
