@@ -792,8 +792,12 @@ dxor2_partner_load allow at every corner, tt, ss and fs.
 The falling outputs are slow. An output falls when its node rises, and the
 node rises only through the 0.42 um load once the other node has fallen. At
 tt the AND2's X falls in 482 ps, where the architecture's schematic-level study
-gave 336 ps, and the kit's and2_1 373 ps. Delay and energy against the kit's
-cells are not compared yet, which is a row of ``signoff/pending``.
+gave 336 ps, and the kit's and2_1 373 ps. On the cell's schematic, with no
+wiring and no diffusion areas, ``signoff sim signoff/etchloop.toml outputs
+--corner tt --schematic`` gives 344 ps, so about 140 ps come from the layout.
+The extraction puts 2.1 fF of wiring on ``node_x`` and 1.8 fF on ``node_x_n``,
+besides the junctions of the tree and load drains. Delay and energy against the
+kit's cells are not compared yet, which is a row of ``signoff/pending``.
 
 Known shortfall
 ---------------

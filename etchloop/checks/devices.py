@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from etchloop.cells import cell_modules
+from etchloop.checks import read_text
 from etchloop.pcell import MODELS
 
 # the kit's 3.3 V model range for both thick-oxide devices, in um
@@ -65,16 +66,7 @@ def numeric(value):
 
 
 def read(root, relative, what):
-    path = Path(root) / relative
-    if not path.is_file():
-        raise CheckError(f"{what} {relative} is missing")
-    try:
-        text = path.read_text()
-    except UnicodeDecodeError:
-        raise CheckError(f"{what} {relative} is not text")
-    if not text.strip():
-        raise CheckError(f"{what} {relative} is empty")
-    return text
+    return read_text(Path(root) / relative, what, CheckError, shown=relative)
 
 
 def requested(name, module, text):

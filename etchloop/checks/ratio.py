@@ -9,6 +9,7 @@ from pathlib import Path
 
 from etchloop import spice
 from etchloop.cells import dand2, dxor2
+from etchloop.checks import read_text
 from etchloop.pcell import MODELS
 
 CELLS = {name: module for module in (dand2, dxor2) for name in module.NAMES}
@@ -64,16 +65,7 @@ class Case:
 def read(path, what):
     if not path:
         raise BenchError(f"no {what} given")
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{what} {path} is missing")
-    try:
-        text = path.read_text()
-    except UnicodeDecodeError:
-        raise BenchError(f"{what} {path} is not text")
-    if not text.strip():
-        raise BenchError(f"{what} {path} is empty")
-    return text
+    return read_text(path, what, BenchError)
 
 
 def unparsed(number, line, why):
