@@ -212,3 +212,26 @@ def test_unknown_kind_refused(kind):
 def test_no_fingers_refused():
     with pytest.raises(ValueError, match="finger"):
         pcell.plan("n", 0.65, 0.5, 0)
+
+
+@pytest.mark.parametrize("bare", [(0,), (1,), (0, 2)])
+def test_bare_regions_have_no_contacts_and_the_others_keep_theirs(bare):
+    layout = db.Layout()
+    layout.dbu = DBU
+    canvas = template.Canvas(layout, "device", 8)
+    placed = pcell.place(canvas, "p", 0.65, 0.5, 2, *ORIGIN, bare=bare)
+    licons = db.Region(canvas.cell.begin_shapes_rec(layout.layer(*LAYERS["licon1"])))
+    straps = db.Region(canvas.cell.begin_shapes_rec(layout.layer(*LAYERS["li1"])))
+    for region in range(3):
+        x1, x2, _ = placed.region(region)
+        span = db.Region(db.Box(units(x1), units(ORIGIN[1] - 1), units(x2), units(ORIGIN[1] + 2)))
+        expected = 0 if region in bare else fitting(0.65)
+        assert (licons & span).count() == expected, f"region {region}"
+        assert (straps & span).is_empty() == (region in bare), f"region {region}"
+
+
+def test_bare_parameter_reads_region_indices():
+    assert pcell.regions("") == ()
+    assert pcell.regions("0, 2") == (0, 2)
+    with pytest.raises(ValueError):
+        pcell.regions("left")
