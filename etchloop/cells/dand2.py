@@ -15,9 +15,6 @@ GATES = ["B_N", "A_N", "B", "A"]
 # side of its gate on which each input pin meets its li1 track, away from the risers
 SIDES = [-1, +1, +1, -1]
 TRACK = 3.515
-# diffusion 0.025 um further in from the sides than half of hvdifftap.15a,
-# which brings each input pin's li1 track clear of the risers beside it
-EDGE = 0.185
 
 
 def topology(name):
@@ -36,7 +33,7 @@ def draw(canvas, sizes):
     reach = dcvsl.reach(sizes)
 
     # X_N half, the tree and the X half, left to right
-    left, manifest = dcvsl.half(canvas, sizes, EDGE + dcvsl.end_length(sizes), "X_N", +1, "load_x")
+    left, manifest = dcvsl.half(canvas, sizes, dcvsl.EDGE + dcvsl.end_length(sizes), "X_N", +1, "load_x")
     strip = pcell.plan("n", tree["w"], tree["l"], 4)
     x = template.snap(left.gate[1] + reach - strip.gates[0][0])
     nfet = pcell.place(canvas, "n", tree["w"], tree["l"], 4, x, template.N_BAND[0])

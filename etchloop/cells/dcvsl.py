@@ -7,6 +7,9 @@ from etchloop.cells.wiring import gap_pin, gate_contact, pin, strap_to_rail
 INPUTS = ["A", "A_N", "B", "B_N"]
 OUTPUTS = ["X", "X_N"]
 PAIRS = [("A", "A_N"), ("B", "B_N")]
+# diffusion 0.025 um further in from the sides than half of hvdifftap.15a,
+# which brings each input pin's li1 track clear of the risers beside it
+EDGE = 0.185
 
 
 def stage():

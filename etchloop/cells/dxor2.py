@@ -13,7 +13,6 @@ SITES = 20
 #   VGND, A, leg_a, B_N, node_x, B, leg_a_n | leg_a, B, node_x_n, B_N, leg_a_n, A_N, VGND
 FIRST = ["base_a", "x_b_n", "x_b"]
 SECOND = ["x_n_b", "x_n_b_n", "base_a_n"]
-EDGE = 0.185
 NODE_X = 2.775
 NODE_X_N = 3.515
 LEG = 0.925
@@ -38,7 +37,7 @@ def draw(canvas, sizes):
     space, width = rules.drawn("poly.2"), rules.drawn("poly.1a")
 
     # X_N half, two tree strips and the X half
-    left, manifest = dcvsl.half(canvas, sizes, EDGE + dcvsl.end_length(sizes), "X_N", +1, "load_x")
+    left, manifest = dcvsl.half(canvas, sizes, dcvsl.EDGE + dcvsl.end_length(sizes), "X_N", +1, "load_x")
     strip = pcell.plan("n", tree["w"], tree["l"], 3)
     # the first gate contact also keeps li.3 from the X_N half's load drain,
     # which reaches down to the node_x track
