@@ -6,7 +6,7 @@ MACRO etchloop_hv__tap_1
   CLASS CORE WELLTAP ;
   FOREIGN etchloop_hv__tap_1 ;
   ORIGIN 0 0 ;
-  SIZE 0.960 BY 4.070 ;
+  SIZE 1.440 BY 4.070 ;
   SYMMETRY X Y ;
   SITE etchloop_hv_site ;
   PIN VGND
@@ -14,7 +14,7 @@ MACRO etchloop_hv__tap_1
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 0.960 0.240 ;
+        RECT 0.000 -0.240 1.440 0.240 ;
     END
   END VGND
   PIN VNB
@@ -22,7 +22,7 @@ MACRO etchloop_hv__tap_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 0.960 2.280 ;
+        RECT 0.000 0.000 1.440 2.280 ;
     END
   END VNB
   PIN VPB
@@ -30,7 +30,7 @@ MACRO etchloop_hv__tap_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT 0.000 2.280 0.960 4.070 ;
+        RECT 0.000 2.280 1.440 4.070 ;
     END
   END VPB
   PIN VPWR
@@ -38,15 +38,15 @@ MACRO etchloop_hv__tap_1
     USE POWER ;
     PORT
       LAYER met1 ;
-        RECT 0.000 3.830 0.960 4.310 ;
+        RECT 0.000 3.830 1.440 4.310 ;
     END
   END VPWR
   OBS
     LAYER li1 ;
-      RECT 0.000 -0.120 0.960 0.120 ;
-      RECT 0.000 3.950 0.960 4.190 ;
-      RECT 0.375 0.120 0.585 0.505 ;
-      RECT 0.375 2.695 0.585 3.950 ;
+      RECT 0.000 -0.120 1.440 0.120 ;
+      RECT 0.000 3.950 1.440 4.190 ;
+      RECT 0.615 0.120 0.825 0.505 ;
+      RECT 0.615 2.695 0.825 3.950 ;
   END
 END etchloop_hv__tap_1
 

@@ -113,9 +113,9 @@ A cell is a whole number of 0.48 um sites wide and 4.07 um tall.
      - 3.36
      - 13.6752
    * - ``etchloop_hv__tap_1``
-     - 2
-     - 0.96
-     - 3.9072
+     - 3
+     - 1.44
+     - 5.8608
    * - ``etchloop_hv__fill_1``
      - 1
      - 0.48

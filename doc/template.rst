@@ -90,9 +90,9 @@ Vertical plan
 -------------
 
 The table lists the template from the bottom edge to the top edge. The wells,
-implants, HVI and HVNTM of a logic or fill cell run across its full width. The
-derivation gives the rule that fixes each edge and the other rules that the
-edge meets.
+implants, HVI and HVNTM of a logic or fill cell run across its full width and
+past both sides, as the section Side overhangs gives. The derivation gives the
+rule that fixes each edge and the other rules that the edge meets.
 
 .. list-table:: Vertical plan (um)
    :header-rows: 1
@@ -178,6 +178,51 @@ The N to P gap, from the N band's top to the P band's bottom, is 0.86 um, which
 is hvdifftap.18 and hvdifftap.17 together. The nwell edge lies at 2.28 um and
 the implant edge 0.20 um above it, at 2.48 um.
 
+Side overhangs
+--------------
+
+Every layer that runs across a cell reaches past both of its sides by a fixed
+overhang, the same in every cell, the tap cell included. Abutting cells draw the
+same layers at the same heights, so the overhangs fall on their neighbours' own
+shapes and merge with them. A cell alone, or the cell at the end of a row,
+keeps every enclosure that its neighbours would otherwise give it. The kit's
+own cells do the same with their nwell.
+
+A diffusion may lie as close to its cell's side as half of hvdifftap.15a
+(0.16 um), so that two abutting cells keep that spacing. The inverter's
+diffusion lies 0.165 um from each side. Each overhang is chosen so that
+such a diffusion keeps its enclosure with the neighbour gone.
+
+.. list-table:: Side overhangs (um)
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Layer
+     - Past each side
+     - Derivation
+   * - nwell
+     - 0.25
+     - Encloses P diffusion 0.16 um from the side by 0.41 um (hvdifftap.17,
+       0.38 um). A one-site fill alone draws nwell 0.98 um wide (nwell.1,
+       0.89 um).
+   * - HVNTM
+     - 0.25
+     - Encloses N diffusion at the side by 0.41 um (hvntm.3, 0.235 um). A
+       one-site fill alone draws HVNTM 0.98 um wide (hvntm.1, 0.75 um).
+   * - nsdm and psdm
+     - 0.25
+     - Enclose diffusion at the side by 0.41 um (n/psd.5a, 0.175 um). The
+       overhang stays 0.065 um clear of the tap cell's N tap nsdm, which
+       stands 0.315 um in from the tap cell's sides (section Tap cell).
+   * - HVI
+     - 0.30
+     - Encloses diffusion at the side by 0.46 um (hvdifftap.22, 0.23 um) and
+       reaches 0.05 um past the nwell, so that the nwell lies inside HVI
+       (hvnwell.9).
+
+The overhangs are not part of the LEF. The cell's size there is its outline,
+and the LEF's VPB is the nwell inside it.
+
 Devices in the bands
 --------------------
 
@@ -217,10 +262,11 @@ No logic or fill cell has a tap.
 Tap cell
 --------
 
-The tap cell, ``etchloop_hv__tap_1``, is two sites wide (0.96 um). Its LEF class
-is CORE WELLTAP, and it is the tap that sign-off places beside each row cell.
-It draws the rails, the psdm strip along VGND, the nsdm below the implant edge
-and the HVNTM strip of every other cell, and the following.
+The tap cell, ``etchloop_hv__tap_1``, is three sites wide (1.44 um). Its LEF
+class is CORE WELLTAP, and it is the tap that sign-off places beside each row
+cell. It draws the rails, the psdm strip along VGND, the nsdm below the implant
+edge, the HVNTM strip and the side overhangs of every other cell, and the
+following.
 
 .. list-table:: Tap cell (um)
    :header-rows: 1
@@ -230,56 +276,50 @@ and the HVNTM strip of every other cell, and the following.
      - Extent
      - Derivation
    * - P tap
-     - x 0.25 to 0.71, y 0.175 to 0.465
+     - x 0.49 to 0.95, y 0.175 to 0.465
      - In the psdm strip along VGND, below the HVNTM strip, as in the
        vertical plan. One licon, strapped on li1 to the VGND rail, ties VNB to
        VGND. The tap stands 1.815 um from the nwell edge (hvdifftap.20,
        0.48 um).
-   * - nsdm
-     - y 0.64 to 3.64
-     - The nsdm of the row continues up past the implant edge and the nwell
-       edge to the N tap's top plus n/psd.5b (0.175 um), so the tap cell has
-       no implant island.
+   * - N tap
+     - x 0.49 to 0.95, y 2.66 to 3.465
+     - The lower edge is the nwell edge plus hvdifftap.19 (0.38 um), the upper
+       edge lies n/psd.5b (0.175 um) below the psdm along VPWR. Two licons,
+       strapped on li1 to the VPWR rail, tie VPB to VPWR.
+   * - nsdm of the N tap
+     - x 0.315 to 1.125, y 2.48 to 3.64
+     - The N tap grown by n/psd.5b (0.175 um), joined below to the nsdm of
+       the row.
+   * - psdm beside the N tap
+     - x -0.25 to 0.315 and 1.125 to 1.69, y 2.48 to 3.64
+     - Fills the rest of the width above the implant edge, as in every other
+       cell, and joins the psdm along VPWR. Alone it is 0.565 um wide with its
+       overhang (n/psd.1, 0.43 um). Two abutting tap cells join their sides
+       into psdm 0.63 um wide between their N tap nsdm (n/psd.2, 0.43 um).
    * - psdm along VPWR
      - y 3.64 to 4.07
      - One implant width, n/psd.1 (0.43 um), so that the psdm along VPWR runs
        whole through the tap cell.
-   * - N tap
-     - x 0.25 to 0.71, y 2.66 to 3.465
-     - The lower edge is the nwell edge plus hvdifftap.19 (0.38 um), the upper
-       edge lies n/psd.5b (0.175 um) below the psdm along VPWR. Two licons,
-       strapped on li1 to the VPWR rail, tie VPB to VPWR.
-   * - nwell
-     - x -0.25 to 1.21
-     - Reaches 0.25 um past each side, so that the nwell encloses the N tap by
-       0.50 um at the end of a row (hvdifftap.19, 0.38 um).
-   * - HVI
-     - x -0.30 to 1.26
-     - Reaches 0.30 um past each side, further than the nwell, so that the
-       nwell lies inside HVI (hvnwell.9).
 
 Both taps are 0.46 um wide, a licon of 0.17 um with 0.145 um of tap on either
-side (licon.7, 0.14 um), and stand 0.25 um in from each side of the cell. They
-lie wholly inside the tap cell and clear of the bands of the rows above and
-below. Because the psdm along VPWR is unbroken in every cell, the psdm of a row
-mirrored about VPWR joins it across the rail at any horizontal offset.
+side (licon.7, 0.14 um), centred in the cell. They lie wholly inside the tap
+cell and clear of the bands of the rows above and below. Because the psdm along
+VPWR is unbroken in every cell, the psdm of a row mirrored about VPWR joins it
+across the rail at any horizontal offset.
 
-The nsdm of the tap cell meets the psdm of its neighbours along its sides
-between the implant edge and 3.64 um. A neighbour's P diffusion that lies
-0.165 um from its own side, as the inverter's does, is therefore enclosed by
-psdm by 0.165 um there, which meets the kit's n/psd.5a (0.125 um) but not the
-drawn 0.175 um. ``tests/test_cells.py`` records this as an expected failure,
-and it is an open item in ``signoff/pending``.
+The psdm beside the N tap is what a neighbour's P band meets at the shared
+side. A P diffusion 0.165 um from its own side, as the inverter's is, is
+enclosed by psdm by at least 0.48 um there (n/psd.5a, 0.175 um), and
+``tests/test_cells.py`` asserts the enclosure for every logic cell beside the
+tap cell, as drawn and mirrored.
 
 Cells alone
 -----------
 
-A few drawn values are met only in a row, where the neighbouring cells continue
-the layers. A one-site cell alone (``etchloop_hv__fill_1``) draws nwell, HVI and
-HVNTM 0.48 um wide, narrower than nwell.1 (0.89 um), hvi.1 (0.65 um) and hvntm.1
-(0.75 um). ``tests/test_template.py`` asserts the template's edges against the
-drawn values of the rule table and records these three cases as expected
-failures. Sign-off's drc judges every row cell between two tap cells.
+With the side overhangs, every cell alone meets the drawn values of the rule
+table at its sides. A one-site fill alone draws nwell and HVNTM 0.98 um wide
+and HVI 1.08 um wide. ``tests/test_template.py`` asserts the template's edges,
+the overhangs and the tap cell's implants against the drawn values.
 
 Test layouts
 ------------
@@ -409,3 +449,15 @@ template staggered gate contact columns, because a column that holds both an
 input-gate and a load-gate contact needs about 1.18 um. The template's gap is
 0.86 um and holds a single gate contact row, so such contacts go into separate
 columns.
+
+The architecture's tap policy gives the tap cell two sites (0.96 um). The tap
+cell is three sites wide, because two sites cannot keep psdm beside the N tap.
+The N tap's nsdm is at least 0.64 um wide, a licon (0.17 um) with licon.5a
+(0.06 um) and n/psd.5b (0.175 um) on each side, which leaves at most 0.16 um
+of psdm at each side of a two-site cell. Two abutting tap cells would join
+these into psdm 0.32 um wide between two nsdm shapes, short of n/psd.1 and
+n/psd.2 (0.43 um drawn, 0.38 um kit). Without that psdm, the nsdm of the N tap
+met the tap cell's sides, and the inverter's P diffusion beside it was enclosed
+by psdm by only 0.165 um against n/psd.5a (0.175 um drawn). Three sites leave
+0.315 um at each side, 0.63 um between abutting tap cells. The cost is one site
+a tap, about 2% of a row with taps 24 um apart.

@@ -27,11 +27,15 @@ IMPLANT_EDGE = 2.48
 HVNTM_TOP = 2.035
 HVI_OVERHANG = 0.50
 
-TAP_SITES = 2
-P_TAP = (0.25, 0.175, 0.71, 0.465)
-N_TAP = (0.25, 2.66, 0.71, 3.465)
-TAP_NWELL_OVERHANG = 0.25
-TAP_HVI_OVERHANG = 0.30
+# past both sides of every cell, so that a cell alone keeps its enclosures
+NWELL_SIDE = 0.25
+HVNTM_SIDE = 0.25
+IMPLANT_SIDE = 0.25
+HVI_SIDE = 0.30
+
+TAP_SITES = 3
+P_TAP = (0.49, 0.175, 0.95, 0.465)
+N_TAP = (0.49, 2.66, 0.95, 3.465)
 
 
 def met1_tracks():
@@ -92,18 +96,18 @@ def rails(canvas):
         canvas.pin("met1", net, 0, y - RAIL_MET1_HALF, width, y + RAIL_MET1_HALF)
 
 
-def wells(canvas, hvntm=True, nwell_overhang=0.0, hvi_overhang=0.0):
+def wells(canvas):
     width = canvas.width
-    canvas.box("nwell", -nwell_overhang, NWELL_BOTTOM, width + nwell_overhang, NWELL_TOP)
-    canvas.box("hvi", -hvi_overhang, -HVI_OVERHANG, width + hvi_overhang, ROW + HVI_OVERHANG)
-    if hvntm:
-        canvas.box("hvntm", 0, HVNTM_BOTTOM, width, HVNTM_TOP)
+    canvas.box("nwell", -NWELL_SIDE, NWELL_BOTTOM, width + NWELL_SIDE, NWELL_TOP)
+    canvas.box("hvi", -HVI_SIDE, -HVI_OVERHANG, width + HVI_SIDE, ROW + HVI_OVERHANG)
+    canvas.box("hvntm", -HVNTM_SIDE, HVNTM_BOTTOM, width + HVNTM_SIDE, HVNTM_TOP)
 
 
 def implants(canvas):
-    canvas.box("psdm", 0, 0, canvas.width, PSDM_STRIP)
-    canvas.box("nsdm", 0, PSDM_STRIP, canvas.width, IMPLANT_EDGE)
-    canvas.box("psdm", 0, IMPLANT_EDGE, canvas.width, ROW)
+    left, right = -IMPLANT_SIDE, canvas.width + IMPLANT_SIDE
+    canvas.box("psdm", left, 0, right, PSDM_STRIP)
+    canvas.box("nsdm", left, PSDM_STRIP, right, IMPLANT_EDGE)
+    canvas.box("psdm", left, IMPLANT_EDGE, right, ROW)
 
 
 def bulk_labels(canvas):
@@ -117,11 +121,10 @@ def boundary(canvas):
     canvas.box("prboundary", 0, 0, canvas.width, ROW)
 
 
-def frame(canvas, hvntm=True, implant=True):
+def frame(canvas):
     """Everything that the template gives a logic or fill cell."""
     rails(canvas)
-    wells(canvas, hvntm=hvntm)
-    if implant:
-        implants(canvas)
+    wells(canvas)
+    implants(canvas)
     bulk_labels(canvas)
     boundary(canvas)

@@ -93,22 +93,24 @@ def test_diffusion_clear_of_cell_sides(built, name):
         assert min(left, right) >= half - 1e-9, f"{name}: diffusion {min(left, right):.3f} um from a side, half of hvdifftap.15a is {half}"
 
 
-# found by reading the tap cell against its neighbours: the nsdm around the
-# N tap reaches the tap cell's sides, so a neighbour's P diffusion that lies
-# 0.165 um from its own side edge is enclosed by its psdm by only that much there
-@pytest.mark.xfail(strict=True, reason=(
-    "n/psd.5a: the N tap's nsdm meets the tap cell's sides, and the inverter's P diffusion lies 0.165 um "
-    "from its side, so psdm encloses it by 0.165 um there against 0.175 um drawn (0.125 um kit)"))
-def test_psdm_encloses_p_diffusion_beside_a_tap(built):
-    nearest = {}
-    for name in LOGIC:
-        box = region(built, name, "prboundary").bbox()
-        for polygon in (region(built, name, "diff") & region(built, name, "nwell")).each():
-            left = (polygon.bbox().left - box.left) * DBU
-            right = (box.right - polygon.bbox().right) * DBU
-            nearest[name] = min(nearest.get(name, left), left, right)
-    name = min(nearest, key=nearest.get)
-    assert nearest[name] >= rules.drawn("n/psd.5a") - 1e-9, f"{name}: P diffusion {nearest[name]:.3f} um from a side"
+def beside_tap(root, name, mirrored):
+    """psdm and P diffusion of a cell placed right of the tap cell, as drawn or mirrored in x."""
+    tap = "etchloop_hv__tap_1"
+    width = region(root, tap, "prboundary").bbox().right
+    cell = region(root, name, "prboundary").bbox().right
+    place = db.Trans(db.Trans.M90, width + cell, 0) if mirrored else db.Trans(width, 0)
+    psdm = region(root, tap, "psdm") + region(root, name, "psdm").transformed(place)
+    p_diffusion = (region(root, name, "diff") & region(root, name, "psdm")).transformed(place)
+    return psdm.merged(), p_diffusion
+
+
+@pytest.mark.parametrize("name", LOGIC)
+@pytest.mark.parametrize("mirrored", [False, True], ids=["as drawn", "mirrored"])
+def test_psdm_encloses_p_diffusion_beside_a_tap(built, name, mirrored):
+    psdm, p_diffusion = beside_tap(built, name, mirrored)
+    assert not p_diffusion.is_empty(), f"{name} draws no P diffusion"
+    short = p_diffusion.sized(round(rules.drawn("n/psd.5a") / DBU)) - psdm
+    assert short.is_empty(), f"n/psd.5a: psdm beside the tap cell encloses the P diffusion of {name} by less than the drawn value at {short.bbox()}"
 
 
 @pytest.mark.parametrize("name", sorted(cell_modules()))

@@ -34,25 +34,44 @@ def about_vpwr(y):
     return 2 * ROW - y
 
 
-def implant_stack(draw, sites):
-    """The psdm and nsdm spans of a drawn cell along y, merged per layer."""
+def drawn_cell(draw, sites):
     layout = db.Layout()
     layout.dbu = DBU
-    canvas = template.Canvas(layout, "implants", sites)
+    canvas = template.Canvas(layout, "drawn", sites)
     draw(canvas)
+    return layout, canvas
+
+
+def layer_region(drawn, name):
+    layout, canvas = drawn
+    return db.Region(canvas.cell.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
+
+
+def implant_stack(drawn, x):
+    """The psdm and nsdm spans along a vertical cut through a drawn cell at x."""
+    cut = db.Region(db.Box(round(x / DBU), round(-1 / DBU), round(x / DBU) + 1, round((ROW + 1) / DBU)))
     stack = {}
     for name in ("psdm", "nsdm"):
-        region = db.Region(canvas.cell.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
-        for polygon in region.each():
-            assert polygon.is_box(), f"{name} of the template is drawn in full-width strips"
+        for polygon in (layer_region(drawn, name) & cut).each():
             box = polygon.bbox()
-            assert (box.left, box.right) == (0, round(canvas.width / DBU)), f"{name} of the template spans the full cell width"
             stack.setdefault(name, []).append((box.bottom * DBU, box.top * DBU))
     return stack
 
 
-LOGIC = implant_stack(template.frame, 1)
-TAP = implant_stack(lambda canvas: tap.draw(canvas, {}), template.TAP_SITES)
+LOGIC_CELL = drawn_cell(template.frame, 1)
+TAP_CELL = drawn_cell(lambda canvas: tap.draw(canvas, {}), template.TAP_SITES)
+LOGIC = implant_stack(LOGIC_CELL, template.SITE / 2)
+TAP = implant_stack(TAP_CELL, TAP_WIDTH / 2)
+TAP_SIDE = implant_stack(TAP_CELL, 0.001)
+
+
+def test_logic_implants_span_the_cell():
+    for name in ("psdm", "nsdm"):
+        for polygon in layer_region(LOGIC_CELL, name).each():
+            box = polygon.bbox()
+            side = round(template.IMPLANT_SIDE / DBU)
+            assert polygon.is_box() and (box.left, box.right) == (-side, round(template.SITE / DBU) + side), (
+                f"{name} of a logic cell is drawn in strips across the cell and past its sides")
 
 
 def merged(spans):
@@ -75,7 +94,7 @@ def n_tap_nsdm():
 def test_constants_lie_on_grid():
     values = [ROW, template.SITE, template.PSDM_STRIP, template.HVNTM_BOTTOM, template.HVNTM_TOP,
               template.GATE_ROW, template.NWELL_BOTTOM, template.NWELL_TOP, template.IMPLANT_EDGE,
-              template.HVI_OVERHANG, template.TAP_NWELL_OVERHANG, template.TAP_HVI_OVERHANG,
+              template.HVI_OVERHANG, template.NWELL_SIDE, template.HVNTM_SIDE, template.HVI_SIDE, template.IMPLANT_SIDE,
               *template.N_BAND, *template.P_BAND, *template.P_TAP, *template.N_TAP]
     off = [v for v in values if abs(template.snap(v) - v) > 1e-9]
     assert not off, f"template coordinates off the 5 nm grid: {off}"
@@ -158,7 +177,7 @@ def test_p_tap_to_nwell():
 
 
 def test_nwell_encloses_n_tap():
-    overhang = template.TAP_NWELL_OVERHANG
+    overhang = template.NWELL_SIDE
     at_least(N_TAP_BOTTOM - template.NWELL_BOTTOM, "hvdifftap.19", "nwell below the N tap")
     at_least(template.NWELL_TOP - N_TAP_TOP, "hvdifftap.19", "nwell above the N tap")
     at_least(N_TAP_LEFT + overhang, "hvdifftap.19", "nwell left of the N tap")
@@ -178,36 +197,58 @@ def test_hvi_reaches_past_nwell():
     assert template.HVI_OVERHANG > above, f"hvnwell.9: HVI reaches {template.HVI_OVERHANG} um past the top edge, nwell {above} um"
     below = max(0.0, -template.NWELL_BOTTOM)
     assert template.HVI_OVERHANG > below, f"hvnwell.9: HVI reaches {template.HVI_OVERHANG} um past the bottom edge, nwell {below} um"
-    assert template.TAP_HVI_OVERHANG > template.TAP_NWELL_OVERHANG, (
-        f"hvnwell.9: HVI reaches {template.TAP_HVI_OVERHANG} um past the tap cell's sides, nwell {template.TAP_NWELL_OVERHANG} um")
+    assert template.HVI_SIDE > template.NWELL_SIDE, (
+        f"hvnwell.9: HVI reaches {template.HVI_SIDE} um past the sides, nwell {template.NWELL_SIDE} um")
 
 
 def test_hvi_encloses_taps():
     outside = template.HVI_OVERHANG
     at_least(P_TAP_BOTTOM + outside, "hvdifftap.22", "HVI below the P tap")
     at_least(ROW + outside - N_TAP_TOP, "hvdifftap.22", "HVI above the N tap")
-    at_least(min(P_TAP_LEFT, N_TAP_LEFT) + template.TAP_HVI_OVERHANG, "hvdifftap.22", "HVI left of the taps")
-    at_least(TAP_WIDTH + template.TAP_HVI_OVERHANG - max(P_TAP_RIGHT, N_TAP_RIGHT), "hvdifftap.22", "HVI right of the taps")
+    at_least(min(P_TAP_LEFT, N_TAP_LEFT) + template.HVI_SIDE, "hvdifftap.22", "HVI left of the taps")
+    at_least(TAP_WIDTH + template.HVI_SIDE - max(P_TAP_RIGHT, N_TAP_RIGHT), "hvdifftap.22", "HVI right of the taps")
 
 
-NARROWEST = min(fill.sites(name, {}) for name in fill.NAMES) * template.SITE
+NARROWEST = drawn_cell(template.frame, min(fill.sites(name, {}) for name in fill.NAMES))
 
 
 @pytest.mark.parametrize("layer, name", [
-    pytest.param("nwell", "nwell.1", marks=pytest.mark.xfail(strict=True, reason=(
-        "nwell.1: a lone one-site cell (fill_1) draws nwell 0.48 um wide, against 0.89 um drawn and 0.84 um kit"))),
-    pytest.param("hvi", "hvi.1", marks=pytest.mark.xfail(strict=True, reason=(
-        "hvi.1: a lone one-site cell (fill_1) draws HVI 0.48 um wide, against 0.65 um drawn and 0.6 um kit"))),
-    pytest.param("hvntm", "hvntm.1", marks=pytest.mark.xfail(strict=True, reason=(
-        "hvntm.1: a lone one-site cell (fill_1) draws HVNTM 0.48 um wide, against 0.75 um drawn and 0.7 um kit"))),
+    ("nwell", "nwell.1"),
+    ("hvi", "hvi.1"),
+    ("hvntm", "hvntm.1"),
     ("psdm", "n/psd.1"),
     ("nsdm", "n/psd.1"),
 ])
 def test_narrowest_cell_layer_width(layer, name):
-    at_least(NARROWEST, name, f"{layer} across the narrowest cell")
+    for polygon in layer_region(NARROWEST, layer).each():
+        box = polygon.bbox()
+        at_least(min(box.width(), box.height()) * DBU, name, f"{layer} of the narrowest cell alone")
 
 
-@pytest.mark.parametrize("cell, stack", [("logic", LOGIC), ("tap", TAP)])
+def test_side_overhangs_keep_enclosures():
+    # the least distance from a diffusion to its cell's side that any cell
+    # may draw: half of hvdifftap.15a, so abutting cells keep that spacing
+    nearest = rules.drawn("hvdifftap.15a") / 2
+    at_least(nearest + template.NWELL_SIDE, "hvdifftap.17", "nwell past P diffusion at a side")
+    at_least(nearest + template.HVNTM_SIDE, "hvntm.3", "HVNTM past N diffusion at a side")
+    at_least(nearest + template.HVI_SIDE, "hvdifftap.22", "HVI past diffusion at a side")
+    at_least(nearest + template.IMPLANT_SIDE, "n/psd.5a", "implant past diffusion at a side")
+
+
+def test_tap_psdm_beside_the_n_tap():
+    island = [span for span in TAP["nsdm"] if span[0] <= N_TAP_BOTTOM]
+    assert island, "the tap cell draws no nsdm over its N tap"
+    low, high = island[0]
+    arm = N_TAP_LEFT - rules.drawn("n/psd.5b")
+    side = dict((layer, merged(spans)) for layer, spans in TAP_SIDE.items())
+    assert any(bottom <= template.IMPLANT_EDGE and high <= top for bottom, top in side["psdm"]), (
+        "psdm runs along the tap cell's sides from the implant edge past the N tap's nsdm")
+    at_least(arm + template.IMPLANT_SIDE, "n/psd.1", "psdm beside the N tap in a tap cell alone")
+    assert template.IMPLANT_SIDE <= arm, "the psdm past a neighbour's side stays clear of the tap cell's nsdm"
+    at_least(2 * arm, "n/psd.2", "nsdm of two abutting tap cells")
+
+
+@pytest.mark.parametrize("cell, stack", [("logic", LOGIC), ("tap", TAP), ("tap side", TAP_SIDE)])
 def test_implant_widths(cell, stack):
     for layer, spans in stack.items():
         for low, high in spans:
@@ -224,7 +265,7 @@ def rows(cell, neighbour, rail):
     return joined
 
 
-STACKS = {"logic": LOGIC, "tap": TAP}
+STACKS = {"logic": LOGIC, "tap": TAP, "tap side": TAP_SIDE}
 PAIRS = [(cell, neighbour, rail) for cell in STACKS for neighbour in STACKS for rail in ("VGND", "VPWR")]
 
 
@@ -237,7 +278,7 @@ def test_implant_spacing_across_mirrored_rows(cell, neighbour, rail):
 
 def test_implant_spacing_side_by_side():
     for layer in ("psdm", "nsdm"):
-        spans = merged(LOGIC[layer] + TAP[layer])
+        spans = merged(LOGIC[layer] + TAP_SIDE[layer])
         for (_, top), (bottom, _) in zip(spans, spans[1:]):
             at_least(bottom - top, "n/psd.2", f"{layer} gap from {top:g} to {bottom:g} um, tap beside a logic cell")
 
@@ -263,8 +304,10 @@ def test_nsdm_encloses_n_tap():
     low, high = n_tap_nsdm()
     at_least(N_TAP_BOTTOM - low, "n/psd.5b", "nsdm below the N tap")
     at_least(high - N_TAP_TOP, "n/psd.5b", "nsdm above the N tap")
-    at_least(N_TAP_LEFT, "n/psd.5b", "nsdm left of the N tap")
-    at_least(TAP_WIDTH - N_TAP_RIGHT, "n/psd.5b", "nsdm right of the N tap")
+    above = db.Region(db.Box(0, round(template.IMPLANT_EDGE / DBU), round(TAP_WIDTH / DBU), round(ROW / DBU)))
+    island = (layer_region(TAP_CELL, "nsdm") & above).bbox()
+    at_least(N_TAP_LEFT - island.left * DBU, "n/psd.5b", "nsdm left of the N tap")
+    at_least(island.right * DBU - N_TAP_RIGHT, "n/psd.5b", "nsdm right of the N tap")
 
 
 def test_gate_contact_to_bands():

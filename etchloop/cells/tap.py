@@ -33,17 +33,28 @@ def tap(canvas, box, rail):
 
 def draw(canvas, sizes):
     template.rails(canvas)
-    template.wells(canvas, nwell_overhang=template.TAP_NWELL_OVERHANG, hvi_overhang=template.TAP_HVI_OVERHANG)
-    around = rules.drawn("n/psd.5a")
-    n = template.N_TAP
-    # the nsdm of the n tap joins the nsdm below it, so the psdm stripe along
-    # VPWR stays whole and rows mirrored at any offset meet plain edges
-    top = template.snap(n[3] + around)
-    canvas.box("psdm", 0, 0, canvas.width, template.PSDM_STRIP)
-    canvas.box("nsdm", 0, template.PSDM_STRIP, canvas.width, top)
-    canvas.box("psdm", 0, top, canvas.width, template.ROW)
+    template.wells(canvas)
+    implants(canvas)
     tap(canvas, template.P_TAP, "VGND")
-    tap(canvas, n, "VPWR")
+    tap(canvas, template.N_TAP, "VPWR")
     template.bulk_labels(canvas)
     template.boundary(canvas)
     return []
+
+
+def implants(canvas):
+    """The row's implants, with the N tap's nsdm rising above the implant edge in psdm."""
+    around = rules.drawn("n/psd.5b")
+    left, _, right, top = template.N_TAP
+    island = (template.snap(left - around), template.snap(right + around))
+    top = template.snap(top + around)
+    side = template.IMPLANT_SIDE
+    outer = (-side, canvas.width + side)
+    canvas.box("psdm", outer[0], 0, outer[1], template.PSDM_STRIP)
+    canvas.box("nsdm", outer[0], template.PSDM_STRIP, outer[1], template.IMPLANT_EDGE)
+    canvas.box("nsdm", island[0], template.IMPLANT_EDGE, island[1], top)
+    # psdm beside the island, where a neighbour's P diffusion may lie within
+    # n/psd.5a of the shared side
+    canvas.box("psdm", outer[0], template.IMPLANT_EDGE, island[0], top)
+    canvas.box("psdm", island[1], template.IMPLANT_EDGE, outer[1], top)
+    canvas.box("psdm", outer[0], top, outer[1], template.ROW)
