@@ -3,7 +3,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 SIGNOFF := signoff
 
-.PHONY: all library install cells views arrays extract check-devices test signoff testrows pending check study clean
+.PHONY: all library install cells views arrays extract check-devices check-contacts test signoff testrows pending check study clean
 
 all: library
 
@@ -37,6 +37,10 @@ check-devices: cells
 	$(PY) -m etchloop.checks.devices; checked=$$?; \
 	exit $$(( extracted || checked ))
 
+# the licons on every diffusion node of the built cells, written to the committed reports/contacts.md
+check-contacts: cells
+	$(PY) -m etchloop.checks.contacts --report reports/contacts.md
+
 test: library
 	$(PY) -m pytest -q tests
 
@@ -56,7 +60,7 @@ pending:
 
 # each step prints its minutes, so the budget of the design's build, test and CI table can be followed
 check: install
-	@for step in library test check-devices testrows signoff pending; do \
+	@for step in library test check-devices testrows check-contacts signoff pending; do \
 		start=$$(date +%s); \
 		$(MAKE) --no-print-directory $$step || exit 1; \
 		echo "step $$step took $$(( ($$(date +%s) - start) / 60 )) min $$(( ($$(date +%s) - start) % 60 )) s"; \
