@@ -263,6 +263,8 @@ def copied(built, tmp_path):
     return tmp_path
 
 
+# the inverter's numbers come from the same kind of listing: two diffusion
+# boxes cut by one gate column into four nodes, and 10 of its 11 licons on them
 def test_built_cells_pass(built, capsys):
     code, out = run(capsys, built, INV, DAND2, TAP)
     assert code == 0, out
