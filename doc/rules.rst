@@ -119,6 +119,145 @@ commented out, and ``hvnwell.7``, ``hvntm.7`` and ``npc.5`` are in none of the
 three files. The VHVI rules (``hv.*``) are kept in the table for completeness,
 marked as such, though etchloop never draws VHVI.
 
+Contact count
+-------------
+
+The architecture's published margins (section Published margins) ask for at
+least two licons on every diffusion node whose width allows it, and for one on
+a narrower node. ``python3 -m etchloop.checks.contacts`` counts them on the
+built cells. ``make check-contacts`` builds the cells, runs it on every cell of
+the library and writes ``reports/contacts.md``, which is committed. ``make
+check`` runs the target after the test rows.
+
+A diffusion node is a connected piece of diffusion (65/20) that no poly
+covers, that is, the source or drain at either end of a device or the
+diffusion between two gates. Taps (65/44) are not nodes. The gates of a node
+are the pieces of poly over diffusion that it touches, and its width W is the
+longest of its edges along a gate. Licons (66/44) are counted on the node they
+overlap.
+
+A licon may stand where the diffusion encloses it by ``licon.5a`` (0.06 um) and
+where it keeps ``licon.11`` (0.075 um) from every gate. Two licons fit when those
+places reach across the node, parallel to its gate edges, far enough for two
+licons of ``licon.1`` (0.17 um) with ``licon.2`` (0.19 um) between them. In a
+rectangular node this is W of at least 0.65 um, together with a length of at
+least 0.32 um between two gates (twice ``licon.11`` and one ``licon.1``) or
+0.305 um at the end of a device (``licon.11``, ``licon.1`` and ``licon.5a``). A
+shorter node has no room for a licon and is not asked for one. Where a node
+steps from a wide gate to a narrow one, as the shared PMOS source of each
+DCVSL half does, the room for two is sought beside the wide gate, and the wide
+part has to be long enough for a licon. The values are the drawn values of the
+rule table, read through ``etchloop.rules``. Licons are sought across the width
+only, so a long narrow node that could hold two licons one behind the other is
+still asked for one.
+
+A node passes when it holds as many licons as it has room for, up to two, and
+fails when it has room for two and holds fewer. A node at the end of a device
+with no licon fails, and so does a piece of diffusion that touches no gate.
+
+A node between two gates that holds no licon passes, and is counted as an
+uncontacted series node. It carries the current of one channel into the next
+and has no need of a contact. Once such a node holds a licon, it is counted
+like any other node, because the drawing alone cannot tell it from a node
+between two gates that the cell wires, such as ``leg_a`` of the XOR2 between
+its A and B_N gates. The AND2's ``stack`` node, between the gates B and A, is
+drawn by the device PCell with two licons under an li1 strap that joins nothing
+else, so it counts among the nodes with two or more.
+
+The check reads ``build/gds/CELL.gds`` and fails a cell whose layout is missing,
+does not open with a GDSII header record, cannot be read, has a database unit
+other than 0.001 um, lacks the cell, has a diffusion, poly or licon shape off
+the 5 nm grid or a slanted gate edge, or holds no diffusion while the cell's
+topology lists devices. A name that is not a cell of ``etchloop.cells`` fails as
+well. The tap and fill cells have no devices and no diffusion, and pass with
+no node. The command prints one line a cell, with each failing node's box,
+width, licons and room, and exits 1 on any failing node or any cell it could
+not read. With ``--report FILE`` it also writes the table of the counts, whose
+first lines name the command and the commit, as ``git describe --always
+--dirty`` gives it.
+
+.. list-table:: Columns of the report
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Column
+     - Nodes counted
+   * - Nodes
+     - every diffusion node of the cell
+   * - Licons
+     - the licons on those nodes, gate contacts left out
+   * - Two or more
+     - nodes that hold two licons or more
+   * - Too narrow or short for two
+     - nodes with room for fewer than two licons that hold what fits
+   * - Uncontacted series
+     - nodes between two gates without a licon
+   * - Failing
+     - nodes with fewer licons than fit, and nodes that touch no gate
+
+``make check-contacts`` at commit e8ac4ad counted the following, with no
+failing node. The two narrow nodes of each DCVSL cell are the drains of its
+loads, 0.42 um wide, with one licon each. The tie cell's nodes are 0.65 um
+wide, the narrowest that takes two. ``tests/test_contacts.py`` compares the
+AND2's count, node by node, with one made from a listing of its diffusion, poly
+and licon shapes.
+
+.. list-table:: Contact count at commit e8ac4ad
+   :header-rows: 1
+
+   * - Cell
+     - Nodes
+     - Licons
+     - Two or more
+     - Too narrow or short for two
+     - Uncontacted series
+     - Failing
+   * - ``etchloop_hv__dand2_1``
+     - 15
+     - 32
+     - 13
+     - 2
+     - 0
+     - 0
+   * - ``etchloop_hv__dxor2_1``
+     - 18
+     - 38
+     - 16
+     - 2
+     - 0
+     - 0
+   * - ``etchloop_hv__inv_1``
+     - 4
+     - 10
+     - 4
+     - 0
+     - 0
+     - 0
+   * - ``etchloop_hv__tie_1``
+     - 7
+     - 14
+     - 7
+     - 0
+     - 0
+     - 0
+   * - ``etchloop_hv__tap_1`` and the four fill cells
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+The check counts licons and leaves their placement to sign-off's DRC. It does
+not follow li1, so a licon counts whether or not anything is wired to it, and
+a node between two gates that the cell should have wired but left without a
+licon passes as a series node. Such a node is left to LVS. Overlapping or
+abutting licons merge and count as one. The room for two ignores ``licon.5c``
+(0.08 um on one of two adjacent sides). A node at the end of a device that is
+0.65 to 0.685 um wide and at least 0.305 but less than 0.325 um long may have
+room for only one licon under that rule, while the check asks for two. No node
+of the library lies in that window.
+
 Reading the table from Python
 -----------------------------
 
