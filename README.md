@@ -9,7 +9,7 @@ On a fresh machine, from the repository root:
 | command | what it does |
 |---|---|
 | `make` | creates a Python environment in build/venv, installs etchloop into it, and builds the library: every cell's GDS, schematic, LEF and Verilog, and the test layouts of the row template |
-| `make check` | runs the tests, the device check, sign-off's DRC and LVS on the test layouts and `signoff run signoff/etchloop.toml`, then prints the open items |
+| `make check` | runs the tests, the device check, sign-off's DRC and LVS on the test layouts, the contact count, which rewrites reports/contacts.md, and `signoff run signoff/etchloop.toml`, then prints the open items |
 
 `.ci/run` installs the Debian packages it needs and calls `make check`. `make study` reruns the short sizing study of the DCVSL cells that the Cells document records. CI does not run it.
 
@@ -29,5 +29,6 @@ The sign-off is `signoff run signoff/etchloop.toml`. Its last line gives the ver
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | tests/ | pytest, with cases/ (inputs written for the tests), fixtures/ (files taken from elsewhere) and faults/ (planted test bugs) |
 | doc/ | the reference manual |
+| reports/ | short generated reports, each naming the command and the commit that made it (the contact count) |
 
 GDS, extracted netlists and all other built files go into build/ and are never committed.
