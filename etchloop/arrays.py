@@ -15,9 +15,12 @@ TIE = "etchloop_hv__tie_1"
 AND2 = "etchloop_hv__dand2_1"
 XOR2 = "etchloop_hv__dxor2_1"
 FILL = "etchloop_hv__fill_{}"
+ABUTMENT = "etchloop_hv__test_abutment"
+ABUTMENT_ROWS = 4
 
 # each row is (flip about its own lower edge, cells left to right); rows stack upward
-# and alternate in flip, so neighbours meet mirrored about a shared rail
+# and alternate in flip, so neighbours meet mirrored about a shared rail. A cell is
+# its name, or (name, True) for the cell mirrored left to right in its place
 LAYOUTS = {
     "etchloop_hv__test_mirror_vgnd": [
         (True, [TAP, INV, TIE, FILL.format(2), INV, AND2, XOR2, TAP]),
@@ -36,6 +39,49 @@ LAYOUTS = {
         (False, [TAP, INV, FILL.format(1), TIE, FILL.format(2), INV, FILL.format(4), TIE, FILL.format(8), INV, TAP]),
     ],
 }
+
+
+def junctions(names):
+    """A walk in which every ordered pair of cells, each as drawn or mirrored left to right, stands side by side once."""
+    nodes = [(name, mirrored) for name in names for mirrored in (False, True)]
+    unused = {node: list(reversed(nodes)) for node in nodes}
+    stack, walk = [nodes[0]], []
+    while stack:
+        if unused[stack[-1]]:
+            stack.append(unused[stack[-1]].pop())
+        else:
+            walk.append(stack.pop())
+    return walk[::-1]
+
+
+def sites(name, sizes):
+    module = cell_modules()[name]
+    return module.sites(name, sizes) if hasattr(module, "sites") else module.SITES
+
+
+def abutment(sizes):
+    """Rows of the abutment array, as wide as each other and closed by tap cells."""
+    walk = junctions(sorted(cell_modules()))
+    share = sum(sites(name, sizes) for name, _ in walk) / ABUTMENT_ROWS
+    pieces, piece, width = [], [walk[0]], sites(walk[0][0], sizes)
+    for node in walk[1:]:
+        piece.append(node)
+        width += sites(node[0], sizes)
+        # a row ends on the cell that starts the next, so no pair is lost at the break
+        if width >= share and len(pieces) < ABUTMENT_ROWS - 1:
+            pieces.append(piece)
+            piece, width = [node], sites(node[0], sizes)
+    pieces.append(piece)
+    widest = max(sum(sites(name, sizes) for name, _ in piece) for piece in pieces)
+    rows = []
+    for index, piece in enumerate(pieces):
+        spare = widest - sum(sites(name, sizes) for name, _ in piece)
+        padding = []
+        for fill in (8, 4, 2, 1):
+            count, spare = divmod(spare, fill)
+            padding += [FILL.format(fill)] * count
+        rows.append((index % 2 == 1, [TAP, *piece, *padding, TAP]))
+    return rows
 
 
 def _read(layout, library, gds_folder, name):
@@ -59,7 +105,8 @@ def arrange(name, rows, gds_folder):
     instances = []
     for index, (flip, cells) in enumerate(rows):
         x = 0.0
-        for cell_name in cells:
+        for entry in cells:
+            cell_name, mirrored = (entry, False) if isinstance(entry, str) else entry
             cell = _read(layout, library, gds_folder, cell_name)
             width = cell.bbox_per_layer(layout.layer(235, 4)).width() * DBU
             y = index * template.ROW
@@ -67,6 +114,8 @@ def arrange(name, rows, gds_folder):
                 trans = db.Trans(db.Trans.M0, nm(template.snap(x)), nm(template.snap(y + template.ROW)))
             else:
                 trans = db.Trans(nm(template.snap(x)), nm(template.snap(y)))
+            if mirrored:
+                trans = trans * db.Trans(db.Trans.M90, nm(template.snap(width)), 0)
             top.insert(db.CellInstArray(cell.cell_index(), trans))
             instances.append((cell_name, index, round(x, 3), flip))
             x += width
@@ -121,8 +170,9 @@ def build(root, names=None):
     folder = root / "build" / "tests"
     folder.mkdir(parents=True, exist_ok=True)
     sizes = load_sizes(root / "cells" / "sizes.toml")
-    for name in names or LAYOUTS:
-        rows = LAYOUTS[name]
+    every = {**LAYOUTS, ABUTMENT: abutment(sizes)}
+    for name in names or every:
+        rows = every[name]
         layout, top, instances = arrange(name, rows, root / "build" / "gds")
         top.flatten(-1, True)
         label(layout, top, rows, top.bbox_per_layer(layout.layer(*LAYERS["prboundary"])).width() * DBU)
