@@ -3,7 +3,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 SIGNOFF := signoff
 
-.PHONY: all library install cells views arrays extract check-devices test signoff testrows pending check study clean
+.PHONY: all library install cells views arrays extract check-devices check-full-deck test signoff testrows pending check study clean
 
 all: library
 
@@ -37,6 +37,12 @@ check-devices: cells
 	$(PY) -m etchloop.checks.devices; checked=$$?; \
 	exit $$(( extracted || checked ))
 
+# the kit's full KLayout deck with its front-end rules switched on, on every cell
+# alone, the test layouts and the abutment array, one KLayout run a layout
+check-full-deck: cells arrays
+	$(PY) -m etchloop.checks.fulldeck
+	$(PY) -m etchloop.checks.drc build/drc/sky130A_feol.lydrc --workers 2
+
 test: library
 	$(PY) -m pytest -q tests
 
@@ -56,7 +62,7 @@ pending:
 
 # each step prints its minutes, so the budget of the design's build, test and CI table can be followed
 check: install
-	@for step in library test check-devices testrows signoff pending; do \
+	@for step in library test check-devices testrows check-full-deck signoff pending; do \
 		start=$$(date +%s); \
 		$(MAKE) --no-print-directory $$step || exit 1; \
 		echo "step $$step took $$(( ($$(date +%s) - start) / 60 )) min $$(( ($$(date +%s) - start) % 60 )) s"; \
