@@ -93,7 +93,8 @@ Three facts about the full deck limit what it catches:
 * As shipped it sets ``FEOL = false`` (line 46) with no switch to turn it on from
   the command line, so run unchanged it checks no front-end rule at all (none of
   the above, and no diffusion, poly, licon, well or implant rule): only li1 and
-  up and the grid. It checks these rules only in a copy with ``FEOL = true``.
+  up and the grid. It checks these rules only in a copy with ``FEOL = true``,
+  which the project writes and runs as the next section describes.
 * Its hvntm.3 picks diffusion inside nwell (P+, not the HV N+ diffusion that
   the rule is about), and its hvntm.4, .5 and .6a pick only shapes outside HVI.
   In a cell whose every diffusion and tap lies inside HVI none of the four can
@@ -103,6 +104,155 @@ Three facts about the full deck limit what it catches:
 
 The sign-off deck, for its part, checks front-end rules only when it is run
 with ``feol=1``.
+
+Running the full deck
+---------------------
+
+The project runs the kit's full deck with its front-end rules switched on, as a
+check of its own beside sign-off. ``make check-full-deck`` builds the cells and
+the test layouts, writes the build copy ``build/drc/sky130A_feol.lydrc`` with
+``python3 -m etchloop.checks.fulldeck``, and runs it with
+``python3 -m etchloop.checks.drc``. ``make check`` runs the target after the
+sign-off run of the test layouts.
+
+The build copy is the kit's ``sky130A.lydrc`` with two lines changed.
+``FEOL    = false`` becomes ``FEOL    = true``, which turns the front-end rules
+on, and ``threads(4)`` becomes ``threads(1)``, so that each KLayout run uses one
+thread. Every rule text is the kit's. The writer refuses a kit deck in which
+either line is missing or appears more than once, and ``tests/test_fulldeck.py``
+asserts that the copy differs from the kit's file in these two lines alone.
+KLayout runs the copy in batch as it is, in its XML wrapper, so no rule text is
+taken out of it. The same test file draws P+ diffusion in HVI whose nwell
+enclosure is 0.30 um and shows that the build copy reports hvdifftap.17 there,
+while the kit's deck with only its thread count changed reports nothing.
+
+The deck runs once on each layout of the standard set, one KLayout process a
+layout and two processes at a time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - Set
+     - Layouts
+     - Built by
+   * - ``cells``
+     - Every cell of the library alone, ``build/gds/CELL.gds``
+     - ``make cells``
+   * - ``tests``
+     - The four test layouts in ``build/tests``
+     - ``make arrays``
+   * - ``abutment``
+     - The abutment array ``build/tests/etchloop_hv__test_abutment.gds``
+     - ``make arrays``
+
+The Row template document, section Test layouts, describes the test layouts and
+the abutment array.
+
+The runner
+~~~~~~~~~~
+
+``etchloop.checks.drc`` runs any KLayout deck that reads the variables ``input``
+and ``report``, and the project's other layout checks use it too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Name
+     - Use
+   * - ``run(deck, gds, report)``
+     - Runs the deck on one GDS with ``klayout -b -r`` and returns its
+       violations.
+   * - ``read_report(report)``
+     - Reads a KLayout report database into violations.
+   * - ``Violation(rule, cell, x, y)``
+     - One marker. The rule is the report's category, the cell is the cell the
+       marker lies in, and x and y are the centre of the marker in um, in that
+       cell's coordinates.
+   * - ``DeckError``
+     - Raised when a deck cannot be run or its report cannot be read.
+
+A run that cannot be judged raises ``DeckError`` and never counts as clean.
+This covers a missing ``klayout``, a missing deck, a GDS that is missing, cannot
+be read, holds more or fewer than one top cell or holds no shapes, a deck that
+exits with an error or prints a line starting with ``ERROR``, a report that was
+not written, cannot be read, has no rule categories or belongs to another cell,
+a marker without geometry, and a run still going after 1,800 s. The runner
+deletes an old report before each run, since KLayout writes a report even when
+the deck stops on a Ruby error.
+
+The command line is ``python3 -m etchloop.checks.drc DECK [GDS ...]``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Argument
+     - Meaning
+   * - ``DECK``
+     - The deck to run.
+   * - ``GDS ...``
+     - Layouts to check in place of the standard set.
+   * - ``--layouts``
+     - Sets of the standard set, separated by commas. The default is
+       ``cells,tests,abutment``.
+   * - ``--workers``
+     - KLayout runs at a time, 1 by default.
+   * - ``--root``
+     - The project root, the current directory by default.
+
+It prints each violation as ``RULE CELL at X, Y``, a count for each layout, and
+a last line with the totals. A layout that cannot be checked prints ``FAIL`` and
+the reason. The command exits 1 on any violation or any such failure. Each
+layout gets a folder ``build/drc/DECK/LAYOUT`` with the report database
+``report.lyrdb`` and KLayout's output ``report.log``.
+
+Result on the present cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make check-full-deck`` on commit ce30717 of this repository found no violation
+in the four test layouts or the abutment array, and 17 in five cells standing
+alone. Each lies at a side of its cell, where nwell and HVI stop at the outline.
+Places are in the cell's own um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Cell
+     - Rule
+     - Markers at (x, y)
+   * - ``etchloop_hv__inv_1``
+     - difftap.8
+     - (0.0825, 3.195) and (1.3575, 3.195)
+   * - ``etchloop_hv__inv_1``
+     - hvdifftap.17
+     - (0.0825, 3.195) and (1.3575, 3.195)
+   * - ``etchloop_hv__inv_1``
+     - hvdifftap.22
+     - (0.0825, 1.31), (1.3575, 1.31), (0.0825, 3.195) and (1.3575, 3.195)
+   * - ``etchloop_hv__tie_1``
+     - hvdifftap.17
+     - (0.1425, 3.395) and (3.2175, 3.395)
+   * - ``etchloop_hv__dand2_1``
+     - hvdifftap.17
+     - (0.0925, 3.195) and (7.1075, 3.195)
+   * - ``etchloop_hv__dxor2_1``
+     - hvdifftap.17
+     - (0.0925, 3.195) and (9.4725, 3.195)
+   * - ``etchloop_hv__fill_1``
+     - nwell.1, hvi.1, hvntm.1
+     - (0.24, 3.275), (0.24, 2.035) and (0.24, 1.3675)
+
+The tap cell and the fills of two or more sites were clean alone. The cells'
+P diffusion stands 0.165 to 0.285 um from the cell side, where a cell alone
+ends its nwell, short of the 0.33 um of hvdifftap.17. In a row the neighbour's
+nwell and HVI continue past the side, which is why the test layouts and the
+abutment array are clean. Until every cell carries a side overhang of nwell,
+HVI and HVNTM, as the architecture plans, ``make check-full-deck`` and with it
+``make check`` fail on these cells. Two runs of the target under
+``taskset -c 0,1`` took 69 s and 96 s on a machine shared with other work.
 
 Rules read and left out
 -----------------------

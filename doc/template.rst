@@ -360,15 +360,32 @@ between tap cells. Sign-off's abutment check places every pair of row cells side
 by side in every flip, and above and below it sets each cell against itself and
 a sample of the others. The test layouts add fixed cases of several rows.
 
+The same module builds a fifth layout for the project's own decks, the
+abutment array ``etchloop_hv__test_abutment``. Every cell of the library, the tap
+cell and the fills included, takes part as drawn and mirrored left to right,
+which makes 18 placed forms and 324 ordered pairs of them. The array places
+one walk in which each of these pairs stands side by side exactly once. The
+walk is cut into four rows of about equal width, and each row repeats the last
+cell of the row before it, so no pair is lost at a cut. Fills pad the rows to
+the widest, and a tap cell closes each row at both ends. The rows alternate as
+drawn and flipped from the bottom, so they meet mirrored about VPWR, VGND and
+VPWR again. ``tests/test_arrays.py`` asserts that every ordered pair occurs in
+every form, and that the placed cells abut without gap or overlap in their
+orientation. The array has a schematic like the other layouts but is not part
+of ``signoff/testrows.toml``.
+
 The test layouts are judged by
 ``signoff run signoff/testrows.toml --only drc,lvs``, which ``make testrows``
 runs after building the cells and the layouts, and which ``make check``
 includes. The configuration lists the four layouts as cells
 that are not row cells, each with its rail ports. Sign-off's drc judges each
 layout as a whole with Magic's rules and the kit's KLayout deck, and its LVS
-matches each layout against its schematic. The project's margin deck and the
-kit's full KLayout deck, which the architecture also plans for these layouts,
-are not written or run yet, and both are open items in ``signoff/pending``.
+matches each layout against its schematic. ``make check-full-deck`` runs the
+kit's full KLayout deck with its front-end rules switched on over every cell
+alone, the four test layouts and the abutment array (the Rule table document,
+section Running the full deck). The project's margin deck, which the
+architecture also plans for these layouts, is not written yet and is an open
+item in ``signoff/pending``.
 
 Departures from the architecture's proposal
 -------------------------------------------
