@@ -208,6 +208,14 @@ def test_command_line_refuses_an_unknown_layout_set(tmp_path):
     assert stop.value.code == 2
 
 
+def test_command_line_refuses_two_layouts_of_one_name(tmp_path):
+    (tmp_path / "other").mkdir()
+    gds = [str(nwell(tmp_path / "a.gds", 1)), str(nwell(tmp_path / "other" / "a.gds", 1))]
+    with pytest.raises(SystemExit) as stop:
+        drc.main([str(deck(tmp_path, NWELL_WIDTH)), *gds])
+    assert stop.value.code == 2
+
+
 def test_standard_set_is_every_cell_the_test_layouts_and_the_abutment_array(tmp_path):
     chosen = drc.layouts(tmp_path, list(drc.SETS))
     assert len(chosen) == 9 + 4 + 1

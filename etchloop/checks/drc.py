@@ -182,6 +182,8 @@ def main(argv=None):
     deck = Path(args.deck)
     if args.gds:
         chosen = {Path(gds).stem: Path(gds) for gds in args.gds}
+        if len(chosen) < len(args.gds):
+            parser.error("two layouts share a name, and their reports would share a folder")
     else:
         chosen = layouts(args.root, args.layouts)
     folder = Path(args.root) / "build" / "drc" / deck.stem
