@@ -12,8 +12,8 @@ import klayout.rdb as rdb
 from etchloop import arrays
 from etchloop.cells import cell_modules
 
-# a small layout takes seconds and the abutment array under a minute; a run
-# still going at this ceiling fails rather than being taken as clean
+# a small layout takes seconds and the abutment array under a minute, so a run
+# still going at this ceiling is stuck, and fails
 TIME_LIMIT = 1800
 
 SETS = ("cells", "tests", "abutment")
