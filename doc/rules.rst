@@ -208,13 +208,18 @@ the reason. The command exits 1 on any violation or any such failure. Each
 layout gets a folder ``build/drc/DECK/LAYOUT`` with the report database
 ``report.lyrdb`` and KLayout's output ``report.log``.
 
-Result on the present cells
-~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Results
+~~~~~~~
 
-``make check-full-deck`` on commit ce30717 of this repository found no violation
-in the four test layouts or the abutment array, and 17 in five cells standing
-alone. Each lies at a side of its cell, where nwell and HVI stop at the outline.
-Places are in the cell's own um.
+``make check-full-deck`` under ``taskset -c 0,1`` on commit 4a7773e of this
+repository, with the side overhangs and the three-site tap cell of the Row
+template document, found no violation in any of the 14 layouts, which are the nine cells
+alone, the four test layouts and the abutment array. The run took 83 s.
+
+The same target on commit ce30717, before the side overhangs, found no
+violation in the test layouts or the abutment array and 17 in five cells
+standing alone, each at a side of its cell, where nwell and HVI stopped at the
+outline. Places are in the cell's own um.
 
 .. list-table::
    :header-rows: 1
@@ -246,13 +251,10 @@ Places are in the cell's own um.
      - (0.24, 3.275), (0.24, 2.035) and (0.24, 1.3675)
 
 The tap cell and the fills of two or more sites were clean alone. The cells'
-P diffusion stands 0.165 to 0.285 um from the cell side, where a cell alone
-ends its nwell, short of the 0.33 um of hvdifftap.17. In a row the neighbour's
-nwell and HVI continue past the side, which is why the test layouts and the
-abutment array are clean. Until every cell carries a side overhang of nwell,
-HVI and HVNTM, as the architecture plans, ``make check-full-deck`` and with it
-``make check`` fail on these cells. Two runs of the target under
-``taskset -c 0,1`` took 69 s and 96 s on a machine shared with other work.
+P diffusion stood 0.165 to 0.285 um from the cell side, short of the 0.33 um of
+hvdifftap.17 with no nwell beyond the side. In a row the neighbour's nwell and
+HVI continue past the side, which is why the test layouts and the abutment array
+were clean. The side overhangs mended all 17.
 
 Rules read and left out
 -----------------------
