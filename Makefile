@@ -3,7 +3,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 SIGNOFF := signoff
 
-.PHONY: all library install cells views arrays extract check-devices check-full-deck check-contacts test signoff testrows pending check study clean
+.PHONY: all library install cells views arrays extract check-devices check-full-deck check-margins check-contacts test signoff testrows pending check study clean
 
 all: library
 
@@ -53,6 +53,11 @@ test: library
 testrows: arrays
 	$(SIGNOFF) run signoff/testrows.toml --only drc,lvs
 
+# the margin deck holds every cell alone and the test layouts to the drawn
+# values of etchloop/rules.toml
+check-margins: cells arrays
+	$(PY) -m etchloop.margins build/drc/margins.drc && $(PY) -m etchloop.checks.drc build/drc/margins.drc
+
 signoff: library
 	$(SIGNOFF) run signoff/etchloop.toml
 
@@ -66,7 +71,7 @@ pending:
 
 # each step prints its minutes, so the budget of the design's build, test and CI table can be followed
 check: install
-	@for step in library test check-devices testrows check-full-deck check-contacts signoff pending; do \
+	@for step in library test check-devices testrows check-full-deck check-margins check-contacts signoff pending; do \
 		start=$$(date +%s); \
 		$(MAKE) --no-print-directory $$step || exit 1; \
 		echo "step $$step took $$(( ($$(date +%s) - start) / 60 )) min $$(( ($$(date +%s) - start) % 60 )) s"; \
