@@ -132,8 +132,12 @@ CHECKS = {
     # poly
     "poly.1a": width("poly"),
     "poly.2": space("poly"),
-    "poly.4": Check("poly outside diffusion to diffusion, not counting the edges where it meets the gate",
-                    ("poly.not(diff).separation(diff, {v}, euclidian, without_touching_edges)",)),
+    # the poly beside a gate touches the diffusion along the gate's edges,
+    # so touching edges are left to the second expression, which drops the
+    # gate's own
+    "poly.4": Check("poly outside diffusion to diffusion; poly touching diffusion away from a gate",
+                    ("poly.not(diff).separation(diff, {v}, euclidian, without_touching_edges)",
+                     "poly.not(diff).edges.and(diff.edges).not(gate.edges)")),
     "poly.5": separation("poly", "tap", "poly to tap (poly over tap counts)"),
     "poly.6": Check("gate to tap, in projection, where the gap runs through diffusion",
                     ("gate.separation(tap, {v}, projection).polygons.and(diff)",)),

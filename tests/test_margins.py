@@ -302,6 +302,12 @@ def poly_4(s, v):
     s.box("poly", 0.6 + v, 0, 0.9 + v, 1.0)
 
 
+def poly_4_touching(s):
+    hvi(s)
+    n_diffusion(s, (0, 0, 0.6, 1.0))
+    s.box("poly", 0.6, 0.3, 0.9, 0.7)
+
+
 def poly_5(s, v):
     hvi(s)
     tap = p_tap(s, 0, 0)
@@ -884,6 +890,7 @@ CASES = [
     *pair("poly.1a", "poly width", poly_1a),
     *pair("poly.2", "poly spacing", poly_2),
     *pair("poly.4", "poly to diffusion", poly_4),
+    *condition("poly.4", "poly touching diffusion", lambda s: poly_4(s, drawn("poly.4")), poly_4_touching),
     *pair("poly.5", "poly to tap", poly_5),
     *pair("poly.6", "gate to tap through the drain", poly_6,
           ["difftap.3", "n/psd.5a", "n/psd.5b", "n/psd.7"], ["difftap.3", "n/psd.5a", "n/psd.5b", "n/psd.7"]),
