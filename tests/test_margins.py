@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
+import klayout.rdb as rdb
 import pytest
 
 from etchloop import margins, rules
@@ -12,8 +13,6 @@ from etchloop.layers import DBU, LAYERS, nm
 try:
     from etchloop.checks.drc import DeckError, run
 except ImportError:
-    import klayout.rdb as rdb
-
     class DeckError(RuntimeError):
         pass
 
@@ -265,10 +264,9 @@ def hvdifftap_16_butted(s):
     s.box("diff", 0, 0, 0.6, 1.0)
     s.box("nsdm", -0.3, -0.3, 0.6, 1.3)
     s.box("hvntm", -0.4, -0.4, 0.6, 1.4)
-    cut = licon(s, 0.74, 0.36)
+    licon(s, 0.74, 0.36)
     s.box("tap", 0.6, 0.3, 1.05, 0.59)
     s.box("psdm", 0.6, -0.3, 1.35, 1.3)
-    assert cut
 
 
 def plain_n_diffusion(s):
@@ -502,9 +500,8 @@ def licon_18_broken(s):
 
 def npc_1(s, v):
     hvi(s)
-    cut = poly_contact(s, 0, 0)
+    poly_contact(s, 0, 0)
     s.box("npc", 0.32, -0.15, 0.92, round(-0.15 + v, 3))
-    assert cut
 
 
 def npc_2(s, v):
@@ -587,7 +584,7 @@ def bare_tap(s):
 
 def n_psd_7(s, v):
     # P+ diffusion and N+ tap in one nwell outside HVI
-    diff = s.box("diff", 0, 0, 0.6, 1.0)
+    s.box("diff", 0, 0, 0.6, 1.0)
     tap_x = round(0.6 + v, 3)
     tap = s.box("tap", tap_x, 0.35, round(tap_x + 0.45, 3), 0.64)
     licon(s, round(tap_x + 0.14, 3), 0.41)
@@ -595,7 +592,6 @@ def n_psd_7(s, v):
     s.box("psdm", -0.3, -0.3, middle, 1.3)
     s.box("nsdm", middle, -0.3, round(tap[2] + 0.3, 3), 1.3)
     s.box("nwell", -0.5, -0.5, round(tap[2] + 0.5, 3), 1.5)
-    assert diff
 
 
 # li1, mcon, met1 and via
@@ -1033,11 +1029,16 @@ def deck(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def found(deck, tmp_path_factory):
+def cases(tmp_path_factory):
     folder = tmp_path_factory.mktemp("cases")
     build(folder / "cases.gds")
+    return folder
+
+
+@pytest.fixture(scope="module")
+def found(deck, cases):
     markers = {index: Counter() for index in range(len(CASES))}
-    for violation in run(deck, folder / "cases.gds", folder / "cases.lyrdb"):
+    for violation in run(deck, cases / "cases.gds", cases / "cases.lyrdb"):
         markers[owner(violation)][violation.rule] += 1
     return markers
 
@@ -1046,6 +1047,12 @@ def found(deck, tmp_path_factory):
 def test_case_fails_with_its_own_rule_only(found, index):
     case = CASES[index]
     assert set(found[index]) == case.rules(), sorted(found[index])
+
+
+def test_report_has_a_category_for_every_checked_rule(found, cases):
+    database = rdb.ReportDatabase("")
+    database.load(str(cases / "cases.lyrdb"))
+    assert sorted(category.name() for category in database.each_category()) == sorted(margins.CHECKS)
 
 
 def test_every_checked_rule_has_a_failing_case():
