@@ -410,6 +410,340 @@ abutting licons merge and count as one. The room for two ignores ``licon.5c``
 room for only one licon under that rule, while the check asks for two. No node
 of the library lies in that window.
 
+Margin deck
+-----------
+
+The margin deck is a KLayout DRC deck that holds a layout to the drawn values of
+this table, where sign-off holds it to the kit's values. It is generated from
+``etchloop/rules.toml`` by ``etchloop.margins`` and is never committed:
+
+.. code-block:: sh
+
+   python3 -m etchloop.margins build/drc/margins.drc
+   klayout -b -r build/drc/margins.drc -rd input=LAYOUT.gds -rd report=REPORT.lyrdb
+
+``make check-margins`` builds the cells and the test layouts, writes the deck and
+runs it through the project's DRC runner (``etchloop.checks.drc``) on every cell
+alone and on the test layouts. The deck takes ``$input`` and ``$report`` as the
+kit's deck does, runs in deep mode on one thread, and writes a KLayout report
+database with one category for every rule it checks, named as in this table,
+whose description gives the drawn and the kit value. A category is written even
+when it holds no marker. The deck stops with an error when either variable is
+missing, and KLayout then exits with a non-zero status and writes no report.
+
+Generation
+~~~~~~~~~~
+
+The generator loads the table through ``etchloop.rules``, so a table that fails
+its checks is refused first. It then takes each rule's measurement from its own
+table, ``CHECKS``, keyed by the rule's name: the layer expressions, the metric
+and the kind of check. The value is always the rule's drawn value from
+``rules.toml``. A second list, ``NOT_CHECKED``, names the rules the deck does
+not check, each with its reason. The generator refuses a table that has a rule
+in neither list, and a table that lacks a rule named in either list. The deck's
+first line says that it was generated and from which file.
+
+Layers
+~~~~~~
+
+The deck reads the drawing layers of ``etchloop.layers`` (datatype 20, or 44 for
+tap, licon, mcon and nsdm). Pin and label shapes are not read. It also reads
+via (68/44) and some layers that etchloop never draws, so that the rules about
+them can report any shape found there: VHVI (74/21), tunm (80/20), areaid.ce
+(81/2), areaid.sc (81/4) and the resistor markers 65/13, 66/13, 79/20 and 86/20.
+
+Diffusion and tap take their type from the implant over them, and the deck
+names the following derived layers.
+
+.. list-table:: Derived layers
+   :header-rows: 1
+   :widths: 20 35 45
+
+   * - Name
+     - Expression
+     - Meaning
+   * - ``gate``
+     - diff and poly
+     - the channel of every transistor
+   * - ``n_diff``, ``p_diff``
+     - diff and nsdm, diff and psdm
+     - N+ and P+ diffusion
+   * - ``n_tap``, ``p_tap``
+     - tap and nsdm, tap and psdm
+     - N+ and P+ tap
+   * - ``hv_n_diff``
+     - diff and nsdm and HVI, less nwell
+     - HV N+ diffusion
+   * - ``hv_nwell``
+     - nwell and HVI
+     - HV nwell
+   * - ``lv_nwell``
+     - nwell that does not touch HVI
+     - thin-oxide nwell
+   * - ``gate_sd``
+     - gate edges on poly edges and not on diffusion edges
+     - the source and drain edges of each gate, whose length is W
+   * - ``gate_ends``
+     - gate edges on diffusion edges
+     - the edges where the poly end caps start
+
+How rules are measured
+~~~~~~~~~~~~~~~~~~~~~~
+
+A marker means that the layout is below the drawn value: widths, spacings and
+enclosures are reported where they are smaller than it, areas where they are
+smaller than it, and cut sizes where an edge differs from it. Unless the table
+below says otherwise, a rule is measured in the euclidian metric on the layers
+its name gives, and the following hold.
+
+* A spacing of one layer (``space``) covers both the gap between two shapes and
+  a notch in one shape. This is also how the "merge if less" rules are read.
+* A spacing between two layers also reports where they overlap, since KLayout's
+  separation check does not.
+* An enclosure also reports the part of the inner shape that lies outside the
+  outer one, since KLayout's enclosing check measures only what lies inside.
+* An enclosure on one of two sides is measured in projection on every edge of
+  the cut. A cut fails when it has a short edge both among its left and right
+  edges and among its top and bottom edges, so that neither pair of opposite
+  sides holds the value. For a rectangle this is the same as the sign-off
+  deck's "two adjacent edges".
+* A cut size (``licon.1``, ``ct.1``, ``via.1a``) fails when the cut is not a
+  square or when any of its edges differs from the value.
+
+.. list-table:: Rules measured otherwise than on the plain layers
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Rule
+     - What the deck measures
+   * - ``difftap.1``
+     - the width of tap anywhere and of diffusion outside HVI, where
+       ``hvdifftap.14`` does not bind
+   * - ``difftap.2``
+     - the length of each source and drain edge of a gate, W
+   * - ``difftap.3``
+     - tap to tap, diffusion to tap (an overlap counts) and diffusion to
+       diffusion outside HVI
+   * - ``hvdifftap.14``, ``.15a``
+     - diffusion inside HVI
+   * - ``hvdifftap.15b``
+     - HV N+ diffusion to P+ tap
+   * - ``hvdifftap.16``
+     - every tap edge that lies on a diffusion edge. etchloop butts no tap to
+       diffusion, and the deck does not measure butting taps, so it reports
+       every butting edge
+   * - ``hvdifftap.25``
+     - HV N+ diffusion to HV N+ diffusion, where the region between the two
+       facing edges holds P+ tap
+   * - ``poly.4``
+     - poly outside diffusion to diffusion, leaving out the edges where the
+       poly meets the gate, and any edge where such poly touches diffusion
+       away from a gate
+   * - ``poly.5``
+     - poly to tap, poly over tap included
+   * - ``poly.6``
+     - gate to tap in projection, where the region between them lies in
+       diffusion
+   * - ``poly.7``
+     - a box of the drawn depth beyond each source and drain edge, which
+       diffusion must cover
+   * - ``poly.8``
+     - a box of the drawn depth beyond each end edge of a gate, which poly must
+       cover
+   * - ``poly.10``
+     - poly over a corner of diffusion, or with its edge through one
+   * - ``hvpoly.13``
+     - the distance between the source and drain edges of a gate inside HVI, in
+       projection, L
+   * - ``licon.5a``, ``.5c``
+     - diffusion around a licon that overlaps diffusion
+   * - ``licon.7``
+     - tap around a licon that overlaps tap (it must also lie wholly in the
+       tap)
+   * - ``licon.8``, ``.8a``, ``.14``
+     - a licon that overlaps poly
+   * - ``licon.9``
+     - a licon that overlaps poly, to P+ diffusion
+   * - ``licon.11``, ``.11a``
+     - a licon that overlaps diffusion or tap, to a gate outside or inside
+       areaid.sc
+   * - ``licon.13``
+     - npc to a licon that overlaps diffusion or tap
+   * - ``licon.15``, ``.18``
+     - npc around a licon that overlaps poly; npc that overlaps no such licon
+   * - ``licon.16``
+     - a tap that no licon overlaps
+   * - ``licon.17``
+     - a licon that overlaps poly and also diffusion or tap
+   * - ``n/psd.5a``
+     - psdm around every diffusion that psdm overlaps, and nsdm around every
+       diffusion that nsdm overlaps, each implant alone; diffusion under
+       neither implant
+   * - ``n/psd.5b``
+     - the same for tap
+   * - ``n/psd.7``
+     - diffusion or tap in nsdm to diffusion or tap in psdm
+   * - ``li.5``
+     - li1 around every licon
+   * - ``ct.4``, ``m1.4``, ``m1.5``
+     - li1 and met1 around every mcon
+   * - ``difftap.8`` to ``.11``
+     - P+ diffusion, N+ diffusion, N+ tap and P+ tap outside HVI, against nwell
+   * - ``hvdifftap.17``, ``.19``
+     - nwell around P+ diffusion and N+ tap inside HVI
+   * - ``hvdifftap.18``, ``.20``
+     - HV nwell to N+ diffusion and to P+ tap
+   * - ``hvdifftap.24``
+     - N+ diffusion inside HVI to nwell
+   * - ``hvnwell.8``
+     - an nwell that touches HVI to another nwell shape
+   * - ``hvnwell.9``
+     - the part outside HVI of an nwell that touches HVI
+   * - ``hvi.5``
+     - HVI to an nwell that does not touch HVI
+   * - ``hvdifftap.21``, ``hvpoly.14``
+     - an HVI edge that runs inside diffusion, tap or poly
+   * - ``hvdifftap.22``
+     - HVI around diffusion or tap that HVI overlaps
+   * - ``hvdifftap.23``
+     - HVI to diffusion or tap clear of HVI
+   * - ``hvntm.3``
+     - HVNTM around HV N+ diffusion
+   * - ``hvntm.4``
+     - HVNTM to N+ diffusion outside HVI
+   * - ``hvntm.5``, ``.6a``
+     - HVNTM to P+ diffusion and to P+ tap, inside HVI as well as outside
+   * - ``hvi.4``, ``hvntm.9``
+     - HVI over tunm, HVNTM over areaid.ce
+   * - ``hv.*``
+     - any VHVI shape: these rules apply only under VHVI, which etchloop never
+       draws
+   * - ``hvdifftap.14a``, ``poly.9``
+     - any diffusion or poly resistor marker: etchloop draws no resistor
+
+Three of these selections depart from the kit's full deck on purpose. Its
+``hvntm.3`` picks diffusion inside nwell and its ``hvntm.4`` to ``.6a`` pick only
+shapes outside HVI, so none of them can fire on an etchloop cell. The margin
+deck measures ``hvntm.3`` on HV N+ diffusion and ``hvntm.5`` and ``.6a`` inside
+HVI too. The full deck measures ``n/psd.5a`` and ``.5b`` against the union of
+both implants, which hides a P+ diffusion that a neighbour's nsdm meets closer
+than the rule. The margin deck measures each implant alone. It also grants no
+exception along a butting edge, since etchloop butts no tap.
+
+Rules not checked
+~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Rule
+     - Reason
+   * - ``licon.10``
+     - etchloop draws no varactor. Its channel is poly over tap, which
+       ``poly.5`` reports.
+   * - ``licon.11c``
+     - applies only inside a few named cells of the kit, which etchloop does
+       not use
+   * - ``LU.2``, ``LU.3``
+     - a largest distance to a tap across a placed block, which the block's tap
+       check measures
+
+Tests
+~~~~~
+
+``tests/test_margins.py`` draws its cases in Python into one GDS, each case in a
+cell of its own, runs the deck once and assigns every marker to the case whose
+place holds it. Every checked rule has a case at its drawn value, which must
+pass, and a case one 5 nm step past it, which must fail with that rule. Where a
+rule picks a least value or one of two sides, both directions are drawn. A case
+must report its own rule and nothing else, except where the geometry cannot
+avoid another rule: the case lists those rules, and the test asserts them too.
+The rules that can only fire together with others are ``hvdifftap.15b`` and
+``.25`` (with ``hvntm.6a``, since ``hvntm.3`` and ``.6a`` keep HV N+ diffusion
+0.47 um from a P+ tap), ``poly.6`` and ``n/psd.7`` (a gap that small also breaks
+``difftap.3`` and the implant enclosures), ``nsd.10b`` (a tap that small cannot
+hold a licon), ``hvdifftap.24`` (which ``hvdifftap.18`` repeats inside HVI) and
+the conditions ``hvdifftap.16``, ``.21`` and ``licon.17``. The tests also run
+the deck on a missing and on an unreadable GDS, which must fail, and check that
+the generator refuses a table with an unknown rule or without a checked or
+listed one, and a missing or garbled table.
+
+Result on the present cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The deck was generated and run at commit ``17d8e06`` of the branch that added
+it, after ``make cells arrays``, on each cell alone and on each test layout:
+
+.. code-block:: sh
+
+   python3 -m etchloop.margins build/drc/margins.drc
+   for gds in build/gds/*.gds build/tests/*.gds; do
+       klayout -b -r build/drc/margins.drc -rd input=$PWD/$gds \
+           -rd report=$PWD/build/drc/margins/$(basename $gds .gds).lyrdb
+   done
+
+The thirteen runs took 69 s in all on two cores (``taskset -c 0,1``), of which
+KLayout's start-up takes about 3.8 s a run. Places are in the layout's own um.
+
+.. list-table:: Findings of the run at commit 17d8e06
+   :header-rows: 1
+   :widths: 22 16 62
+
+   * - Layout
+     - Rule
+     - Place
+   * - ``inv_1`` alone
+     - ``n/psd.5a``
+     - P+ diffusion (y 2.67 to 3.72) and N+ diffusion (y 0.935 to 1.685) at
+       both sides, x = 0.165 and 1.275, where the implants stop at the outline
+   * - ``inv_1`` alone
+     - ``hvdifftap.17``
+     - P+ diffusion at both sides, 0.165 um from the nwell edge
+   * - ``inv_1`` alone
+     - ``hvdifftap.22``
+     - both bands at both sides, 0.165 um from the HVI edge
+   * - ``inv_1`` alone
+     - ``hvntm.3``
+     - N+ diffusion at both sides, 0.165 um from the HVNTM edge
+   * - ``dand2_1`` alone
+     - ``hvdifftap.17``, ``hvdifftap.22``, ``hvntm.3``
+     - as for ``inv_1``, at both sides (x = 0.185 and 7.015), 0.185 um
+   * - ``dxor2_1`` alone
+     - ``hvdifftap.17``
+     - P+ diffusion at x = 0.185 (0.185 um) and x = 9.345 (0.255 um)
+   * - ``dxor2_1`` alone
+     - ``hvdifftap.22``, ``hvntm.3``
+     - both bands (HVI) and the N+ band (HVNTM) at x = 0.185, 0.185 um
+   * - ``tie_1`` alone
+     - ``hvdifftap.17``
+     - P+ diffusion at both sides (x = 0.285 and 3.075), 0.285 um
+   * - ``fill_1`` alone
+     - ``nwell.1``, ``hvi.1``, ``hvntm.1``
+     - nwell, HVI and HVNTM 0.48 um wide
+   * - ``test_fill_between``
+     - ``n/psd.5a``
+     - the inverter's P+ diffusion beside a tap cell, 0.165 um from the nsdm at
+       x = 0.96 and 19.2 (2 markers)
+   * - ``test_mirror_vgnd``
+     - ``n/psd.5a``
+     - the same, at x = 0.96 (row 1) and 24.48 (row 2)
+   * - ``test_mirror_vpwr``
+     - ``n/psd.5a``
+     - the same, at x = 0.96 (row 1) and 24.48 (row 2)
+   * - ``test_tap_above_below``
+     - ``n/psd.5a``
+     - the same, at every inverter beside a tap cell: x = 0.96 and 9.12
+       (row 1), 1.92, 3.36 and 9.12 (row 2), 0.96, 2.4, 8.64 and 10.08 (row 3)
+
+``fill_2``, ``fill_4``, ``fill_8`` and ``tap_1`` alone are clean, and the test
+layouts have no finding but ``n/psd.5a``. Every finding is a real shortfall
+against the drawn value, and none comes from the deck's own coding. The
+findings of the cells alone lie at the cell sides, where nwell, HVI, HVNTM and
+the implants stop at the outline. In a row the neighbouring cells continue
+those layers, except beside the tap cell, whose nsdm meets the inverter's
+P+ diffusion 0.165 um away (the open item ``misses:psdm_beside_tap``).
+
 Reading the table from Python
 -----------------------------
 
