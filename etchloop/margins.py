@@ -64,7 +64,7 @@ class Check:
 
 
 def term(layer):
-    return layer if re.fullmatch(r"[\w.()]+", layer) and " " not in layer else f"({layer})"
+    return layer if re.fullmatch(r"[\w.()]+", layer) else f"({layer})"
 
 
 def width(layer, selection=None):
