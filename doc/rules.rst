@@ -672,8 +672,8 @@ listed one, and a missing or garbled table.
 Result on the present cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The deck was generated and run at commit ``17d8e06`` of the branch that added
-it, after ``make cells arrays``, on each cell alone and on each test layout:
+The deck was generated and run at commit ``eb94a86``, after ``make cells
+arrays``, on each cell alone and on each test layout:
 
 .. code-block:: sh
 
@@ -683,10 +683,16 @@ it, after ``make cells arrays``, on each cell alone and on each test layout:
            -rd report=$PWD/build/drc/margins/$(basename $gds .gds).lyrdb
    done
 
-The thirteen runs took 69 s in all on two cores (``taskset -c 0,1``), of which
-KLayout's start-up takes about 3.8 s a run. Places are in the layout's own um.
+All thirteen layouts are clean: no marker in any category. The runs took 59 s
+in all on two cores (``taskset -c 0,1``), of which KLayout's start-up takes
+about 3.8 s a run.
 
-.. list-table:: Findings of the run at commit 17d8e06
+The same deck had been run in the same way on the cells of commit ``a75967c``,
+before the row template gave every cell its side overhangs and the tap cell its
+psdm beside the N tap. Those runs took 69 s and found the following. Places
+are in the layout's own um.
+
+.. list-table:: Findings on the cells of commit a75967c
    :header-rows: 1
    :widths: 22 16 62
 
@@ -696,7 +702,8 @@ KLayout's start-up takes about 3.8 s a run. Places are in the layout's own um.
    * - ``inv_1`` alone
      - ``n/psd.5a``
      - P+ diffusion (y 2.67 to 3.72) and N+ diffusion (y 0.935 to 1.685) at
-       both sides, x = 0.165 and 1.275, where the implants stop at the outline
+       both sides, x = 0.165 and 1.275, where the implants stopped at the
+       outline
    * - ``inv_1`` alone
      - ``hvdifftap.17``
      - P+ diffusion at both sides, 0.165 um from the nwell edge
@@ -724,7 +731,7 @@ KLayout's start-up takes about 3.8 s a run. Places are in the layout's own um.
    * - ``test_fill_between``
      - ``n/psd.5a``
      - the inverter's P+ diffusion beside a tap cell, 0.165 um from the nsdm at
-       x = 0.96 and 19.2 (2 markers)
+       x = 0.96 and 19.2
    * - ``test_mirror_vgnd``
      - ``n/psd.5a``
      - the same, at x = 0.96 (row 1) and 24.48 (row 2)
@@ -736,13 +743,12 @@ KLayout's start-up takes about 3.8 s a run. Places are in the layout's own um.
      - the same, at every inverter beside a tap cell: x = 0.96 and 9.12
        (row 1), 1.92, 3.36 and 9.12 (row 2), 0.96, 2.4, 8.64 and 10.08 (row 3)
 
-``fill_2``, ``fill_4``, ``fill_8`` and ``tap_1`` alone are clean, and the test
-layouts have no finding but ``n/psd.5a``. Every finding is a real shortfall
-against the drawn value, and none comes from the deck's own coding. The
-findings of the cells alone lie at the cell sides, where nwell, HVI, HVNTM and
-the implants stop at the outline. In a row the neighbouring cells continue
-those layers, except beside the tap cell, whose nsdm meets the inverter's
-P+ diffusion 0.165 um away (the open item ``misses:psdm_beside_tap``).
+Each of these was a real shortfall against the drawn value, and none came from
+the deck's own coding. The findings of the cells alone lay at the cell sides,
+where nwell, HVI, HVNTM and the implants stopped at the outline. The findings
+of the test layouts were the tap cell's nsdm meeting the inverter's P+
+diffusion 0.165 um away, which the kit's full deck does not report because it
+measures both implants together.
 
 Reading the table from Python
 -----------------------------
