@@ -107,11 +107,13 @@ Design review
        give, and ``etchloop.rules`` refuses a table that does not. The N band
        stands 0.48 um from the nwell edge.
      - ``tests/test_rules.py``, and ``tests/test_template.py``, which asserts
-       the template against the drawn values. The margin deck is not written.
-       The kit's full deck, which ships with its front-end checks switched off,
-       runs in a copy with them on, and reported no hvdifftap.18 or .24 on the
-       cells alone, the test layouts or the abutment array (the Rule table
-       document, section Running the full deck).
+       the template against the drawn values. The margin deck checks
+       hvdifftap.18 and hvdifftap.24 at 0.48 um on every cell alone, the test
+       layouts and the abutment array (the Rule table document, section Margin
+       deck). The kit's full deck, which ships with its front-end checks
+       switched off, runs in a copy with them on, and reported no hvdifftap.18
+       or .24 on the cells alone, the test layouts or the abutment array (the
+       Rule table document, section Running the full deck).
    * - 10
      - A two-device tie settles with HI at 0 V and LO at VDD once a pull
        toward the other rail is connected during power-up.

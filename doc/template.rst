@@ -423,9 +423,9 @@ layout as a whole with Magic's rules and the kit's KLayout deck, and its LVS
 matches each layout against its schematic. ``make check-full-deck`` runs the
 kit's full KLayout deck with its front-end rules switched on over every cell
 alone, the four test layouts and the abutment array (the Rule table document,
-section Running the full deck). The project's margin deck, which the
-architecture also plans for these layouts, is not written yet and is an open
-item in ``signoff/pending``.
+section Running the full deck). ``make check-margins`` runs the project's margin
+deck over the same layouts, which holds them to the drawn values of the rule
+table (the Rule table document, section Margin deck).
 
 Departures from the architecture's proposal
 -------------------------------------------
