@@ -8,56 +8,8 @@ import klayout.rdb as rdb
 import pytest
 
 from etchloop import margins, rules
+from etchloop.checks.drc import DeckError, run
 from etchloop.layers import DBU, LAYERS, nm
-
-try:
-    from etchloop.checks.drc import DeckError, run
-except ImportError:
-    class DeckError(RuntimeError):
-        pass
-
-    @dataclass(frozen=True)
-    class Violation:
-        rule: str
-        cell: str
-        x: float
-        y: float
-
-    def run(deck, gds, report):
-        """The deck on one layout in batch, as the shared runner does it."""
-        report = Path(report)
-        report.unlink(missing_ok=True)
-        try:
-            done = subprocess.run(
-                ["klayout", "-b", "-r", str(deck), "-rd", f"input={Path(gds).resolve()}", "-rd", f"report={report.resolve()}"],
-                capture_output=True, text=True)
-        except FileNotFoundError as error:
-            raise DeckError(f"cannot start KLayout: {error}") from None
-        if done.returncode != 0 or not report.is_file():
-            raise DeckError(f"{deck} on {gds} failed ({done.returncode}): {done.stderr.strip()[-400:]}")
-        database = rdb.ReportDatabase("")
-        database.load(str(report))
-        found = []
-        for category in database.each_category():
-            for item in database.each_item_per_category(category.rdb_id()):
-                values = list(item.each_value())
-                if not values:
-                    raise DeckError(f"{report}: an item of {category.name()} has no shape")
-                box = db.DBox()
-                for value in values:
-                    for kind in ("box", "polygon", "edge", "edge_pair"):
-                        if getattr(value, f"is_{kind}")():
-                            box += getattr(value, kind)().bbox()
-                if box.empty():
-                    raise DeckError(f"{report}: an item of {category.name()} has no shape")
-                cell = database.cell_by_id(item.cell_id()).name()
-                found.append(Violation(category.name(), cell, box.center().x, box.center().y))
-        categories = {category.name() for category in database.each_category()}
-        missing = set(margins.CHECKS) - categories
-        if missing:
-            raise DeckError(f"{report} lacks the categories {', '.join(sorted(missing))}")
-        return found
-
 
 TABLE = Path(rules.PATH)
 PITCH = 16.0
@@ -1076,11 +1028,17 @@ def test_unreadable_layout_fails(deck, tmp_path):
         run(deck, tmp_path / "garbled.gds", tmp_path / "garbled.lyrdb")
 
 
-def test_deck_without_input_fails(deck, tmp_path):
-    done = subprocess.run(["klayout", "-b", "-r", str(deck), "-rd", f"report={tmp_path / 'report.lyrdb'}"],
-                          capture_output=True, text=True)
+# the deck itself, without the runner's own checks of the layout
+@pytest.mark.parametrize("given, expected", [(None, "no input layout"), (b"\x00\x06\x00\x02garbled", "ERROR")],
+                         ids=["no input", "unreadable layout"])
+def test_deck_alone_fails(deck, tmp_path, given, expected):
+    command = ["klayout", "-b", "-r", str(deck), "-rd", f"report={tmp_path / 'report.lyrdb'}"]
+    if given is not None:
+        (tmp_path / "garbled.gds").write_bytes(given)
+        command += ["-rd", f"input={tmp_path / 'garbled.gds'}"]
+    done = subprocess.run(command, capture_output=True, text=True)
     assert done.returncode != 0
-    assert "no input layout" in done.stdout + done.stderr
+    assert expected in done.stdout + done.stderr
     assert not (tmp_path / "report.lyrdb").exists()
 
 
