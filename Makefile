@@ -53,8 +53,8 @@ test: library
 testrows: arrays
 	$(SIGNOFF) run signoff/testrows.toml --only drc,lvs
 
-# the margin deck holds every cell alone and the test layouts to the drawn
-# values of etchloop/rules.toml
+# the margin deck holds every cell alone, the test layouts and the abutment
+# array to the drawn values of etchloop/rules.toml
 check-margins: cells arrays
 	$(PY) -m etchloop.margins build/drc/margins.drc && $(PY) -m etchloop.checks.drc build/drc/margins.drc
 
