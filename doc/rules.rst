@@ -423,8 +423,10 @@ this table, where sign-off holds it to the kit's values. It is generated from
    klayout -b -r build/drc/margins.drc -rd input=LAYOUT.gds -rd report=REPORT.lyrdb
 
 ``make check-margins`` builds the cells and the test layouts, writes the deck and
-runs it through the project's DRC runner (``etchloop.checks.drc``) on every cell
-alone and on the test layouts. The deck takes ``$input`` and ``$report`` as the
+runs it through the project's DRC runner (``etchloop.checks.drc``) on the
+standard set of the section Running the full deck: every cell alone, the four
+test layouts and the abutment array. ``make check`` runs the target after the
+full deck. The deck takes ``$input`` and ``$report`` as the
 kit's deck does, runs in deep mode on one thread, and writes a KLayout report
 database with one category for every rule it checks, named as in this table,
 whose description gives the drawn and the kit value. A category is written even
@@ -665,32 +667,33 @@ The rules that can only fire together with others are ``hvdifftap.15b`` and
 ``difftap.3`` and the implant enclosures), ``nsd.10b`` (a tap that small cannot
 hold a licon), ``hvdifftap.24`` (which ``hvdifftap.18`` repeats inside HVI) and
 the conditions ``hvdifftap.16``, ``.21`` and ``licon.17``. The tests also run
-the deck on a missing and on an unreadable GDS, which must fail, and check that
+the deck through the runner on a missing and on an unreadable GDS, and alone in
+KLayout without an input and on an unreadable GDS, and each of these must fail.
+They check that the report holds a category for every checked rule, and that
 the generator refuses a table with an unknown rule or without a checked or
 listed one, and a missing or garbled table.
 
 Result on the present cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The deck was generated and run at commit ``eb94a86``, after ``make cells
-arrays``, on each cell alone and on each test layout:
+``make check-margins`` on commit ``ea1f3b9`` found no violation in any of the
+fourteen layouts: the nine cells alone, the four test layouts and the abutment
+array. Under ``taskset -c 0,1`` the target took 72 s, of which the abutment
+array takes about 9 s and KLayout's start-up about 3.8 s a layout.
+
+The same deck had been run on the cells of commit ``a75967c``, before the row
+template gave every cell its side overhangs and the tap cell its psdm beside
+the N tap, directly with KLayout on each cell alone and each test layout:
 
 .. code-block:: sh
 
-   python3 -m etchloop.margins build/drc/margins.drc
    for gds in build/gds/*.gds build/tests/*.gds; do
        klayout -b -r build/drc/margins.drc -rd input=$PWD/$gds \
            -rd report=$PWD/build/drc/margins/$(basename $gds .gds).lyrdb
    done
 
-All thirteen layouts are clean: no marker in any category. The runs took 59 s
-in all on two cores (``taskset -c 0,1``), of which KLayout's start-up takes
-about 3.8 s a run.
-
-The same deck had been run in the same way on the cells of commit ``a75967c``,
-before the row template gave every cell its side overhangs and the tap cell its
-psdm beside the N tap. Those runs took 69 s and found the following. Places
-are in the layout's own um.
+Those thirteen runs took 69 s under ``taskset -c 0,1`` and found the following.
+Places are in the layout's own um.
 
 .. list-table:: Findings on the cells of commit a75967c
    :header-rows: 1
