@@ -676,9 +676,9 @@ listed one, and a missing or garbled table.
 Result on the present cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make check-margins`` on commit ``ea1f3b9`` found no violation in any of the
+``make check-margins`` on commit ``4505097`` found no violation in any of the
 fourteen layouts: the nine cells alone, the four test layouts and the abutment
-array. Under ``taskset -c 0,1`` the target took 72 s, of which the abutment
+array. Under ``taskset -c 0,1`` the target took 73 s, of which the abutment
 array takes about 9 s and KLayout's start-up about 3.8 s a layout.
 
 The same deck had been run on the cells of commit ``a75967c``, before the row
