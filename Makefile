@@ -56,7 +56,7 @@ testrows: arrays
 # the margin deck holds every cell alone, the test layouts and the abutment
 # array to the drawn values of etchloop/rules.toml
 check-margins: cells arrays
-	$(PY) -m etchloop.margins build/drc/margins.drc && $(PY) -m etchloop.checks.drc build/drc/margins.drc
+	$(PY) -m etchloop.margins build/drc/margins.drc && $(PY) -m etchloop.checks.drc build/drc/margins.drc --workers 2
 
 signoff: library
 	$(SIGNOFF) run signoff/etchloop.toml

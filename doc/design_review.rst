@@ -215,3 +215,17 @@ Design review, second round
        tt, ss and fs on the extracted cells. Every falling edge is slower
        with the partner unloaded, by at most 2.65%, and every rising edge
        agrees within 1 ps.
+
+The second round also changed the plan in two ways that the table does not
+number. Every cell gets a side overhang of nwell, HVI and HVNTM, and the kit's
+full deck runs with its front-end rules switched on. The Row template document,
+section Side overhangs, gives the overhangs, which the implants share, and
+``make check-full-deck`` runs the switched copy of the full deck on every cell
+alone, the test layouts and the abutment array (the Rule table document,
+section Running the full deck). The reviewer noted that the full deck's
+hvntm.3 selects P+ diffusion in the nwell and that its hvntm.4 to .6a skip
+shapes inside HVI, so that nothing the kit runs checks the HVNTM strip's
+enclosure of the N band. The project's margin deck checks hvntm.3 to .6a on HV
+N+ and P+ diffusion inside HVI at 0.235 um, on the same layouts, with
+``make check-margins`` (the Rule table document, section Margin deck). Both
+decks are clean on commit c03209e and later.
