@@ -44,7 +44,7 @@ def test_missing_klayout_fails(tmp_path, monkeypatch):
     "content, expected",
     [
         (None, "is missing"),
-        (b"", "cannot be read"),
+        (b"", "not a GDS file"),
         (b"\x00\x06\x00\x02garbage", "cannot be read"),
         ("two tops", "2 top cells, not one"),
         ("empty", "holds no shapes"),

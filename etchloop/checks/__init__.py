@@ -1,5 +1,10 @@
 from pathlib import Path
 
+import klayout.db as db
+
+# every GDSII stream opens with its HEADER record: length 6, type 0, data type 2
+GDS_HEADER = b"\x00\x06\x00\x02"
+
 
 def read_text(path, what, error, shown=None):
     """The text of a file a check needs, or `error` when it is missing, not text or empty."""
@@ -14,3 +19,20 @@ def read_text(path, what, error, shown=None):
     if not text.strip():
         raise error(f"{what} {shown} is empty")
     return text
+
+
+def read_layout(path, error, shown=None):
+    """A GDS file read into a layout, or `error` when it is missing, not GDS or unreadable."""
+    shown = shown or path
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"layout {shown} is missing")
+    with path.open("rb") as stream:
+        if stream.read(len(GDS_HEADER)) != GDS_HEADER:
+            raise error(f"layout {shown} is not a GDS file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as problem:
+        raise error(f"layout {shown} cannot be read: {problem}") from None
+    return layout

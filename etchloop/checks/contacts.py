@@ -8,14 +8,13 @@ import klayout.db as db
 
 from etchloop import rules
 from etchloop.cells import cell_modules
+from etchloop.checks import read_layout
 from etchloop.layers import DBU, LAYERS
 
 LAYOUT = "build/gds/{}.gds"
 REPOSITORY = Path(__file__).resolve().parents[2]
 PROGRAM = "python -m etchloop.checks.contacts"
 
-# every GDSII stream opens with its HEADER record: length 6, type 0, data type 2
-HEADER = b"\x00\x06\x00\x02"
 GRID = 5
 
 
@@ -90,18 +89,8 @@ def units(name):
     return round(rules.drawn(name) / DBU)
 
 
-def read_layout(path, name, shown):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"layout {shown} is missing")
-    with path.open("rb") as stream:
-        if stream.read(len(HEADER)) != HEADER:
-            raise CheckError(f"layout {shown} is not a GDS file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"layout {shown} cannot be read: {error}") from None
+def read_cell(path, name, shown):
+    layout = read_layout(path, CheckError, shown)
     if abs(layout.dbu - DBU) > 1e-12:
         raise CheckError(f"layout {shown} has a database unit of {layout.dbu} um, not {DBU} um")
     cell = layout.cell(name)
@@ -160,7 +149,7 @@ def node(polygon, diffusion, gates, licons, shown):
 def count(path, name, devices, shown=None):
     """The diffusion nodes of cell `name` in the GDS at `path`, whose topology has `devices` devices."""
     shown = shown or path
-    layout, cell = read_layout(path, name, shown)
+    layout, cell = read_cell(path, name, shown)
     diffusion = shapes(layout, cell, "diff", shown)
     poly = shapes(layout, cell, "poly", shown)
     licons = shapes(layout, cell, "licon1", shown)

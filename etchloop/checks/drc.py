@@ -11,6 +11,7 @@ import klayout.rdb as rdb
 
 from etchloop import arrays
 from etchloop.cells import cell_modules
+from etchloop.checks import read_layout
 
 # a small layout takes seconds and the abutment array under a minute, so a run
 # still going at this ceiling is stuck, and fails
@@ -40,14 +41,7 @@ def um(value):
 
 def top_cell(gds):
     """The name of the one top cell of a GDS, which must hold shapes."""
-    gds = Path(gds)
-    if not gds.is_file():
-        raise DeckError(f"layout {gds} is missing")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise DeckError(f"layout {gds} cannot be read: {error}") from None
+    layout = read_layout(gds, DeckError)
     tops = layout.top_cells()
     if len(tops) != 1:
         raise DeckError(f"layout {gds} has {len(tops)} top cells, not one")
