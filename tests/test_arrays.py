@@ -1,4 +1,3 @@
-import shutil
 from itertools import product
 from pathlib import Path
 
@@ -53,12 +52,8 @@ def test_rows_are_closed_by_taps_and_equally_wide():
 
 
 @pytest.fixture(scope="module")
-def placed(tmp_path_factory):
-    root = tmp_path_factory.mktemp("abutment")
-    (root / "cells").mkdir()
-    shutil.copy(ROOT / "cells" / "sizes.toml", root / "cells" / "sizes.toml")
-    build.build(root)
-    layout, top, _ = arrays.arrange(arrays.ABUTMENT, ROWS, root / "build" / "gds")
+def placed(built):
+    layout, top, _ = arrays.arrange(arrays.ABUTMENT, ROWS, built / "build" / "gds")
     return layout, top
 
 

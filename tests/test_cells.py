@@ -1,24 +1,11 @@
-import shutil
-from pathlib import Path
-
 import klayout.db as db
 import pytest
 
-from etchloop import build, rules, template
+from etchloop import rules, template
 from etchloop.cells import cell_modules
 from etchloop.layers import DBU, LAYERS
 
-ROOT = Path(__file__).resolve().parents[1]
 LOGIC = [name for name, module in sorted(cell_modules().items()) if module.INPUTS or module.OUTPUTS]
-
-
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    root = tmp_path_factory.mktemp("cells")
-    (root / "cells").mkdir()
-    shutil.copy(ROOT / "cells" / "sizes.toml", root / "cells" / "sizes.toml")
-    build.build(root)
-    return root
 
 
 def region(root, name, layer):

@@ -1,14 +1,11 @@
 import shutil
-from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from etchloop import build
 from etchloop.checks import contacts
 from etchloop.layers import DBU, LAYERS, nm
 
-ROOT = Path(__file__).resolve().parents[1]
 CASE = "node_case"
 INV = "etchloop_hv__inv_1"
 DAND2 = "etchloop_hv__dand2_1"
@@ -198,15 +195,6 @@ def test_taps_are_not_nodes(tmp_path):
 
 
 # a real cell against its drawing
-
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    root = tmp_path_factory.mktemp("cells")
-    (root / "cells").mkdir()
-    shutil.copy(ROOT / "cells" / "sizes.toml", root / "cells" / "sizes.toml")
-    build.build(root, [INV, DAND2, TAP])
-    return root
-
 
 # The nodes below are not this check's output. They were counted from a
 # listing of the diff (65/20), poly (66/20) and licon (66/44) shapes of the
