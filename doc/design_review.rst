@@ -228,4 +228,4 @@ shapes inside HVI, so that nothing the kit runs checks the HVNTM strip's
 enclosure of the N band. The project's margin deck checks hvntm.3 to .6a on HV
 N+ and P+ diffusion inside HVI at 0.235 um, on the same layouts, with
 ``make check-margins`` (the Rule table document, section Margin deck). Both
-decks are clean on commit c03209e and later.
+decks were clean in the CI run of commit bb73643.
