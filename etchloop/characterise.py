@@ -1,0 +1,1039 @@
+import argparse
+import math
+import re
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from itertools import product
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+from liberty.types import Attribute, EscapedString, Group
+
+from etchloop import spice
+from etchloop.cells import cell_modules
+from etchloop.checks.ratio import BenchError, evaluate, subcircuits
+
+GENERATOR = "etchloop.characterise"
+LIBRARY = "etchloop_hv"
+CELLS = [
+    "etchloop_hv__inv_1",
+    "etchloop_hv__dand2_1",
+    "etchloop_hv__dxor2_1",
+    "etchloop_hv__tie_1",
+    "etchloop_hv__tap_1",
+    "etchloop_hv__fill_1",
+    "etchloop_hv__fill_2",
+    "etchloop_hv__fill_4",
+    "etchloop_hv__fill_8",
+]
+
+# input slews from 20% to 80% in ns and output loads in pF, the same for
+# every table; the Characterisation document gives the reasons for each point
+SLEWS = (0.01, 0.05, 0.15, 0.4, 0.9, 1.8, 3.75)
+LOADS = (0.0, 0.005, 0.015, 0.035, 0.07, 0.13, 0.25)
+MAX_TRANSITION = SLEWS[-1]
+
+# thresholds as parts of VDD; a straight ramp crosses 20% to 80% in 0.6 of its length
+DELAY_THRESHOLD = 0.5
+SLEW_LOW = 0.2
+SLEW_HIGH = 0.8
+RAMP_SHARE = SLEW_HIGH - SLEW_LOW
+WAVEFORM_POINTS = (0.0, SLEW_LOW, DELAY_THRESHOLD, SLEW_HIGH, 1.0)
+
+# Transient timing in ns. The input rises at START and falls one window
+# later, a window being its ramp and SETTLE. The charge of an edge is counted
+# from QUIET before its ramp to QUIET before the next, so that no bound of the
+# count lies on a ramp, and there every output must be within SETTLED of VDD
+# of its rail.
+START = 1.0
+QUIET = 0.5
+SETTLE = 25.0
+SETTLED = 0.02
+
+# Time steps in ns. The light loads switch during the input ramp or just
+# after it and need steps of FINE_STEP, or of the slew over PACE_SHARE where
+# the ramp is slow. The heavy loads switch slowly and settle long after, where
+# COARSE_STEP serves. ngspice has one step limit a run, so sources of 0 V with
+# corners, which it takes as breakpoints, set the steps in between.
+FINE_STEP = 0.01
+PACE_SHARE = 100
+LEAD = 0.5
+GROWTH = 1.08
+COARSE_STEP = 0.2
+# ngspice ignores an alter line of more than about 8,000 characters without
+# a word, so the corners are spread over several sources
+PACERS = 8
+PACER_CORNERS = 200
+
+SUPPLY = ("VPWR", "VPB")
+GROUND = ("VGND", "VNB")
+EVENTS = ("rise", "fall")
+# pin capacitance is read at one slew, from the unloaded copy
+CAPACITANCE_SLEW = len(SLEWS) // 2
+METERED = "g0k0"
+# the current drawn from a tie output to find its output resistance, in A
+TIE_PULL = 10e-6
+
+LEF_SIZE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.MULTILINE)
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    section: str
+    vdd: float
+    temp: float
+
+    @property
+    def library(self):
+        volts, hundredths = divmod(round(self.vdd * 100), 100)
+        return f"{LIBRARY}__{self.name}_{round(self.temp):03d}C_{volts}v{hundredths:02d}"
+
+
+@dataclass
+class Cell:
+    name: str
+    inputs: tuple
+    outputs: tuple
+    pairs: tuple
+    functions: dict
+    area: float
+
+    @property
+    def logic(self):
+        return bool(self.inputs)
+
+    def levels(self, pair_levels):
+        """Every input pin's level, from one level for each pair's true input."""
+        levels = {}
+        for (true, complement), level in zip(self.pairs, pair_levels):
+            levels[true] = level
+            if complement:
+                levels[complement] = 1 - level
+        return levels
+
+    def value(self, output, pair_levels):
+        function = self.functions[output]
+        if function in ("0", "1"):
+            return int(function)
+        return evaluate(function, self.levels(pair_levels))
+
+
+@dataclass(frozen=True)
+class Case:
+    """One pair of a cell that switches, with the other pairs held at one legal state."""
+
+    pair: int
+    side: tuple
+
+    def pair_levels(self, level):
+        return tuple(level if index == self.pair else self.side[index] for index in range(len(self.side)))
+
+    def label(self, cell):
+        words = [cell.pairs[self.pair][0].lower()]
+        words += [f"{cell.pairs[index][0].lower()}{level}" for index, level in enumerate(self.side) if index != self.pair]
+        return "_".join(words)
+
+
+@dataclass
+class Point:
+    delay: float
+    slew: float
+    energy: float
+
+
+@dataclass
+class Arc:
+    output: str
+    related: str
+    sense: int
+    when: str | None
+    rise: list
+    fall: list
+
+
+# corners and the kit's model sections
+
+def read_corners(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"the corner list {path} is missing")
+    try:
+        table = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CharacteriseError(f"{path} cannot be read: {error}") from None
+    found = []
+    for entry in table.get("corner", []):
+        try:
+            found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"])))
+        except (KeyError, TypeError, ValueError):
+            raise CharacteriseError(f"{path}: the corner {entry} needs a name, process, vdd and temp") from None
+    if not found:
+        raise CharacteriseError(f"{path} lists no corner")
+    return found
+
+
+def section_lines(section, path=None):
+    """The .param and .include lines of one section of the combined models, with absolute paths.
+
+    Including the section's files loads the models in under a second, where
+    ngspice's own .lib of the same section takes about 9 s.
+    """
+    path = Path(path) if path else spice.models()
+    if not path.is_file():
+        raise CharacteriseError(f"the model library {path} is missing")
+    lines = []
+    inside = False
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if not inside:
+            inside = head == ".lib" and words[1:] == [section]
+            continue
+        if head == ".endl":
+            if not lines:
+                raise CharacteriseError(f"section {section} of {path} is empty")
+            return lines
+        if head == ".param":
+            lines.append(line.strip())
+        elif head == ".include" and len(words) == 2:
+            included = path.parent / words[1].strip("\"'")
+            if not included.is_file():
+                raise CharacteriseError(f"line {number} of {path} includes {included}, which is missing")
+            lines.append(f'.include "{included}"')
+        else:
+            raise CharacteriseError(f"line {number} of {path}, in section {section}, is not understood: {line.strip()}")
+    if inside:
+        raise CharacteriseError(f"section {section} of {path} has no .endl")
+    raise CharacteriseError(f"{path} has no section {section}")
+
+
+def header(corner, models=None):
+    lines = [f"* section {corner.section} of the combined models"]
+    lines += section_lines(corner.section, models)
+    lines += [".option seed=1", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    return "\n".join(lines)
+
+
+# cells and their cases
+
+def describe(name, lef):
+    modules = cell_modules()
+    if name not in modules:
+        raise CharacteriseError(f"{name} is not a cell of etchloop.cells")
+    module = modules[name]
+    lef = Path(lef)
+    size = LEF_SIZE.search(lef.read_text()) if lef.is_file() else None
+    if size is None:
+        raise CharacteriseError(f"the LEF {lef} of {name} is missing or has no SIZE")
+    pairs = getattr(module, "PAIRS", None) or [(pin, None) for pin in module.INPUTS]
+    return Cell(
+        name,
+        tuple(module.INPUTS),
+        tuple(module.OUTPUTS),
+        tuple(tuple(pair) for pair in pairs),
+        dict(module.FUNCTIONS),
+        round(float(size[1]) * float(size[2]), 6),
+    )
+
+
+def sense(cell, output, case):
+    """+1 where the output follows the case's true input, -1 where it opposes it, 0 where it holds."""
+    low, high = (cell.value(output, case.pair_levels(level)) for level in (0, 1))
+    return 0 if low == high else (1 if high else -1)
+
+
+def cases(cell):
+    """Every pair at every legal state of the other pairs in which some output switches."""
+    found = []
+    for pair in range(len(cell.pairs)):
+        others = [index for index in range(len(cell.pairs)) if index != pair]
+        for levels in product((0, 1), repeat=len(others)):
+            side = [0] * len(cell.pairs)
+            for index, level in zip(others, levels):
+                side[index] = level
+            case = Case(pair, tuple(side))
+            if any(sense(cell, output, case) for output in cell.outputs):
+                found.append(case)
+    return found
+
+
+def states(cell):
+    """Every legal input state, as the levels of the pairs' true inputs."""
+    return list(product((1, 0), repeat=len(cell.pairs)))
+
+
+def state_name(cell, state):
+    return "_".join(f"{true.lower()}{level}" for (true, _), level in zip(cell.pairs, state)) or "rest"
+
+
+def ports_of(netlist, name):
+    try:
+        found = subcircuits(netlist.read_text())
+    except BenchError as error:
+        raise CharacteriseError(f"{netlist}: {error}") from None
+    if name not in found:
+        raise CharacteriseError(f"{netlist} has no .subckt {name}")
+    return found[name].ports
+
+
+# the deck
+
+def g(value):
+    return f"{value:.6g}"
+
+
+def window(slew):
+    ramp = slew / RAMP_SHARE
+    return ramp, ramp + SETTLE
+
+
+def pulse(low, high, ramp, width):
+    return f"[ {g(low)} {g(high)} {g(START)}n {g(ramp)}n {g(ramp)}n {g(width - ramp)}n {g(4 * width)}n ]"
+
+
+def pace(slew, width):
+    """Times of the pacing corners of one transient, in ns.
+
+    From the start of each ramp to LEAD after its end the corners stand one
+    fine step apart, and from there each gap is GROWTH times the one before
+    until it reaches COARSE_STEP.
+    """
+    ramp = slew / RAMP_SHARE
+    fine = max(FINE_STEP, slew / PACE_SHARE)
+    times = []
+    for start in (START, START + width):
+        time, step = start, fine
+        while time < start + ramp + LEAD:
+            times.append(time)
+            time += fine
+        while step < COARSE_STEP:
+            times.append(time)
+            time += step
+            step *= GROWTH
+    if len(times) > PACERS * PACER_CORNERS:
+        raise CharacteriseError(f"a slew of {slew} ns needs {len(times)} pacing corners, more than {PACERS * PACER_CORNERS}")
+    return times
+
+
+def copy_of(group, load):
+    """The copy whose output `group` carries load `load` while the other outputs carry none.
+
+    Where the load is zero, all outputs are free, so every group shares the first group's copy.
+    """
+    return f"g{0 if LOADS[load] == 0 else group}k{load}"
+
+
+def copies(cell):
+    """Each copy of a cell in the deck, with its loaded output and load in pF."""
+    if not cell.logic:
+        return [(METERED, None, 0.0)]
+    found = {}
+    for group, output in enumerate(cell.outputs):
+        for load, capacitance in enumerate(LOADS):
+            found.setdefault(copy_of(group, load), (output if capacitance > 0 else None, capacitance))
+    return [(name, output, capacitance) for name, (output, capacitance) in found.items()]
+
+
+def deck(cell, corner, netlist, models=None):
+    """The ngspice deck of one cell at one corner, and the names of the figures it prints."""
+    ports = ports_of(netlist, cell.name)
+    missing = [pin for pin in cell.inputs + cell.outputs + SUPPLY + GROUND if pin not in ports]
+    if missing:
+        raise CharacteriseError(f"{cell.name} in {netlist} lacks the ports {', '.join(missing)}")
+    lines = [header(corner, models), f'.include "{netlist.resolve()}"']
+
+    # sources
+    for pin in cell.inputs:
+        lines.append(f"v{pin.lower()} in_{pin.lower()} 0 pulse(0 0 0 1n 1n 1n 1u)")
+    if cell.logic:
+        for pacer in range(PACERS):
+            lines += [f"vpace{pacer} pace{pacer} 0 pwl(0 0 1n 0)", f"rpace{pacer} pace{pacer} 0 1k"]
+
+    # copies, each on a supply of its own
+    for copy, output, capacitance in copies(cell):
+        nets = {pin: f"in_{pin.lower()}" for pin in cell.inputs}
+        if copy == METERED:
+            for pin in cell.inputs:
+                nets[pin] = f"{copy}_{pin.lower()}"
+                lines.append(f"vmeter_{pin.lower()} in_{pin.lower()} {copy}_{pin.lower()} 0")
+        nets.update({pin: f"supply_{copy}" for pin in SUPPLY})
+        nets.update({pin: "0" for pin in GROUND})
+        lines.append(f"vsupply_{copy} supply_{copy} 0 {g(corner.vdd)}")
+        lines.append(f"x{copy} {' '.join(nets.get(port, f'{copy}_{port.lower()}') for port in ports)} {cell.name}")
+        if output:
+            lines.append(f"c{copy} {copy}_{output.lower()} 0 {g(capacitance)}p")
+
+    # each tie output can be pulled toward the other rail
+    tie = not cell.logic
+    if tie:
+        for pin in cell.outputs:
+            node = f"{METERED}_{pin.lower()}"
+            toward = f"{node} 0" if cell.functions[pin] == "1" else f"supply_{METERED} {node}"
+            lines.append(f"ipull_{pin.lower()} {toward} 0")
+
+    control, names = [], []
+    if cell.logic:
+        for case in cases(cell):
+            for index, slew in enumerate(SLEWS):
+                block, more = transient(cell, case, index, slew, corner.vdd)
+                control.append(block)
+                names += more
+    block, more = leakage(cell, corner.vdd)
+    control.append(block)
+    names += more
+    if tie:
+        block, more = resistance(cell)
+        control.append(block)
+        names += more
+    return spice.deck("\n".join(lines), *control, title=f"{GENERATOR}: {cell.name} at {corner.name}"), names
+
+
+def measure(names, name, text):
+    names.append(name)
+    return f"meas tran {name} {text}"
+
+
+def opposite(event):
+    return "fall" if event == "rise" else "rise"
+
+
+def stem(cell, case, index, output, load, event):
+    return f"{case.label(cell)}_s{index}_{output.lower()}_k{load}_{event}"
+
+
+def transient(cell, case, index, slew, vdd):
+    """One transient in which the case's pair rises and falls once, with ramps of one slew."""
+    ramp, width = window(slew)
+    lines, names = [], []
+
+    # sources
+    true, complement = cell.pairs[case.pair]
+    for position, (pin, other) in enumerate(cell.pairs):
+        if position == case.pair:
+            low, high = 0.0, vdd
+        else:
+            low = high = vdd * case.side[position]
+        lines.append(f"alter @v{pin.lower()}[pulse] = {pulse(low, high, ramp, width)}")
+        if other:
+            lines.append(f"alter @v{other.lower()}[pulse] = {pulse(vdd - low, vdd - high, ramp, width)}")
+    stop = START + 2 * width
+    times = pace(slew, width)
+    for pacer in range(PACERS):
+        chunk = times[pacer * PACER_CORNERS:(pacer + 1) * PACER_CORNERS] or [stop]
+        lines.append(f"alter @vpace{pacer}[pwl] = [ 0 0 " + " ".join(f"{g(time)}n 0" for time in chunk) + " ]")
+
+    # run
+    lines.append(f"tran {g(FINE_STEP)}n {g(stop)}n 0 {g(COARSE_STEP)}n")
+    lines += ["let points = length(time)", f"echo {case.label(cell)}_s{index}_points = $&points"]
+    names.append(f"{case.label(cell)}_s{index}_points")
+
+    # delays, slews and charges of every switching output and load
+    starts = {"rise": START, "fall": START + width}
+    half, low, high = DELAY_THRESHOLD * vdd, SLEW_LOW * vdd, SLEW_HIGH * vdd
+    for group, output in enumerate(cell.outputs):
+        direction = sense(cell, output, case)
+        if not direction:
+            continue
+        for load in range(len(LOADS)):
+            copy = copy_of(group, load)
+            node = f"v({copy}_{output.lower()})"
+            for event in EVENTS:
+                edge = event if direction > 0 else opposite(event)
+                begin, end = starts[event] - QUIET, starts[event] + width - QUIET
+                name = stem(cell, case, index, output, load, event)
+                first, second = (low, high) if edge == "rise" else (high, low)
+                lines += [
+                    measure(names, f"{name}_delay", f"trig v(in_{true.lower()}) val={g(half)} {event}=1 targ {node} val={g(half)} {edge}=1"),
+                    measure(names, f"{name}_slew", f"trig {node} val={g(first)} {edge}=1 targ {node} val={g(second)} {edge}=1"),
+                    measure(names, f"{name}_begin", f"find {node} at={g(begin)}n"),
+                    measure(names, f"{name}_end", f"find {node} at={g(end)}n"),
+                    measure(names, f"{name}_charge", f"integ i(vsupply_{copy}) from={g(begin)}n to={g(end)}n"),
+                    measure(names, f"{name}_rest", f"find i(vsupply_{copy}) at={g(end)}n"),
+                ]
+
+    # charge into the pair's pins, for their capacitance
+    if index == CAPACITANCE_SLEW:
+        for pin in filter(None, (true, complement)):
+            for event in EVENTS:
+                begin = starts[event] - QUIET
+                name = f"{case.label(cell)}_{pin.lower()}_{event}_charge"
+                lines.append(measure(names, name, f"integ i(vmeter_{pin.lower()}) from={g(begin)}n to={g(begin + width)}n"))
+
+    lines.append("destroy all")
+    return "\n".join(lines), names
+
+
+def leakage(cell, vdd):
+    """An operating point in every legal input state, with the supply current and the outputs."""
+    lines, names = [], []
+    for state in states(cell):
+        levels = cell.levels(state)
+        for pin in cell.inputs:
+            level = vdd * levels[pin]
+            lines.append(f"alter @v{pin.lower()}[pulse] = [ {g(level)} {g(level)} 0 1n 1n 1n 1u ]")
+        name = f"leakage_{state_name(cell, state)}"
+        lines += ["op", f"let {name} = i(vsupply_{METERED})", f"print {name}"]
+        names.append(name)
+        for output in cell.outputs:
+            level = f"{name}_{output.lower()}"
+            lines += [f"let {level} = v({METERED}_{output.lower()})", f"print {level}"]
+            names.append(level)
+        lines.append("destroy all")
+    return "\n".join(lines), names
+
+
+def resistance(cell):
+    """Each tie output with no pull and with TIE_PULL drawn toward the other rail."""
+    lines, names = [], []
+    for pull in (0.0, TIE_PULL):
+        for pin in cell.outputs:
+            lines.append(f"alter ipull_{pin.lower()} dc = {g(pull)}")
+        lines.append("op")
+        for pin in cell.outputs:
+            name = f"{pin.lower()}_{'pulled' if pull else 'free'}"
+            lines += [f"let {name} = v({METERED}_{pin.lower()})", f"print {name}"]
+            names.append(name)
+        lines.append("destroy all")
+    return "\n".join(lines), names
+
+
+# reading the run
+
+def read_figures(text, names):
+    """The figures of a run by name; a garbled, missing or unasked figure fails."""
+    try:
+        found = spice.figures(text)
+    except ValueError as error:
+        raise CharacteriseError(f"ngspice printed a garbled figure: {error}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        shown = ", ".join(missing[:5]) + (f" and {len(missing) - 5} more" if len(missing) > 5 else "")
+        raise CharacteriseError(f"ngspice printed no value for {len(missing)} of {len(names)} measurements: {shown}")
+    unasked = sorted(set(found) - set(names))
+    if unasked:
+        raise CharacteriseError(f"ngspice printed figures that the deck does not ask for: {', '.join(unasked[:5])}")
+    return found
+
+
+def check_paced(cell, figures):
+    # a pacing line that ngspice dropped leaves fewer time points than corners
+    for case in cases(cell):
+        for index, slew in enumerate(SLEWS):
+            needed = len(pace(slew, window(slew)[1]))
+            points = figures[f"{case.label(cell)}_s{index}_points"]
+            if points < needed:
+                raise CharacteriseError(f"{cell.name}: the transient {case.label(cell)}_s{index} has {points:g} time points, fewer than its {needed} pacing corners")
+
+
+def results(cell, corner, figures):
+    """Delay, output slew and internal energy of every case, output, input event, slew and load.
+
+    Times are in ns and energies in pJ. The internal energy is the charge
+    drawn from the copy's supply over the window less its leakage and, where
+    the output rises, less the charge that the load took, all times VDD. A
+    load that settles at VDD takes C VDD, so the energy is that less C VDD^2.
+    """
+    vdd = corner.vdd
+    found = {}
+    for case in cases(cell):
+        for index, slew in enumerate(SLEWS):
+            width = window(slew)[1]
+            for group, output in enumerate(cell.outputs):
+                direction = sense(cell, output, case)
+                if not direction:
+                    continue
+                for load, capacitance in enumerate(LOADS):
+                    for event in EVENTS:
+                        name = stem(cell, case, index, output, load, event)
+                        edge = event if direction > 0 else opposite(event)
+                        rail = vdd if edge == "rise" else 0.0
+                        if abs(figures[f"{name}_end"] - rail) > SETTLED * vdd:
+                            raise CharacteriseError(f"{cell.name} at {corner.name}: {output} is not at its rail {width:g} ns after the edge ({name})")
+                        # a delay may be negative, where a slow input crosses half VDD after the output
+                        if figures[f"{name}_slew"] <= 0:
+                            raise CharacteriseError(f"{cell.name} at {corner.name}: {name} gives an output slew that is not positive")
+                        charge = -(figures[f"{name}_charge"] - figures[f"{name}_rest"] * width * 1e-9)
+                        if edge == "rise":
+                            charge -= capacitance * 1e-12 * (figures[f"{name}_end"] - figures[f"{name}_begin"])
+                        found[case, output, event, index, load] = Point(
+                            figures[f"{name}_delay"] * 1e9, figures[f"{name}_slew"] * 1e9, charge * vdd * 1e12
+                        )
+    return found
+
+
+def capacitances(cell, corner, figures):
+    """The rise and fall capacitance of every input pin in pF, each the largest over the pin's cases."""
+    found = {}
+    for case in cases(cell):
+        true, _ = cell.pairs[case.pair]
+        for pin in filter(None, cell.pairs[case.pair]):
+            for event in EVENTS:
+                charge = figures[f"{case.label(cell)}_{pin.lower()}_{event}_charge"]
+                # the pair's rise is its complement's fall
+                own = event if pin == true else opposite(event)
+                found[pin, own] = max(found.get((pin, own), 0.0), abs(charge) / corner.vdd * 1e12)
+    missing = [pin for pin in cell.inputs if (pin, "rise") not in found]
+    if missing:
+        raise CharacteriseError(f"{cell.name}: no case switches {', '.join(missing)}")
+    return found
+
+
+def leakages(cell, corner, figures):
+    """Leakage power in nW in every legal state, with each output checked at its level."""
+    found = {}
+    for state in states(cell):
+        name = f"leakage_{state_name(cell, state)}"
+        for output in cell.outputs:
+            expected = cell.value(output, state) * corner.vdd
+            if abs(figures[f"{name}_{output.lower()}"] - expected) > SETTLED * corner.vdd:
+                raise CharacteriseError(f"{cell.name} at {corner.name}: {output} is not at its level in {name}")
+        power = -figures[name] * corner.vdd * 1e9
+        if power < 0:
+            raise CharacteriseError(f"{cell.name} at {corner.name}: the supply takes current in {name}")
+        found[state] = power
+    return found
+
+
+def slowest(tables):
+    """For each table point, the side state whose delay is the largest.
+
+    `tables` maps each side state to its delay table, a list of rows. Where two
+    states give the same delay, the first one given is kept.
+    """
+    if not tables:
+        raise CharacteriseError("no side state to choose from")
+    order = list(tables)
+    shape = [len(row) for row in tables[order[0]]]
+    for state in order:
+        if [len(row) for row in tables[state]] != shape:
+            raise CharacteriseError(f"the delay table of side state {state} has another shape")
+    chosen = []
+    for row, width in enumerate(shape):
+        line = []
+        for column in range(width):
+            best = order[0]
+            for state in order[1:]:
+                if tables[state][row][column] > tables[best][row][column]:
+                    best = state
+            line.append(best)
+        chosen.append(line)
+    return chosen
+
+
+def when(cell, pair, sides):
+    """A condition in the true inputs of the other pairs that holds in exactly the given side states."""
+    others = [index for index in range(len(cell.pairs)) if index != pair]
+    chosen = {tuple(side[index] for index in others) for side in sides}
+    if len(chosen) == 2 ** len(others):
+        return None
+    # a pair whose flip maps the chosen states onto themselves is left out
+    free = {
+        position
+        for position in range(len(others))
+        if {tuple(1 - level if place == position else level for place, level in enumerate(state)) for state in chosen} == chosen
+    }
+    terms = set()
+    for state in chosen:
+        words = []
+        for position, level in enumerate(state):
+            if position not in free:
+                pin = cell.pairs[others[position]][0]
+                words.append(pin if level else f"!{pin}")
+        terms.add("&".join(words))
+    terms = sorted(terms)
+    return terms[0] if len(terms) == 1 else "|".join(f"({term})" for term in terms)
+
+
+def table(found, chosen, output, event):
+    """The points of the slowest side state at each slew and load."""
+    delays = {case: [[found[case, output, event, index, load].delay for load in range(len(LOADS))] for index in range(len(SLEWS))] for case in chosen}
+    picked = slowest(delays)
+    return [[found[picked[index][load], output, event, index, load] for load in range(len(LOADS))] for index in range(len(SLEWS))]
+
+
+def arcs(cell, found):
+    """Every timing group: one for each output, related pin and sense.
+
+    The complement of a pair switches with its true input, so it has the same
+    tables with the opposite sense. Where the sense depends on the other
+    pairs, each sense has a group of its own with the condition that selects
+    it, and each group holds at each point the slowest side state it allows.
+    """
+    made = []
+    for output in cell.outputs:
+        for pair, (true, complement) in enumerate(cell.pairs):
+            by_sense = {}
+            for case in cases(cell):
+                direction = sense(cell, output, case) if case.pair == pair else 0
+                if direction:
+                    by_sense.setdefault(direction, []).append(case)
+            for direction, chosen in sorted(by_sense.items(), reverse=True):
+                condition = when(cell, pair, [case.side for case in chosen]) if len(by_sense) > 1 else None
+                # the true input's edge that makes the output rise, and the one that makes it fall
+                rising = "rise" if direction > 0 else "fall"
+                rise = table(found, chosen, output, rising)
+                fall = table(found, chosen, output, opposite(rising))
+                made.append(Arc(output, true, direction, condition, rise, fall))
+                if complement:
+                    made.append(Arc(output, complement, -direction, condition, rise, fall))
+    return made
+
+
+def max_capacitance(tables):
+    """The load at which the largest output slew of the tables reaches MAX_TRANSITION, in pF.
+
+    Between two loads the slew is taken as a straight line; where no load
+    reaches the limit it is the last load of the tables.
+    """
+    worst = [max(rows[index][load].slew for rows in tables for index in range(len(SLEWS))) for load in range(len(LOADS))]
+    if worst[0] > MAX_TRANSITION:
+        raise CharacteriseError(f"the output slew is {worst[0]:.4g} ns at no load, past the limit of {MAX_TRANSITION} ns")
+    for load in range(1, len(LOADS)):
+        if worst[load] > MAX_TRANSITION:
+            share = (MAX_TRANSITION - worst[load - 1]) / (worst[load] - worst[load - 1])
+            return LOADS[load - 1] + share * (LOADS[load] - LOADS[load - 1])
+    return LOADS[-1]
+
+
+def tie_capacitance(figures, output):
+    """The load on which a tie output, moved off its rail, returns from 20% to 80% within MAX_TRANSITION, in pF.
+
+    The output is taken as its resistance at TIE_PULL into the load, an RC
+    whose 20% to 80% time is RC ln 4.
+    """
+    moved = abs(figures[f"{output.lower()}_pulled"] - figures[f"{output.lower()}_free"])
+    if moved <= 0:
+        raise CharacteriseError(f"the tie output {output} does not move under a pull of {TIE_PULL * 1e6:g} uA")
+    resistance = moved / TIE_PULL
+    return MAX_TRANSITION * 1e-9 / (resistance * math.log((1 - SLEW_LOW) / (1 - SLEW_HIGH))) * 1e12
+
+
+def measured(cell, corner, figures):
+    found = {"leakage": leakages(cell, corner, figures)}
+    if cell.logic:
+        check_paced(cell, figures)
+        points = results(cell, corner, figures)
+        found["arcs"] = arcs(cell, points)
+        found["capacitance"] = capacitances(cell, corner, figures)
+        found["max_capacitance"] = {
+            output: max_capacitance([rows for arc in found["arcs"] if arc.output == output for rows in (arc.rise, arc.fall)])
+            for output in cell.outputs
+        }
+    else:
+        found["arcs"] = []
+        found["capacitance"] = {}
+        found["max_capacitance"] = {output: tie_capacitance(figures, output) for output in cell.outputs}
+    return found
+
+
+# Liberty
+
+def number(value):
+    return float(f"{value:.6g}")
+
+
+def quoted(text):
+    return EscapedString(text)
+
+
+def listed(values):
+    return [quoted(", ".join(f"{number(value):g}" for value in values))]
+
+
+def lookup(kind, template, values):
+    group = Group(kind, args=[template])
+    group.attributes += [
+        Attribute("index_1", listed(SLEWS)),
+        Attribute("index_2", listed(LOADS)),
+        Attribute("values", [listed(row)[0] for row in values]),
+    ]
+    return group
+
+
+def library_group(corner):
+    library = Group("library", args=[corner.library])
+    library.attributes += [
+        Attribute("comment", quoted(f"written by {GENERATOR} from ngspice runs on the netlists of signoff extract")),
+        Attribute("technology", ["cmos"]),
+        Attribute("delay_model", "table_lookup"),
+        Attribute("time_unit", quoted("1ns")),
+        Attribute("voltage_unit", quoted("1V")),
+        Attribute("current_unit", quoted("1mA")),
+        Attribute("leakage_power_unit", quoted("1nW")),
+        Attribute("pulling_resistance_unit", quoted("1kohm")),
+        Attribute("capacitive_load_unit", [1, "pf"]),
+    ]
+    for edge in EVENTS:
+        library.attributes += [
+            Attribute(f"input_threshold_pct_{edge}", 100 * DELAY_THRESHOLD),
+            Attribute(f"output_threshold_pct_{edge}", 100 * DELAY_THRESHOLD),
+            Attribute(f"slew_lower_threshold_pct_{edge}", 100 * SLEW_LOW),
+            Attribute(f"slew_upper_threshold_pct_{edge}", 100 * SLEW_HIGH),
+        ]
+    library.attributes += [
+        Attribute("slew_derate_from_library", 1.0),
+        Attribute("nom_process", 1.0),
+        Attribute("nom_voltage", corner.vdd),
+        Attribute("nom_temperature", corner.temp),
+        Attribute("default_operating_conditions", corner.name),
+        Attribute("default_max_transition", MAX_TRANSITION),
+        Attribute("default_cell_leakage_power", 0.0),
+        Attribute("default_leakage_power_density", 0.0),
+        Attribute("default_input_pin_cap", 0.0),
+        Attribute("default_output_pin_cap", 0.0),
+        Attribute("default_inout_pin_cap", 0.0),
+        Attribute("default_fanout_load", 1.0),
+        Attribute("voltage_map", ["VPWR", corner.vdd]),
+        Attribute("voltage_map", ["VPB", corner.vdd]),
+        Attribute("voltage_map", ["VGND", 0.0]),
+        Attribute("voltage_map", ["VNB", 0.0]),
+    ]
+    conditions = Group("operating_conditions", args=[corner.name])
+    conditions.attributes += [Attribute("process", 1.0), Attribute("voltage", corner.vdd), Attribute("temperature", corner.temp)]
+    library.groups.append(conditions)
+    for kind, name in (("lu_table_template", "delay_template_7x7"), ("power_lut_template", "energy_template_7x7")):
+        template = Group(kind, args=[name])
+        template.attributes += [
+            Attribute("variable_1", "input_net_transition"),
+            Attribute("variable_2", "total_output_net_capacitance"),
+            Attribute("index_1", listed(SLEWS)),
+            Attribute("index_2", listed(LOADS)),
+        ]
+        library.groups.append(template)
+
+    # the straight ramp that drives every input, as the times at which it reaches each share of VDD
+    template = Group("lu_table_template", args=["driver_waveform_template"])
+    template.attributes += [
+        Attribute("variable_1", "input_net_transition"),
+        Attribute("variable_2", "normalized_voltage"),
+        Attribute("index_1", listed(SLEWS)),
+        Attribute("index_2", listed(WAVEFORM_POINTS)),
+    ]
+    waveform = Group("normalized_driver_waveform", args=["driver_waveform_template"])
+    waveform.attributes += [
+        Attribute("driver_waveform_name", quoted("ramp")),
+        Attribute("index_1", listed(SLEWS)),
+        Attribute("index_2", listed(WAVEFORM_POINTS)),
+        Attribute("values", [listed([slew / RAMP_SHARE * share for share in WAVEFORM_POINTS])[0] for slew in SLEWS]),
+    ]
+    library.groups += [template, waveform]
+    return library
+
+
+def supply_pins():
+    found = []
+    for pin, kind in (("VPWR", "primary_power"), ("VGND", "primary_ground"), ("VPB", "nwell"), ("VNB", "pwell")):
+        group = Group("pg_pin", args=[pin])
+        group.attributes += [Attribute("voltage_name", pin), Attribute("pg_type", kind)]
+        if kind in ("nwell", "pwell"):
+            group.attributes.append(Attribute("physical_connection", "device_layer"))
+        found.append(group)
+    return found
+
+
+def signal_pin(name, direction):
+    pin = Group("pin", args=[name])
+    pin.attributes += [
+        Attribute("direction", direction),
+        Attribute("related_power_pin", "VPWR"),
+        Attribute("related_ground_pin", "VGND"),
+    ]
+    return pin
+
+
+def timing_groups(arc):
+    timing = Group("timing")
+    timing.attributes += [
+        Attribute("related_pin", quoted(arc.related)),
+        Attribute("timing_sense", "positive_unate" if arc.sense > 0 else "negative_unate"),
+        Attribute("timing_type", "combinational"),
+    ]
+    power = Group("internal_power")
+    power.attributes.append(Attribute("related_pin", quoted(arc.related)))
+    if arc.when:
+        timing.attributes.append(Attribute("when", quoted(arc.when)))
+        power.attributes.append(Attribute("when", quoted(arc.when)))
+    delay, energy = "delay_template_7x7", "energy_template_7x7"
+    timing.groups += [
+        lookup("cell_rise", delay, [[point.delay for point in row] for row in arc.rise]),
+        lookup("cell_fall", delay, [[point.delay for point in row] for row in arc.fall]),
+        lookup("rise_transition", delay, [[point.slew for point in row] for row in arc.rise]),
+        lookup("fall_transition", delay, [[point.slew for point in row] for row in arc.fall]),
+    ]
+    power.groups += [
+        lookup("rise_power", energy, [[point.energy for point in row] for row in arc.rise]),
+        lookup("fall_power", energy, [[point.energy for point in row] for row in arc.fall]),
+    ]
+    return [timing, power]
+
+
+def cell_group(cell, found):
+    group = Group("cell", args=[cell.name])
+    group.attributes.append(Attribute("area", cell.area))
+    if not cell.outputs:
+        group.attributes += [Attribute("dont_touch", "true"), Attribute("dont_use", "true"), Attribute("is_physical_only", "true")]
+        group.groups += supply_pins()
+        return group
+    leaks = found["leakage"]
+    group.attributes.append(Attribute("cell_leakage_power", number(sum(leaks.values()) / len(leaks))))
+    if cell.logic:
+        group.attributes += [Attribute("driver_waveform_rise", quoted("ramp")), Attribute("driver_waveform_fall", quoted("ramp"))]
+    group.groups += supply_pins()
+    for state, value in leaks.items():
+        leak = Group("leakage_power")
+        levels = cell.levels(state)
+        if cell.inputs:
+            leak.attributes.append(Attribute("when", quoted("&".join(pin if levels[pin] else f"!{pin}" for pin in cell.inputs))))
+        leak.attributes.append(Attribute("value", number(value)))
+        group.groups.append(leak)
+    for pin in cell.inputs:
+        entry = signal_pin(pin, "input")
+        rise, fall = found["capacitance"][pin, "rise"], found["capacitance"][pin, "fall"]
+        entry.attributes += [
+            Attribute("capacitance", number(max(rise, fall))),
+            Attribute("rise_capacitance", number(rise)),
+            Attribute("fall_capacitance", number(fall)),
+            Attribute("max_transition", MAX_TRANSITION),
+        ]
+        group.groups.append(entry)
+    for output in cell.outputs:
+        entry = signal_pin(output, "output")
+        function = cell.functions[output]
+        entry.attributes += [
+            Attribute("function", quoted(function if function in ("0", "1") else f"({function})")),
+            Attribute("max_capacitance", number(found["max_capacitance"][output])),
+        ]
+        for arc in found["arcs"]:
+            if arc.output == output:
+                entry.groups += timing_groups(arc)
+        group.groups.append(entry)
+    return group
+
+
+def liberty_text(corner, cells):
+    """The Liberty file of one corner, from (cell, measured figures) in the library's order."""
+    library = library_group(corner)
+    for cell, found in cells:
+        library.groups.append(cell_group(cell, found))
+    return f"/* {corner.library}.lib, written by {GENERATOR} (make liberty); not to be edited */\n{library}\n"
+
+
+def read_liberty(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"the Liberty file {path} is missing")
+    try:
+        return parse_liberty(path.read_text())
+    except Exception as error:
+        raise CharacteriseError(f"the Liberty file {path} cannot be read: {error}") from None
+
+
+# runs
+
+def characterise(name, corner, root, folder, models=None):
+    """One cell at one corner, in one ngspice process in `folder`; a cell with no output is not simulated."""
+    root = Path(root)
+    cell = describe(name, root / "build" / "views" / f"{name}.lef")
+    if not cell.outputs:
+        return cell, {}
+    netlist = root / "build" / "extracted" / f"{name}.spice"
+    if not netlist.is_file():
+        raise CharacteriseError(f"the extracted netlist {netlist} is missing; signoff extract writes it")
+    text, names = deck(cell, corner, netlist, models)
+    try:
+        output = spice.run(text, folder)
+    except spice.SpiceError as error:
+        raise CharacteriseError(f"{name} at {corner.name}: {error}") from None
+    return cell, measured(cell, corner, read_figures(output, names))
+
+
+def points_of(cell):
+    return len(cases(cell)) * len(SLEWS) * len(LOADS)
+
+
+class Log:
+    def __init__(self, path):
+        self.path = Path(path)
+        self.path.parent.mkdir(parents=True, exist_ok=True)
+        self.path.write_text("")
+
+    def __call__(self, message):
+        print(message, flush=True)
+        with self.path.open("a") as stream:
+            stream.write(message + "\n")
+
+
+def job(name, corner, root, runs, log):
+    started = time.monotonic()
+    cell, found = characterise(name, corner, root, runs / corner.name / name)
+    ended = time.monotonic()
+    if cell.logic:
+        points = points_of(cell)
+        log(f"{corner.name} {name}: {len(cases(cell))} cases, {points} table points in {ended - started:.1f} s, {(ended - started) / points:.3f} s a table point")
+    elif cell.outputs:
+        log(f"{corner.name} {name}: leakage and output resistance in {ended - started:.1f} s")
+    return cell, found, started, ended
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m etchloop.characterise")
+    parser.add_argument("--corners", default="tt,ss,fs")
+    parser.add_argument("--cells", nargs="+", default=CELLS)
+    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--limits", default="signoff/etchloop.limits.toml")
+    parser.add_argument("--root", default=".")
+    parser.add_argument("--out", default="build/lib")
+    args = parser.parse_args(argv)
+    root = Path(args.root).resolve()
+    runs = root / "build" / "characterise"
+    log = Log(runs / "characterise.log")
+    started = time.monotonic()
+    try:
+        known = {corner.name: corner for corner in read_corners(root / args.limits)}
+        unknown = [name for name in args.corners.split(",") if name not in known]
+        if unknown:
+            raise CharacteriseError(f"{args.limits} has no corner {', '.join(unknown)}")
+        corners = [known[name] for name in args.corners.split(",")]
+        unknown = [name for name in args.cells if name not in CELLS]
+        if unknown:
+            raise CharacteriseError(f"{', '.join(unknown)} is not a cell of the library")
+        cells = [name for name in CELLS if name in args.cells]
+
+        # the largest jobs first, so that the workers finish close together
+        sizes = {name: points_of(describe(name, root / "build" / "views" / f"{name}.lef")) for name in cells}
+        jobs = sorted(product(corners, cells), key=lambda item: -sizes[item[1]])
+        with ThreadPoolExecutor(args.workers) as pool:
+            futures = {item: pool.submit(job, item[1], item[0], root, runs, log) for item in jobs}
+            done = {item: future.result() for item, future in futures.items()}
+
+        out = root / args.out
+        out.mkdir(parents=True, exist_ok=True)
+        for corner in corners:
+            results = [done[corner, name] for name in cells]
+            seconds = sum(ended - begun for _, _, begun, ended in results)
+            span = max(ended for *_, ended in results) - min(begun for *_, begun, _ in results)
+            points = sum(points_of(cell) for cell, *_ in results if cell.logic)
+            path = out / f"{corner.library}.lib"
+            path.write_text(liberty_text(corner, [(cell, found) for cell, found, *_ in results]))
+            read_liberty(path)
+            each = f", {seconds / points:.3f} s a table point" if points else ""
+            log(f"corner {corner.name}: {points} table points, {seconds / 60:.2f} min of ngspice processes over {span / 60:.2f} min{each}; wrote {path.relative_to(root)}")
+    except CharacteriseError as error:
+        log(f"characterisation failed: {error}")
+        return 1
+    log(f"characterisation took {(time.monotonic() - started) / 60:.2f} min with {args.workers} workers")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
