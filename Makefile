@@ -3,7 +3,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 SIGNOFF := signoff
 
-.PHONY: all library install cells views arrays extract check-devices check-full-deck check-margins check-contacts test signoff testrows pending check study clean
+.PHONY: all library install cells views arrays extract liberty lib check-devices check-full-deck check-margins check-contacts test signoff testrows signoff-run pending check study clean
 
 all: library
 
@@ -23,11 +23,20 @@ views: cells
 arrays: cells
 	$(PY) -m etchloop.arrays
 
-library: cells arrays
+library: cells arrays liberty
 
 extract: cells
 	rm -rf build/extracted
 	$(SIGNOFF) extract signoff/etchloop.toml
+
+# every cell at tt, ss and fs on the extracted netlists, into build/lib, one
+# ngspice process a cell and corner, two at a time
+liberty: extract
+	rm -rf build/lib build/characterise
+	$(PY) -m etchloop.characterise --corners tt,ss,fs --workers 2
+
+lib: liberty
+	cp build/lib/*.lib lib/
 
 # a cell whose extraction fails is reported missing by the device check, so
 # the other cells are still checked, and the target fails if either step does
@@ -47,7 +56,7 @@ check-full-deck: cells arrays
 check-contacts: cells
 	$(PY) -m etchloop.checks.contacts --report reports/contacts.md
 
-test: library
+test: cells arrays
 	$(PY) -m pytest -q tests
 
 testrows: arrays
@@ -58,7 +67,10 @@ testrows: arrays
 check-margins: cells arrays
 	$(PY) -m etchloop.margins build/drc/margins.drc && $(PY) -m etchloop.checks.drc build/drc/margins.drc --workers 2
 
-signoff: library
+signoff: library signoff-run
+
+# sign-off of the library as it is built, which make check builds in its first step
+signoff-run:
 	$(SIGNOFF) run signoff/etchloop.toml
 
 # the short sizing study of the DCVSL cells, recorded in doc/cells.rst; not run by CI
@@ -71,7 +83,7 @@ pending:
 
 # each step prints its minutes, so the budget of the design's build, test and CI table can be followed
 check: install
-	@for step in library test check-devices testrows check-full-deck check-margins check-contacts signoff pending; do \
+	@for step in library test check-devices testrows check-full-deck check-margins check-contacts signoff-run pending; do \
 		start=$$(date +%s); \
 		$(MAKE) --no-print-directory $$step || exit 1; \
 		echo "step $$step took $$(( ($$(date +%s) - start) / 60 )) min $$(( ($$(date +%s) - start) % 60 )) s"; \
