@@ -938,6 +938,66 @@ def read_liberty(path):
         raise CharacteriseError(f"the Liberty file {path} cannot be read: {error}") from None
 
 
+# the grid between its points
+
+def refined(values):
+    """The values with the middle of each interval between them added."""
+    found = []
+    for low, high in zip(values, values[1:]):
+        found += [low, (low + high) / 2]
+    return tuple(found + [values[-1]])
+
+
+def between(rows):
+    """Each point of a refined table that lies off the table's own grid, with its bilinear interpolation.
+
+    The table's own grid is every second slew and load of the refined one, so
+    a point between two of its slews or loads lies halfway and takes the mean
+    of its two or four neighbours on that grid. Gives (slew index, load index,
+    simulated, interpolated) in the refined table's indices.
+    """
+    if len(rows) % 2 == 0 or any(len(row) != len(rows[0]) for row in rows) or len(rows[0]) % 2 == 0:
+        raise CharacteriseError("a refined table needs an odd number of slews and of loads, all rows alike")
+    found = []
+    for index, row in enumerate(rows):
+        for load, value in enumerate(row):
+            if index % 2 == 0 and load % 2 == 0:
+                continue
+            slews = (index - 1, index + 1) if index % 2 else (index,)
+            loads = (load - 1, load + 1) if load % 2 else (load,)
+            corners = [rows[slew][column] for slew in slews for column in loads]
+            found.append((index, load, value, sum(corners) / len(corners)))
+    return found
+
+
+def between_report(cell, corner, found):
+    """The worst interpolation error of each kind of table of a cell, as log lines."""
+    lines = []
+    kinds = {"delay": lambda point: point.delay, "slew": lambda point: point.slew}
+    for kind, value in kinds.items():
+        worst = None
+        for arc in found["arcs"]:
+            for edge, rows in (("rise", arc.rise), ("fall", arc.fall)):
+                for index, load, simulated, interpolated in between([[value(point) for point in row] for row in rows]):
+                    error = abs(interpolated - simulated)
+                    # the arcs check allows 5% or 2 ps, whichever is more
+                    score = min(error / abs(simulated) / 0.05 if simulated else float("inf"), error / 0.002)
+                    if worst is None or score > worst[0]:
+                        worst = (score, arc, edge, index, load, simulated, interpolated)
+        score, arc, edge, index, load, simulated, interpolated = worst
+        lines.append(
+            f"between {corner.name} {cell.name} {kind}: worst {abs(interpolated - simulated) / abs(simulated) * 100:.2f}% "
+            f"({abs(interpolated - simulated) * 1000:.1f} ps, {score:.2f} of the allowance) on {arc.related} to {arc.output} {edge}"
+            f"{' when ' + arc.when if arc.when else ''} at slew {SLEWS[index]:g} ns and load {LOADS[load]:g} pF"
+        )
+    return lines
+
+
+def use_grid(slews, loads):
+    global SLEWS, LOADS
+    SLEWS, LOADS = tuple(slews), tuple(loads)
+
+
 # runs
 
 def characterise(name, corner, root, folder, models=None):
@@ -993,9 +1053,12 @@ def main(argv=None):
     parser.add_argument("--limits", default="signoff/etchloop.limits.toml")
     parser.add_argument("--root", default=".")
     parser.add_argument("--out", default="build/lib")
+    parser.add_argument("--between", action="store_true", help="simulate the middles of the grid too, and log how far the tables' interpolation lies from them; no Liberty is written")
     args = parser.parse_args(argv)
+    if args.between:
+        use_grid(refined(SLEWS), refined(LOADS))
     root = Path(args.root).resolve()
-    runs = root / "build" / "characterise"
+    runs = root / "build" / ("between" if args.between else "characterise")
     log = Log(runs / "characterise.log")
     started = time.monotonic()
     try:
@@ -1016,6 +1079,13 @@ def main(argv=None):
             futures = {item: pool.submit(job, item[1], item[0], root, runs, log) for item in jobs}
             done = {item: future.result() for item, future in futures.items()}
 
+        if args.between:
+            for (corner, name), (cell, found, *_) in sorted(done.items(), key=lambda item: (item[0][0].name, item[0][1])):
+                if cell.logic:
+                    for line in between_report(cell, corner, found):
+                        log(line)
+            log(f"the grid check took {(time.monotonic() - started) / 60:.2f} min with {args.workers} workers")
+            return 0
         out = root / args.out
         out.mkdir(parents=True, exist_ok=True)
         for corner in corners:

@@ -449,3 +449,27 @@ def test_unreadable_liberty_fails(tmp_path):
         characterise.read_liberty(path)
     with pytest.raises(CharacteriseError, match="is missing"):
         characterise.read_liberty(tmp_path / "none.lib")
+
+
+# the grid between its points
+
+def test_refined_grid_adds_the_middle_of_every_interval():
+    assert characterise.refined((0.0, 0.1, 0.4)) == (0.0, 0.05, 0.1, 0.25, 0.4)
+
+
+def test_plane_interpolates_without_error_between_its_points():
+    rows = [[0.1 * slew + 0.01 * load for load in range(5)] for slew in range(5)]
+    assert all(simulated == pytest.approx(interpolated) for _, _, simulated, interpolated in characterise.between(rows))
+    assert len(characterise.between(rows)) == 25 - 9
+
+
+def test_bend_between_points_shows_as_the_interpolation_error():
+    rows = [[0.0, 0.0, 0.0], [0.0, 0.3, 0.0], [0.0, 0.0, 0.0]]
+    found = {(index, load): (simulated, interpolated) for index, load, simulated, interpolated in characterise.between(rows)}
+    assert found[1, 1] == (0.3, 0.0)
+    assert found[0, 1] == (0.0, 0.0)
+
+
+def test_refined_table_of_even_size_fails():
+    with pytest.raises(CharacteriseError, match="odd number"):
+        characterise.between([[0.1, 0.2], [0.3, 0.4]])
