@@ -33,7 +33,7 @@ CELLS = [
 # input slews from 20% to 80% in ns and output loads in pF, the same for
 # every table; the Characterisation document gives the reasons for each point
 SLEWS = (0.01, 0.05, 0.15, 0.4, 0.9, 1.8, 3.75)
-LOADS = (0.0, 0.005, 0.015, 0.035, 0.07, 0.13, 0.25)
+LOADS = (0.0005, 0.002, 0.006, 0.016, 0.04, 0.1, 0.25)
 MAX_TRANSITION = SLEWS[-1]
 
 # thresholds as parts of VDD; a straight ramp crosses 20% to 80% in 0.6 of its length
@@ -63,8 +63,8 @@ PACE_SHARE = 100
 LEAD = 0.5
 GROWTH = 1.08
 COARSE_STEP = 0.2
-# ngspice ignores an alter line of more than about 8,000 characters without
-# a word, so the corners are spread over several sources
+# ngspice ignored an alter line of 8,000 characters without a word, where one
+# of 4,000 took effect, so the corners are spread over several sources
 PACERS = 8
 PACER_CORNERS = 200
 
