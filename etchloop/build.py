@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from etchloop import schematic, template, views
+from etchloop import delays, schematic, template, views
 from etchloop.cells import cell_modules
 from etchloop.layers import DBU
 
@@ -50,8 +50,24 @@ def build(root, names=None, sizes_file="cells/sizes.toml"):
         record.write_text(json.dumps({"cell": name, "fingers": manifest}, indent=1) + "\n")
         (folder / f"{name}.spice").write_text(schematic.netlist(name, module, sizes.get(name, {})))
         (folder / f"{name}.lef").write_text(views.lef(name, module, canvas.cell))
-        (folder / f"{name}.v").write_text(views.verilog(name, module))
         print(f"built {name}: {canvas.width:.2f} x {template.ROW} um")
+
+
+def models(root, names=None, liberty=None):
+    """Write the Verilog models into build/views, with delays from the tt Liberty file."""
+    root = Path(root)
+    liberty = Path(liberty) if liberty else root / delays.LIBERTY
+    modules = cell_modules()
+    chosen = {name: modules[name] for name in names or sorted(modules)}
+    arcs = delays.paths(liberty, chosen) if any(module.INPUTS for module in chosen.values()) else {}
+    try:
+        source = liberty.resolve().relative_to(root.resolve()).as_posix()
+    except ValueError:
+        source = liberty.as_posix()
+    folder = root / "build" / "views"
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, module in chosen.items():
+        (folder / f"{name}.v").write_text(views.verilog(name, module, arcs.get(name, ()), source))
 
 
 def main(argv=None):
@@ -59,7 +75,12 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*")
     parser.add_argument("--root", default=".")
     args = parser.parse_args(argv)
+    # the layouts come first, so that a missing Liberty file leaves them to extract and characterise
     build(args.root, args.cells or None)
+    try:
+        models(args.root, args.cells or None)
+    except (FileNotFoundError, delays.LibertyError) as error:
+        raise SystemExit(f"etchloop.build: {error}")
 
 
 if __name__ == "__main__":

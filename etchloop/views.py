@@ -117,9 +117,15 @@ def site_lef():
     ])
 
 
-def verilog(name, module):
+def verilog(name, module, arcs=(), source=None):
+    """The cell's model, with a specify path for each arc that etchloop.delays read from source."""
+    if module.INPUTS and not arcs:
+        raise ValueError(f"{name} has inputs, and its model needs the delays of its arcs")
+    if arcs and not source:
+        raise ValueError(f"{name}: the model must name the Liberty file its delays came from")
     signals = list(module.INPUTS) + list(module.OUTPUTS)
-    header = [f"// {name}, written by {GENERATOR} from the cell's function", "`timescale 1ns / 1ps", ""]
+    origin = f"the cell's function and the delays of {source}" if arcs else "the cell's function"
+    header = [f"// {name}, written by {GENERATOR} from {origin}", "`timescale 1ns / 1ps", ""]
     ports_line = ", ".join(signals + SUPPLIES) if signals else ", ".join(SUPPLIES)
     body = [f"module {name} ({ports_line});"]
     body += [f"  input {pin};" for pin in module.INPUTS]
@@ -135,6 +141,12 @@ def verilog(name, module):
         if pairs:
             value = f"complementary ? {value} : 1'bx"
         body.append(f"  assign {output} = {value};")
+    if arcs:
+        # a path takes its first delay when the output rises, whichever input
+        # edge caused it, so one form serves every timing sense
+        body.append("  specify")
+        body += [f"    ({arc.related} => {arc.output}) = ({arc.rise.value!r}, {arc.fall.value!r});" for arc in arcs]
+        body.append("  endspecify")
     body += ["endmodule", ""]
     return "\n".join(header + body)
 

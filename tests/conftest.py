@@ -6,13 +6,16 @@ import pytest
 from etchloop import build
 
 ROOT = Path(__file__).resolve().parents[1]
+# the hand-written stand-in for the characteriser's tt file
+LIBERTY_CASE = ROOT / "tests" / "cases" / "liberty" / "nokit_hv__tt_025C_3v30.lib"
 
 
 @pytest.fixture(scope="session")
 def built(tmp_path_factory):
-    """A project root in which every cell of the library is drawn from the committed sizes."""
+    """A project root in which every cell is drawn from the committed sizes and modelled with the Liberty case."""
     root = tmp_path_factory.mktemp("library")
     (root / "cells").mkdir()
     shutil.copy(ROOT / "cells" / "sizes.toml", root / "cells" / "sizes.toml")
     build.build(root)
+    build.models(root, liberty=LIBERTY_CASE)
     return root

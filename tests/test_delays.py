@@ -1,15 +1,19 @@
 import re
+import shutil
 from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
+from liberty.parser import parse_liberty
 
-from etchloop import delays
+from etchloop import build, delays, views
 from etchloop.cells import cell_modules
 
 CASE = Path(__file__).resolve().parent / "cases" / "liberty" / "nokit_hv__tt_025C_3v30.lib"
 STEM = CASE.stem
 TIMED = {name: module for name, module in sorted(cell_modules().items()) if module.INPUTS}
+# the case's index entries nearest 0.2 ns and 10 fF: the third slew, the second load
+ROW, COLUMN = 2, 1
 
 HEADER = """library ({stem}) {{
   time_unit : "1ns";
@@ -47,6 +51,13 @@ def write(folder, text, stem=STEM):
     return path
 
 
+def specify_lines(text):
+    return {
+        (related, output): (float(rise), float(fall))
+        for related, output, rise, fall in re.findall(r"\((\w+) => (\w+)\) = \(([^,]+), ([^)]+)\);", text)
+    }
+
+
 @pytest.mark.parametrize(
     "index, target, chosen",
     [
@@ -63,6 +74,30 @@ def write(folder, text, stem=STEM):
 )
 def test_nearest_index(index, target, chosen):
     assert delays.nearest(index, target) == chosen
+
+
+@pytest.mark.parametrize("name", sorted(TIMED))
+def test_each_verilog_delay_is_the_chosen_table_entry(name):
+    library = parse_liberty(CASE.read_text())
+    template = library.get_groups("lu_table_template", "delay_template_3x3")[0]
+    assert template.get_array("index_1")[0][ROW] == 0.21
+    assert template.get_array("index_2")[0][COLUMN] == 0.009
+    cell = library.get_groups("cell", name)[0]
+    wanted = {}
+    for pin in cell.get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            related = str(timing["related_pin"].value)
+            rise = timing.get_groups("cell_rise")[0].get_array("values")[ROW][COLUMN]
+            fall = timing.get_groups("cell_fall")[0].get_array("values")[ROW][COLUMN]
+            rises, falls = wanted.setdefault((related, pin.args[0]), ([], []))
+            rises.append(rise)
+            falls.append(fall)
+    module = TIMED[name]
+    text = views.verilog(name, module, delays.paths(CASE, {name: module})[name], CASE.name)
+    written = specify_lines(text)
+    assert set(written) == {(related, output) for related in module.INPUTS for output in module.OUTPUTS}
+    for arc, (rise, fall) in written.items():
+        assert (rise, fall) == (max(wanted[arc][0]), max(wanted[arc][1])), f"{name} {arc}"
 
 
 def test_xor2_edges_come_from_different_when_groups():
@@ -169,3 +204,41 @@ def test_library_named_unlike_its_file_fails(tmp_path):
     path = write(tmp_path, CASE.read_text(), stem="nokit_hv__ss_100C_3v00")
     with pytest.raises(delays.LibertyError, match=r"not library \(nokit_hv__ss_100C_3v00\)"):
         delays.paths(path, TIMED)
+
+
+def committed(root):
+    """A project root whose lib/ holds the case under the name of the tt file."""
+    lib = root / delays.LIBERTY
+    lib.parent.mkdir(parents=True)
+    lib.write_text(CASE.read_text().replace(f"library ({STEM})", f"library ({lib.stem})"))
+    return lib
+
+
+def test_models_take_their_delays_from_the_committed_tt_file(tmp_path):
+    committed(tmp_path)
+    build.models(tmp_path)
+    for name, module in cell_modules().items():
+        first = (tmp_path / "build" / "views" / f"{name}.v").read_text().splitlines()[0]
+        assert first.startswith(f"// {name}, written by etchloop.views from the cell's function")
+        assert first.endswith("the delays of lib/etchloop_hv__tt_025C_3v30.lib") == bool(module.INPUTS), first
+
+
+def test_models_are_the_same_from_the_same_liberty(tmp_path):
+    committed(tmp_path)
+    build.models(tmp_path)
+    first = {path.name: path.read_text() for path in (tmp_path / "build" / "views").glob("*.v")}
+    shutil.rmtree(tmp_path / "build")
+    build.models(tmp_path)
+    assert first == {path.name: path.read_text() for path in (tmp_path / "build" / "views").glob("*.v")}
+
+
+def test_models_without_the_tt_file_fail(tmp_path):
+    with pytest.raises(FileNotFoundError, match="lib/etchloop_hv__tt_025C_3v30.lib is missing"):
+        build.models(tmp_path)
+
+
+def test_models_of_cells_without_arcs_need_no_liberty(tmp_path):
+    build.models(tmp_path, ["etchloop_hv__tie_1", "etchloop_hv__fill_1"])
+    text = (tmp_path / "build" / "views" / "etchloop_hv__tie_1.v").read_text()
+    assert "specify" not in text
+    assert sorted(path.name for path in (tmp_path / "build" / "views").glob("*.v")) == ["etchloop_hv__fill_1.v", "etchloop_hv__tie_1.v"]
