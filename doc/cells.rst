@@ -832,7 +832,8 @@ Views
      - ``etchloop.views``, from the GDS
      - every cell
    * - ``cells/CELL.v``, Verilog model
-     - ``etchloop.views``, from the cell's function
+     - ``etchloop.views``, from the cell's function and, for a cell with
+       inputs, the delays of ``lib/etchloop_hv__tt_025C_3v30.lib``
      - every cell
    * - ``cells/etchloop_hv_site.lef``, site
      - ``etchloop.views``, from ``etchloop.template``
@@ -845,8 +846,131 @@ The GDS, the manifest and the extracted netlist are built and never committed.
 ``python3 -m etchloop.build`` writes the schematic, the LEF and the Verilog of
 each cell, and the site LEF, into ``build/views``, and ``make views`` copies them
 over the committed ones in ``cells/``. Sign-off's rebuilt check asserts that the
-committed views equal freshly built ones. No Liberty file exists yet, so the
-Verilog models carry no specify delays.
+committed views equal freshly built ones.
+
+Verilog models
+--------------
+
+Each Verilog model gives the cell's function in continuous assignments. A cell
+with inputs also has a specify block with one path from each input to each
+output, whose delays are taken from the committed tt Liberty file,
+``lib/etchloop_hv__tt_025C_3v30.lib``, which the characteriser writes.
+``etchloop.delays`` reads that file with the liberty-parser package, and
+``etchloop.views`` writes the models. The first line of a model names the
+Liberty file its delays came from. The tie, tap and fill cells have no arcs, so
+their models have no specify block and need no Liberty entry.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Value
+   * - Liberty file
+     - ``lib/etchloop_hv__tt_025C_3v30.lib``, time unit 1 ns, capacitance unit
+       1 pF
+   * - Timescale
+     - ``1ns / 1ps``
+   * - Table entry
+     - the index_1 point nearest 0.2 ns input slew and the index_2 point
+       nearest 0.010 pF output load, the lower point where two are equally near
+   * - Rise delay of a path
+     - the arc's ``cell_rise`` at that entry, the greatest over its timing
+       groups
+   * - Fall delay of a path
+     - the arc's ``cell_fall`` at that entry, the greatest over its timing
+       groups
+   * - Cells with a specify block
+     - ``etchloop_hv__inv_1``, ``etchloop_hv__dand2_1``,
+       ``etchloop_hv__dxor2_1``
+
+The table entry is the point at which the etchloop architecture compares the
+cells with the kit's own (section Comparison with the kit's own cells). A delay is
+written as the Liberty file gives it, without rounding, so that it is one of
+the table's own values. A path reads ``(A => X) = (rise, fall);``. Verilog
+takes the first delay whenever the output rises and the second whenever it
+falls, whichever edge of the input caused it, so this one form is right for
+positive unate, negative unate and non-unate arcs alike. The XOR2's arcs carry
+a ``when`` on the side input and have two timing groups each, one of either
+sense. Its path takes the slower ``cell_rise`` and the slower ``cell_fall`` of
+the two, which may come from different groups, so each edge of the model is
+never faster than the Liberty file allows.
+
+Specify delays act only when the simulator is asked for them, as with
+``iverilog -gspecify``. Without it the models switch with no delay and give the
+same logic.
+
+The DCVSL models keep their check of the input pairs. While a settled pair is
+not complementary both outputs are x, and with delays on, the x reaches each
+output through the path from the input that broke the pair. In a legal
+simulation both inputs of a pair switch in the same time step. Icarus Verilog
+then moves the output after the shorter of the pair's two paths. In
+``test_pair_switching_together_takes_the_shorter_of_its_two_paths`` the test's
+Liberty case gives 0.305 ns from A to X and 0.307 ns from A_N to X for a rising
+X, and X rises 0.305 ns after the pair switches.
+
+Building the models
+~~~~~~~~~~~~~~~~~~~
+
+``python3 -m etchloop.build`` draws the layouts and writes the schematics and
+LEF first, and then writes the models into ``build/views``, reading the
+committed ``lib/etchloop_hv__tt_025C_3v30.lib``. ``make views`` copies them
+into ``cells/``. Since the committed models and the freshly built ones take
+their delays from the same committed file, sign-off's rebuilt comparison of
+``cells/*.v`` with ``build/views/*.v`` is exact. When the characteriser writes
+a new tt file, ``make views`` writes the models anew, and the Liberty file and
+the models are committed together.
+
+The build stops with a message, after the layouts are drawn, when
+
+* the Liberty file is missing or cannot be read,
+* its time unit is not 1 ns or its capacitance unit not 1 pF,
+* its library is not named as the file's stem,
+* a delay table's template does not have input slew as its first axis and
+  output load as its second, or names no template that the library defines,
+* a table's values do not fill its index, or a value is not a finite number
+  or lies below zero,
+* a cell with inputs has no entry, lacks an arc from one of its inputs to one
+  of its outputs, or has an arc from a pin that its model does not have.
+
+No tt Liberty file is committed yet. Until it is, ``make cells`` stops at the
+models with a message that names ``lib/etchloop_hv__tt_025C_3v30.lib``, and the
+committed models of the inverter, the AND2 and the XOR2 carry no specify
+block.
+
+Tests of the models
+~~~~~~~~~~~~~~~~~~~
+
+The tests run against ``tests/cases/liberty/nokit_hv__tt_025C_3v30.lib``, a
+small Liberty file written by hand for them. Its numbers are made up and its
+tables are 3 by 3, but it has the units, template axes, arcs and ``when``
+groups of the characteriser's file. Its entry nearest 0.2 ns and 10 fF is at
+0.21 ns and 0.009 pF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Test file
+     - What it shows
+   * - ``tests/test_delays.py``
+     - Each delay of each model is the ``cell_rise`` or ``cell_fall`` value at
+       the chosen entry of its arc's slowest group, read back from the case
+       with the Liberty parser alone. The nearest index point is picked with
+       either point nearer, on a tie and just past one. The slower ``when``
+       group is taken for each edge with it first and with it second. A
+       missing file, a missing cell, a missing arc, an arc the model lacks, a
+       negative delay, eleven kinds of garbled file and a library named unlike
+       its file fail, and a delay of zero passes. The models built in a project root name
+       ``lib/etchloop_hv__tt_025C_3v30.lib``, and are the same when built
+       twice.
+   * - ``tests/test_verilog.py``
+     - Icarus Verilog runs each DCVSL model over every legal vector and with
+       each pair held equal at either level, with and without
+       ``-gspecify``. With delays on, the inverter's Y falls 0.152 ns after A
+       rises and rises 0.168 ns after A falls, the case's ``cell_fall`` and
+       ``cell_rise``, and a broken pair drives the AND2's outputs to x after
+       its path delays.
 
 Cells not built yet
 -------------------

@@ -173,7 +173,7 @@ Second review
        pair of the routed netlist is complementary.
      - The model part, by ``tests/test_verilog.py``, which simulates each
        DCVSL model in Icarus Verilog over every legal vector and with each
-       pair held equal at either level. Sign-off's logic check runs the
+       pair held equal at either level, with and without its specify delays. Sign-off's logic check runs the
        transistors against the same models at tt, ss and fs with the legal
        pairs. The block's pair check is not built, listed as
        ``checks:pair_check``.
