@@ -47,7 +47,8 @@ check-full-deck: cells arrays
 check-contacts: cells
 	$(PY) -m etchloop.checks.contacts --report reports/contacts.md
 
-test: library
+# the second opinions of the Liberty figures simulate the extracted cells
+test: library extract
 	$(PY) -m pytest -q tests
 
 testrows: arrays

@@ -429,9 +429,9 @@ Tests
        0.1 mV of its value after a 10 us ramp.
 
 The four-device case uses ``build/extracted/etchloop_hv__tie_1.spice`` when it
-exists, and otherwise ``cells/etchloop_hv__tie_1.spice``, and prints which. In
-``make check`` the tests run before ``make extract``, so a fresh checkout uses
-the schematic. The command ``python3 -m pytest tests/test_tie.py -s`` printed
+exists, and otherwise ``cells/etchloop_hv__tie_1.spice``, and prints which.
+``make test`` extracts the cells first, so in ``make check`` the case uses the
+extracted cell. The command ``python3 -m pytest tests/test_tie.py -s`` printed
 the same figures as the sign-off run above on both netlists, and the DC
 operating point agreed with them to within 0.4 uV. With the two-device tie, HI
 ended at 1 mV or less and LO within 1 mV of VDD at every corner and ramp.
