@@ -10,7 +10,7 @@ import numpy
 from etchloop import spice
 from etchloop.cells import dand2, dxor2, inv
 from etchloop.checks import read_text
-from etchloop.checks.ratio import BenchError, evaluate, subcircuits
+from etchloop.checks.ratio import BenchError, Subcircuit, evaluate, subcircuits
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBRARIES = ROOT / "lib"
@@ -45,7 +45,7 @@ EPSILON_0 = 8.8541878128e-12
 # the point at which the sizing study and the outputs bench measure delay and energy
 TYPICAL_SLEW = 0.2e-9
 TYPICAL_LOAD = 10e-15
-# every copy switches once, at FIRST; the short run lasts SHORT after it
+# every copy switches once, at FIRST, and the short run lasts SHORT after it
 FIRST = 1e-9
 SHORT = 4e-9
 SHORT_STEP = 5e-12
@@ -133,7 +133,7 @@ class Table:
     where: str
 
     def at(self, slew, load):
-        """Bilinear interpolation inside the grid; a point outside it is refused."""
+        """Bilinear interpolation inside the grid, refusing a point outside it."""
         for axis, point, what in ((self.slews, slew, "slew"), (self.loads, load, "load")):
             if not axis[0] <= point <= axis[-1]:
                 raise OpinionError(f"{self.where}: {what} {point:.4g} lies outside the table, {axis[0]:.4g} to {axis[-1]:.4g}")
@@ -149,7 +149,7 @@ class Table:
 
 
 def nearest(axis, target):
-    """The index value closest to `target`; of two equally close, the smaller."""
+    """The index value closest to `target`, or the smaller of two equally close."""
     if len(axis) == 0:
         raise OpinionError("an empty index has no nearest value")
     return float(min(axis, key=lambda value: (abs(value - target), value)))

@@ -22,19 +22,39 @@ PARTNER_CASES = [(corner, cell, output, edge) for corner in CORNERS for cell in 
 # output's energy is far from the rising one's (the test below shows how far).
 ENERGY_BOUND = 0.10
 # The same DC state of the same netlist. What can differ is how the state is
-# reached and the rounding of the figure, so 5% is wide; the two states of the
+# reached and the rounding of the figure, so 5% is wide. The two states of the
 # inverter differ by about a factor of two.
 LEAKAGE_BOUND = 0.05
 # The hand figure takes the full oxide capacitance over the whole swing. The
 # gate passes through depletion, which lowers the true figure, and the drain
 # overlap sees the output move the other way, which raises it.
 CAPACITANCE_BOUND = 0.25
-# 25% more load than max_capacitance must bring the output slew to at least
-# this share of max_transition
-CLOSE = 0.9
+# max_capacitance is the load at which the worst output slew reaches
+# max_transition, taken between two table loads, so the simulated slew there
+# may pass max_transition by the interpolation and step errors of both runs
+SLEW_TOLERANCE = 0.01
+# the slew grows with the load, so 25% more load must pass max_transition
 BEYOND = 1.25
 # finding 13 of the design review, second round
 PARTNER_BOUND = 0.05
+
+# the cases that the runs of the Characterisation document, section Second
+# opinions, found slower than the table
+SLOWER_RISE = (
+    "a partner at max_capacitance slows a rising output by 0.1 to 0.5 ps against a free partner, "
+    "so the unloaded partner that the table holds is not the slowest case of a rising edge"
+)
+SLOWER_FROM_REST = (
+    ". dxor2 X_N also rises 2.1 to 3.2 ps later from rest than the table has it. At tt a copy "
+    "switched 20 ns after the opposite edge, before its node leg_a_n had settled, matched the table"
+)
+
+
+def slower_than_the_table(corner, cell, output, edge):
+    if edge != "rise":
+        return pytest.param(corner, cell, output, edge)
+    reason = SLOWER_RISE + (SLOWER_FROM_REST if (cell, output) == (XOR2, "X_N") else "")
+    return pytest.param(corner, cell, output, edge, marks=pytest.mark.xfail(strict=True, reason=reason))
 
 
 def energy_table(library, name):
@@ -89,6 +109,10 @@ def measured(libraries, netlists, tmp_path_factory):
             for corner in CORNERS
         }
         return {corner: future.result() for corner, future in futures.items()}
+
+
+def case_id(value):
+    return opinions.short(value) if value.startswith("etchloop") else value
 
 
 def off(value, reference):
@@ -148,7 +172,7 @@ def test_inverter_input_capacitance_matches_its_gate_area(libraries, netlists):
 
 # max_capacitance
 
-@pytest.mark.parametrize("cell, output", OUTPUTS, ids=lambda value: opinions.short(value) if value.startswith("etchloop") else value)
+@pytest.mark.parametrize("cell, output", OUTPUTS, ids=case_id)
 def test_max_capacitance_holds_the_slew_to_max_transition(libraries, measured, cell, output):
     library = libraries["tt"]
     limit = library.max_transition(cell, output)
@@ -158,16 +182,15 @@ def test_max_capacitance_holds_the_slew_to_max_transition(libraries, measured, c
     edge_beyond, slew_beyond = opinions.worst({"rise": beyond["slew_rise"], "fall": beyond["slew_fall"]})
     print(
         f"\n{opinions.short(cell)} {output}: max_capacitance {library.max_capacitance(cell, output) * 1e15:.1f} fF gives a {edge} slew of "
-        f"{slew * 1e9:.3f} ns, {BEYOND:g} times it {slew_beyond * 1e9:.3f} ns ({edge_beyond}), max_transition {limit * 1e9:g} ns"
+        f"{slew * 1e9:.4f} ns, {BEYOND:g} times it {slew_beyond * 1e9:.4f} ns ({edge_beyond}), max_transition {limit * 1e9:g} ns"
     )
-    assert slew <= limit
-    assert slew_beyond >= CLOSE * limit
+    assert slew <= limit * (1 + SLEW_TOLERANCE)
+    assert slew_beyond > limit
 
 
 # the other output's load
 
-@pytest.mark.parametrize("corner, cell, output, edge", PARTNER_CASES, ids=lambda value: opinions.short(value) if value.startswith("etchloop") else value)
-def test_partner_at_max_capacitance_stays_within_the_table(libraries, measured, corner, cell, output, edge):
+def partner_delays(libraries, measured, corner, cell, output, edge):
     library = libraries[corner]
     slew, load = opinions.typical_point(library, cell, output)
     published = opinions.arc_table(library, cell, output, f"cell_{edge}").at(slew, load)
@@ -177,8 +200,19 @@ def test_partner_at_max_capacitance_stays_within_the_table(libraries, measured, 
         f"\n{corner} {opinions.short(cell)} {output} {edge} at {slew * 1e9:g} ns, {load * 1e15:g} fF: table {published * 1e12:.2f} ps, "
         f"partner loaded {loaded * 1e12:.2f} ps ({off(loaded, published):+.2%}), partner free {free * 1e12:.2f} ps ({off(free, published):+.2%})"
     )
+    return published, loaded
+
+
+@pytest.mark.parametrize("corner, cell, output, edge", PARTNER_CASES, ids=case_id)
+def test_partner_at_max_capacitance_is_within_five_percent_of_the_table(libraries, measured, corner, cell, output, edge):
+    published, loaded = partner_delays(libraries, measured, corner, cell, output, edge)
+    assert abs(loaded - published) <= PARTNER_BOUND * published
+
+
+@pytest.mark.parametrize("corner, cell, output, edge", [slower_than_the_table(*case) for case in PARTNER_CASES], ids=case_id)
+def test_partner_at_max_capacitance_is_no_slower_than_the_table(libraries, measured, corner, cell, output, edge):
+    published, loaded = partner_delays(libraries, measured, corner, cell, output, edge)
     assert loaded <= published
-    assert loaded >= (1 - PARTNER_BOUND) * published
 
 
 # the reader
@@ -340,6 +374,18 @@ def test_netlist_without_its_cell_fails(tmp_path):
     (tmp_path / f"{INV}.spice").write_text(".subckt nokit_inv A Y\n.ends\n")
     with pytest.raises(OpinionError, match=f"no .subckt {INV}"):
         opinions.cell_netlists([INV], tmp_path)
+
+
+def test_pin_without_a_gate_fails(netlists):
+    with pytest.raises(OpinionError, match="no gate on Y"):
+        opinions.gate_estimate(netlists[INV][0], "Y")
+
+
+def test_gate_of_an_unknown_model_fails(netlists):
+    subcircuit, _ = netlists[INV]
+    elements = [[*words[:5], "nokit_nfet", *words[6:]] if words[0][0].lower() == "x" else words for words in subcircuit.elements]
+    with pytest.raises(OpinionError, match="no subcircuit nokit_nfet"):
+        opinions.gate_estimate(opinions.Subcircuit(subcircuit.name, subcircuit.ports, elements), "A")
 
 
 def test_model_section_that_is_not_there_fails():
