@@ -148,9 +148,14 @@ Second review
      - The outputs bench (the Benches document), whose rows
        dand2_partner_load and dxor2_partner_load hold the spread of each
        output's delay into 10 fF between a partner at 0 fF and at 383 fF to
-       5% at tt, ss and fs. The largest spread is 2.65%. The same check on
-       the characterised tables waits for the characteriser, listed as
-       ``characterisation:other_output_load``.
+       5% at tt, ss and fs. The largest spread is 2.65%. On the
+       characterised tables, ``tests/test_second_opinions.py`` simulates one
+       table point of each output at tt, ss and fs with the partner at its
+       max_capacitance. Every delay lies within 5% of the table, but every
+       rising delay is 0.1 to 0.5 ps slower than with the partner free, and
+       so slower than the table (the Characterisation document, section
+       Second opinions). Those cases are strict xfails, and
+       ``characterisation:other_output_load`` stays open.
    * - 2
      - Nothing requires the cells to beat the kit's own cells on area, delay
        and energy.
@@ -214,7 +219,10 @@ Design review, second round
      - The outputs bench rows dand2_partner_load and dxor2_partner_load, at
        tt, ss and fs on the extracted cells. Every falling edge is slower
        with the partner unloaded, by at most 2.65%, and every rising edge
-       agrees within 1 ps.
+       agrees within 1 ps. ``tests/test_second_opinions.py`` holds one table
+       point of each output to 5% with the partner at max_capacitance, and
+       finds the rising edges slower than the table by under 0.6%, listed as
+       ``characterisation:other_output_load``.
 
 The second round also changed the plan in two ways that the table does not
 number. Every cell gets a side overhang of nwell, HVI and HVNTM, and the kit's
