@@ -149,10 +149,12 @@ class Table:
 
 
 def nearest(axis, target):
-    """The index value closest to `target`, or the smaller of two equally close."""
+    """The index value closest to `target`, or the larger of two equally close."""
     if len(axis) == 0:
         raise OpinionError("an empty index has no nearest value")
-    return float(min(axis, key=lambda value: (abs(value - target), value)))
+    # distances are rounded so that two points equally far in decimal stay equal in binary
+    scale = max(abs(target), *(abs(value) for value in axis)) or 1.0
+    return float(min(axis, key=lambda value: (round(abs(value - target) / scale, 9), -value)))
 
 
 def worst(figures):
