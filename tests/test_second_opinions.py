@@ -363,6 +363,17 @@ def test_table_with_axes_of_another_kind_fails(tmp_path):
         opinions.arc_table(library, AND2, "X")
 
 
+def test_arc_that_no_group_gives_fails(case_library):
+    with pytest.raises(OpinionError, match="0 groups hold"):
+        case_library.arc(AND2, "X", "B_N", {"A": 1, "A_N": 0})
+
+
+def test_arc_that_two_groups_give_fails(tmp_path):
+    library = opinions.Library(edited(tmp_path, 'when : "B";', 'when : "!B";'))
+    with pytest.raises(OpinionError, match="2 groups hold"):
+        library.arc(XOR2, "X", "A", {"B": 0, "B_N": 1})
+
+
 def test_missing_cell_fails(tmp_path):
     library = opinions.Library(edited(tmp_path, "cell (etchloop_hv__dxor2_1)", "cell (etchloop_hv__dxnor2_1)"))
     with pytest.raises(OpinionError, match="0 cells named"):
