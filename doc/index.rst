@@ -29,6 +29,9 @@ the project's record of the design review findings.
      - The project's own benches that sign-off runs: the ratio margin of the
        DCVSL cells, the tie cell's outputs after power-up, and the DCVSL
        outputs' partner load and switching energy.
+   * - Characterisation
+     - The second opinions of the Liberty figures that sign-off does not
+       simulate again, with their bounds and results.
    * - Design review findings
      - The findings of the design review and of the second review, each with
        its fix and what covers it.
