@@ -95,10 +95,10 @@ Results
 ~~~~~~~
 
 The command ``python3 -m pytest tests/test_second_opinions.py -s`` at commit
-5f2b446 printed the following, with 97 tests passed and 12 strict xfails, in
-20 s. It read the libraries that ``etchloop.characterise`` had written in its
-own branch before its merge, copied into ``lib/``. Their md5 sums begin with
-888de6e7a65a (tt), 32891d4129b0 (ss) and df83782c038b (fs). Run one after
+48d25af printed the following, with 97 tests passed and 12 strict xfails, in
+21 s. It read the three libraries of commit 5a736cb of the branch
+``characterise``, copied into ``lib/`` before their merge. The characteriser's
+earlier working copies of the libraries gave the same figures. Run one after
 another by hand, the measurements of the three corners took 12.2 s at tt,
 3.0 s at ss and 3.3 s at fs.
 
