@@ -56,7 +56,8 @@ check-full-deck: cells arrays
 check-contacts: cells
 	$(PY) -m etchloop.checks.contacts --report reports/contacts.md
 
-test: cells arrays
+# the second opinions of the Liberty figures simulate the extracted cells
+test: cells arrays extract
 	$(PY) -m pytest -q tests
 
 testrows: arrays
@@ -83,7 +84,7 @@ pending:
 
 # each step prints its minutes, so the budget of the design's build, test and CI table can be followed
 check: install
-	@for step in library test check-devices testrows check-full-deck check-margins check-contacts signoff-run pending; do \
+	@for step in cells arrays liberty test check-devices testrows check-full-deck check-margins check-contacts signoff-run pending; do \
 		start=$$(date +%s); \
 		$(MAKE) --no-print-directory $$step || exit 1; \
 		echo "step $$step took $$(( ($$(date +%s) - start) / 60 )) min $$(( ($$(date +%s) - start) % 60 )) s"; \
