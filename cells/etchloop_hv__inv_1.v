@@ -1,4 +1,4 @@
-// etchloop_hv__inv_1, written by etchloop.views from the cell's function
+// etchloop_hv__inv_1, written by etchloop.views from the cell's function and the delays of lib/etchloop_hv__tt_025C_3v30.lib
 `timescale 1ns / 1ps
 
 module etchloop_hv__inv_1 (A, Y, VGND, VNB, VPB, VPWR);
@@ -9,4 +9,7 @@ module etchloop_hv__inv_1 (A, Y, VGND, VNB, VPB, VPWR);
   inout VPB;
   inout VPWR;
   assign Y = ~A;
+  specify
+    (A => Y) = (0.146814, 0.0994107);
+  endspecify
 endmodule
