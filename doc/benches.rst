@@ -487,7 +487,7 @@ placed four times.
 383 fF is the max_capacitance of a driver of the inv_1's size. A delay runs
 from A at VDD/2 to the output at VDD/2. The bench prints the rise and fall
 delay of each copy, and for each cell ``CELL_spread_pct``, the largest of
-|free - loaded| / loaded over both outputs and both edges, in percent. The
+``abs(free - loaded) / loaded`` over both outputs and both edges, in percent. The
 rows dand2_partner_load and dxor2_partner_load hold it to at most 5% at every
 corner.
 
