@@ -71,7 +71,7 @@ PACER_CORNERS = 200
 SUPPLY = ("VPWR", "VPB")
 GROUND = ("VGND", "VNB")
 EVENTS = ("rise", "fall")
-# pin capacitance is read at one slew, from the unloaded copy
+# pin capacitance is read at one slew, from the first output's copy with the first load
 CAPACITANCE_SLEW = len(SLEWS) // 2
 METERED = "g0k0"
 # the current drawn from a tie output to find its output resistance, in A
@@ -326,22 +326,15 @@ def pace(slew, width):
 
 
 def copy_of(group, load):
-    """The copy whose output `group` carries load `load` while the other outputs carry none.
-
-    Where the load is zero, all outputs are free, so every group shares the first group's copy.
-    """
-    return f"g{0 if LOADS[load] == 0 else group}k{load}"
+    """The copy whose output `group` carries load `load` while the other outputs carry none."""
+    return f"g{group}k{load}"
 
 
 def copies(cell):
     """Each copy of a cell in the deck, with its loaded output and load in pF."""
     if not cell.logic:
         return [(METERED, None, 0.0)]
-    found = {}
-    for group, output in enumerate(cell.outputs):
-        for load, capacitance in enumerate(LOADS):
-            found.setdefault(copy_of(group, load), (output if capacitance > 0 else None, capacitance))
-    return [(name, output, capacitance) for name, (output, capacitance) in found.items()]
+    return [(copy_of(group, load), output, capacitance) for group, output in enumerate(cell.outputs) for load, capacitance in enumerate(LOADS)]
 
 
 def deck(cell, corner, netlist, models=None):
@@ -370,7 +363,7 @@ def deck(cell, corner, netlist, models=None):
         nets.update({pin: "0" for pin in GROUND})
         lines.append(f"vsupply_{copy} supply_{copy} 0 {g(corner.vdd)}")
         lines.append(f"x{copy} {' '.join(nets.get(port, f'{copy}_{port.lower()}') for port in ports)} {cell.name}")
-        if output:
+        if output and capacitance > 0:
             lines.append(f"c{copy} {copy}_{output.lower()} 0 {g(capacitance)}p")
 
     # each tie output can be pulled toward the other rail
