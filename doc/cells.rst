@@ -845,8 +845,9 @@ The GDS, the manifest and the extracted netlist are built and never committed.
 ``python3 -m etchloop.build`` writes the schematic, the LEF and the Verilog of
 each cell, and the site LEF, into ``build/views``, and ``make views`` copies them
 over the committed ones in ``cells/``. Sign-off's rebuilt check asserts that the
-committed views equal freshly built ones. No Liberty file exists yet, so the
-Verilog models carry no specify delays.
+committed views equal freshly built ones. The Liberty files of the three
+corners are described in the Characterisation document. The Verilog models
+carry no specify delays yet.
 
 Cells not built yet
 -------------------

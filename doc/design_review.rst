@@ -148,9 +148,10 @@ Second review
      - The outputs bench (the Benches document), whose rows
        dand2_partner_load and dxor2_partner_load hold the spread of each
        output's delay into 10 fF between a partner at 0 fF and at 383 fF to
-       5% at tt, ss and fs. The largest spread is 2.65%. The same check on
-       the characterised tables waits for the characteriser, listed as
-       ``characterisation:other_output_load``.
+       5% at tt, ss and fs. The largest spread is 2.65%. The characteriser
+       leaves the partner unloaded (the Characterisation document). The same
+       check on the characterised tables at max_capacitance is not written
+       yet, listed as ``characterisation:other_output_load``.
    * - 2
      - Nothing requires the cells to beat the kit's own cells on area, delay
        and energy.
@@ -196,7 +197,10 @@ Design review, second round
      - high
      - Each transient carries the seven load points of one input slew, and
        the characteriser logs its time a point.
-     - None yet. The characteriser is not built.
+     - The characteriser's log of its time a table point and a corner, and
+       the projection in the Characterisation document, section Budget,
+       which finds that release 2's characterisation does not fit its
+       10 minutes.
    * - 12
      - The block's pair check accepted only two forms of a complementary
        pair, so the release 1 block itself would fail it.

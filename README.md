@@ -8,7 +8,7 @@ On a fresh machine, from the repository root:
 
 | command | what it does |
 |---|---|
-| `make` | creates a Python environment in build/venv, installs etchloop into it, and builds the library: every cell's GDS, schematic, LEF and Verilog, and the test layouts of the row template |
+| `make` | creates a Python environment in build/venv, installs etchloop into it, and builds the library: every cell's GDS, schematic, LEF and Verilog, the test layouts of the row template, and the Liberty files of the three corners, characterised on the extracted cells |
 | `make check` | runs the tests, the device check, sign-off's DRC and LVS on the test layouts, the kit's full KLayout deck with its front-end rules and the project's margin deck on every cell alone, the test layouts and the abutment array, the contact count, which rewrites reports/contacts.md, and `signoff run signoff/etchloop.toml`, then prints the open items |
 
 `.ci/run` installs the Debian packages it needs and calls `make check`. `make study` reruns the short sizing study of the DCVSL cells that the Cells document records. CI does not run it.
@@ -23,8 +23,9 @@ The sign-off is `signoff run signoff/etchloop.toml`. Its last line gives the ver
 
 | path | contents |
 |---|---|
-| etchloop/ | the package: rule table, row template, device PCell, cell generators, schematic and view writers, checks, the ratio bench and the sizing study |
+| etchloop/ | the package: rule table, row template, device PCell, cell generators, schematic and view writers, checks, the ratio bench, the sizing study and the characteriser |
 | cells/ | sizes.toml and the generated schematics, LEF and Verilog of every cell (each names its generator) |
+| lib/ | the Liberty files at tt, ss and fs, which `make lib` copies from build/lib |
 | benches/ | the project's ngspice benches that sign-off runs (tie cell, DCVSL outputs) |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | tests/ | pytest, with cases/ (inputs written for the tests), fixtures/ (files taken from elsewhere) and faults/ (planted test bugs) |
