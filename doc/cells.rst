@@ -846,7 +846,8 @@ The GDS, the manifest and the extracted netlist are built and never committed.
 ``python3 -m etchloop.build`` writes the schematic, the LEF and the Verilog of
 each cell, and the site LEF, into ``build/views``, and ``make views`` copies them
 over the committed ones in ``cells/``. Sign-off's rebuilt check asserts that the
-committed views equal freshly built ones.
+committed views equal freshly built ones. The Liberty files of the three
+corners are described in the Characterisation document.
 
 Verilog models
 --------------
@@ -932,11 +933,6 @@ The build stops with a message, after the layouts are drawn, when
   or lies below zero,
 * a cell with inputs has no entry, lacks an arc from one of its inputs to one
   of its outputs, or has an arc from a pin that its model does not have.
-
-No tt Liberty file is committed yet. Until it is, ``make cells`` stops at the
-models with a message that names ``lib/etchloop_hv__tt_025C_3v30.lib``, and the
-committed models of the inverter, the AND2 and the XOR2 carry no specify
-block.
 
 Tests of the models
 ~~~~~~~~~~~~~~~~~~~

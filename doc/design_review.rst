@@ -201,7 +201,10 @@ Design review, second round
      - high
      - Each transient carries the seven load points of one input slew, and
        the characteriser logs its time a point.
-     - None yet. The characteriser is not built.
+     - The characteriser's log of its time a table point and a corner, and
+       the projection in the Characterisation document, section Budget,
+       which finds that release 2's characterisation does not fit its
+       10 minutes.
    * - 12
      - The block's pair check accepted only two forms of a complementary
        pair, so the release 1 block itself would fail it.
