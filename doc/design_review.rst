@@ -182,6 +182,17 @@ Second review
        transistors against the same models at tt, ss and fs with the legal
        pairs. The block's pair check is not built, listed as
        ``checks:pair_check``.
+   * - 4
+     - Release 2's characterisation, with one load a transient, leaves no
+       room in CI's 60 minutes.
+     - Each transient carries the seven load points of one input slew as
+       seven copies of the extracted cell on one source, and the
+       characteriser logs its time a table point and a corner.
+     - The Characterisation document, section Budget. Release 1 took
+       3.8 min on two cores at 0.433 s a table point. Release 2 projects to
+       at least 17.8 min against the 10 of the budget, about 66 minutes of
+       CI in all, listed as ``characterisation:release2_budget``. The grid
+       and the side states are kept.
 
 Design review, second round
 ---------------------------
@@ -204,7 +215,7 @@ Design review, second round
      - The characteriser's log of its time a table point and a corner, and
        the projection in the Characterisation document, section Budget,
        which finds that release 2's characterisation does not fit its
-       10 minutes.
+       10 minutes, listed as ``characterisation:release2_budget``.
    * - 12
      - The block's pair check accepted only two forms of a complementary
        pair, so the release 1 block itself would fail it.
