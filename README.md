@@ -9,7 +9,7 @@ On a fresh machine, from the repository root:
 | command | what it does |
 |---|---|
 | `make` | creates a Python environment in build/venv, installs etchloop into it, and builds the library: every cell's GDS, schematic, LEF and Verilog, whose delays come from the committed tt Liberty file, the test layouts of the row template, and the Liberty files of the three corners, characterised on the extracted cells |
-| `make check` | runs the tests, the device check, sign-off's DRC and LVS on the test layouts, the kit's full KLayout deck with its front-end rules and the project's margin deck on every cell alone, the test layouts and the abutment array, the contact count, which rewrites reports/contacts.md, and `signoff run signoff/etchloop.toml`, then prints the open items |
+| `make check` | builds the library as `make` does, characterising it anew at tt, ss and fs and printing the minutes of each step, then runs the tests, the device check, sign-off's DRC and LVS on the test layouts, the kit's full KLayout deck with its front-end rules and the project's margin deck on every cell alone, the test layouts and the abutment array, the contact count, which rewrites reports/contacts.md, and `signoff run signoff/etchloop.toml`, then prints the open items |
 
 `.ci/run` installs the Debian packages it needs and calls `make check`. `make study` reruns the short sizing study of the DCVSL cells that the Cells document records. CI does not run it.
 
