@@ -284,8 +284,11 @@ Results
 The committed files come from ``taskset -c 0,1 make liberty`` at commit
 41f6461. ``signoff run signoff/etchloop.toml --only logic,liberty,arcs,rebuilt``
 then passed logic, rebuilt and every arcs item at all three corners. Its
-liberty check passed everything but the Verilog ``specify`` delays, which come
-from the tt library through the Verilog generator and are an open item.
+liberty check passed everything but the Verilog ``specify`` delays, which the
+models did not carry yet. Once the models took their delays from the tt
+library, the CI run of commit 0d9c350 passed all 120 items of liberty and all
+411 of arcs, and its characterisation took 4.40 min on two cores at
+0.495 s to 0.498 s a table point.
 
 .. list-table::
    :header-rows: 1
