@@ -60,8 +60,9 @@ with wiring capacitance that sign-off's own checks simulate. The cell's area
 comes from its LEF in ``build/views``.
 
 The models are those of the corner's section of the kit's combined library,
-``libs.tech/combined/sky130.lib.spice``. The characteriser reads the section's
-``.param`` and ``.include`` lines from that file and writes them into the deck
+``libs.tech/combined/sky130.lib.spice``. ``etchloop.spice.section_lines`` reads
+the section's ``.param`` and ``.include`` lines from that file, and the
+characteriser writes them into the deck
 with absolute paths, as sign-off's own headers do. In a run of one operating
 point of one device at tt, the included files loaded in 0.33 s and ``.lib`` of
 the same section in 9.6 s. A section that the file lacks, or a line in it that
@@ -473,10 +474,11 @@ on figures and tables that it writes itself.
    * - Part
      - What the tests assert
    * - corners and models
-     - The locked corners give the three library names. The kit's tt section
-       gives its own files with absolute paths. A section named ``nokit``, a
-       section with an unknown line, an empty one, one without ``.endl``, a
-       missing model file and a missing corner list fail.
+     - The locked corners give the three library names, and a missing corner
+       list fails. The section reader's own tests, in ``tests/test_spice.py``,
+       assert that the kit's tt section gives its own files with absolute
+       paths, and that a section named ``nokit``, a section with an unknown
+       line, an empty one, one without ``.endl`` and a missing model file fail.
    * - cases
      - The AND2 has two cases, the XOR2 four and the inverter one. The
        complement's arcs have the opposite sense and the same tables, and the
@@ -523,9 +525,10 @@ Simulation
 ~~~~~~~~~~
 
 Each corner runs in one ngspice process, and the test runs two at a time.
-The models come from the corner's section of the kit's combined library, but
-the test copies the section's ``.param`` lines and includes its files one by
-one. A lone device then loaded and solved in 0.39 s, against 11.7 s with
+The models come from the corner's section of the kit's combined library,
+whose ``.param`` lines and included files the test takes through the same
+reader as the characteriser, ``etchloop.spice.section_lines``. The figures
+under test never pass through the characteriser's code. A lone device then loaded and solved in 0.39 s, against 11.7 s with
 ``.lib``, and gave the same current to six digits.
 
 Each copy of a cell starts from its DC operating point and switches once. Its

@@ -180,46 +180,12 @@ def read_corners(path):
     return found
 
 
-def section_lines(section, path=None):
-    """The .param and .include lines of one section of the combined models, with absolute paths.
-
-    Including the section's files loads the models in under a second, where
-    ngspice's own .lib of the same section takes about 9 s.
-    """
-    path = Path(path) if path else spice.models()
-    if not path.is_file():
-        raise CharacteriseError(f"the model library {path} is missing")
-    lines = []
-    inside = False
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        head = words[0].lower()
-        if not inside:
-            inside = head == ".lib" and words[1:] == [section]
-            continue
-        if head == ".endl":
-            if not lines:
-                raise CharacteriseError(f"section {section} of {path} is empty")
-            return lines
-        if head == ".param":
-            lines.append(line.strip())
-        elif head == ".include" and len(words) == 2:
-            included = path.parent / words[1].strip("\"'")
-            if not included.is_file():
-                raise CharacteriseError(f"line {number} of {path} includes {included}, which is missing")
-            lines.append(f'.include "{included}"')
-        else:
-            raise CharacteriseError(f"line {number} of {path}, in section {section}, is not understood: {line.strip()}")
-    if inside:
-        raise CharacteriseError(f"section {section} of {path} has no .endl")
-    raise CharacteriseError(f"{path} has no section {section}")
-
-
 def header(corner, models=None):
     lines = [f"* section {corner.section} of the combined models"]
-    lines += section_lines(corner.section, models)
+    try:
+        lines += spice.section_lines(corner.section, models)
+    except spice.SpiceError as error:
+        raise CharacteriseError(str(error)) from None
     lines += [".option seed=1", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
     return "\n".join(lines)
 

@@ -62,6 +62,43 @@ def models() -> Path:
     return path
 
 
+def section_lines(section, path=None):
+    """The .param and .include lines of one section of the combined models, with absolute paths.
+
+    Including the section's files loads the models in under a second, where
+    ngspice's own .lib of the same section takes about 9 s.
+    """
+    path = Path(path) if path else models()
+    if not path.is_file():
+        raise SpiceError(f"the model library {path} is missing")
+    lines = []
+    inside = False
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if not inside:
+            inside = head == ".lib" and words[1:] == [section]
+            continue
+        if head == ".endl":
+            if not lines:
+                raise SpiceError(f"section {section} of {path} is empty")
+            return lines
+        if head == ".param":
+            lines.append(line.strip())
+        elif head == ".include" and len(words) == 2:
+            included = path.parent / words[1].strip("\"'")
+            if not included.is_file():
+                raise SpiceError(f"line {number} of {path} includes {included}, which is missing")
+            lines.append(f'.include "{included}"')
+        else:
+            raise SpiceError(f"line {number} of {path}, in section {section}, is not understood: {line.strip()}")
+    if inside:
+        raise SpiceError(f"section {section} of {path} has no .endl")
+    raise SpiceError(f"{path} has no section {section}")
+
+
 def library(section: str) -> str:
     return f'.lib "{models()}" {section}'
 

@@ -35,7 +35,6 @@ POWER = {"w": 1.0, "mw": 1e-3, "uw": 1e-6, "nw": 1e-9, "pw": 1e-12, "fw": 1e-15}
 VOLTAGE = {"v": 1.0, "mv": 1e-3}
 UNIT = re.compile(r"^\s*(?P<number>[0-9.]+)\s*(?P<unit>[a-zA-Z]+)\s*$")
 
-QUOTES = "\"'"
 
 SLEW = "input_net_transition"
 LOAD = "total_output_net_capacitance"
@@ -318,31 +317,10 @@ def read_libraries(corners, folder=LIBRARIES):
 
 def corner_models(section):
     """The .param and .include lines of one section of the combined library, with whole paths."""
-    path = spice.models()
-    body = None
-    lines = []
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if words[:2] == [".lib", section]:
-            body = []
-            continue
-        if body is None:
-            continue
-        if words[:2] == [".endl", section]:
-            lines = body
-            break
-        if not words or words[0].startswith("*"):
-            continue
-        head = words[0].lower()
-        if head == ".include" and len(words) == 2:
-            body.append(f'.include "{(path.parent / words[1].strip(QUOTES)).resolve()}"')
-        elif head == ".param" or head.startswith("+"):
-            body.append(line)
-        else:
-            raise OpinionError(f"{path} section {section}: {line.strip()!r} is neither .param nor .include")
-    if not lines:
-        raise OpinionError(f"{path} has no section {section}")
-    return "\n".join(lines)
+    try:
+        return "\n".join(spice.section_lines(section))
+    except spice.SpiceError as error:
+        raise OpinionError(str(error)) from None
 
 
 def cell_netlists(names, folder=EXTRACTED):

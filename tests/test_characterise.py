@@ -38,35 +38,6 @@ def test_missing_corner_list_fails(tmp_path):
         characterise.read_corners(tmp_path / "limits.toml")
 
 
-def test_kit_section_gives_its_own_files_with_absolute_paths():
-    lines = characterise.section_lines("tt")
-    includes = [line.split(None, 1)[1].strip('"') for line in lines if line.startswith(".include")]
-    assert any(path.endswith("continuous/parameters_fet_tt.spice") for path in includes)
-    assert any(path.endswith("corners/tt.spice") for path in includes)
-    assert not any("_fs" in path or "/fs" in path for path in includes)
-    assert all(Path(path).is_absolute() and Path(path).is_file() for path in includes)
-    assert ".param mismatch_factor=1" in lines
-
-
-def test_made_up_section_of_the_kit_fails():
-    with pytest.raises(CharacteriseError, match="has no section nokit"):
-        characterise.section_lines("nokit")
-
-
-@pytest.mark.parametrize(
-    "section, says",
-    [("nokit_unknown_line", "is not understood"), ("nokit_empty", "is empty"), ("nokit_open", "has no .endl")],
-)
-def test_section_that_cannot_be_read_fails(section, says):
-    with pytest.raises(CharacteriseError, match=says):
-        characterise.section_lines(section, CASES / "models.spice")
-
-
-def test_missing_model_library_fails(tmp_path):
-    with pytest.raises(CharacteriseError, match="is missing"):
-        characterise.section_lines("tt", tmp_path / "sky130.lib.spice")
-
-
 # cases and conditions
 
 def test_each_pair_switches_only_where_an_output_follows_it():

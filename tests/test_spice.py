@@ -1,6 +1,10 @@
+from pathlib import Path
+
 import pytest
 
 from etchloop import spice
+
+CASES = Path(__file__).resolve().parent / "cases" / "spice"
 
 DIVIDER = """
 v1 in 0 3.3
@@ -148,3 +152,32 @@ def test_run_raises_on_a_silent_non_zero_exit(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(fake_ngspice(tmp_path, "exit 3\n")))
     with pytest.raises(spice.SpiceError, match="exit code 3"):
         spice.run(spice.deck(DIVIDER, "op"), tmp_path / "run")
+
+
+def test_kit_section_gives_its_own_files_with_absolute_paths():
+    lines = spice.section_lines("tt")
+    includes = [line.split(None, 1)[1].strip('"') for line in lines if line.startswith(".include")]
+    assert any(path.endswith("continuous/parameters_fet_tt.spice") for path in includes)
+    assert any(path.endswith("corners/tt.spice") for path in includes)
+    assert not any("_fs" in path or "/fs" in path for path in includes)
+    assert all(Path(path).is_absolute() and Path(path).is_file() for path in includes)
+    assert ".param mismatch_factor=1" in lines
+
+
+def test_made_up_section_of_the_kit_fails():
+    with pytest.raises(spice.SpiceError, match="has no section nokit"):
+        spice.section_lines("nokit")
+
+
+@pytest.mark.parametrize(
+    "section, says",
+    [("nokit_unknown_line", "is not understood"), ("nokit_empty", "is empty"), ("nokit_open", "has no .endl")],
+)
+def test_section_that_cannot_be_read_fails(section, says):
+    with pytest.raises(spice.SpiceError, match=says):
+        spice.section_lines(section, CASES / "models.spice")
+
+
+def test_missing_model_library_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="is missing"):
+        spice.section_lines("tt", tmp_path / "sky130.lib.spice")
