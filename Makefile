@@ -3,9 +3,9 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 SIGNOFF := signoff
 
-.PHONY: all library install cells views arrays extract liberty lib check-devices check-full-deck check-margins check-contacts test signoff testrows signoff-run pending check study clean
+.PHONY: all library install cells views arrays extract liberty lib block check-devices check-full-deck check-margins check-contacts test signoff testrows signoff-run pending check study clean
 
-all: library
+all: library block
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -37,6 +37,18 @@ liberty: extract
 
 lib: liberty
 	cp build/lib/*.lib lib/
+
+# the release 1 block, placed and routed by OpenROAD from the committed LEF
+# views on a platform written from the kit's technology LEF, then streamed
+# with the cells' own GDS
+BLOCK := build/block
+block: cells
+	rm -rf $(BLOCK)
+	$(PY) block/platform.py $(BLOCK)/platform
+	$(PY) block/netlist.py $(BLOCK)/comparator.v
+	openroad -exit -no_init -threads 2 block/flow.tcl > $(BLOCK)/flow.log 2>&1 || { tail -n 20 $(BLOCK)/flow.log; exit 1; }
+	grep -E '^Design area' $(BLOCK)/flow.log
+	$(PY) block/gds.py $(BLOCK)/final.def $(BLOCK)/comparator.gds --top comparator --lef $(BLOCK)/platform/etchloop_hv.tlef $(patsubst %,--lef %,$(filter-out cells/etchloop_hv_site.lef,$(wildcard cells/*.lef)))
 
 # a cell whose extraction fails is reported missing by the device check, so
 # the other cells are still checked, and the target fails if either step does
