@@ -59,8 +59,9 @@ check-devices: cells
 	exit $$(( extracted || checked ))
 
 # the kit's full KLayout deck with its front-end rules switched on, on every cell
-# alone, the test layouts and the abutment array, one KLayout run a layout
-check-full-deck: cells arrays
+# alone, the test layouts, the abutment array and the routed block, one KLayout
+# run a layout
+check-full-deck: cells arrays block
 	$(PY) -m etchloop.checks.fulldeck
 	$(PY) -m etchloop.checks.drc build/drc/sky130A_feol.lydrc --workers 2
 
@@ -75,12 +76,12 @@ test: cells arrays extract
 testrows: arrays
 	$(SIGNOFF) run signoff/testrows.toml --only drc,lvs
 
-# the margin deck holds every cell alone, the test layouts and the abutment
-# array to the drawn values of etchloop/rules.toml
-check-margins: cells arrays
+# the margin deck holds every cell alone, the test layouts, the abutment array
+# and the routed block to the drawn values of etchloop/rules.toml
+check-margins: cells arrays block
 	$(PY) -m etchloop.margins build/drc/margins.drc && $(PY) -m etchloop.checks.drc build/drc/margins.drc --workers 2
 
-signoff: library signoff-run
+signoff: library block signoff-run
 
 # sign-off of the library as it is built, which make check builds in its first step
 signoff-run:

@@ -216,8 +216,9 @@ def test_command_line_refuses_two_layouts_of_one_name(tmp_path):
     assert stop.value.code == 2
 
 
-def test_standard_set_is_every_cell_the_test_layouts_and_the_abutment_array(tmp_path):
+def test_standard_set_is_every_cell_the_test_layouts_the_abutment_array_and_the_block(tmp_path):
     chosen = drc.layouts(tmp_path, list(drc.SETS))
-    assert len(chosen) == 9 + 4 + 1
+    assert len(chosen) == 9 + 4 + 1 + 1
     assert chosen["etchloop_hv__fill_1"] == tmp_path / "build" / "gds" / "etchloop_hv__fill_1.gds"
     assert chosen["etchloop_hv__test_abutment"] == tmp_path / "build" / "tests" / "etchloop_hv__test_abutment.gds"
+    assert chosen["comparator"] == tmp_path / "build" / "block" / "comparator.gds"

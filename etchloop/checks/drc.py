@@ -17,7 +17,9 @@ from etchloop.checks import read_layout
 # still going at this ceiling is stuck, and fails
 TIME_LIMIT = 1800
 
-SETS = ("cells", "tests", "abutment")
+SETS = ("cells", "tests", "abutment", "block")
+# the routed release 1 block that make block streams
+BLOCK = "comparator"
 
 
 class DeckError(Exception):
@@ -144,6 +146,8 @@ def layouts(root, sets):
             chosen[name] = root / "build" / "tests" / f"{name}.gds"
     if "abutment" in sets:
         chosen[arrays.ABUTMENT] = root / "build" / "tests" / f"{arrays.ABUTMENT}.gds"
+    if "block" in sets:
+        chosen[BLOCK] = root / "build" / "block" / f"{BLOCK}.gds"
     return chosen
 
 
