@@ -1,0 +1,41 @@
+module form5_accepted (Y,
+    Y_N,
+    C,
+    VGND,
+    VPWR);
+ output Y;
+ output Y_N;
+ input [1:0] C;
+ inout VGND;
+ inout VPWR;
+
+ wire c_n_0;
+ wire c_n_1;
+ wire x;
+ wire x_n;
+ wire y;
+ wire y_n;
+
+ etchloop_hv__tap_1 TAP_0 ();
+ etchloop_hv__inv_1 c_inverter_0 (.A(C[0]),
+    .Y(c_n_0));
+ etchloop_hv__inv_1 c_inverter_1 (.A(C[1]),
+    .Y(c_n_1));
+ etchloop_hv__dxor2_1 source (.A(C[0]),
+    .A_N(c_n_0),
+    .B(C[1]),
+    .B_N(c_n_1),
+    .X(x),
+    .X_N(x_n));
+ etchloop_hv__inv_1 x_inverter (.A(x),
+    .Y(y));
+ etchloop_hv__inv_1 x_n_inverter (.A(x_n),
+    .Y(y_n));
+ etchloop_hv__dand2_1 sink (.A(y_n),
+    .A_N(y),
+    .B(C[1]),
+    .B_N(c_n_1),
+    .X(Y),
+    .X_N(Y_N));
+ etchloop_hv__fill_2 FILLER_0_4 ();
+endmodule
