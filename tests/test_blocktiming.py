@@ -1,5 +1,6 @@
 from pathlib import Path
 
+import liberty.parser
 import pytest
 
 from etchloop.cells import cell_modules
@@ -249,9 +250,10 @@ def test_sta_on_the_small_case(pair_timing):
     path = pair_timing.path
     assert (path.start, path.start_edge, path.end, path.end_edge) == ("A", "fall", "X_N", "fall")
     assert [stage.instance for stage in path.stages] == ["a_inverter", "bit"]
-    # a_n carries 0.0012 pF from the SPEF, ground and coupling, and bit's A_N
-    # pin 0.00196405 pF from lib/etchloop_hv__tt_025C_3v30.lib
-    assert path.stages[0].load == pytest.approx(0.0012 + 0.00196405, abs=2e-6)
+    # a_n carries 0.0012 pF from the SPEF, ground and coupling, and bit's A_N pin
+    library = liberty.parser.parse_liberty(TT.read_text())
+    pin = library.get_groups("cell", "etchloop_hv__dxor2_1")[0].get_groups("pin", "A_N")[0]
+    assert path.stages[0].load == pytest.approx(0.0012 + float(pin["capacitance"]), abs=2e-6)
 
 
 def test_ngspice_agrees_on_the_small_case(pair_timing, tmp_path):
