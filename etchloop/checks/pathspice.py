@@ -1,3 +1,4 @@
+import math
 import re
 from dataclasses import dataclass, field
 from itertools import product
@@ -15,8 +16,8 @@ from etchloop.checks.ratio import BenchError, evaluate, subcircuits
 BOUND = 0.10
 STAGES = 2
 
-# the start ramp leaves its level at FIRST, and the run lasts until every
-# stage has had RUN_SHARE times its timed delay after the ramp
+# the start ramp leaves its level at FIRST, and the run goes on for RUN_SHARE
+# times the two stages' timed delay after the ramp, or SHORTEST_RUN
 FIRST = 1e-9
 RUN_SHARE = 10
 SHORTEST_RUN = 5e-9
@@ -41,7 +42,7 @@ def spef_number(word, where):
         value = float(word)
     except ValueError:
         raise OpinionError(f"{where}: {word} is not a number") from None
-    if value != value or value in (float("inf"), float("-inf")) or value < 0:
+    if not math.isfinite(value) or value < 0:
         raise OpinionError(f"{where}: {word} is not a capacitance")
     return value
 
