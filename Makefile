@@ -3,7 +3,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 SIGNOFF := signoff
 
-.PHONY: all library install cells views arrays extract liberty lib block check-devices check-full-deck check-margins check-contacts test signoff testrows signoff-run pending check study clean
+.PHONY: all library install cells views arrays extract liberty lib block check-block check-devices check-full-deck check-margins check-contacts test signoff testrows signoff-run pending check study clean
 
 all: library block
 
@@ -50,6 +50,21 @@ block: cells
 	grep -E '^Design area' $(BLOCK)/flow.log
 	$(PY) block/gds.py $(BLOCK)/final.def $(BLOCK)/comparator.gds --top comparator --lef $(BLOCK)/platform/etchloop_hv.tlef $(patsubst %,--lef %,$(filter-out cells/etchloop_hv_site.lef,$(wildcard cells/*.lef)))
 
+# the block's own checks: complementary DCVSL pairs, taps within 12 um of every
+# diffusion in the placed and the routed DEF, every input vector against the
+# behavioural model, and the worst path at tt and ss with ngspice on the first
+# two stages of the tt one; each runs, and the target fails if any does
+check-block: block extract
+	status=0; \
+	$(PY) -m etchloop.checks.pairs $(BLOCK)/final.v --top comparator || status=1; \
+	$(PY) -m etchloop.checks.taps $(BLOCK)/placed.def --cells build/gds || status=1; \
+	$(PY) -m etchloop.checks.taps $(BLOCK)/final.def --cells build/gds || status=1; \
+	$(PY) -m etchloop.checks.blocklogic $(BLOCK)/final.v || status=1; \
+	$(PY) -m etchloop.checks.blocktiming --netlist $(BLOCK)/final.v --top comparator \
+		--corner tt=lib/etchloop_hv__tt_025C_3v30.lib,$(BLOCK)/final_tt.spef \
+		--corner ss=lib/etchloop_hv__ss_100C_3v00.lib,$(BLOCK)/final_ss.spef || status=1; \
+	exit $$status
+
 # a cell whose extraction fails is reported missing by the device check, so
 # the other cells are still checked, and the target fails if either step does
 check-devices: cells
@@ -95,12 +110,20 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-# each step prints its minutes, so the budget of the design's build, test and CI table can be followed
+# each step prints its minutes, so the budget of the design's build, test and CI
+# table can be followed; the block and its own checks share one row of it
+BLOCK_BUDGET_MINUTES := 6
 check: install
-	@for step in cells arrays liberty test check-devices testrows check-full-deck check-margins check-contacts signoff-run pending; do \
+	@block=0; \
+	for step in cells arrays liberty test check-devices testrows block check-block check-full-deck check-margins check-contacts signoff-run pending; do \
 		start=$$(date +%s); \
 		$(MAKE) --no-print-directory $$step || exit 1; \
-		echo "step $$step took $$(( ($$(date +%s) - start) / 60 )) min $$(( ($$(date +%s) - start) % 60 )) s"; \
+		took=$$(( $$(date +%s) - start )); \
+		echo "step $$step took $$(( took / 60 )) min $$(( took % 60 )) s"; \
+		case $$step in block|check-block) block=$$(( block + took ));; esac; \
+		if [ $$step = check-block ]; then \
+			echo "block place and route and own block checks took $$(( block / 60 )) min $$(( block % 60 )) s of the budget's $(BLOCK_BUDGET_MINUTES) min on 2 cores"; \
+		fi; \
 	done
 
 clean:
