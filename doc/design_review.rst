@@ -49,7 +49,10 @@ Design review
        strip 0.175 um above VGND, below the HVNTM strip, and the N tap in nsdm
        above the nwell edge.
      - Sign-off's abutment check, and the drc and LVS of the test layout with
-       the tap cell above and below logic cells. The routed block is not built yet.
+       the tap cell above and below logic cells, and sign-off's routed check,
+       whose DRC of the release 1 block holds 41 tap cells beside logic and
+       fill cells in rows mirrored about both rails (the Release 1 block
+       document).
    * - 4
      - Parallel sizing workers that share the GDS, schematic and netlist
        paths can score one candidate on another's netlist.
@@ -72,10 +75,15 @@ Design review
      - OpenROAD's ``tapcell -distance`` is a half pitch in interior rows, so a
        wrong value leaves diffusion about 24 um from its nearest tap.
      - high
-     - The block flow is to use ``tapcell -distance 12`` with the tap cell as
-       end cap, and a check of the placed DEF is to assert that every
-       diffusion lies within 12 um of a tap of its well.
-     - None yet. The block and the DEF check are not built.
+     - The block flow, ``block/flow.tcl``, runs ``tapcell -distance 12`` with
+       the tap cell as end cap, and the tap distance check,
+       ``etchloop.checks.taps``, asserts that every diffusion of the placed
+       and the routed DEF lies within 12 um of a tap of its well.
+     - The tap distance check in ``make check-block``, which finds the
+       farthest diffusion of the release 1 block 5.778 um from a tap, and its
+       tests in ``tests/test_taps.py``, whose DEF cases at 12.005 um fail for
+       each well and at 12.000 um pass. Sign-off's routed check runs the DRC
+       of the whole block.
    * - 7
      - CI overruns its 60 minutes, because ngspice spends 6 to 7 s loading a
        corner for each short transient.
@@ -180,8 +188,12 @@ Second review
        DCVSL model in Icarus Verilog over every legal vector and with each
        pair held equal at either level, with and without its specify delays. Sign-off's logic check runs the
        transistors against the same models at tt, ss and fs with the legal
-       pairs. The block's pair check is not built, listed as
-       ``checks:pair_check``.
+       pairs. The block's pair check, ``etchloop.checks.pairs``, finds all 46
+       DCVSL input pairs of the routed release 1 block complementary, and the
+       block logic check runs the routed netlist against a behavioural model
+       over all 65,536 input vectors with no x on any output. A committed
+       netlist with one miswired pair, ``tests/cases/block/miswired.v``,
+       fails the logic check in ``tests/test_blocklogic.py``.
    * - 4
      - Release 2's characterisation, with one load a transient, leaves no
        room in CI's 60 minutes.
@@ -222,8 +234,10 @@ Design review, second round
      - medium
      - A pair is complementary in any of the five forms that the
        architecture lists, section DCVSL output stage.
-     - None yet. The pair check comes with the block, listed as
-       ``checks:pair_check``.
+     - The pair check, ``etchloop.checks.pairs``, in ``make check-block``,
+       which accepts the release 1 block by forms 1, 2 and 3, and its tests
+       in ``tests/test_pairs.py``, with one accepted and one rejected netlist
+       of each of the five forms.
    * - 13
      - An output's falling edge is slowest with its partner unloaded, through
        the partner inverter's gate to drain capacitance.

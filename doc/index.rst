@@ -4,9 +4,9 @@ etchloop reference manual
 This manual describes ``etchloop_hv``, the library of DCVSL standard cells for
 SKY130 thick-oxide rows that etchloop sizes and draws. It begins with the rules
 and the row template that every cell is drawn on, goes on to the cells, the
-corners they are simulated at, the benches that judge them and their
-characterisation into Liberty, and ends with the project's record of the design
-review findings.
+corners they are simulated at, the benches that judge them, their
+characterisation into Liberty and the block that uses them, and ends with the
+project's record of the design review findings.
 
 .. list-table::
    :header-rows: 1
@@ -33,6 +33,10 @@ review findings.
    * - Characterisation
      - The Liberty files of the three corners: what is simulated and how, the
        table grid, the side states, the results and the time it takes.
+   * - Release 1 block
+     - The dual-rail comparator with parity that OpenROAD places and routes
+       from the row cells: its function, platform, flow, own checks and
+       results.
    * - Design review findings
      - The findings of the design review and of the second review, each with
        its fix and what covers it.

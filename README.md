@@ -8,14 +8,14 @@ On a fresh machine, from the repository root:
 
 | command | what it does |
 |---|---|
-| `make` | creates a Python environment in build/venv, installs etchloop into it, and builds the library: every cell's GDS, schematic, LEF and Verilog, whose delays come from the committed tt Liberty file, the test layouts of the row template, and the Liberty files of the three corners, characterised on the extracted cells |
-| `make check` | builds the library as `make` does, characterising it anew at tt, ss and fs and printing the minutes of each step, then runs the tests, the device check, sign-off's DRC and LVS on the test layouts, the kit's full KLayout deck with its front-end rules and the project's margin deck on every cell alone, the test layouts and the abutment array, the contact count, which rewrites reports/contacts.md, and `signoff run signoff/etchloop.toml`, then prints the open items |
+| `make` | creates a Python environment in build/venv, installs etchloop into it, and builds the library: every cell's GDS, schematic, LEF and Verilog, whose delays come from the committed tt Liberty file, the test layouts of the row template, and the Liberty files of the three corners, characterised on the extracted cells; then it places and routes the release 1 block with OpenROAD into build/block |
+| `make check` | builds the library as `make` does, characterising it anew at tt, ss and fs and printing the minutes of each step, then runs the tests, the device check, sign-off's DRC and LVS on the test layouts, builds the block and runs its own checks (pairs, tap distance, logic and timing), runs the kit's full KLayout deck with its front-end rules and the project's margin deck on every cell alone, the test layouts, the abutment array and the block, the contact count, which rewrites reports/contacts.md, and `signoff run signoff/etchloop.toml`, then prints the open items |
 
 `.ci/run` installs the Debian packages it needs and calls `make check`. `make study` reruns the short sizing study of the DCVSL cells that the Cells document records. CI does not run it.
 
 ## Tools
 
-The project needs the tools of the machine image on PATH: `signoff`, Magic, Netgen, ngspice, KLayout and Icarus Verilog, with the kit in `$PDK_ROOT/sky130A`.
+The project needs the tools of the machine image on PATH: `signoff`, Magic, Netgen, ngspice, KLayout, Icarus Verilog, OpenROAD and OpenSTA (`sta`), with the kit in `$PDK_ROOT/sky130A`.
 
 The sign-off is `signoff run signoff/etchloop.toml`. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds one row for every figure, cell, check and fault not met or not built yet.
 
@@ -23,8 +23,9 @@ The sign-off is `signoff run signoff/etchloop.toml`. Its last line gives the ver
 
 | path | contents |
 |---|---|
-| etchloop/ | the package: rule table, row template, device PCell, cell generators, schematic and view writers, checks, the ratio bench, the sizing study and the characteriser |
+| etchloop/ | the package: rule table, row template, device PCell, cell generators, schematic and view writers, checks of the cells and the block, the ratio bench, the sizing study and the characteriser |
 | cells/ | sizes.toml and the generated schematics, LEF and Verilog of every cell (each names its generator) |
+| block/ | the release 1 block's netlist generator, platform generator, OpenROAD flow, stream writer, behavioural model and testbench |
 | lib/ | the Liberty files at tt, ss and fs, which `make lib` copies from build/lib |
 | benches/ | the project's ngspice benches that sign-off runs (tie cell, DCVSL outputs) |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
@@ -32,4 +33,4 @@ The sign-off is `signoff run signoff/etchloop.toml`. Its last line gives the ver
 | doc/ | the reference manual |
 | reports/ | short generated reports, each naming the command and the commit that made it (the contact count) |
 
-GDS, extracted netlists and all other built files go into build/ and are never committed.
+GDS, extracted netlists, routed results and all other built files go into build/ and are never committed.
