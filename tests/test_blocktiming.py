@@ -215,8 +215,40 @@ def test_edge_that_no_side_state_gives_fails(tmp_path):
 
 
 def test_garbled_netlist_fails(tmp_path):
-    with pytest.raises(OpinionError, match="statement not understood"):
+    with pytest.raises(OpinionError, match=r"chain.v: line 11 is not understood at 'assign': assign is not read"):
         chain_plan(tmp_path, CHAIN.replace("wire c_n;", "assign c_n = !C;"))
+
+
+@pytest.mark.parametrize(
+    "old, new, expected",
+    [
+        ("endmodule\n", "endmodule\nmodule other ();\nendmodule\n", "text follows its endmodule"),
+        ("  input A_N;\n", "", "port A_N has no input, output or inout declaration"),
+        ("  wire c_n;\n", "", "line 15: net c_n is not declared"),
+        ("  wire middle;\n", "  wire middle;\n  wire middle;\n", "middle is declared twice"),
+    ],
+    ids=["second module", "port not declared", "undeclared net", "wire twice"],
+)
+def test_netlist_outside_the_structural_reader_fails(tmp_path, old, new, expected):
+    assert old in CHAIN
+    with pytest.raises(OpinionError, match=f"chain.v: .*{expected}"):
+        chain_plan(tmp_path, CHAIN.replace(old, new))
+
+
+def test_outputs_left_open_drive_no_net(tmp_path):
+    spares = "  etchloop_hv__inv_1 b_spare (.A(B), .Y());\n  etchloop_hv__inv_1 c_spare (.A(C), .Y());\nendmodule"
+    plan = chain_plan(tmp_path, CHAIN.replace("endmodule", spares))
+    assert plan.members == {"first": "stage 1", "second": "stage 2", "a_inverter": "complement driver"}
+
+
+def test_input_left_open_fails(tmp_path):
+    with pytest.raises(OpinionError, match="second leaves its input B unconnected"):
+        chain_plan(tmp_path, CHAIN.replace(".B(C), .B_N(c_n)", ".B(), .B_N(c_n)"))
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(OpinionError, match=r"netlist .*none.v is missing"):
+        pathspice.read_netlist(tmp_path / "none.v", "chain")
 
 
 # runs of sta and ngspice on the small case

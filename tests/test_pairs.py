@@ -4,7 +4,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from etchloop.checks import pairs
+from etchloop.checks import pairs, verilog
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "pairs"
@@ -108,7 +108,7 @@ def test_forms(name, given, expected):
 @pytest.mark.parametrize("name", ["form1_accepted", "form2_accepted", "form3_accepted", "form5_accepted", "form1_rejected",
                                   "form2_rejected", "form3_rejected", "form5_rejected"])
 def test_either_order_of_a_pair_has_one_verdict(name):
-    design = pairs.connect(pairs.parse(case(name).read_text(), name), pairs.roles())
+    design = pairs.connect(verilog.parse(case(name).read_text(), name), pairs.roles())
     for found in design.netlist.instances:
         for pins in design.roles[found.cell].pairs:
             first, second = (found.pins[pin] for pin in pins)
@@ -250,6 +250,14 @@ def test_netlist_without_pairs_fails(tmp_path):
     path = tmp_path / "form3_accepted.v"
     path.write_text(text[:start] + text[text.index(" etchloop_hv__fill_2"):])
     with pytest.raises(pairs.CheckError, match="no DCVSL input pair to judge"):
+        pairs.check(path, "form3_accepted")
+
+
+def test_netlist_without_instances_fails(tmp_path):
+    text = case("form3_accepted").read_text()
+    path = tmp_path / "form3_accepted.v"
+    path.write_text(text[:text.index(" etchloop_hv__tap_1")] + "endmodule\n")
+    with pytest.raises(pairs.CheckError, match="module form3_accepted holds no instance"):
         pairs.check(path, "form3_accepted")
 
 

@@ -1,6 +1,6 @@
 import math
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from itertools import product
 from pathlib import Path
 
@@ -9,7 +9,7 @@ import liberty.parser
 from etchloop import spice
 from etchloop.cells import cell_modules
 from etchloop.characterise import CharacteriseError, read_corners
-from etchloop.checks import read_text
+from etchloop.checks import read_text, verilog
 from etchloop.checks.ratio import BenchError, evaluate, subcircuits
 
 # simulated and timed delay of the two stages may differ by this share of the timed one
@@ -28,7 +28,6 @@ GROUND_PORTS = ("VGND", "VNB")
 SPEF_UNITS = {"FF": 1e-15, "PF": 1e-12, "NF": 1e-9, "UF": 1e-6}
 SPEF_TOLERANCE = 1e-4
 WAVEFORM_TOLERANCE = 1e-3
-NET_NAME = re.compile(r"^[A-Za-z_][\w$]*(\[\d+\])?$")
 
 
 class OpinionError(Exception):
@@ -121,85 +120,13 @@ def read_spef(path):
 
 # the routed netlist
 
-@dataclass(frozen=True)
-class Instance:
-    name: str
-    cell: str
-    pins: dict
-
-
-@dataclass
-class Netlist:
-    top: str
-    ports: dict = field(default_factory=dict)
-    instances: dict = field(default_factory=dict)
-
-
-DECLARATION = re.compile(r"^(input|output|inout|wire)\s*(?:\[(\d+):(\d+)\])?\s*(.+)$")
-INSTANCE = re.compile(r"^([A-Za-z_][\w$]*)\s+([A-Za-z_][\w$]*)\s*\((.*)\)$")
-CONNECTION = re.compile(r"^\s*\.([A-Za-z_]\w*)\s*\(\s*([^()]*?)\s*\)\s*$")
-
-
 def read_netlist(path, top):
-    """Ports and instances of module `top` in a structural Verilog netlist with named connections."""
+    """Module `top` of a structural Verilog netlist with named connections, every connection on a declared net."""
     text = read_text(path, "netlist", OpinionError)
-    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
-    text = re.sub(r"//[^\n]*", " ", text)
-    netlist = None
-    inside = False
-    for statement in text.split(";"):
-        words = " ".join(statement.split())
-        while words.startswith("endmodule"):
-            if inside:
-                inside = False
-            words = words[len("endmodule"):].strip()
-        if not words:
-            continue
-        if words.startswith("module "):
-            match = re.match(r"^module\s+(\S+?)\s*(\(.*\))?$", words)
-            if match is None:
-                raise OpinionError(f"{path}: module line not understood: {words[:80]}")
-            inside = match[1] == top
-            if inside:
-                if netlist is not None:
-                    raise OpinionError(f"{path} holds module {top} twice")
-                netlist = Netlist(top)
-            continue
-        if not inside:
-            continue
-        if match := DECLARATION.match(words):
-            kind, high, low, names = match.groups()
-            for name in (part.strip() for part in names.split(",")):
-                if not re.fullmatch(r"[A-Za-z_][\w$]*", name):
-                    raise OpinionError(f"{path}: declaration not understood: {words[:80]}")
-                if kind == "wire":
-                    continue
-                bits = [name] if high is None else [f"{name}[{bit}]" for bit in range(min(int(high), int(low)), max(int(high), int(low)) + 1)]
-                for bit in bits:
-                    netlist.ports[bit] = kind
-        elif match := INSTANCE.match(words):
-            cell, name, body = match.groups()
-            pins = {}
-            for part in (body.split(",") if body.strip() else []):
-                connection = CONNECTION.match(part)
-                if connection is None or (connection[2] and not NET_NAME.match(connection[2])):
-                    raise OpinionError(f"{path}: connection of {name} not understood: {part.strip()}")
-                if connection[1] in pins:
-                    raise OpinionError(f"{path}: {name} connects {connection[1]} twice")
-                if connection[2]:
-                    pins[connection[1]] = connection[2]
-            if name in netlist.instances:
-                raise OpinionError(f"{path}: instance {name} is given twice")
-            netlist.instances[name] = Instance(name, cell, pins)
-        else:
-            raise OpinionError(f"{path}: statement not understood: {words[:80]}")
-    if netlist is None:
-        raise OpinionError(f"{path} holds no module {top}")
-    if inside:
-        raise OpinionError(f"{path} ends inside module {top}")
-    if not netlist.instances:
-        raise OpinionError(f"{path}: module {top} holds no instance")
-    return netlist
+    try:
+        return verilog.read(text, top)
+    except verilog.NetlistError as error:
+        raise OpinionError(f"{path}: {error}") from None
 
 
 # the Liberty header
@@ -289,15 +216,18 @@ class Planner:
 
     def __init__(self, path, netlist, modules):
         self.path = path
-        self.netlist = netlist
         self.modules = modules
+        self.instances = {instance.name: instance for instance in netlist.instances}
+        self.ports = netlist.port_nets()
         self.drivers = {}
         self.loads = {}
-        for instance in netlist.instances.values():
+        for instance in netlist.instances:
             module = modules.get(instance.cell)
             if module is None:
                 continue
             for pin, net in instance.pins.items():
+                if net is None:
+                    continue
                 if pin in module.OUTPUTS:
                     if net in self.drivers:
                         raise OpinionError(f"net {net} has two drivers, {self.drivers[net][0]} and {instance.name}")
@@ -306,21 +236,21 @@ class Planner:
                     self.loads.setdefault(net, []).append((instance.name, pin))
 
     def module(self, name):
-        cell = self.netlist.instances[name].cell
+        cell = self.instances[name].cell
         if cell not in self.modules:
             raise OpinionError(f"{name} is a {cell}, which is not a cell of etchloop.cells")
         return self.modules[cell]
 
     def inputs(self, name):
-        instance = self.netlist.instances[name]
+        instance = self.instances[name]
         module = self.module(name)
-        missing = [pin for pin in module.INPUTS if pin not in instance.pins]
+        missing = [pin for pin in module.INPUTS if instance.pins.get(pin) is None]
         if missing:
             raise OpinionError(f"{name} leaves its input {', '.join(missing)} unconnected")
         return {pin: instance.pins[pin] for pin in module.INPUTS}
 
     def outputs(self, name):
-        instance = self.netlist.instances[name]
+        instance = self.instances[name]
         return {pin: instance.pins.get(pin) for pin in self.module(name).OUTPUTS}
 
     def members(self, stages):
@@ -331,7 +261,7 @@ class Planner:
         for number, stage in enumerate(stages, 1):
             members[stage.instance] = f"stage {number}"
             switching |= {net for net in self.outputs(stage.instance).values() if net}
-        for _ in range(len(self.netlist.instances) + 1):
+        for _ in range(len(self.instances) + 1):
             changed = False
             for net in sorted(switching):
                 for name, _ in self.loads.get(net, []):
@@ -402,7 +332,7 @@ class Planner:
         if len(stages) < STAGES:
             raise OpinionError(f"the path has {len(self.path.stages)} cell stages, fewer than {STAGES}")
         for stage in stages:
-            instance = self.netlist.instances.get(stage.instance)
+            instance = self.instances.get(stage.instance)
             if instance is None:
                 raise OpinionError(f"the netlist has no instance {stage.instance}")
             if instance.cell != stage.cell:
@@ -411,7 +341,7 @@ class Planner:
                 if instance.pins.get(pin) != net:
                     raise OpinionError(f"{stage.instance}/{pin} is on {instance.pins.get(pin)} in the netlist and on {net} in the path")
         start = stages[0].input_net
-        if start != self.path.start or self.netlist.ports.get(start) != "input":
+        if start != self.path.start or self.ports.get(start) != "input":
             raise OpinionError(f"the first stage's input net {start} is not the path's start port {self.path.start}")
         members, switching = self.members(stages)
         levels = {start: (1, 0) if self.path.start_edge == "fall" else (0, 1)}
@@ -560,21 +490,21 @@ class Deck:
     def capacitance(self, net):
         if net not in self.caps:
             raise OpinionError(f"the SPEF has no net {net}")
-        extra = self.load if self.planner.netlist.ports.get(net) == "output" else 0.0
+        extra = self.load if self.planner.ports.get(net) == "output" else 0.0
         return self.caps[net] + extra
 
     def netlist(self, stop):
         plan = self.plan
         vdd = self.corner.vdd
         lines = [f".temp {self.corner.temp:g}", f"vvdd vdd 0 {vdd!r}"]
-        used = sorted({self.planner.netlist.instances[name].cell for name in plan.members})
+        used = sorted({self.planner.instances[name].cell for name in plan.members})
         lines += [self.cells[cell][1].strip() for cell in used]
         begin, end = (vdd, 0.0) if plan.start_edge == "fall" else (0.0, vdd)
         length = self.header.ramp(self.slew, plan.start_edge)
         points = [0.0, begin, FIRST, begin, FIRST + length, end, stop, end]
         lines.append(f"vstart {self.node(plan.start)} 0 pwl({' '.join(repr(float(point)) for point in points)})")
         for name, role in plan.members.items():
-            instance = self.planner.netlist.instances[name]
+            instance = self.planner.instances[name]
             module = self.planner.module(name)
             nets = []
             for port in self.cells[instance.cell][0].ports:
@@ -654,7 +584,7 @@ def second_opinion(path, corner, liberty, spef, netlist, top, extracted, limits,
     routed = read_netlist(netlist, top)
     planner = Planner(path, routed, cell_modules())
     plan = planner.plan()
-    cells = extracted_cells((routed.instances[name].cell for name in plan.members), extracted)
+    cells = extracted_cells((planner.instances[name].cell for name in plan.members), extracted)
     deck = Deck(plan, planner, caps, cells, header, setting, slew * 1e-9, load)
     timed = [stage.wire + stage.delay for stage in plan.stages]
     stop = FIRST + header.ramp(slew * 1e-9, plan.start_edge) + max(RUN_SHARE * sum(timed) * 1e-9, SHORTEST_RUN)
