@@ -2,8 +2,16 @@ from pathlib import Path
 
 import klayout.db as db
 
+from etchloop.layers import DBU, LAYERS
+
 # every GDSII stream opens with its HEADER record: length 6, type 0, data type 2
 GDS_HEADER = b"\x00\x06\x00\x02"
+# the 5 nm grid in database units
+GRID = 5
+
+
+def um(units):
+    return f"{units * DBU:.3f}".rstrip("0").rstrip(".")
 
 
 def read_text(path, what, error, shown=None):
@@ -36,3 +44,16 @@ def read_layout(path, error, shown=None):
     except RuntimeError as problem:
         raise error(f"layout {shown} cannot be read: {problem}") from None
     return layout
+
+
+def shapes(layout, cell, layer, error, shown):
+    """The merged shapes of `layer` in `cell` and below, or `error` when one lies off the 5 nm grid."""
+    index = layout.find_layer(*LAYERS[layer])
+    if index is None:
+        return db.Region()
+    region = db.Region(cell.begin_shapes_rec(index)).merged()
+    off = region.grid_check(GRID, GRID)
+    if not off.is_empty():
+        point = next(iter(off.each())).first.p1
+        raise error(f"layout {shown} has {layer} off the 5 nm grid at x {um(point.x)}, y {um(point.y)} um")
+    return region

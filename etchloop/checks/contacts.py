@@ -8,14 +8,12 @@ import klayout.db as db
 
 from etchloop import rules
 from etchloop.cells import cell_modules
-from etchloop.checks import read_layout
-from etchloop.layers import DBU, LAYERS
+from etchloop.checks import read_layout, shapes, um
+from etchloop.layers import DBU
 
 LAYOUT = "build/gds/{}.gds"
 REPOSITORY = Path(__file__).resolve().parents[2]
 PROGRAM = "python -m etchloop.checks.contacts"
-
-GRID = 5
 
 
 class CheckError(Exception):
@@ -77,10 +75,6 @@ class Count:
                 f"{len(self.failing)} failing")
 
 
-def um(units):
-    return f"{units * DBU:.3f}".rstrip("0").rstrip(".")
-
-
 def plural(count, word):
     return word if count == 1 else word + "s"
 
@@ -97,18 +91,6 @@ def read_cell(path, name, shown):
     if cell is None:
         raise CheckError(f"layout {shown} has no cell {name}")
     return layout, cell
-
-
-def shapes(layout, cell, layer, shown):
-    index = layout.find_layer(*LAYERS[layer])
-    if index is None:
-        return db.Region()
-    region = db.Region(cell.begin_shapes_rec(index)).merged()
-    off = region.grid_check(GRID, GRID)
-    if not off.is_empty():
-        point = next(iter(off.each())).first.p1
-        raise CheckError(f"layout {shown} has {layer} off the 5 nm grid at x {um(point.x)}, y {um(point.y)} um")
-    return region
 
 
 def room(allowed, across):
@@ -150,9 +132,9 @@ def count(path, name, devices, shown=None):
     """The diffusion nodes of cell `name` in the GDS at `path`, whose topology has `devices` devices."""
     shown = shown or path
     layout, cell = read_cell(path, name, shown)
-    diffusion = shapes(layout, cell, "diff", shown)
-    poly = shapes(layout, cell, "poly", shown)
-    licons = shapes(layout, cell, "licon1", shown)
+    diffusion = shapes(layout, cell, "diff", CheckError, shown)
+    poly = shapes(layout, cell, "poly", CheckError, shown)
+    licons = shapes(layout, cell, "licon1", CheckError, shown)
     if diffusion.is_empty() and devices:
         raise CheckError(f"layout {shown} has no diffusion, yet the topology of {name} has {devices} {plural(devices, 'device')}")
     gates = (diffusion & poly).merged()

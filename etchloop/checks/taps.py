@@ -7,12 +7,11 @@ from pathlib import Path
 
 import klayout.db as db
 
-from etchloop.checks import read_layout, read_text
-from etchloop.layers import DBU, LAYERS, nm
+from etchloop.checks import GRID, read_layout, read_text, shapes, um
+from etchloop.layers import DBU, nm
 
 PROGRAM = "python -m etchloop.checks.taps"
 
-GRID = 5
 LIMIT = 12.0
 # no diffusion of the placed release 1 block needs more than 88 boxes, and a
 # search that reaches this count fails as undecided
@@ -122,10 +121,6 @@ class Result:
         if worst:
             text += f", worst {worst.distance:.3f} um in the {worst.well} ({worst.owner})"
         return text + f", limit {um(self.limit)} um, {len(self.failing)} failing"
-
-
-def um(units):
-    return f"{units * DBU:.3f}".rstrip("0").rstrip(".")
 
 
 def plural(count, word):
@@ -268,18 +263,6 @@ def read_def(path, shown=None):
 
 # the cells
 
-def shapes(layout, cell, layer, shown):
-    index = layout.find_layer(*LAYERS[layer])
-    if index is None:
-        return db.Region()
-    region = db.Region(cell.begin_shapes_rec(index)).merged()
-    off = region.grid_check(GRID, GRID)
-    if not off.is_empty():
-        point = next(iter(off.each())).first.p1
-        raise CheckError(f"layout {shown} has {layer} off the 5 nm grid at x {um(point.x)}, y {um(point.y)} um")
-    return region
-
-
 def read_cell(folder, name):
     shown = Path(folder) / f"{name}.gds"
     if not shown.is_file():
@@ -290,7 +273,7 @@ def read_cell(folder, name):
     cell = layout.cell(name)
     if cell is None:
         raise CheckError(f"layout {shown} has no cell {name}")
-    found = {layer: shapes(layout, cell, layer, shown) for layer in ("prboundary", "diff", "tap", "nwell")}
+    found = {layer: shapes(layout, cell, layer, CheckError, shown) for layer in ("prboundary", "diff", "tap", "nwell")}
     outline = found["prboundary"]
     if outline.is_empty():
         held = [layer for layer in ("diff", "tap", "nwell") if not found[layer].is_empty()]
