@@ -2,10 +2,10 @@ Benches
 =======
 
 The project's own benches measure what the locked limits ask of the cells
-beyond sign-off's built-in checks. Each is a ``[[bench]]`` of
-``signoff/etchloop.toml``, and sign-off runs it at the corners tt, ss and fs on
-the netlists that ``signoff extract`` writes and judges its figures against
-the ``[[spec]]`` rows. ``signoff sim signoff/etchloop.toml BENCH`` prints every
+beyond sign-off's built-in checks, and record figures that no limit bounds.
+Each is a ``[[bench]]`` of ``signoff/etchloop.toml``, and sign-off runs it on
+the netlists that ``signoff extract`` writes, at every corner that its
+``[[spec]]`` rows name, and judges or records its figures in those rows. ``signoff sim signoff/etchloop.toml BENCH`` prints every
 figure of one bench while working.
 
 .. list-table::
@@ -25,6 +25,10 @@ figure of one bench while working.
    * - outputs
      - ``benches/outputs.sp``
      - dand2_partner_load, dxor2_partner_load (the project's own)
+   * - leakage
+     - ``etchloop.checks.leakage``, a command
+     - inv_leakage, dand2_leakage, dxor2_leakage, tie_leakage and their
+       ``_against_kit`` rows, recorded at tt (the project's own)
 
 Ratio bench
 -----------
@@ -606,3 +610,303 @@ at 50 fF. Both outputs rise and fall once in the window, so the 40 fF added to
 each output must add 2 x 40 fF x VDD^2 = 871.2 fJ. The test allows 3%. In the
 run made when this section was written the energy grew by 873.8 fJ for the AND2
 and 868.4 fJ for the XOR2.
+
+Leakage bench
+-------------
+
+The leakage bench records the static power of each compared cell in each
+legal input state at tt, against the figure that the kit publishes for the
+cell or cells that do the same job. It is the leakage bench of the Own benches
+section of the etchloop architecture, and its figures are recorded rather than
+bounded. The pairing of cells is that of the section Comparison with the kit's
+own cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Cell
+     - Legal input states
+     - Kit equivalent
+   * - ``etchloop_hv__inv_1``
+     - A high, A low
+     - inv_1
+   * - ``etchloop_hv__dand2_1``
+     - the four levels of A and B, with A_N and B_N opposite
+     - and2_1 and nand2_1, summed
+   * - ``etchloop_hv__dxor2_1``
+     - the four levels of A and B, with A_N and B_N opposite
+     - xor2_1 and xnor2_1, summed
+   * - ``etchloop_hv__tie_1``
+     - one, as it has no input
+     - conb_1
+
+Testbench
+~~~~~~~~~
+
+The bench is ``etchloop.checks.leakage``. Its deck includes the corner's header
+and the cells' netlist, and holds one instance of each cell in each of its
+states. A single ``op`` solves them all in one ngspice process, run through
+``etchloop.spice`` with one thread.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Terminal
+     - Connection
+   * - inputs
+     - VDD or 0, as the state gives
+   * - VPWR
+     - VDD from a source of the instance's own, whose current is measured
+   * - VPB
+     - VDD from a second source of the instance's own, not counted
+   * - VGND, VNB
+     - 0
+   * - outputs
+     - open
+
+The leakage of a state is VDD times the current that the instance's VPWR source
+gives. The current of VPB is left out. In the inverter with A high it is
+3.3 fA, the gmin across the PMOS drain junction, 0.011 pW against 0.025 pW
+from VPWR, and the characteriser, which feeds VPWR and VPB from one source,
+counts both. Each output must lie within 2% of VDD of the level that the cell's
+function gives in that state, so that a cell cut off from its supply cannot
+read as one that leaks nothing. A state list in which a pair's two inputs
+stand at the same level is refused.
+
+The deck sets ``gmin`` to 1e-15 S itself, after the header, so the value holds
+whatever the configuration's ``[spice]`` options put into the header.
+ngspice's default of 1e-12 S lies across every junction, and on the NMOS
+drain of the inverter with A low, reversed by VDD, it adds 10.9 pW at 3.3 V,
+as much as the NMOS itself leaks. The bench's ``--gmin`` option sets another
+value for comparison runs.
+
+Supply currents of a few aA either way are the operating point's noise. The
+tie cell, which has no device path from VPWR to VGND, read between -6.9e-18
+and 3.5e-18 A in runs at tt (25 C, -40 C and 125 C), ss and fs. A current within 0.1 fA of
+zero is therefore taken as none, printed as 0 and named on a line of its own,
+``CELL at STATE draws less than 0.1 fA from VPWR, the resolution, taken as
+none``. A current of 0.1 fA or more into VPWR fails the bench.
+
+The kit's figures
+~~~~~~~~~~~~~~~~~
+
+The kit's figures come from its Liberty data in ``tests/fixtures/sky130_fd_sc_hvl``,
+at the kit's corner of the same process, temperature and supply
+(``tt_025C_3v30`` at tt). The bench reads each kit cell's ``cell_leakage_power``
+and, where the cell gives them, its ``leakage_power`` groups, and picks for
+each state the one group whose ``when`` holds at the levels of A and B. Two
+kit cells are summed for each state and for the cell. A state figure of the
+kit is printed only where every kit cell of the pair gives one, so conb_1 has
+its cell figure alone. The kit's ``cell_leakage_power`` of each compared cell
+is the mean of its states, to four digits, so the bench compares it with the
+mean of the own cell's states.
+
+Neither the kit's shared header, ``sky130_fd_sc_hvl__common.lib.json``, nor any
+cell's file names a ``leakage_power_unit``. The header gives time in 1ns,
+voltage in 1V, current in 1mA and resistance in 1kohm, as the kit's installed
+``sky130_fd_sc_hd`` Liberty files do, and those give a leakage unit of 1nW,
+which the bench therefore takes. A unit given in the header or in a cell's
+file is read instead. The kit's inv_1 is thus 0.1156 pW.
+
+The kit's ``ss_100C_3v00`` data gives every compared cell a leakage of 0, and
+the kit publishes no fs corner, so the bench has no kit figure there and fails
+with a message, as it does for a missing, garbled or incomplete file.
+
+Figures
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 15 50
+
+   * - Figure
+     - Unit
+     - Meaning
+   * - ``CELL_a1_b0_pw`` and the like, ``CELL_rest_pw`` for the tie
+     - pW
+     - leakage of one state
+   * - ``CELL_mean_pw``
+     - pW
+     - mean over the cell's states
+   * - ``CELL_kit_a1_b0_pw`` and the like
+     - pW
+     - the kit's leakage of that state, summed over the kit cells
+   * - ``CELL_kit_pw``
+     - pW
+     - the kit's ``cell_leakage_power``, summed over the kit cells
+   * - ``CELL_ratio``
+     - none
+     - ``CELL_mean_pw`` over ``CELL_kit_pw``
+
+The bench exits with code 1 and a message on standard error when a variable is
+unset, the header, netlist or a kit file is missing, empty or garbled, a
+cell's subcircuit or port is missing, a state is not complementary, ngspice
+reports an error, a figure is not printed, an output is off its level, VPWR
+takes current, or the kit's figure of a cell is 0.
+
+Running under sign-off
+~~~~~~~~~~~~~~~~~~~~~~
+
+The bench is a command bench named ``leakage``, whose ``cell`` key lists the
+four compared cells, so that sign-off writes them into one netlist. It reads
+the variables of the ratio bench and also ``SIGNOFF_PROCESS`` and
+``SIGNOFF_TEMP``, from which it names the kit's corner (``--process``,
+``--temp`` and ``--kit-corner`` for runs by hand). Its rows are ``[[spec]]`` rows
+with ``stretch = true``, which sign-off prints without a limit, and
+``corners = ["tt"]``, since the kit publishes its leakage at tt alone. With
+these rows sign-off runs the command at tt only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 40 25
+
+   * - Row
+     - Figure
+     - Unit
+   * - inv_leakage, dand2_leakage, dxor2_leakage, tie_leakage
+     - ``leakage.CELL_mean_pw``
+     - pW
+   * - inv_leakage_against_kit and the others
+     - ``leakage.CELL_ratio``
+     - none
+
+Results
+~~~~~~~
+
+The command ``signoff run signoff/etchloop.toml --only spec``, with the rows
+above in the configuration, measured the following at tt on the extracted
+cells at commit 50e294e. Figures are in pW.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 14 14 14 14 12
+
+   * - Cell
+     - State
+     - Leakage
+     - Mean
+     - Kit state
+     - Kit cell
+     - Ratio
+   * - inv_1
+     - A 1
+     - 0.02491
+     - 5.931
+     - 0.1298
+     - 0.1156
+     - 51.31
+   * -
+     - A 0
+     - 11.84
+     -
+     - 0.1014
+     -
+     -
+   * - dand2_1
+     - A 1 B 1
+     - 36.28
+     - 23.92
+     - 0.3694
+     - 0.3118
+     - 76.72
+   * -
+     - A 1 B 0
+     - 21.78
+     -
+     - 0.3646
+     -
+     -
+   * -
+     - A 0 B 1
+     - 24.09
+     -
+     - 0.3541
+     -
+     -
+   * -
+     - A 0 B 0
+     - 13.52
+     -
+     - 0.1589
+     -
+     -
+   * - dxor2_1
+     - each state
+     - 43.65
+     - 43.65
+     - 0.3052 to 0.6239
+     - 0.5018
+     - 86.98
+   * - tie_1
+     - rest
+     - 0
+     - 0
+     -
+     - 0.0119
+     - 0
+
+The NMOS off current sets these figures. One nfet_g5v0d10v5 of W 0.75 um and
+L 0.5 um, gate and source at 0 V and drain at 3.3 V, carries 3.58 pA at tt and
+25 C, 11.8 pW at VDD, where the pfet of the inverter leaks 7.5 fA. The kit's
+figures are 50 to 90 times lower. In every state of the dxor2_1 the high
+internal node leaks through one tree NMOS that is off into the grounded leg,
+and through one that is on and one that is off in series, and one NMOS and one
+PMOS of the inverters are off, so its four states agree. The tie cell has no path from VPWR to VGND, and reads 0.
+
+The same run with ``--gmin 1e-12``, on sign-off's header and netlist, raised
+the inverter with A low from 11.84 to 22.72 pW and left A high at 0.02491 pW,
+so the mean went from 5.931 to 11.37 pW. The dand2_1 mean went from 23.92 to
+52.76 pW and the dxor2_1 mean from 43.65 to 101.6 pW. Each run took 0.73 s,
+model loading included.
+
+At ss and fs the bench has no kit figure and fails. Run by hand with
+sign-off's headers of those corners and ``--kit-corner tt_025C_3v30``, it gave
+these means in pW, which no row records.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - inv_1
+     - dand2_1
+     - dxor2_1
+     - tie_1
+   * - ss, 3.0 V, 100 C
+     - 79.24
+     - 329.9
+     - 601.7
+     - 0
+   * - fs, 3.0 V, 125 C
+     - 218.7
+     - 940.6
+     - 1295
+     - 0
+
+Tests
+~~~~~
+
+``tests/test_leakage.py`` runs the bench at tt, 25 C and 3.3 V on the
+schematics in ``cells/``, and as sign-off runs it, with its variables set, on
+``build/extracted``. A second deck written in the test holds each device that
+is off in a state alone, its gate on its source and a whole VDD across it:
+the inverter's nfet for A low, its pfet for A high, and for the AND2 with A and
+B high both node_x_n trees, the X inverter's nfet, the node_x load and the X_N
+inverter's pfet on one source. Each of these states must agree with the
+second deck within 5% on both netlists. In the run that wrote this section the
+second deck gave 11.87, 0.02491 and 36.38 pW. The AND2's four states lie more
+than 10% apart, so a state printed under another's name fails the comparison.
+A run at gmin 1e-12 S must add (1e-12 - 1e-15) S times VDD squared to the
+inverter with A low, within 5%, and leave A high within 1%, and a header that
+sets gmin to 1e-12 S must not move the bench's figures.
+
+The kit's figures are checked against values read by hand from the fixture
+files, among them 0.1156021 nW for inv_1 and the sums of and2_1 and nand2_1. A
+test shows that the fixture names no leakage unit and that the installed
+``sky130_fd_sc_hd`` Liberty gives the same other units and 1nW, and the case
+``tests/cases/leakage/units`` reads a unit of 1pW from its header and 1fW from
+one cell's file. Further tests cover the mean in both orders, a state list
+that is not complementary, a current on either side of the resolution, and
+the failures listed above, among them a missing, garbled or incomplete kit
+file, the kit's ss corner, a missing netlist and an ngspice run that fails.

@@ -38,8 +38,8 @@ POWER_UNIT = re.compile(r"^\s*(?P<size>\d+(\.\d*)?)\s*(?P<unit>[munpf]?W)\s*$")
 # an output more than this share of VDD off its level fails the state
 SETTLED = 0.02
 # Supply currents of a few aA either way are the operating point's noise. The
-# tie cell, which has no path from VPWR to VGND, reads -7e-18 to 7e-18 A over
-# the corners, where the inverter's least state gives 7.5e-15 A at tt.
+# tie cell, which has no path from VPWR to VGND, read -6.9e-18 to 3.5e-18 A
+# at tt, ss and fs, where the inverter's least state gives 7.5e-15 A at tt.
 RESOLUTION = 1e-16
 GROUNDS = {"VGND", "VNB"}
 
