@@ -703,12 +703,14 @@ its cell figure alone. The kit's ``cell_leakage_power`` of each compared cell
 is the mean of its states, to four digits, so the bench compares it with the
 mean of the own cell's states.
 
-Neither the kit's shared header, ``sky130_fd_sc_hvl__common.lib.json``, nor any
-cell's file names a ``leakage_power_unit``. The header gives time in 1ns,
-voltage in 1V, current in 1mA and resistance in 1kohm, as the kit's installed
-``sky130_fd_sc_hd`` Liberty files do, and those give a leakage unit of 1nW,
-which the bench therefore takes. A unit given in the header or in a cell's
-file is read instead. The kit's inv_1 is thus 0.1156 pW.
+The kit's cells give their leakage in the unit of the corner's header, which
+the fixture keeps in excerpt, ``sky130_fd_sc_hvl__tt_025C_3v30.corner.json``.
+Its ``leakage_power_unit`` is 1uW, and neither the shared header nor any cell's
+file names another, so the kit's inv_1, whose ``cell_leakage_power`` is
+0.0001156021, leaks 115.6 pW. A unit given in a cell's file would be read
+instead, and a corner header without a unit fails the bench. Read in 1nW, as
+the thin-oxide library on these machines gives its leakage, the same figure
+would be 0.1156 pW, a thousand times lower.
 
 The kit's ``ss_100C_3v00`` data gives every compared cell a leakage of 0, and
 the kit publishes no fs corner, so the bench has no kit figure there and fails
@@ -775,9 +777,9 @@ these rows sign-off runs the command at tt only.
 Results
 ~~~~~~~
 
-The command ``signoff run signoff/etchloop.toml --only spec``, with the rows
-above in the configuration, measured the following at tt on the extracted
-cells at commit 50e294e. Figures are in pW.
+The command ``signoff run signoff/etchloop.toml --only spec`` measured the
+following at tt on the extracted cells at commit 1e8536a, with the kit's
+figures read in 1uW. Figures are in pW.
 
 .. list-table::
    :header-rows: 1
@@ -794,66 +796,74 @@ cells at commit 50e294e. Figures are in pW.
      - A 1
      - 0.02491
      - 5.931
-     - 0.1298
-     - 0.1156
-     - 51.31
+     - 129.8
+     - 115.6
+     - 0.05131
    * -
      - A 0
      - 11.84
      -
-     - 0.1014
+     - 101.4
      -
      -
    * - dand2_1
      - A 1 B 1
      - 36.28
      - 23.92
-     - 0.3694
-     - 0.3118
-     - 76.72
+     - 369.4
+     - 311.8
+     - 0.07672
    * -
      - A 1 B 0
      - 21.78
      -
-     - 0.3646
+     - 364.6
      -
      -
    * -
      - A 0 B 1
      - 24.09
      -
-     - 0.3541
+     - 354.1
      -
      -
    * -
      - A 0 B 0
      - 13.52
      -
-     - 0.1589
+     - 158.9
      -
      -
    * - dxor2_1
      - each state
      - 43.65
      - 43.65
-     - 0.3052 to 0.6239
-     - 0.5018
-     - 86.98
+     - 305.2 to 623.9
+     - 501.8
+     - 0.08698
    * - tie_1
      - rest
      - 0
      - 0
      -
-     - 0.0119
+     - 11.9
      - 0
 
 The NMOS off current sets these figures. One nfet_g5v0d10v5 of W 0.75 um and
 L 0.5 um, gate and source at 0 V and drain at 3.3 V, carries 3.58 pA at tt and
-25 C, 11.8 pW at VDD, where the pfet of the inverter leaks 7.5 fA. The kit's
-figures are 50 to 90 times lower. In every state of the dxor2_1 the high
-internal node leaks through one tree NMOS that is off into the grounded leg,
-and through one that is on and one that is off in series, and one NMOS and one
-PMOS of the inverters are off, so its four states agree. The tie cell has no path from VPWR to VGND, and reads 0.
+25 C, 11.8 pW at VDD, where the pfet of the inverter leaks 7.5 fA. In every
+state of the dxor2_1 the high internal node leaks through one tree NMOS that
+is off into the grounded leg, and through one that is on and one that is off
+in series, and one NMOS and one PMOS of the inverters are off, so its four
+states agree. The tie cell has no path from VPWR to VGND, and reads 0.
+
+The kit's published figures are 11 to 20 times the cells' own, but they do not
+come from the same bench. The kit's own netlists from the fixtures, run once
+through the same deck and gmin by a script that is not kept, leaked 5.945 pW
+for inv_1, 14.57 pW for and2_1 and nand2_1 together and 30.86 pW for xor2_1 and
+xnor2_1, so that on one bench the cells leak 1.00, 1.64 and 1.41 times as much
+as the kit's. The bias between the kit's characterisation and ngspice is
+larger here than for any delay (design review finding 14).
 
 The same run with ``--gmin 1e-12``, on sign-off's header and netlist, raised
 the inverter with A low from 11.84 to 22.72 pW and left A high at 0.02491 pW,
@@ -902,11 +912,11 @@ inverter with A low, within 5%, and leave A high within 1%, and a header that
 sets gmin to 1e-12 S must not move the bench's figures.
 
 The kit's figures are checked against values read by hand from the fixture
-files, among them 0.1156021 nW for inv_1 and the sums of and2_1 and nand2_1. A
-test shows that the fixture names no leakage unit and that the installed
-``sky130_fd_sc_hd`` Liberty gives the same other units and 1nW, and the case
-``tests/cases/leakage/units`` reads a unit of 1pW from its header and 1fW from
-one cell's file. Further tests cover the mean in both orders, a state list
+files, among them 0.0001156021 uW for inv_1 and the sums of and2_1 and
+nand2_1. A test shows that the corner header gives 1uW and that no cell's file
+names a unit of its own, a corner header without a unit fails, and the case
+``tests/cases/leakage/units`` reads a unit of 1pW from its corner header and
+1fW from one cell's file. Further tests cover the mean in both orders, a state list
 that is not complementary, a current on either side of the resolution, and
 the failures listed above, among them a missing, garbled or incomplete kit
 file, the kit's ss corner, a missing netlist and an ngspice run that fails.

@@ -245,42 +245,43 @@ def test_zero_kit_figure_gives_no_ratio():
 
 # the kit's figures and their units
 
-def test_kit_header_and_cells_name_no_leakage_unit():
-    header = json.loads((KIT / "sky130_fd_sc_hvl__common.lib.json").read_text())
-    assert "leakage_power_unit" not in header
-    assert (header["voltage_unit"], header["current_unit"], header["time_unit"]) == ("1V", "1mA", "1ns")
+def test_kit_unit_is_the_corner_headers_and_no_cell_names_its_own():
+    header = json.loads((KIT / f"sky130_fd_sc_hvl__{CORNER}.corner.json").read_text())
+    assert header["leakage_power_unit"] == "1uW"
+    assert "leakage_power_unit" not in json.loads((KIT / "sky130_fd_sc_hvl__common.lib.json").read_text())
     for cell in ("inv_1", "and2_1", "nand2_1", "xor2_1", "xnor2_1", "conb_1"):
         data = json.loads((KIT / cell / f"sky130_fd_sc_hvl__{cell}__{CORNER}.lib.json").read_text())
         assert "leakage_power_unit" not in data, cell
-    assert leakage.KIT_POWER_UNIT == "1nW"
 
 
-def test_installed_thin_oxide_library_gives_the_same_units_and_1nw():
-    # the bench takes the leakage unit that the kit's installed sky130_fd_sc_hd Liberty gives
-    library = Path(os.environ["PDK_ROOT"]) / os.environ.get("PDK", "sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
-    head = library.read_text()[:2000]
-    for line in ['time_unit : "1ns"', 'voltage_unit : "1V"', 'current_unit : "1mA"', 'pulling_resistance_unit : "1kohm"', 'leakage_power_unit : "1nW"']:
-        assert line in head
+def test_corner_header_without_a_leakage_unit_fails(tmp_path):
+    kit = kit_copy(tmp_path)
+    header = kit / f"sky130_fd_sc_hvl__{CORNER}.corner.json"
+    data = json.loads(header.read_text())
+    data.pop("leakage_power_unit")
+    header.write_text(json.dumps(data))
+    with pytest.raises(BenchError, match="gives no leakage_power_unit"):
+        leakage.kit_figures(kit, CORNER, INV, inv)
 
 
-def test_kit_inverter_is_read_in_nanowatts():
-    # inv_1 at tt_025C_3v30: cell_leakage_power 0.0001156021, A 0.0001298, !A 0.0001014
+def test_kit_inverter_is_read_in_microwatts():
+    # inv_1 at tt_025C_3v30: cell_leakage_power 0.0001156021, A 0.0001298, !A 0.0001014, in uW
     total, states = leakage.kit_figures(KIT, CORNER, INV, inv)
-    assert total == pytest.approx(0.1156021e-12)
-    assert states == {"a1": pytest.approx(0.1298e-12), "a0": pytest.approx(0.1014e-12)}
+    assert total == pytest.approx(115.6021e-12)
+    assert states == {"a1": pytest.approx(129.8e-12), "a0": pytest.approx(101.4e-12)}
 
 
 def test_kit_and2_is_the_sum_of_and2_and_nand2():
     # and2_1 0.0002080272, A&B 0.0002249, !A&!B 0.0001245; nand2_1 0.0001037263, A&B 0.0001445, !A&!B 3.440826e-05
     total, states = leakage.kit_figures(KIT, CORNER, AND2, dand2)
-    assert total == pytest.approx((0.0002080272 + 0.0001037263) * 1e-9)
-    assert states["a1_b1"] == pytest.approx((0.0002249 + 0.0001445) * 1e-9)
-    assert states["a0_b0"] == pytest.approx((0.0001245 + 3.440826e-05) * 1e-9)
+    assert total == pytest.approx((0.0002080272 + 0.0001037263) * 1e-6)
+    assert states["a1_b1"] == pytest.approx((0.0002249 + 0.0001445) * 1e-6)
+    assert states["a0_b0"] == pytest.approx((0.0001245 + 3.440826e-05) * 1e-6)
 
 
 def test_kit_tie_has_only_its_cell_figure():
     # conb_1 gives cell_leakage_power 1.19e-05 and no state
-    assert leakage.kit_figures(KIT, CORNER, TIE, tie) == (pytest.approx(1.19e-05 * 1e-9), {})
+    assert leakage.kit_figures(KIT, CORNER, TIE, tie) == (pytest.approx(1.19e-05 * 1e-6), {})
 
 
 @pytest.mark.parametrize("cell", ["inv_1", "and2_1", "nand2_1", "xor2_1", "xnor2_1"])
@@ -348,8 +349,8 @@ def test_missing_kit_cell_fails(tmp_path, capsys):
 
 def test_missing_kit_header_fails(tmp_path, capsys):
     kit = kit_copy(tmp_path)
-    (kit / "sky130_fd_sc_hvl__common.lib.json").unlink()
-    assert "the kit's Liberty header" in failure(capsys, leakage.main(arguments(tmp_path / "bench", schematic(tmp_path), INV, kit=kit)))
+    (kit / "sky130_fd_sc_hvl__tt_025C_3v30.corner.json").unlink()
+    assert "the kit's corner header" in failure(capsys, leakage.main(arguments(tmp_path / "bench", schematic(tmp_path), INV, kit=kit)))
 
 
 def test_garbled_kit_cell_fails(tmp_path, capsys):
@@ -360,7 +361,7 @@ def test_garbled_kit_cell_fails(tmp_path, capsys):
 
 def test_kit_corner_that_is_missing_fails(tmp_path, capsys):
     err = failure(capsys, leakage.main(arguments(tmp_path / "bench", schematic(tmp_path), INV, corner="fs_125C_3v00")))
-    assert "inv_1__fs_125C_3v00.lib.json is missing" in err
+    assert "sky130_fd_sc_hvl__fs_125C_3v00.corner.json is missing" in err
 
 
 def test_kit_corner_with_no_leakage_fails(tmp_path, capsys):

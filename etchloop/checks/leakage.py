@@ -27,11 +27,8 @@ KIT_FOLDER = Path(__file__).resolve().parents[2] / "tests" / "fixtures" / KIT_LI
 # The deck sets gmin after the header, so it holds whatever the header sets.
 GMIN = 1e-15
 
-# The kit's Liberty data names no leakage_power_unit, neither in the shared
-# header nor in a cell's file. The kit's installed sky130_fd_sc_hd Liberty
-# files, which give the same time, voltage, current, resistance and
-# capacitance units, give 1nW.
-KIT_POWER_UNIT = "1nW"
+# The kit's cells give their leakage in the unit of the corner's header, 1uW,
+# which the shared header does not repeat; a cell's own unit would win.
 POWER = {"W": 1.0, "mW": 1e-3, "uW": 1e-6, "nW": 1e-9, "pW": 1e-12, "fW": 1e-15}
 POWER_UNIT = re.compile(r"^\s*(?P<size>\d+(\.\d*)?)\s*(?P<unit>[munpf]?W)\s*$")
 
@@ -237,8 +234,11 @@ def kit_figures(folder, corner, name, module):
 
     A state's figure is given only where every one of the kit cells gives one.
     """
-    header = read_json(Path(folder) / f"{KIT_LIBRARY}__common.lib.json", "the kit's Liberty header")
-    unit = power_unit(header["leakage_power_unit"], "the kit's Liberty header") if "leakage_power_unit" in header else power_unit(KIT_POWER_UNIT, "the default")
+    path = Path(folder) / f"{KIT_LIBRARY}__{corner}.corner.json"
+    header = read_json(path, "the kit's corner header")
+    if "leakage_power_unit" not in header:
+        raise BenchError(f"{path} gives no leakage_power_unit")
+    unit = power_unit(header["leakage_power_unit"], path)
     read = [kit_cell(folder, cell, corner, unit) for cell in KIT_CELLS[name]]
     total = sum(figure for figure, _ in read)
     by_state = {}
