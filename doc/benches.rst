@@ -778,7 +778,7 @@ Results
 ~~~~~~~
 
 The command ``signoff run signoff/etchloop.toml --only spec`` measured the
-following at tt on the extracted cells at commit 1e8536a, with the kit's
+following at tt on the extracted cells at commit 12f7291, with the kit's
 figures read in 1uW. Figures are in pW.
 
 .. list-table::
