@@ -15,8 +15,8 @@ from etchloop.checks import blocktiming, read_text
 from etchloop.checks.verilog import NetlistError
 from etchloop.checks.verilog import read as read_verilog
 from etchloop.libcompare import (
-    LINK_CHECK, MARKER, LibCompareError, Library, Power, Run, commit_of, heading, list_table, power_copy, read_links,
-    read_units, run_sta, section, sections, tcl_word,
+    KIT, LINK_CHECK, MARKER, LibCompareError, Library, Power, Run, commit_of, heading, input_energy, list_table, listing,
+    power_copy, read_links, read_units, run_sta, section, sections, tcl_word,
 )
 
 PROGRAM = "python -m etchloop.blockcompare"
@@ -512,8 +512,11 @@ def cell_list(figures):
     return [(cell, counts[cell], areas[cell]) for cell in sorted(counts)]
 
 
-def block_section(results, activities, run, seed=SEED):
-    """The block comparison: area, worst path and energy per operation of both blocks at each corner."""
+def block_section(results, activities, run, seed=SEED, inputs=None):
+    """The block comparison: area, worst path and energy per operation of both blocks at each corner.
+
+    `inputs` maps a corner to the kit block's cells whose tables give their input pins an energy.
+    """
     own_files = ", ".join(f"``{item.liberty}``" for item in results if item.block == "etchloop")
     kit_files = ", ".join(f"``{item.liberty}``" for item in results if item.block == "kit")
     vectors_used = {activity.vectors for activity in activities.values()}
@@ -548,7 +551,9 @@ def block_section(results, activities, run, seed=SEED):
         "glitches, so neither block's figure holds glitch energy, and the energy that the block's input pins take from "
         "their drivers is in neither, since no cell of the block drives them. Until the DCVSL cells' event energy is "
         "split between their two outputs' tables, a power tool counts the internal energy of every dand2_1 and "
-        "dxor2_1 twice, and the etchloop figures here include that.",
+        "dxor2_1 twice, and the etchloop figures here include that."
+        + "".join(f" At {corner} the kit's tables give an energy on the input pins of {listing(cells)}, which the kit "
+                  "block's figure there includes." for corner, cells in (inputs or {}).items() if cells),
         "",
         "The logic area counts the cells that have signal pins. The routed block's taps stand apart, and its fill "
         "cells, which take up the rest of the floorplan, are left out. The kit's block is not placed and has neither.",
@@ -604,7 +609,9 @@ def main(argv=None):
               f"power {item.power.total * 1e6:.3f} uW (internal {item.power.internal * 1e6:.3f}, switching {item.power.switching * 1e6:.3f}, "
               f"leakage {item.power.leakage * 1e9:.3f} nW), {item.energy * 1e12:.4f} pJ an operation at {PERIOD:g} ns")
     (args.root / args.out).mkdir(parents=True, exist_ok=True)
-    (args.root / args.out / "block.rst").write_text(block_section(results, dumps, run))
+    inputs = {corner: input_energy(Library(KIT_LIBRARIES[corner], args.root), [cell.removeprefix(f"{KIT}__") for cell in sorted(counts)])
+              for corner in corners}
+    (args.root / args.out / "block.rst").write_text(block_section(results, dumps, run, inputs=inputs))
     print(f"block comparison: ok, section in {args.out / 'block.rst'}, in {time.monotonic() - started:.1f} s")
     return 0
 

@@ -1038,8 +1038,23 @@ def datasheet_section(points, area_rows, run, libraries):
     return section(parts)
 
 
-def chain_section(delays, energies, run, libraries, renamed):
+def listing(items):
+    items = list(items)
+    return ", ".join(items[:-1]) + " and " + items[-1] if len(items) > 1 else "".join(items)
+
+
+def input_energy(kit, cells):
+    """The kit cells among `cells` whose tables give an internal energy on an input pin."""
+    return [short for short in cells
+            if any(pin.get_groups("internal_power") for pin in kit.cell(kit_cell(short)).get_groups("pin")
+                   if text_of(pin.get("direction")) == "input")]
+
+
+def chain_section(delays, energies, run, libraries, renamed, inputs=None):
+    """Delays and energies of the chains; `inputs` maps a corner to the kit cells whose input pins carry energy."""
     named = ", ".join(f"{corner} ``{own}`` and ``{kit}``" for corner, (own, kit) in libraries.items())
+    held = "".join(f" At {corner} the kit's tables give an energy on the input pins of {listing(cells)}, which "
+                   "the kit's figures there include." for corner, cells in (inputs or {}).items() if cells)
     axis = (" OpenSTA 3.1 refuses the etchloop files' internal power tables, whose slew axis is named "
             f"{SLEW_VARIABLE}, so the run read a copy of each in which only that name is {POWER_SLEW_VARIABLE}."
             if renamed else "")
@@ -1055,7 +1070,7 @@ def chain_section(delays, energies, run, libraries, renamed):
         "delay is compared with the kit cell that makes that rail, and a cell's energy with the sum of the kit cells "
         f"that make both rails. The libraries are {named}.{axis} Until the DCVSL cells' event energy is split between "
         "their two outputs' tables, a power tool counts it on both outputs, so the internal energy of dand2_1 and "
-        f"dxor2_1 stands here twice. The figures were made by {run.cite()}.",
+        f"dxor2_1 stands here twice.{held} The figures were made by {run.cite()}.",
         "",
         list_table(["Corner", "etchloop output", "Kit output", "etchloop (ps)", "Kit (ps)", "Ratio"],
                    [[item.corner, f"{item.pairing.own} {item.pairing.output}", f"{item.pairing.kit} {item.pairing.kit_output}",
@@ -1135,11 +1150,14 @@ def main(argv=None):
         print(f"area {row.own}: {row.own_area:.3f} um2 against {row.kit_area:.3f} um2 of {' and '.join(row.kit)}, ratio {ratio(row.ratio)}")
     for item in delays:
         print(f"chain {item.corner} {item.pairing.label()}: {ps(item.own)} ps against {ps(item.kit)} ps, ratio {ratio(item.ratio)}")
+    for corner, (_, kit) in libraries.items():
+        print(f"kit cells with input pin energy at {corner}: {', '.join(input_energy(kit, KIT_STAGES)) or 'none'}")
     for item in energies:
         print(f"chain {item.corner} {item.own} energy: {fj(item.own_energy)} fJ against {fj(item.kit_energy)} fJ of {' and '.join(item.kit)}, ratio {ratio(item.ratio)}")
     out.mkdir(parents=True, exist_ok=True)
     (out / "datasheet.rst").write_text(datasheet_section(points, area_rows, run, chosen))
-    (out / "chains.rst").write_text(chain_section(delays, energies, run, chosen, renamed))
+    inputs = {corner: input_energy(kit, KIT_STAGES) for corner, (_, kit) in libraries.items()}
+    (out / "chains.rst").write_text(chain_section(delays, energies, run, chosen, renamed, inputs))
     print(f"Liberty comparison: ok, sections in {args.out}, in {time.monotonic() - started:.1f} s")
     return 0
 

@@ -350,6 +350,14 @@ def test_chain_missing_from_the_run_fails():
         libcompare.chain_comparison([], SMALL)
 
 
+def test_kit_cells_with_input_pin_energy():
+    # in the JSON, and2_1 and nand2_1 give their inputs an energy at tt, and xor2_1 and xnor2_1 too at ss
+    tt = Library(KIT_TT, ROOT)
+    ss = Library(KIT_TT.replace("tt_025C_3v30", "ss_100C_3v00"), ROOT)
+    assert libcompare.input_energy(tt, libcompare.KIT_STAGES) == ["and2_1", "nand2_1"]
+    assert libcompare.input_energy(ss, libcompare.KIT_STAGES) == ["and2_1", "nand2_1", "xor2_1", "xnor2_1"]
+
+
 # the bias table
 
 def figures_by_hand(kit):
@@ -551,3 +559,24 @@ def test_generated_etchloop_netlist_with_the_etchloop_library(tmp_path):
     assert figures.counts() == {"etchloop_hv__inv_1": 16, "etchloop_hv__dxor2_1": 15, "etchloop_hv__dand2_1": 8, "etchloop_hv__tie_1": 1}
     assert figures.tap_area == figures.fill_area == 0.0
     assert figures.power.internal > 0 and figures.path.end in ("EQ", "EQ_N", "PAR", "PAR_N")
+
+
+def test_block_section_names_its_run_period_and_vectors():
+    figures = read_case(KIT_BLOCK)
+    activity = blockcompare.Activity(1000, 20.0, Path("activity.vcd"), {"EQ": 999}, 19980.0)
+    text = blockcompare.block_section([figures], {"kit": activity}, RUN, inputs={"tt": ["and2_1", "nand2_1"]})
+    words = " ".join(text.split())
+    assert "same 1000 vectors drawn with seed 1, one every 20 ns" in words
+    assert "total times the period of 20 ns" in words
+    assert words.count("``python -m etchloop.libcompare --corners tt`` at commit 0123abc") == 2
+    assert "input pins of and2_1 and nand2_1" in words
+    # 52.42858 uW over 20 ns, and 999 changes over 999 operations
+    assert "     - 1.0\n     - 1.049\n" in text
+
+
+def test_block_section_of_two_vector_lists_fails():
+    figures = read_case(KIT_BLOCK)
+    activities = {"kit": blockcompare.Activity(1000, 20.0, Path("a.vcd"), {}, 19980.0),
+                  "etchloop": blockcompare.Activity(200, 20.0, Path("b.vcd"), {}, 3980.0)}
+    with pytest.raises(BlockCompareError, match="not one list"):
+        blockcompare.block_section([figures], activities, RUN)
