@@ -496,17 +496,26 @@ def test_garbled_block_report_fails(old, new, expected):
 
 
 @pytest.fixture(scope="module")
-def kit_run(tmp_path_factory):
-    """The kit's block synthesised, simulated and timed at tt into build/kitblock, as python -m etchloop.blockcompare does."""
-    counts = blockcompare.synthesise(ROOT)
+def kit_root(tmp_path_factory):
+    """A root whose build/ is the test's own, with the project's block/ and tests/ linked in."""
+    root = tmp_path_factory.mktemp("kitblock")
+    for folder in ("block", "tests"):
+        (root / folder).symlink_to(ROOT / folder)
+    return root
+
+
+@pytest.fixture(scope="module")
+def kit_run(kit_root):
+    """The kit's block synthesised, simulated and timed at tt, as python -m etchloop.blockcompare does."""
+    counts = blockcompare.synthesise(kit_root)
     activity = blockcompare.simulate(blockcompare.KIT_NETLIST, blockcompare.KIT_TOP, [blockcompare.KIT_MODELS],
-                                     blockcompare.FOLDER / "kit", ROOT)
-    figures = blockcompare.time_block(blockcompare.kit_block(), "tt", activity.dump, blockcompare.FOLDER / "kit" / "tt", ROOT)
-    return counts, activity, figures
+                                     blockcompare.FOLDER / "kit", kit_root)
+    figures = blockcompare.time_block(blockcompare.kit_block(), "tt", activity.dump, blockcompare.FOLDER / "kit" / "tt", kit_root)
+    return counts, activity, figures, kit_root
 
 
 def test_kit_block_cells_and_area_by_hand(kit_run):
-    counts, _, figures = kit_run
+    counts, _, figures, _ = kit_run
     kit = Library(KIT_TT, ROOT)
     assert set(counts) <= set(kit.cells)
     assert figures.counts() == counts
@@ -514,9 +523,9 @@ def test_kit_block_cells_and_area_by_hand(kit_run):
 
 
 def test_kit_block_switching_power_by_hand(kit_run):
-    counts, activity, figures = kit_run
+    counts, activity, figures, root = kit_run
     kit = Library(KIT_TT, ROOT)
-    netlist = read_verilog((ROOT / blockcompare.KIT_NETLIST).read_text(), blockcompare.KIT_TOP)
+    netlist = read_verilog((root / blockcompare.KIT_NETLIST).read_text(), blockcompare.KIT_TOP)
     capacitance = {port: blockcompare.OUTPUT_LOAD for port in ("EQ", "EQ_N", "PAR", "PAR_N")}
     for instance in netlist.instances:
         for pin, net in instance.pins.items():
@@ -530,7 +539,7 @@ def test_kit_block_switching_power_by_hand(kit_run):
 
 
 def test_kit_block_path_stages_against_the_tables(kit_run):
-    _, _, figures = kit_run
+    _, _, figures, _ = kit_run
     kit = Library(KIT_TT, ROOT)
     for stage in figures.path.stages:
         sense = 1 if stage.input_edge == stage.output_edge else -1
