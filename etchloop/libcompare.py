@@ -966,11 +966,8 @@ def bias_summaries(rows):
 
 # reStructuredText
 
-def list_table(header, rows, widths=None):
-    lines = [".. list-table::", "   :header-rows: 1"]
-    if widths:
-        lines.append(f"   :widths: {' '.join(str(width) for width in widths)}")
-    lines.append("")
+def list_table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
     for row in [header, *rows]:
         for index, cell in enumerate(row):
             lines.append(f"   {'* -' if index == 0 else '  -'} {cell}")
@@ -1053,7 +1050,7 @@ def input_energy(kit, cells):
 def chain_section(delays, energies, run, libraries, renamed, inputs=None):
     """Delays and energies of the chains; `inputs` maps a corner to the kit cells whose input pins carry energy."""
     named = ", ".join(f"{corner} ``{own}`` and ``{kit}``" for corner, (own, kit) in libraries.items())
-    held = "".join(f" At {corner} the kit's tables give an energy on the input pins of {listing(cells)}, which "
+    energy_note = "".join(f" At {corner} the kit's tables give an energy on the input pins of {listing(cells)}, which "
                    "the kit's figures there include." for corner, cells in (inputs or {}).items() if cells)
     axis = (" OpenSTA 3.1 refuses the etchloop files' internal power tables, whose slew axis is named "
             f"{SLEW_VARIABLE}, so the run read a copy of each in which only that name is {POWER_SLEW_VARIABLE}."
@@ -1070,7 +1067,7 @@ def chain_section(delays, energies, run, libraries, renamed, inputs=None):
         "delay is compared with the kit cell that makes that rail, and a cell's energy with the sum of the kit cells "
         f"that make both rails. The libraries are {named}.{axis} Until the DCVSL cells' event energy is split between "
         "their two outputs' tables, a power tool counts it on both outputs, so the internal energy of dand2_1 and "
-        f"dxor2_1 stands here twice.{held} The figures were made by {run.cite()}.",
+        f"dxor2_1 stands here twice.{energy_note} The figures were made by {run.cite()}.",
         "",
         list_table(["Corner", "etchloop output", "Kit output", "etchloop (ps)", "Kit (ps)", "Ratio"],
                    [[item.corner, f"{item.pairing.own} {item.pairing.output}", f"{item.pairing.kit} {item.pairing.kit_output}",
