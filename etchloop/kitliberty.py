@@ -14,6 +14,7 @@ COMMAND = "python -m etchloop.kitliberty"
 LIBRARY = "sky130_fd_sc_hvl"
 FOLDER = Path("tests/fixtures/sky130_fd_sc_hvl")
 HEADER = f"{LIBRARY}__common.lib.json"
+CORNER_HEADER = LIBRARY + "__{tag}.corner.json"
 
 # the compared cells, then those that the block's synthesis may map onto
 CELLS = (
@@ -23,14 +24,8 @@ CELLS = (
 CORNERS = ("tt_025C_3v30", "ss_100C_3v00")
 CORNER = re.compile(r"^(?P<process>[a-z]{2})_(?:(?P<temp>\d{3})|n(?P<cold>\d{2}))C_(?P<volts>\d)v(?P<hundredths>\d{2})$")
 
-# supplies at the corner's voltage; the header maps the grounds itself
-SUPPLIES = ("VPWR", "VPB")
-
-# The header names no leakage power unit. The kit's thin-oxide library
-# installed in the PDK, sky130_fd_sc_hd, gives 1nW, which puts inv_1 at
-# 0.116 pW, the hundredth of 10 pW that the etchloop architecture gives in its
-# section Comparison with the kit's own cells.
-LEAKAGE_POWER_UNIT = "1nW"
+# what an excerpt of the kit's corner header must give, beside its operating conditions
+CORNER_KEYS = ("comp_attribute,voltage_map", "default_operating_conditions", "leakage_power_unit", "nom_temperature", "nom_voltage", "slew_derate_from_library")
 
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
@@ -270,10 +265,33 @@ def cell_group(name, data, where, templates):
     return group
 
 
-def header_group(header, corner, where):
+def corner_group(excerpt, corner, where):
+    """The attributes and operating conditions that the corner's header gives, held to the corner's name."""
+    missing = [key for key in CORNER_KEYS + (f"operating_conditions,{corner.tag}",) if key not in excerpt]
+    if missing:
+        raise KitLibertyError(f"{where} has no {', '.join(missing)}")
+    if excerpt["default_operating_conditions"] != corner.tag:
+        raise KitLibertyError(f"{where} names the corner {excerpt['default_operating_conditions']!r}, not {corner.tag}")
+    for key, named in (("nom_voltage", corner.vdd), ("nom_temperature", corner.temp)):
+        if abs(finite(excerpt[key], f"{where} {key}") - named) > 1e-9:
+            raise KitLibertyError(f"{where} gives {key} {excerpt[key]}, where the corner's name gives {named:g}")
+    pairs = excerpt["comp_attribute,voltage_map"]
+    if not isinstance(pairs, list) or not all(isinstance(pair, list) and len(pair) == 2 and isinstance(pair[0], str) for pair in pairs):
+        raise KitLibertyError(f"{where}: voltage_map is not a list of supply and level")
+    voltages = {supply: finite(level, f"{where} voltage_map {supply}") for supply, level in pairs}
+    conditions = Group("operating_conditions", args=[corner.tag])
+    for key, value in excerpt[f"operating_conditions,{corner.tag}"].items():
+        conditions.attributes.append(Attribute(key, simple(value, f"{where} operating_conditions {key}")))
+    attributes = [Attribute(key, simple(excerpt[key], f"{where} {key}")) for key in ("nom_voltage", "nom_temperature", "slew_derate_from_library")]
+    attributes.append(Attribute("default_operating_conditions", corner.tag))
+    return EscapedString(excerpt["leakage_power_unit"]), voltages, attributes, conditions
+
+
+def header_group(header, excerpt, corner, where, excerpt_where):
     missing = [key for key in REQUIRED if key not in header]
     if missing:
         raise KitLibertyError(f"{where} has no {', '.join(missing)}")
+    unit, corner_voltages, corner_attributes, conditions = corner_group(excerpt, corner, excerpt_where)
     library = Group("library", args=[corner.library])
     attributes = {}
     voltages = {}
@@ -294,12 +312,14 @@ def header_group(header, corner, where):
         else:
             attributes[key] = Attribute(key, simple(value, f"{where} {key}"))
     if "leakage_power_unit" in attributes:
-        raise KitLibertyError(f"{where} gives a leakage power unit, where the converter expects to set it")
-    attributes["leakage_power_unit"] = Attribute("leakage_power_unit", EscapedString(LEAKAGE_POWER_UNIT))
-    for supply in SUPPLIES:
-        if supply in voltages:
-            raise KitLibertyError(f"{where} maps the supply {supply}, which takes the corner's voltage")
-        voltages[supply] = corner.vdd
+        raise KitLibertyError(f"{where} gives a leakage power unit, where the corner's header gives it")
+    attributes["leakage_power_unit"] = Attribute("leakage_power_unit", unit)
+    for supply, level in corner_voltages.items():
+        if supply in voltages and voltages[supply] != level:
+            raise KitLibertyError(f"{excerpt_where} maps {supply} to {level}, where {where} maps it to {voltages[supply]}")
+        voltages[supply] = level
+    if voltages.get("VPWR") != corner.vdd:
+        raise KitLibertyError(f"{excerpt_where} maps VPWR to {voltages.get('VPWR')}, not the corner's {corner.vdd:g} V")
     technology = attributes.pop("technology", None)
     if technology:
         library.attributes.append(technology)
@@ -307,19 +327,8 @@ def header_group(header, corner, where):
         if key in attributes:
             library.attributes.append(attributes.pop(key))
     library.attributes += attributes.values()
-    library.attributes += [
-        Attribute("nom_voltage", corner.vdd),
-        Attribute("nom_temperature", corner.temp),
-        Attribute("default_operating_conditions", corner.tag),
-    ]
+    library.attributes += corner_attributes
     library.attributes += [Attribute("voltage_map", [supply, level]) for supply, level in sorted(voltages.items())]
-    conditions = Group("operating_conditions", args=[corner.tag])
-    conditions.attributes += [
-        Attribute("process", simple(header.get("nom_process", 1.0), f"{where} nom_process")),
-        Attribute("voltage", corner.vdd),
-        Attribute("temperature", corner.temp),
-        Attribute("tree_type", EscapedString("balanced_tree")),
-    ]
     library.groups.insert(0, conditions)
     return library, set(voltages)
 
@@ -336,10 +345,12 @@ def convert(folder, tag, cells=CELLS, shown_folder=None):
     folder = Path(folder)
     shown_folder = Path(shown_folder) if shown_folder else folder
     corner = corner_of(tag)
-    library, voltages = header_group(read_json(folder / HEADER, shown_folder / HEADER), corner, HEADER)
+    excerpt = CORNER_HEADER.format(tag=tag)
+    library, voltages = header_group(
+        read_json(folder / HEADER, shown_folder / HEADER), read_json(folder / excerpt, shown_folder / excerpt), corner, HEADER, excerpt)
     templates = {}
     made = []
-    sources = [(shown_folder / HEADER).as_posix()]
+    sources = [(shown_folder / HEADER).as_posix(), excerpt]
     for name in cells:
         path = cell_file(folder, name, corner)
         shown = cell_file(shown_folder, name, corner)

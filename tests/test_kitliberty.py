@@ -76,8 +76,33 @@ def test_pin_capacitance_and_corner_header(libraries):
     assert float(libraries[SS]["nom_temperature"]) == 100.0
     assert float(libraries[TT]["nom_voltage"]) == 3.3
     maps = {str(value[0]): float(value[1]) for value in libraries[TT].get_attributes("voltage_map")}
-    assert maps == {"VGND": 0.0, "VNB": 0.0, "VPB": 3.3, "VPWR": 3.3}
-    assert str(libraries[TT]["leakage_power_unit"]).strip('"') == "1nW"
+    assert maps == {"LOWHVPWR": 3.3, "LVPWR": 3.3, "VGND": 0.0, "VNB": 0.0, "VPB": 3.3, "VPWR": 3.3}
+    # the corner header's unit, in which inv_1's 0.0001156021 is 115.6 pW
+    assert str(libraries[TT]["leakage_power_unit"]).strip('"') == "1uW"
+    assert float(libraries[TT]["slew_derate_from_library"]) == 0.75
+    assert str(libraries[SS].get_group("operating_conditions", "ss_100C_3v00")["temperature"]) == "100.0"
+
+
+def test_corner_header_that_disagrees_with_its_name_fails(tmp_path):
+    folder = tmp_path / "kit"
+    shutil.copytree(ROOT / kitliberty.FOLDER, folder)
+    excerpt = folder / f"sky130_fd_sc_hvl__{TT}.corner.json"
+    data = json.loads(excerpt.read_text())
+    data["nom_voltage"] = 3.0
+    excerpt.write_text(json.dumps(data))
+    with pytest.raises(kitliberty.KitLibertyError, match="nom_voltage 3.0"):
+        kitliberty.convert(folder, TT)
+
+
+def test_corner_header_without_its_unit_fails(tmp_path):
+    folder = tmp_path / "kit"
+    shutil.copytree(ROOT / kitliberty.FOLDER, folder)
+    excerpt = folder / f"sky130_fd_sc_hvl__{SS}.corner.json"
+    data = json.loads(excerpt.read_text())
+    data.pop("leakage_power_unit")
+    excerpt.write_text(json.dumps(data))
+    with pytest.raises(kitliberty.KitLibertyError, match="leakage_power_unit"):
+        kitliberty.convert(folder, SS)
 
 
 def test_first_lines_name_the_generator_and_every_source():
