@@ -264,6 +264,18 @@ def test_missing_sta_fails(tmp_path, monkeypatch, capsys):
     assert printed[-1].startswith("block timing: FAIL")
 
 
+@pytest.mark.parametrize("line", ["Critical 226: unsupported table axes.", "Warning: cell x not found.", "Error: no design."])
+def test_sta_that_reports_a_critical_warning_or_error_fails(tmp_path, monkeypatch, line):
+    # a stand-in sta that prints the line and exits 0, as OpenSTA does after a Critical message
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    (folder / "sta").write_text(f"#!/bin/sh\necho '{line}'\n")
+    (folder / "sta").chmod(0o755)
+    monkeypatch.setenv("PATH", str(folder))
+    with pytest.raises(TimingError, match=line.split(":")[0]):
+        blocktiming.run_sta("exit\n", tmp_path / "run", ROOT)
+
+
 def test_spef_missing_a_net_fails_in_sta(tmp_path):
     text = PAIR_SPEF.read_text()
     start = text.index("*D_NET *6 ")

@@ -141,7 +141,7 @@ def run_sta(text, folder, root, limit=TIME_LIMIT):
         raise TimingError(f"sta did not finish {path} within {limit} s") from None
     output = done.stdout + done.stderr
     log.write_text(output)
-    problems = [line for line in output.splitlines() if line.startswith(("Error", "Warning"))]
+    problems = [line for line in output.splitlines() if line.startswith(("Error", "Warning", "Critical"))]
     if done.returncode or problems:
         quoted = problems[:5] or output.strip().splitlines()[-3:] or ["no output"]
         raise TimingError(f"sta failed on {path} with exit code {done.returncode}: {'; '.join(quoted)} (log {log})")
