@@ -43,11 +43,12 @@ SLEW_HIGH = 0.8
 RAMP_SHARE = SLEW_HIGH - SLEW_LOW
 WAVEFORM_POINTS = (0.0, SLEW_LOW, DELAY_THRESHOLD, SLEW_HIGH, 1.0)
 
-# Transient timing in ns. The input rises at START and falls one window
-# later, a window being its ramp and SETTLE. The charge of an edge is counted
-# from QUIET before its ramp to QUIET before the next, so that no bound of the
-# count lies on a ramp, and there every output must be within SETTLED of VDD
-# of its rail.
+# Transient timing in ns. Each copy starts from its operating point, and its
+# input switches once, at START, with a ramp that SETTLE follows, so a
+# transient lasts one window, the ramp and SETTLE, after START. The charge of
+# the edge is counted from QUIET before the ramp to QUIET before the end, so
+# that no bound of the count lies on a ramp, and there every output must be
+# within SETTLED of VDD of its rail.
 START = 1.0
 QUIET = 0.5
 SETTLE = 25.0
@@ -71,11 +72,17 @@ PACER_CORNERS = 200
 SUPPLY = ("VPWR", "VPB")
 GROUND = ("VGND", "VNB")
 EVENTS = ("rise", "fall")
-# pin capacitance is read at one slew, from the first output's copy with the first load
+# pin capacitance is read at one slew, from the first output's two copies with
+# the first load, one for each edge of the input
 CAPACITANCE_SLEW = len(SLEWS) // 2
-METERED = "g0k0"
+# the copy whose supply gives the leakage, and whose outputs the tie's pulls load
+HELD = "g0fk0"
 # the current drawn from a tie output to find its output resistance, in A
 TIE_PULL = 10e-6
+# ngspice's default gmin of 1e-12 S across every junction puts about 10 pW on
+# inv_1, whose devices leak about 0.04 pW; sign-off's [spice] options carry the
+# same value
+GMIN = 1e-15
 
 LEF_SIZE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.MULTILINE)
 
@@ -186,7 +193,7 @@ def header(corner, models=None):
         lines += spice.section_lines(corner.section, models)
     except spice.SpiceError as error:
         raise CharacteriseError(str(error)) from None
-    lines += [".option seed=1", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    lines += [".option seed=1", f".option gmin={GMIN:g}", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
     return "\n".join(lines)
 
 
@@ -263,97 +270,148 @@ def window(slew):
     return ramp, ramp + SETTLE
 
 
-def pulse(low, high, ramp, width):
-    return f"[ {g(low)} {g(high)} {g(START)}n {g(ramp)}n {g(ramp)}n {g(width - ramp)}n {g(4 * width)}n ]"
+def pulse(start, end, ramp, width):
+    """One ramp from `start` to `end` at START, held past the end of the window."""
+    return f"[ {g(start)} {g(end)} {g(START)}n {g(ramp)}n {g(ramp)}n {g(width)}n {g(4 * width)}n ]"
 
 
-def pace(slew, width):
+def pace(slew):
     """Times of the pacing corners of one transient, in ns.
 
-    From the start of each ramp to LEAD after its end the corners stand one
+    From the start of the ramp to LEAD after its end the corners stand one
     fine step apart, and from there each gap is GROWTH times the one before
     until it reaches COARSE_STEP.
     """
     ramp = slew / RAMP_SHARE
     fine = max(FINE_STEP, slew / PACE_SHARE)
     times = []
-    for start in (START, START + width):
-        time, step = start, fine
-        while time < start + ramp + LEAD:
-            times.append(time)
-            time += fine
-        while step < COARSE_STEP:
-            times.append(time)
-            time += step
-            step *= GROWTH
+    time, step = START, fine
+    while time < START + ramp + LEAD:
+        times.append(time)
+        time += fine
+    while step < COARSE_STEP:
+        times.append(time)
+        time += step
+        step *= GROWTH
     if len(times) > PACERS * PACER_CORNERS:
         raise CharacteriseError(f"a slew of {slew} ns needs {len(times)} pacing corners, more than {PACERS * PACER_CORNERS}")
     return times
 
 
-def copy_of(group, load):
-    """The copy whose output `group` carries load `load` while the other outputs carry none."""
-    return f"g{group}k{load}"
+def copy_of(group, edge, load):
+    """The copy in which output `group` makes `edge` into load `load`."""
+    return f"g{group}{edge[0]}k{load}"
 
 
-def copies(cell):
-    """Each copy of a cell in the deck, with its loaded output and load in pF."""
+def drive_of(group, edge):
+    """The input sources of the copies in which output `group` makes `edge`."""
+    return f"d{group}{edge[0]}"
+
+
+@dataclass
+class Copy:
+    name: str
+    group: int
+    output: str | None
+    edge: str | None
+    load: int
+    loads: dict
+
+    @property
+    def drive(self):
+        return drive_of(self.group, self.edge)
+
+
+def copies(cell, partner=None):
+    """Each copy of a cell in the deck, with the load of each of its loaded outputs in pF.
+
+    A copy whose output rises carries every other output at its load in
+    `partner`, and one whose output falls leaves the others free, the slowest
+    case of each edge.
+    """
     if not cell.logic:
-        return [(METERED, None, 0.0)]
-    return [(copy_of(group, load), output, capacitance) for group, output in enumerate(cell.outputs) for load, capacitance in enumerate(LOADS)]
+        return [Copy(HELD, 0, None, None, 0, {})]
+    found = []
+    for group, output in enumerate(cell.outputs):
+        for edge in EVENTS:
+            for load, capacitance in enumerate(LOADS):
+                loads = {output: capacitance}
+                if edge == "rise" and partner:
+                    loads.update({other: partner[other] for other in cell.outputs if other != output})
+                found.append(Copy(copy_of(group, edge, load), group, output, edge, load, loads))
+    return found
 
 
-def deck(cell, corner, netlist, models=None):
-    """The ngspice deck of one cell at one corner, and the names of the figures it prints."""
+def metered(cell):
+    """The copies that carry a current meter on each input pin."""
+    return [copy_of(0, edge, 0) for edge in EVENTS] if cell.logic else []
+
+
+def deck(cell, corner, netlist, models=None, partner=None, indices=None):
+    """The ngspice deck of one cell at one corner, and the names of the figures it prints.
+
+    `partner` gives the load of each output while another output of the copy
+    rises. `indices` are the slews to simulate, all of them by default. A deck
+    of some slews only holds no operating point.
+    """
     ports = ports_of(netlist, cell.name)
     missing = [pin for pin in cell.inputs + cell.outputs + SUPPLY + GROUND if pin not in ports]
     if missing:
         raise CharacteriseError(f"{cell.name} in {netlist} lacks the ports {', '.join(missing)}")
+    if partner is not None:
+        unknown = [output for output in cell.outputs if not partner.get(output, 0) > 0]
+        if unknown:
+            raise CharacteriseError(f"{cell.name}: no partner load for {', '.join(unknown)}")
     lines = [header(corner, models), f'.include "{netlist.resolve()}"']
+    made = copies(cell, partner)
+    meters = metered(cell)
 
-    # sources
-    for pin in cell.inputs:
-        lines.append(f"v{pin.lower()} in_{pin.lower()} 0 pulse(0 0 0 1n 1n 1n 1u)")
+    # sources, one set for each output and edge
+    for drive in sorted({copy.drive for copy in made if copy.output}):
+        for pin in cell.inputs:
+            lines.append(f"v{drive}_{pin.lower()} {drive}_{pin.lower()} 0 pulse(0 0 0 1n 1n 1n 1u)")
     if cell.logic:
         for pacer in range(PACERS):
             lines += [f"vpace{pacer} pace{pacer} 0 pwl(0 0 1n 0)", f"rpace{pacer} pace{pacer} 0 1k"]
 
     # copies, each on a supply of its own
-    for copy, output, capacitance in copies(cell):
-        nets = {pin: f"in_{pin.lower()}" for pin in cell.inputs}
-        if copy == METERED:
+    for copy in made:
+        nets = {pin: f"{copy.drive}_{pin.lower()}" for pin in cell.inputs}
+        if copy.name in meters:
             for pin in cell.inputs:
-                nets[pin] = f"{copy}_{pin.lower()}"
-                lines.append(f"vmeter_{pin.lower()} in_{pin.lower()} {copy}_{pin.lower()} 0")
-        nets.update({pin: f"supply_{copy}" for pin in SUPPLY})
+                nets[pin] = f"{copy.name}_{pin.lower()}"
+                lines.append(f"vmeter_{copy.name}_{pin.lower()} {copy.drive}_{pin.lower()} {copy.name}_{pin.lower()} 0")
+        nets.update({pin: f"supply_{copy.name}" for pin in SUPPLY})
         nets.update({pin: "0" for pin in GROUND})
-        lines.append(f"vsupply_{copy} supply_{copy} 0 {g(corner.vdd)}")
-        lines.append(f"x{copy} {' '.join(nets.get(port, f'{copy}_{port.lower()}') for port in ports)} {cell.name}")
-        if output and capacitance > 0:
-            lines.append(f"c{copy} {copy}_{output.lower()} 0 {g(capacitance)}p")
+        lines.append(f"vsupply_{copy.name} supply_{copy.name} 0 {g(corner.vdd)}")
+        lines.append(f"x{copy.name} {' '.join(nets.get(port, f'{copy.name}_{port.lower()}') for port in ports)} {cell.name}")
+        for output, capacitance in copy.loads.items():
+            if capacitance > 0:
+                lines.append(f"c{copy.name}_{output.lower()} {copy.name}_{output.lower()} 0 {g(capacitance)}p")
 
     # each tie output can be pulled toward the other rail
     tie = not cell.logic
     if tie:
         for pin in cell.outputs:
-            node = f"{METERED}_{pin.lower()}"
-            toward = f"{node} 0" if cell.functions[pin] == "1" else f"supply_{METERED} {node}"
+            node = f"{HELD}_{pin.lower()}"
+            toward = f"{node} 0" if cell.functions[pin] == "1" else f"supply_{HELD} {node}"
             lines.append(f"ipull_{pin.lower()} {toward} 0")
 
     control, names = [], []
     if cell.logic:
         for case in cases(cell):
-            for index, slew in enumerate(SLEWS):
-                block, more = transient(cell, case, index, slew, corner.vdd)
+            for index in indices if indices is not None else range(len(SLEWS)):
+                block, more = transient(cell, case, index, SLEWS[index], corner.vdd, partner)
                 control.append(block)
                 names += more
-    block, more = leakage(cell, corner.vdd)
-    control.append(block)
-    names += more
-    if tie:
-        block, more = resistance(cell)
+    if indices is None:
+        block, more = leakage(cell, corner.vdd)
         control.append(block)
         names += more
+        if tie:
+            block, more = resistance(cell)
+            control.append(block)
+            names += more
     return spice.deck("\n".join(lines), *control, title=f"{GENERATOR}: {cell.name} at {corner.name}"), names
 
 
@@ -366,27 +424,40 @@ def opposite(event):
     return "fall" if event == "rise" else "rise"
 
 
-def stem(cell, case, index, output, load, event):
-    return f"{case.label(cell)}_s{index}_{output.lower()}_k{load}_{event}"
+def event_of(cell, output, case, edge):
+    """The edge of the case's true input that makes `output` make `edge`; `edge` where the output holds."""
+    return edge if sense(cell, output, case) >= 0 else opposite(edge)
 
 
-def transient(cell, case, index, slew, vdd):
-    """One transient in which the case's pair rises and falls once, with ramps of one slew."""
+def stem(cell, case, index, output, load, edge):
+    return f"{case.label(cell)}_s{index}_{output.lower()}_k{load}_{edge}"
+
+
+def transient(cell, case, index, slew, vdd, partner=None):
+    """One transient in which the case's pair switches once in each copy, with ramps of one slew.
+
+    The pair of a copy rises or falls as the copy's output edge needs, so a
+    copy whose output rises and one whose output falls run side by side.
+    """
     ramp, width = window(slew)
     lines, names = [], []
+    true, complement = cell.pairs[case.pair]
 
     # sources
-    true, complement = cell.pairs[case.pair]
-    for position, (pin, other) in enumerate(cell.pairs):
-        if position == case.pair:
-            low, high = 0.0, vdd
-        else:
-            low = high = vdd * case.side[position]
-        lines.append(f"alter @v{pin.lower()}[pulse] = {pulse(low, high, ramp, width)}")
-        if other:
-            lines.append(f"alter @v{other.lower()}[pulse] = {pulse(vdd - low, vdd - high, ramp, width)}")
-    stop = START + 2 * width
-    times = pace(slew, width)
+    for group, output in enumerate(cell.outputs):
+        for edge in EVENTS:
+            drive = drive_of(group, edge)
+            event = event_of(cell, output, case, edge)
+            for position, (pin, other) in enumerate(cell.pairs):
+                if position == case.pair:
+                    start, end = (0.0, vdd) if event == "rise" else (vdd, 0.0)
+                else:
+                    start = end = vdd * case.side[position]
+                lines.append(f"alter @v{drive}_{pin.lower()}[pulse] = {pulse(start, end, ramp, width)}")
+                if other:
+                    lines.append(f"alter @v{drive}_{other.lower()}[pulse] = {pulse(vdd - start, vdd - end, ramp, width)}")
+    stop = START + width
+    times = pace(slew)
     for pacer in range(PACERS):
         chunk = times[pacer * PACER_CORNERS:(pacer + 1) * PACER_CORNERS] or [stop]
         lines.append(f"alter @vpace{pacer}[pwl] = [ 0 0 " + " ".join(f"{g(time)}n 0" for time in chunk) + " ]")
@@ -397,36 +468,37 @@ def transient(cell, case, index, slew, vdd):
     names.append(f"{case.label(cell)}_s{index}_points")
 
     # delays, slews and charges of every switching output and load
-    starts = {"rise": START, "fall": START + width}
     half, low, high = DELAY_THRESHOLD * vdd, SLEW_LOW * vdd, SLEW_HIGH * vdd
-    for group, output in enumerate(cell.outputs):
-        direction = sense(cell, output, case)
-        if not direction:
+    begin, end = START - QUIET, stop - QUIET
+    for copy in copies(cell, partner):
+        if not sense(cell, copy.output, case):
             continue
-        for load in range(len(LOADS)):
-            copy = copy_of(group, load)
-            node = f"v({copy}_{output.lower()})"
-            for event in EVENTS:
-                edge = event if direction > 0 else opposite(event)
-                begin, end = starts[event] - QUIET, starts[event] + width - QUIET
-                name = stem(cell, case, index, output, load, event)
-                first, second = (low, high) if edge == "rise" else (high, low)
-                lines += [
-                    measure(names, f"{name}_delay", f"trig v(in_{true.lower()}) val={g(half)} {event}=1 targ {node} val={g(half)} {edge}=1"),
-                    measure(names, f"{name}_slew", f"trig {node} val={g(first)} {edge}=1 targ {node} val={g(second)} {edge}=1"),
-                    measure(names, f"{name}_begin", f"find {node} at={g(begin)}n"),
-                    measure(names, f"{name}_end", f"find {node} at={g(end)}n"),
-                    measure(names, f"{name}_charge", f"integ i(vsupply_{copy}) from={g(begin)}n to={g(end)}n"),
-                    measure(names, f"{name}_rest", f"find i(vsupply_{copy}) at={g(end)}n"),
-                ]
+        event = event_of(cell, copy.output, case, copy.edge)
+        node = f"v({copy.name}_{copy.output.lower()})"
+        name = stem(cell, case, index, copy.output, copy.load, copy.edge)
+        first, second = (low, high) if copy.edge == "rise" else (high, low)
+        lines += [
+            measure(names, f"{name}_delay", f"trig v({copy.drive}_{true.lower()}) val={g(half)} {event}=1 targ {node} val={g(half)} {copy.edge}=1"),
+            measure(names, f"{name}_slew", f"trig {node} val={g(first)} {copy.edge}=1 targ {node} val={g(second)} {copy.edge}=1"),
+            measure(names, f"{name}_charge", f"integ i(vsupply_{copy.name}) from={g(begin)}n to={g(end)}n"),
+            measure(names, f"{name}_rest", f"find i(vsupply_{copy.name}) at={g(end)}n"),
+        ]
+        for output in copy.loads:
+            label = "" if output == copy.output else f"_{output.lower()}"
+            lines += [
+                measure(names, f"{name}{label}_begin", f"find v({copy.name}_{output.lower()}) at={g(begin)}n"),
+                measure(names, f"{name}{label}_end", f"find v({copy.name}_{output.lower()}) at={g(end)}n"),
+            ]
 
     # charge into the pair's pins, for their capacitance
     if index == CAPACITANCE_SLEW:
-        for pin in filter(None, (true, complement)):
-            for event in EVENTS:
-                begin = starts[event] - QUIET
+        for copy in copies(cell, partner):
+            if copy.name not in metered(cell):
+                continue
+            event = event_of(cell, copy.output, case, copy.edge)
+            for pin in filter(None, (true, complement)):
                 name = f"{case.label(cell)}_{pin.lower()}_{event}_charge"
-                lines.append(measure(names, name, f"integ i(vmeter_{pin.lower()}) from={g(begin)}n to={g(begin + width)}n"))
+                lines.append(measure(names, name, f"integ i(vmeter_{copy.name}_{pin.lower()}) from={g(begin)}n to={g(end)}n"))
 
     lines.append("destroy all")
     return "\n".join(lines), names
@@ -435,17 +507,19 @@ def transient(cell, case, index, slew, vdd):
 def leakage(cell, vdd):
     """An operating point in every legal input state, with the supply current and the outputs."""
     lines, names = [], []
+    drives = sorted({copy.drive for copy in copies(cell) if copy.output})
     for state in states(cell):
         levels = cell.levels(state)
-        for pin in cell.inputs:
-            level = vdd * levels[pin]
-            lines.append(f"alter @v{pin.lower()}[pulse] = [ {g(level)} {g(level)} 0 1n 1n 1n 1u ]")
+        for drive in drives:
+            for pin in cell.inputs:
+                level = vdd * levels[pin]
+                lines.append(f"alter @v{drive}_{pin.lower()}[pulse] = [ {g(level)} {g(level)} 0 1n 1n 1n 1u ]")
         name = f"leakage_{state_name(cell, state)}"
-        lines += ["op", f"let {name} = i(vsupply_{METERED})", f"print {name}"]
+        lines += ["op", f"let {name} = i(vsupply_{HELD})", f"print {name}"]
         names.append(name)
         for output in cell.outputs:
             level = f"{name}_{output.lower()}"
-            lines += [f"let {level} = v({METERED}_{output.lower()})", f"print {level}"]
+            lines += [f"let {level} = v({HELD}_{output.lower()})", f"print {level}"]
             names.append(level)
         lines.append("destroy all")
     return "\n".join(lines), names
@@ -460,7 +534,7 @@ def resistance(cell):
         lines.append("op")
         for pin in cell.outputs:
             name = f"{pin.lower()}_{'pulled' if pull else 'free'}"
-            lines += [f"let {name} = v({METERED}_{pin.lower()})", f"print {name}"]
+            lines += [f"let {name} = v({HELD}_{pin.lower()})", f"print {name}"]
             names.append(name)
         lines.append("destroy all")
     return "\n".join(lines), names
@@ -484,49 +558,52 @@ def read_figures(text, names):
     return found
 
 
-def check_paced(cell, figures):
+def check_paced(cell, figures, indices=None):
     # a pacing line that ngspice dropped leaves fewer time points than corners
     for case in cases(cell):
-        for index, slew in enumerate(SLEWS):
-            needed = len(pace(slew, window(slew)[1]))
+        for index in indices if indices is not None else range(len(SLEWS)):
+            needed = len(pace(SLEWS[index]))
             points = figures[f"{case.label(cell)}_s{index}_points"]
             if points < needed:
                 raise CharacteriseError(f"{cell.name}: the transient {case.label(cell)}_s{index} has {points:g} time points, fewer than its {needed} pacing corners")
 
 
-def results(cell, corner, figures):
+def results(cell, corner, figures, partner=None, indices=None):
     """Delay, output slew and internal energy of every case, output, input event, slew and load.
 
-    Times are in ns and energies in pJ. The internal energy is the charge
-    drawn from the copy's supply over the window less its leakage and, where
-    the output rises, less the charge that the load took, all times VDD. A
-    load that settles at VDD takes C VDD, so the energy is that less C VDD^2.
+    Times are in ns and energies in pJ. The energy of an event is the charge
+    drawn from the copy's supply over the window less its leakage and less
+    the charge that every rising load took, all times VDD. A load that
+    settles at VDD takes C VDD, so that is the energy less C VDD^2. Every
+    output that the event switches holds an equal share of it, so that a
+    power tool that adds the outputs' energies counts the event once.
     """
     vdd = corner.vdd
     found = {}
     for case in cases(cell):
-        for index, slew in enumerate(SLEWS):
-            width = window(slew)[1]
-            for group, output in enumerate(cell.outputs):
-                direction = sense(cell, output, case)
-                if not direction:
+        shares = sum(1 for output in cell.outputs if sense(cell, output, case))
+        for index in indices if indices is not None else range(len(SLEWS)):
+            width = window(SLEWS[index])[1]
+            for copy in copies(cell, partner):
+                if not sense(cell, copy.output, case):
                     continue
-                for load, capacitance in enumerate(LOADS):
-                    for event in EVENTS:
-                        name = stem(cell, case, index, output, load, event)
-                        edge = event if direction > 0 else opposite(event)
-                        rail = vdd if edge == "rise" else 0.0
-                        if abs(figures[f"{name}_end"] - rail) > SETTLED * vdd:
-                            raise CharacteriseError(f"{cell.name} at {corner.name}: {output} is not at its rail {width:g} ns after the edge ({name})")
-                        # a delay may be negative, where a slow input crosses half VDD after the output
-                        if figures[f"{name}_slew"] <= 0:
-                            raise CharacteriseError(f"{cell.name} at {corner.name}: {name} gives an output slew that is not positive")
-                        charge = -(figures[f"{name}_charge"] - figures[f"{name}_rest"] * width * 1e-9)
-                        if edge == "rise":
-                            charge -= capacitance * 1e-12 * (figures[f"{name}_end"] - figures[f"{name}_begin"])
-                        found[case, output, event, index, load] = Point(
-                            figures[f"{name}_delay"] * 1e9, figures[f"{name}_slew"] * 1e9, charge * vdd * 1e12
-                        )
+                name = stem(cell, case, index, copy.output, copy.load, copy.edge)
+                rail = vdd if copy.edge == "rise" else 0.0
+                if abs(figures[f"{name}_end"] - rail) > SETTLED * vdd:
+                    raise CharacteriseError(f"{cell.name} at {corner.name}: {copy.output} is not at its rail {width:g} ns after the edge ({name})")
+                # a delay may be negative, where a slow input crosses half VDD after the output
+                if figures[f"{name}_slew"] <= 0:
+                    raise CharacteriseError(f"{cell.name} at {corner.name}: {name} gives an output slew that is not positive")
+                charge = -(figures[f"{name}_charge"] - figures[f"{name}_rest"] * width * 1e-9)
+                for output, capacitance in copy.loads.items():
+                    label = "" if output == copy.output else f"_{output.lower()}"
+                    moved = figures[f"{name}{label}_end"] - figures[f"{name}{label}_begin"]
+                    if moved > 0:
+                        charge -= capacitance * 1e-12 * moved
+                event = event_of(cell, copy.output, case, copy.edge)
+                found[case, copy.output, event, index, copy.load] = Point(
+                    figures[f"{name}_delay"] * 1e9, figures[f"{name}_slew"] * 1e9, charge * vdd * 1e12 / shares
+                )
     return found
 
 
@@ -648,13 +725,12 @@ def arcs(cell, found):
     return made
 
 
-def max_capacitance(tables):
-    """The load at which the largest output slew of the tables reaches MAX_TRANSITION, in pF.
+def crossing(worst):
+    """The load at which `worst`, the largest output slew at each load, reaches MAX_TRANSITION, in pF.
 
     Between two loads the slew is taken as a straight line; where no load
-    reaches the limit it is the last load of the tables.
+    reaches the limit it is the last load.
     """
-    worst = [max(rows[index][load].slew for rows in tables for index in range(len(SLEWS))) for load in range(len(LOADS))]
     if worst[0] > MAX_TRANSITION:
         raise CharacteriseError(f"the output slew is {worst[0]:.4g} ns at no load, past the limit of {MAX_TRANSITION} ns")
     for load in range(1, len(LOADS)):
@@ -662,6 +738,22 @@ def max_capacitance(tables):
             share = (MAX_TRANSITION - worst[load - 1]) / (worst[load] - worst[load - 1])
             return LOADS[load - 1] + share * (LOADS[load] - LOADS[load - 1])
     return LOADS[-1]
+
+
+def max_capacitance(tables):
+    """The load at which the largest output slew of the tables reaches MAX_TRANSITION, in pF."""
+    return crossing([max(rows[index][load].slew for rows in tables for index in range(len(SLEWS))) for load in range(len(LOADS))])
+
+
+def worst_slews(points, output):
+    """The largest slew of `output` at each load, over every case, event and simulated input slew."""
+    worst = [None] * len(LOADS)
+    for (_, name, _, _, load), point in points.items():
+        if name == output and (worst[load] is None or point.slew > worst[load]):
+            worst[load] = point.slew
+    if None in worst:
+        raise CharacteriseError(f"no slew of {output} at the load of {LOADS[worst.index(None)]:g} pF")
+    return worst
 
 
 def tie_capacitance(figures, output):
@@ -677,17 +769,28 @@ def tie_capacitance(figures, output):
     return MAX_TRANSITION * 1e-9 / (resistance * math.log((1 - SLEW_LOW) / (1 - SLEW_HIGH))) * 1e12
 
 
-def measured(cell, corner, figures):
+def max_capacitances(cell, made, partner=None):
+    """Each output's max_capacitance from its arcs, and never more than its load in `partner`.
+
+    `partner` holds the loads that the run gave the other outputs of a rising
+    one, so that every rising arc holds the slowest load that the library
+    allows on the other outputs.
+    """
+    found = {}
+    for output in cell.outputs:
+        load = max_capacitance([rows for arc in made if arc.output == output for rows in (arc.rise, arc.fall)])
+        found[output] = min(load, partner[output]) if partner else load
+    return found
+
+
+def measured(cell, corner, figures, partner=None):
     found = {"leakage": leakages(cell, corner, figures)}
     if cell.logic:
         check_paced(cell, figures)
-        points = results(cell, corner, figures)
+        points = results(cell, corner, figures, partner)
         found["arcs"] = arcs(cell, points)
         found["capacitance"] = capacitances(cell, corner, figures)
-        found["max_capacitance"] = {
-            output: max_capacitance([rows for arc in found["arcs"] if arc.output == output for rows in (arc.rise, arc.fall)])
-            for output in cell.outputs
-        }
+        found["max_capacitance"] = max_capacitances(cell, found["arcs"], partner)
     else:
         found["arcs"] = []
         found["capacitance"] = {}
@@ -722,7 +825,13 @@ def lookup(kind, template, values):
 def library_group(corner):
     library = Group("library", args=[corner.library])
     library.attributes += [
-        Attribute("comment", quoted(f"written by {GENERATOR} from ngspice runs on the netlists of signoff extract")),
+        Attribute(
+            "comment",
+            quoted(
+                f"written by {GENERATOR} from ngspice runs on the netlists of signoff extract; where an input edge "
+                "switches several outputs, each output's rise_power and fall_power hold an equal share of the edge's energy"
+            ),
+        ),
         Attribute("technology", ["cmos"]),
         Attribute("delay_model", "table_lookup"),
         Attribute("time_unit", quoted("1ns")),
@@ -959,21 +1068,49 @@ def use_grid(slews, loads):
 
 # runs
 
+def simulate(cell, corner, text, folder):
+    try:
+        return spice.run(text, folder)
+    except spice.SpiceError as error:
+        raise CharacteriseError(f"{cell.name} at {corner.name}: {error}") from None
+
+
+def partner_loads(cell, corner, netlist, folder, models=None):
+    """Each output's max_capacitance with every other output free, from the largest input slew alone, in pF.
+
+    The rising arcs need the other outputs at their max_capacitance, which
+    their own tables give only after the run. This short run breaks that
+    circle. At the heavy loads that set max_capacitance an output's slew
+    hardly depends on the input's, so the full tables give nearly the same
+    load, and the published max_capacitance is held to this one.
+    """
+    indices = (len(SLEWS) - 1,)
+    text, names = deck(cell, corner, netlist, models, indices=indices)
+    figures = read_figures(simulate(cell, corner, text, folder), names)
+    check_paced(cell, figures, indices)
+    points = results(cell, corner, figures, indices=indices)
+    return {output: crossing(worst_slews(points, output)) for output in cell.outputs}
+
+
 def characterise(name, corner, root, folder, models=None):
-    """One cell at one corner, in one ngspice process in `folder`; a cell with no output is not simulated."""
+    """One cell at one corner, in its run folder `folder`; a cell with no output is not simulated.
+
+    A cell with more than one output first runs the short partner run in the
+    folder's partner folder.
+    """
     root = Path(root)
+    folder = Path(folder)
     cell = describe(name, root / "build" / "views" / f"{name}.lef")
     if not cell.outputs:
         return cell, {}
     netlist = root / "build" / "extracted" / f"{name}.spice"
     if not netlist.is_file():
         raise CharacteriseError(f"the extracted netlist {netlist} is missing; signoff extract writes it")
-    text, names = deck(cell, corner, netlist, models)
-    try:
-        output = spice.run(text, folder)
-    except spice.SpiceError as error:
-        raise CharacteriseError(f"{name} at {corner.name}: {error}") from None
-    return cell, measured(cell, corner, read_figures(output, names))
+    partner = partner_loads(cell, corner, netlist, folder / "partner", models) if cell.logic and len(cell.outputs) > 1 else None
+    text, names = deck(cell, corner, netlist, models, partner)
+    found = measured(cell, corner, read_figures(simulate(cell, corner, text, folder), names), partner)
+    found["partner"] = partner or {}
+    return cell, found
 
 
 def points_of(cell):
@@ -999,6 +1136,10 @@ def job(name, corner, root, runs, log):
     if cell.logic:
         points = points_of(cell)
         log(f"{corner.name} {name}: {len(cases(cell))} cases, {points} table points in {ended - started:.1f} s, {(ended - started) / points:.3f} s a table point")
+        if found["partner"]:
+            loads = ", ".join(f"{output} {load * 1000:.1f} fF" for output, load in found["partner"].items())
+            published = ", ".join(f"{output} {load * 1000:.1f} fF" for output, load in found["max_capacitance"].items())
+            log(f"{corner.name} {name}: partner loads {loads}; max_capacitance {published}")
     elif cell.outputs:
         log(f"{corner.name} {name}: leakage and output resistance in {ended - started:.1f} s")
     return cell, found, started, ended

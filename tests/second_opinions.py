@@ -53,6 +53,9 @@ LONG_STEP = 50e-12
 LEAD = 0.5e-9
 # a settled output lies within this share of the supply of its rail
 SETTLED = 0.01
+# gmin in S, as the characteriser and sign-off's [spice] options set it; the
+# default of 1e-12 S would put more current on an inverter than its devices leak
+GMIN = 1e-15
 
 LEAKAGE_STATES = [
     (INV, {"A": 1}),
@@ -454,6 +457,7 @@ class Bench:
     def deck(self):
         netlist = [
             corner_models(self.section),
+            f".option gmin={GMIN!r}",
             f".temp {self.temp}",
             f"vvdd vdd 0 {self.vdd!r}",
             *(text for _, text in self.netlists.values()),
@@ -646,6 +650,34 @@ def read_energy(figures, windows, vdd, load):
     # a rising output takes C x VDD^2 for the load, half stored in it and half spent in the PMOS
     found["rise"] -= load * vdd**2
     return found
+
+
+def plan_event(bench, cell, slew, load, rising):
+    """A DCVSL cell on supplies of its own with both outputs into `load`, in which A makes X take the edge `rising`."""
+    supply = bench.name(f"event_{short(cell)}_{edge_word(rising)}")
+    high = start_for(cell, "X", rising)
+    nets = bench.place(cell, bench.drive(cell, slew, high), {output: load for output in PARTNERS[cell]}, supply=supply)
+    window = bench.charge("short", supply, supply, FIRST - LEAD)
+    for output, net in nets.items():
+        bench.level("short", f"{supply}_{output.lower()}_end", net)
+    moves = {output: (follows(cell, output, int(high)), follows(cell, output, int(not high))) for output in nets}
+    vdd = bench.vdd
+    return lambda figures: read_event(figures, supply, window, vdd, load, moves)
+
+
+def read_event(figures, supply, window, vdd, load, moves):
+    """Internal energy of one event, from the supplies' charge less every rising output's C x VDD^2.
+
+    `moves` gives each output's level before and after the event.
+    """
+    energy = supply_energy(figures, supply, vdd, window)
+    for output, (before, after) in moves.items():
+        end = figures[f"{supply}_{output.lower()}_end"]
+        if abs(end - after * vdd) > SETTLED * vdd:
+            raise OpinionError(f"{output} ends its window at {end:.3g} V, not settled")
+        if after > before:
+            energy -= load * vdd**2
+    return energy
 
 
 def measure(corner, library, netlists, folder, parts):

@@ -38,6 +38,11 @@ def test_missing_corner_list_fails(tmp_path):
         characterise.read_corners(tmp_path / "limits.toml")
 
 
+def test_deck_sets_gmin_below_the_leakage_of_the_devices():
+    text, _ = characterise.deck(cell(INV), TT, ROOT / "cells" / f"{INV}.spice")
+    assert ".option gmin=1e-15" in text.splitlines()
+
+
 # cases and conditions
 
 def test_each_pair_switches_only_where_an_output_follows_it():
@@ -163,11 +168,96 @@ def test_tie_output_that_does_not_move_fails():
         characterise.tie_capacitance({"hi_free": 3.3, "hi_pulled": 3.3}, "HI")
 
 
+def test_published_max_capacitance_stops_at_the_partner_load():
+    and2 = cell(AND2)
+    limit = characterise.MAX_TRANSITION
+    worst = [0.1, 0.2, 0.5, 1.0, 2.0, limit - 0.25, limit + 0.25]
+    tables = slew_tables(worst)
+    made = [characterise.Arc(output, "A", 1, None, tables[0], tables[0]) for output in and2.outputs]
+    crossing = (characterise.LOADS[5] + characterise.LOADS[6]) / 2
+    below = {"X": crossing - 0.0001, "X_N": crossing + 0.0001}
+    found = characterise.max_capacitances(and2, made, below)
+    assert found["X"] == pytest.approx(crossing - 0.0001)
+    assert found["X_N"] == pytest.approx(crossing)
+    assert characterise.max_capacitances(and2, made, None) == {"X": pytest.approx(crossing), "X_N": pytest.approx(crossing)}
+
+
+# the other output's load
+
+PARTNER = {"X": 0.21, "X_N": 0.23}
+
+
+def test_rising_copy_loads_the_partner_and_falling_copy_leaves_it_free():
+    made = {copy.name: copy for copy in characterise.copies(cell(AND2), PARTNER)}
+    assert len(made) == 2 * 2 * len(characterise.LOADS)
+    load = characterise.LOADS[3]
+    assert made[characterise.copy_of(0, "rise", 3)].loads == {"X": load, "X_N": 0.23}
+    assert made[characterise.copy_of(1, "rise", 3)].loads == {"X_N": load, "X": 0.21}
+    assert made[characterise.copy_of(0, "fall", 3)].loads == {"X": load}
+    assert made[characterise.copy_of(1, "fall", 3)].loads == {"X_N": load}
+
+
+def test_deck_carries_each_partner_load_on_the_rising_copies_only():
+    text, _ = characterise.deck(cell(AND2), TT, ROOT / "cells" / f"{AND2}.spice", partner=PARTNER)
+    lines = text.splitlines()
+    assert "cg0rk3_x_n g0rk3_x_n 0 0.23p" in lines
+    assert "cg1rk3_x g1rk3_x 0 0.21p" in lines
+    assert not any(line.startswith(("cg0fk3_x_n ", "cg1fk3_x ")) for line in lines)
+    unloaded, _ = characterise.deck(cell(AND2), TT, ROOT / "cells" / f"{AND2}.spice", indices=(6,))
+    assert not any(line.startswith("cg0rk3_x_n ") for line in unloaded.splitlines())
+
+
+def test_deck_without_a_partner_load_for_an_output_fails():
+    with pytest.raises(CharacteriseError, match="no partner load for X_N"):
+        characterise.deck(cell(AND2), TT, ROOT / "cells" / f"{AND2}.spice", partner={"X": 0.21})
+
+
+def test_copy_makes_its_edge_whatever_the_sense():
+    xor = cell(XOR2)
+    inverting = Case(0, (0, 1))
+    block, _ = characterise.transient(xor, inverting, 0, 0.6, 3.3)
+    # X = A ^ B falls as A rises while B is high, so the copies in which X rises drive A down
+    ramp, width = characterise.window(0.6)
+    assert f"alter @vd0r_a[pulse] = {characterise.pulse(3.3, 0.0, ramp, width)}" in block
+    assert f"alter @vd0r_a_n[pulse] = {characterise.pulse(0.0, 3.3, ramp, width)}" in block
+    assert f"alter @vd0f_a[pulse] = {characterise.pulse(0.0, 3.3, ramp, width)}" in block
+    assert f"alter @vd0r_b[pulse] = {characterise.pulse(3.3, 3.3, ramp, width)}" in block
+
+
+def slew_points(rise, fall, cases_=(Case(0, (0, 1)),)):
+    """Points of X at every load, with the given slew on the rising and the falling edge of each case."""
+    found = {}
+    for number, case in enumerate(cases_):
+        for event, slews in (("rise", rise), ("fall", fall)):
+            for load, slew in enumerate(slews):
+                found[case, "X", event, 0, load] = Point(0.1, slew[number] if isinstance(slew, tuple) else slew, 0.0)
+    return found
+
+
+@pytest.mark.parametrize("rise, fall", [([0.1, 3.0], [0.2, 4.0]), ([0.2, 4.0], [0.1, 3.0])])
+def test_partner_load_takes_the_larger_slew_of_either_edge(monkeypatch, rise, fall):
+    monkeypatch.setattr(characterise, "LOADS", (0.01, 0.02))
+    assert characterise.worst_slews(slew_points(rise, fall), "X") == [0.2, 4.0]
+
+
+@pytest.mark.parametrize("first, second", [((0.1, 0.2), (3.0, 4.0)), ((0.2, 0.1), (4.0, 3.0))])
+def test_partner_load_takes_the_larger_slew_of_either_case(monkeypatch, first, second):
+    monkeypatch.setattr(characterise, "LOADS", (0.01, 0.02))
+    both = (Case(0, (0, 1)), Case(0, (0, 0)))
+    assert characterise.worst_slews(slew_points([first, second], [0.0, 0.0], both), "X") == [0.2, 4.0]
+
+
+def test_partner_load_without_a_slew_at_some_load_fails(monkeypatch):
+    monkeypatch.setattr(characterise, "LOADS", (0.01, 0.02, 0.04))
+    with pytest.raises(CharacteriseError, match="no slew of X at the load of 0.04 pF"):
+        characterise.worst_slews(slew_points([0.1, 3.0], [0.2, 4.0]), "X")
+
+
 # pacing
 
 def test_every_slew_of_the_grid_fits_the_pacing_sources_in_short_lines():
     for slew in characterise.SLEWS:
-        times = characterise.pace(slew, characterise.window(slew)[1])
+        times = characterise.pace(slew)
         assert times == sorted(times)
         for pacer in range(characterise.PACERS):
             chunk = times[pacer * characterise.PACER_CORNERS:(pacer + 1) * characterise.PACER_CORNERS]
@@ -176,39 +266,48 @@ def test_every_slew_of_the_grid_fits_the_pacing_sources_in_short_lines():
 
 def test_slew_that_needs_more_pacing_corners_than_the_sources_hold_fails(monkeypatch):
     slew = characterise.SLEWS[-1]
-    needed = len(characterise.pace(slew, characterise.window(slew)[1]))
+    needed = len(characterise.pace(slew))
     monkeypatch.setattr(characterise, "PACER_CORNERS", needed // characterise.PACERS)
     with pytest.raises(CharacteriseError, match="pacing corners"):
-        characterise.pace(slew, characterise.window(slew)[1])
+        characterise.pace(slew)
 
 
 # reading the run
 
+def small_grid(monkeypatch):
+    monkeypatch.setattr(characterise, "SLEWS", (0.4,))
+    monkeypatch.setattr(characterise, "LOADS", (0.001, 0.01))
+    monkeypatch.setattr(characterise, "CAPACITANCE_SLEW", 0)
+
+
+def clean_figures(names, vdd=3.3):
+    """Each figure as a clean run would print it, with every loaded partner falling."""
+    figures = {}
+    for name in names:
+        base, _, kind = name.rpartition("_")
+        if kind == "points":
+            figures[name] = 10000.0
+        elif kind == "delay":
+            figures[name] = 1e-10
+        elif kind == "slew":
+            figures[name] = 5e-11
+        elif kind == "charge":
+            figures[name] = -2e-14
+        elif kind == "rest":
+            figures[name] = -1e-9
+        elif kind in ("begin", "end"):
+            rising = base.endswith("_rise")
+            figures[name] = vdd if (kind == "end") == rising else 0.0
+    return figures
+
+
 def inverter_figures(monkeypatch, vdd=3.3):
     """Figures of one slew and two loads of the inverter, each as a clean run would print them."""
-    monkeypatch.setattr(characterise, "SLEWS", (0.4,))
-    monkeypatch.setattr(characterise, "LOADS", (0.0, 0.01))
-    monkeypatch.setattr(characterise, "CAPACITANCE_SLEW", 0)
+    small_grid(monkeypatch)
     inverter = cell(INV)
     case = characterise.cases(inverter)[0]
     _, names = characterise.transient(inverter, case, 0, 0.4, vdd)
-    figures = {}
-    for name in names:
-        if name.endswith("_points"):
-            figures[name] = 10000.0
-        elif name.endswith("_delay"):
-            figures[name] = 1e-10
-        elif name.endswith("_slew"):
-            figures[name] = 5e-11
-        elif name.endswith("_charge"):
-            figures[name] = -2e-14
-        elif name.endswith("_rest"):
-            figures[name] = -1e-12
-        elif name.endswith(("_begin", "_end")):
-            # Y falls as A rises and rises as A falls
-            rising = name.endswith("fall_end") or name.endswith("rise_begin")
-            figures[name] = vdd if rising else 0.0
-    return inverter, figures
+    return inverter, clean_figures(names, vdd)
 
 
 def test_clean_figures_give_delay_slew_and_energy(monkeypatch):
@@ -217,14 +316,46 @@ def test_clean_figures_give_delay_slew_and_energy(monkeypatch):
     point = found[characterise.cases(inverter)[0], "Y", "fall", 0, 1]
     assert point.delay == pytest.approx(0.1)
     assert point.slew == pytest.approx(0.05)
-    # Y rises here: 20 fC less 25 ns of 1 pA less 10 fF x 3.3 V, times 3.3 V
-    assert point.energy == pytest.approx((2e-14 - 1e-12 * 25.4e-9 - 1e-14 * 3.3) * 3.3 * 1e12)
+    # Y rises here: 20 fC less 1 nA over the window less 10 fF x 3.3 V, times 3.3 V
+    width = characterise.window(0.4)[1] * 1e-9
+    assert point.energy == pytest.approx((2e-14 - 1e-9 * width - 1e-14 * 3.3) * 3.3 * 1e12)
+
+
+def and2_figures(monkeypatch, vdd=3.3):
+    small_grid(monkeypatch)
+    and2 = cell(AND2)
+    names = []
+    for case in characterise.cases(and2):
+        names += characterise.transient(and2, case, 0, 0.4, vdd, PARTNER)[1]
+    return and2, characterise.cases(and2)[0], clean_figures(names, vdd)
+
+
+def test_each_output_of_a_dcvsl_event_holds_half_its_energy(monkeypatch):
+    and2, case, figures = and2_figures(monkeypatch)
+    found = characterise.results(and2, TT, figures, PARTNER)
+    width = characterise.window(0.4)[1] * 1e-9
+    # A rises with B high: X rises into its 10 fF while X_N falls
+    rising = (2e-14 - 1e-9 * width - 1e-14 * 3.3) * 3.3 * 1e12
+    falling = (2e-14 - 1e-9 * width) * 3.3 * 1e12
+    assert found[case, "X", "rise", 0, 1].energy == pytest.approx(rising / 2)
+    assert found[case, "X_N", "rise", 0, 1].energy == pytest.approx(falling / 2)
+    assert found[case, "X", "fall", 0, 1].energy == pytest.approx(falling / 2)
+    assert found[case, "X_N", "fall", 0, 1].energy == pytest.approx(rising / 2)
+
+
+def test_charge_of_a_rising_partner_load_is_not_counted_as_energy(monkeypatch):
+    and2, case, figures = and2_figures(monkeypatch)
+    begin = next(name for name in figures if name.startswith(case.label(and2)) and name.endswith("_x_k1_rise_x_n_begin"))
+    figures[begin], figures[begin.replace("_begin", "_end")] = 0.0, 3.3
+    found = characterise.results(and2, TT, figures, PARTNER)
+    width = characterise.window(0.4)[1] * 1e-9
+    assert found[case, "X", "rise", 0, 1].energy == pytest.approx((2e-14 - 1e-9 * width - 1e-14 * 3.3 - 0.23e-12 * 3.3) * 3.3 * 1e12 / 2)
 
 
 @pytest.mark.parametrize("off, fails", [(characterise.SETTLED * 3.3 * 0.99, False), (characterise.SETTLED * 3.3 * 1.01, True)])
 def test_output_just_past_settled_at_the_end_of_its_window_fails(monkeypatch, off, fails):
     inverter, figures = inverter_figures(monkeypatch)
-    name = next(name for name in figures if name.endswith("k1_fall_end"))
+    name = next(name for name in figures if name.endswith("k1_rise_end"))
     figures[name] = 3.3 - off
     if fails:
         with pytest.raises(CharacteriseError, match="not at its rail"):
@@ -243,7 +374,7 @@ def test_output_slew_of_zero_fails(monkeypatch):
 def test_transient_with_fewer_points_than_pacing_corners_fails(monkeypatch):
     inverter, figures = inverter_figures(monkeypatch)
     name = next(name for name in figures if name.endswith("_points"))
-    figures[name] = len(characterise.pace(0.4, characterise.window(0.4)[1])) - 1
+    figures[name] = len(characterise.pace(0.4)) - 1
     with pytest.raises(CharacteriseError, match="pacing corners"):
         characterise.check_paced(inverter, figures)
 
@@ -281,6 +412,23 @@ def test_run_that_prints_nothing_fails(tmp_path, monkeypatch, text):
         characterise.characterise(INV, TT, root, tmp_path / "run")
 
 
+@pytest.mark.parametrize(
+    "text, says",
+    [
+        ("", "printed no value"),
+        ("a_b1_s6_points = 900\na_b1_s6_x_k0_rise_delay = 1.2e-10 3e-10\n", "garbled"),
+        ("a_b1_s6_points = nan\n", "garbled"),
+    ],
+)
+def test_partner_run_with_a_missing_or_garbled_output_fails(tmp_path, monkeypatch, text, says):
+    root = project(tmp_path, ROOT / "build" / "extracted" / f"{AND2}.spice", AND2)
+    folders = []
+    monkeypatch.setattr(spice, "run", lambda deck, folder: folders.append(folder) or text)
+    with pytest.raises(CharacteriseError, match=says):
+        characterise.characterise(AND2, TT, root, tmp_path / "run")
+    assert folders == [tmp_path / "run" / "partner"]
+
+
 def test_leakage_state_with_an_output_off_its_level_fails():
     inverter = cell(INV)
     figures = {"leakage_a1": -3e-12, "leakage_a1_y": 1.0, "leakage_a0": -7e-12, "leakage_a0_y": 3.3}
@@ -295,15 +443,15 @@ def test_supply_that_takes_current_fails():
         characterise.leakages(inverter, TT, figures)
 
 
-def project(folder, netlist):
-    """A project root with one cell's LEF and extracted netlist."""
+def project(folder, netlist, name=INV):
+    """A project root with one cell's LEF and extracted netlist, or its schematic where the netlist is missing."""
     (folder / "build" / "views").mkdir(parents=True)
     (folder / "build" / "extracted").mkdir(parents=True)
-    shutil.copy(ROOT / "cells" / f"{INV}.lef", folder / "build" / "views" / f"{INV}.lef")
+    shutil.copy(ROOT / "cells" / f"{name}.lef", folder / "build" / "views" / f"{name}.lef")
     if netlist.is_file():
-        shutil.copy(netlist, folder / "build" / "extracted" / f"{INV}.spice")
+        shutil.copy(netlist, folder / "build" / "extracted" / f"{name}.spice")
     else:
-        shutil.copy(ROOT / "cells" / f"{INV}.spice", folder / "build" / "extracted" / f"{INV}.spice")
+        shutil.copy(ROOT / "cells" / f"{name}.spice", folder / "build" / "extracted" / f"{name}.spice")
     return folder
 
 
@@ -322,6 +470,21 @@ def test_measure_that_fails_in_ngspice_fails_the_run(tmp_path, monkeypatch):
     with pytest.raises(CharacteriseError, match="failed"):
         characterise.characterise(INV, TT, root, tmp_path / "run")
     assert "failed!" in (tmp_path / "run" / spice.LOG).read_text()
+
+
+def test_dcvsl_cell_runs_its_partner_run_and_then_its_tables(tmp_path, monkeypatch):
+    small_grid(monkeypatch)
+    root = project(tmp_path, tmp_path / "none.spice", AND2)
+    _, found = characterise.characterise(AND2, TT, root, tmp_path / "run")
+    # no slew reaches max_transition within 10 fF, so each partner load is the last load
+    assert found["partner"] == {"X": 0.01, "X_N": 0.01}
+    assert found["max_capacitance"] == {"X": 0.01, "X_N": 0.01}
+    assert "cg0rk1_x_n g0rk1_x_n 0 0.01p" in (tmp_path / "run" / spice.DECK).read_text().splitlines()
+    assert "cg0rk1_x_n" not in (tmp_path / "run" / "partner" / spice.DECK).read_text()
+    rise = next(arc for arc in found["arcs"] if (arc.output, arc.related) == ("X", "A")).rise[0][1].energy
+    fall = next(arc for arc in found["arcs"] if (arc.output, arc.related) == ("X_N", "A")).fall[0][1].energy
+    # the two halves of one event, into equal loads
+    assert rise > 0 and rise == pytest.approx(fall, rel=0.1)
 
 
 # Liberty
@@ -365,6 +528,7 @@ def test_header_states_units_thresholds_and_the_ramp(written):
     assert library.args == ["etchloop_hv__tt_025C_3v30"]
     assert text_of(library["time_unit"]) == "1ns"
     assert text_of(library["leakage_power_unit"]) == "1nW"
+    assert "each output's rise_power and fall_power hold an equal share" in text_of(library["comment"])
     assert library["slew_lower_threshold_pct_rise"] == 20.0
     assert library["slew_upper_threshold_pct_fall"] == 80.0
     assert library["input_threshold_pct_rise"] == 50.0

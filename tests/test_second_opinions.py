@@ -17,9 +17,11 @@ OUTPUTS = [(cell, output) for cell in CELLS for output in PARTNERS[cell]]
 PARTNER_CASES = [(corner, cell, output, edge) for corner in CORNERS for cell in DCVSL for output in PARTNERS[cell] for edge in ("rise", "fall")]
 
 # Both figures take the energy from VPWR and VPB of the same netlist, less the
-# load's C x VDD^2. What can differ is the window and the step, worth a few
-# percent. A halved or doubled figure is off by 50% or more, and the falling
-# output's energy is far from the rising one's (the test below shows how far).
+# loads' C x VDD^2. What can differ is the window and the step, worth a few
+# percent, and in a DCVSL event the other output's load, which this bench sets
+# to the table's load and the tables to max_capacitance or none. A halved or
+# doubled figure is off by 50% or more, and the falling output's energy is far
+# from the rising one's (the tests below show how far).
 ENERGY_BOUND = 0.10
 # The same DC state of the same netlist. What can differ is how the state is
 # reached and the rounding of the figure, so 5% is wide. The two states of the
@@ -41,24 +43,28 @@ PARTNER_BOUND = 0.05
 # the cases that the runs of the Characterisation document, section Second
 # opinions, found slower than the table
 SLOWER_RISE = (
-    "a partner at max_capacitance slows a rising output by 0.1 to 0.5 ps against a free partner, "
-    "so the unloaded partner that the table holds is not the slowest case of a rising edge"
-)
-SLOWER_FROM_REST = (
-    ". dxor2 X_N also rises 2.1 to 3.2 ps later from rest than the table has it. At tt a copy "
-    "switched 20 ns after the opposite edge, before its node leg_a_n had settled, matched the table"
+    "the table holds the partner at its max_capacitance, yet this bench finds every rising output "
+    "0.02 to 0.04 ps (0.01%) slower than the table, which is the characteriser's step of 10 ps on the "
+    "ramp against this bench's 5 ps: with steps of 2 ps the characteriser's dand2_1 X rise at tt "
+    "moved from 288.376 to 288.390 ps, against 288.40 ps here"
 )
 
 
 def slower_than_the_table(corner, cell, output, edge):
     if edge != "rise":
         return pytest.param(corner, cell, output, edge)
-    reason = SLOWER_RISE + (SLOWER_FROM_REST if (cell, output) == (XOR2, "X_N") else "")
-    return pytest.param(corner, cell, output, edge, marks=pytest.mark.xfail(strict=True, reason=reason))
+    return pytest.param(corner, cell, output, edge, marks=pytest.mark.xfail(strict=True, reason=SLOWER_RISE))
 
 
-def energy_table(library, name):
-    return library.table(library.arc(INV, "Y", "A", {}, "internal_power"), name, library.energy)
+def energy_table(library, name, cell=INV, output="Y"):
+    return library.table(library.arc(cell, output, "A", opinions.SIDES[cell], "internal_power"), name, library.energy)
+
+
+def shares(library, cell, rising):
+    """Each output's energy at the typical point for the event in which A makes X take the edge `rising`."""
+    slew, load = opinions.typical_point(library, cell, "X")
+    edges = {"X": "rise" if rising else "fall", "X_N": "fall" if rising else "rise"}
+    return {output: energy_table(library, f"{edge}_power", cell, output).at(slew, load) for output, edge in edges.items()}
 
 
 def plans(corner, library):
@@ -76,6 +82,12 @@ def plans(corner, library):
         return parts
     slew = opinions.nearest(energy_table(library, "rise_power").slews, opinions.TYPICAL_SLEW)
     parts["energy"] = lambda bench: opinions.plan_energy(bench, slew, opinions.TYPICAL_LOAD)
+    for cell in DCVSL:
+        slew, load = opinions.typical_point(library, cell, "X")
+        for rising in (True, False):
+            parts["event", cell, rising] = (
+                lambda bench, cell=cell, slew=slew, load=load, rising=rising: opinions.plan_event(bench, cell, slew, load, rising)
+            )
     for cell, state in opinions.LEAKAGE_STATES:
         parts["leakage", cell, opinions.state_key(state)] = lambda bench, cell=cell, state=state: opinions.plan_leakage(bench, cell, state)
     for cell, output in OUTPUTS:
@@ -135,6 +147,30 @@ def test_energy_bound_tells_the_rising_output_from_the_falling_one(measured):
     energy = measured["tt"]["energy"]
     print(f"\ninv_1 internal energy from the supplies: rise {energy['rise'] * 1e15:.2f} fJ, fall {energy['fall'] * 1e15:.2f} fJ")
     assert abs(energy["rise"] - energy["fall"]) > 2 * ENERGY_BOUND * abs(energy["rise"])
+
+
+EVENTS = [(cell, rising) for cell in DCVSL for rising in (True, False)]
+
+
+def event_id(value):
+    return case_id(value) if isinstance(value, str) else ("x_rises" if value else "x_falls")
+
+
+@pytest.mark.parametrize("cell, rising", EVENTS, ids=event_id)
+def test_output_shares_add_up_to_the_event(libraries, measured, cell, rising):
+    library = libraries["tt"]
+    found = shares(library, cell, rising)
+    simulated = measured["tt"]["event", cell, rising]
+    parts = ", ".join(f"{output} {energy * 1e15:.2f} fJ" for output, energy in found.items())
+    print(f"\n{opinions.short(cell)} {'X rises' if rising else 'X falls'}: Liberty {parts}, sum {sum(found.values()) * 1e15:.2f} fJ, supplies {simulated * 1e15:.2f} fJ ({off(sum(found.values()), simulated):+.1%})")
+    assert abs(sum(found.values()) - simulated) <= ENERGY_BOUND * abs(simulated)
+
+
+@pytest.mark.parametrize("cell, rising", EVENTS, ids=event_id)
+def test_energy_bound_tells_one_share_from_the_event(libraries, measured, cell, rising):
+    simulated = measured["tt"]["event", cell, rising]
+    for energy in shares(libraries["tt"], cell, rising).values():
+        assert abs(energy - simulated) > 2 * ENERGY_BOUND * abs(simulated)
 
 
 # leakage
