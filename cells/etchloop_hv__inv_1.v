@@ -10,6 +10,6 @@ module etchloop_hv__inv_1 (A, Y, VGND, VNB, VPB, VPWR);
   inout VPWR;
   assign Y = ~A;
   specify
-    (A => Y) = (0.146814, 0.0994107);
+    (A => Y) = (0.146811, 0.0994103);
   endspecify
 endmodule
