@@ -467,3 +467,20 @@ def test_unsettled_energy_window_fails():
     figures = opinions.Figures({"energy1_end": 2.9, "energy2_end": 0.0})
     with pytest.raises(OpinionError, match="not settled"):
         opinions.read_energy(figures, {"rise": ("energy1", 4.5e-9), "fall": ("energy2", 4.5e-9)}, 3.3, 10e-15)
+
+
+def event_figures(x_end, x_n_end):
+    charges = {f"event1_{port}_{kind}": value for port in ("vpwr", "vpb") for kind, value in (("charge", -1e-13), ("rest", 0.0))}
+    return opinions.Figures({**charges, "event1_x_end": x_end, "event1_x_n_end": x_n_end})
+
+
+def test_event_energy_takes_out_the_rising_output_load_only():
+    moves = {"X": (0, 1), "X_N": (1, 0)}
+    energy = opinions.read_event(event_figures(3.3, 0.0), "event1", 4.5e-9, 3.3, 6e-15, moves)
+    assert energy == pytest.approx(2 * 1e-13 * 3.3 - 6e-15 * 3.3**2)
+
+
+def test_unsettled_event_window_fails():
+    moves = {"X": (0, 1), "X_N": (1, 0)}
+    with pytest.raises(OpinionError, match="X_N ends its window at 0.1 V, not settled"):
+        opinions.read_event(event_figures(3.3, 0.1), "event1", 4.5e-9, 3.3, 6e-15, moves)
