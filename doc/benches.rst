@@ -449,11 +449,13 @@ A DCVSL output is buffered by a static inverter, so its delay depends on its
 own load and hardly on its partner's. What remains is the partner inverter's
 gate to drain capacitance, which slows the falling edge of an output most when
 the partner carries no load (finding 13 of the second round of the design
-review). Liberty characterises each output with its partner unloaded, the
-slowest case, and that stands only while the spread between an unloaded
-partner and one at its max_capacitance stays small. The outputs bench measures
-that spread on both DCVSL cells, and the switching energy that the sizing
-study scores.
+review). Liberty characterises each output's falling arcs with its partner
+unloaded, the slowest case of a falling edge, and its rising arcs with the
+partner at max_capacitance (the Characterisation document, section Partner
+loads). One table for each edge stands only while the spread between an
+unloaded partner and one at its max_capacitance stays small. The outputs bench
+measures that spread on both DCVSL cells, and the switching energy that the
+sizing study scores.
 
 Circuit
 ~~~~~~~

@@ -68,6 +68,51 @@ point of one device at tt, the included files loaded in 0.33 s and ``.lib`` of
 the same section in 9.6 s. A section that the file lacks, or a line in it that
 is neither ``.param`` nor ``.include``, fails the run.
 
+Leakage and gmin
+----------------
+
+Every deck sets ``gmin`` to 1e-15 S. ngspice's default of 1e-12 S is a
+conductance across every junction, and at tt it outweighs what the thick-oxide
+devices leak, so the leakage that the library published was mostly a setting
+of the simulator. Sign-off's own runs take the same value from the
+configuration's ``[spice]`` options, ``options = "gmin=1e-15"``.
+
+The command ``python3 -m etchloop.characterise --corners tt,ss,fs --workers 2``
+at commit 6e495a6 gave the libraries of that commit unchanged, and the same
+command with only the ``gmin`` option added to the decks gave the following
+leakage at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Leakage at tt (pW)
+     - gmin 1e-12 S
+     - gmin 1e-15 S
+   * - ``inv_1``, A high
+     - 10.915
+     - 0.036
+   * - ``inv_1``, A low
+     - 22.717
+     - 11.838
+   * - ``inv_1``, ``cell_leakage_power``
+     - 16.816
+     - 5.937
+   * - ``dand2_1``, ``cell_leakage_power``
+     - 74.539
+     - 23.941
+   * - ``dxor2_1``, every state
+     - 123.368
+     - 43.668
+
+At ss and fs the devices leak more and gmin matters less. The inverter with A
+high went from 11.22 to 2.23 pW at ss and from 242.5 to 233.5 pW at fs. Every
+transient converged at the lower gmin. Every delay, slew, energy and pin
+capacitance lay within 0.34% of the run with the default, and within 0.05% at
+ss and fs. The largest change was a falling delay of ``dxor2_1`` at tt, 1.3 ps
+in 399 ps, of an edge that then came 25 ns after the opposite one while the
+XOR2's internal nodes still charge (section Second opinions, Findings).
+
 Thresholds and driver
 ---------------------
 
@@ -170,10 +215,55 @@ at each point, and the group takes that state's slew and energy as well. In
 release 1 every group allows exactly one state. Release 2's MUX2 and XOR3 are
 the first cells in which a group allows two.
 
-Each output of a DCVSL cell is characterised with its partner unloaded, its
-slowest case, as finding 13 of the second round of the design review of the
-etchloop plan asks. The outputs bench bounds the spread between an unloaded
-partner and one at 383 fF (the Benches document, section Outputs bench).
+Partner loads
+-------------
+
+The other output of a DCVSL cell, its partner, reaches an output's edge
+through the partner inverter's gate-drain capacitance. At 0.15 ns and 6 fF a
+partner at max_capacitance slows a rising output by 0.02 to 0.21 ps against a
+free one, and an unloaded partner slows a falling output by 1.1 to 2.7%
+against one at max_capacitance (finding 13 of the second round of the design
+review of the etchloop plan, and the section Second opinions). Each output's
+rising arcs are therefore characterised with every other output of the cell at
+its max_capacitance, and its falling arcs with the other outputs unloaded, the
+slowest case of each edge. The outputs bench bounds the spread between an
+unloaded partner and one at 383 fF (the Benches document, section Outputs
+bench).
+
+An output's max_capacitance comes from its own tables, whose rising arcs need
+the partner's max_capacitance first. The characteriser breaks that circle with
+a short partner run of each DCVSL cell and corner before its tables. The
+partner run simulates every case at the largest input slew, 3.75 ns, and every
+load, with the partners unloaded, and takes each output's max_capacitance from
+those slews as it does from the tables. The tables' run then loads each
+partner with that value. At the heavy loads where an output's slew reaches
+``max_transition``, the slew hardly depends on the input's, so the full tables
+give nearly the same load. The published max_capacitance is the one of the
+tables, but never more than the partner run's, so that every rising arc holds
+the largest load that the library allows on the partner. Both runs are
+deterministic, so a rebuild gives the same loads.
+
+In the run of the section Results the tables gave up to 0.07 fF more than the
+partner run in 11 of the 12 DCVSL outputs, whose published max_capacitance is
+therefore the partner run's. For ``dand2_1`` X_N at tt the tables gave
+244.30 fF against the partner run's 244.32 fF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Partner load (fF)
+     - tt
+     - ss
+     - fs
+   * - ``dand2_1`` X, X_N
+     - 244.08, 244.32
+     - 177.30, 177.51
+     - 207.34, 207.63
+   * - ``dxor2_1`` X, X_N
+     - 243.99, 244.03
+     - 177.03, 177.06
+     - 207.17, 207.20
 
 Measurements
 ------------
@@ -189,27 +279,41 @@ Measurements
    * - ``rise_transition``, ``fall_transition``
      - the output's slew at each slew and load
    * - ``rise_power``, ``fall_power``
-     - the charge drawn from the cell's supply from 0.5 ns before the input
-       ramp to 0.5 ns before the next, less the supply current at the end of
-       that time over the whole time, and where the output rises less the
-       charge that the load took, times VDD. With the load settled at VDD that is the energy less
-       C VDD\ :sup:`2`.
+     - the edge's energy, shared equally among the outputs that the input
+       edge switches: the charge drawn from the copy's supply from 0.5 ns
+       before the input ramp to 0.5 ns before the end of the transient, less
+       the supply current at the end of that time over the whole time, and
+       less the charge that every rising load took, times VDD. With a load
+       settled at VDD that is the energy less its C VDD\ :sup:`2`.
    * - ``capacitance``
      - the charge into an input pin over its rise or its fall, over VDD,
        the largest of the pin's cases, in ``rise_capacitance`` and
        ``fall_capacitance``, and the larger of the two in ``capacitance``
    * - ``leakage_power``
-     - VDD times the supply current at a DC operating point, in every legal
-       input state, with a ``when`` that names every input. Their mean is the
-       ``cell_leakage_power``.
+     - VDD times the supply current at a DC operating point at a gmin of
+       1e-15 S, in every legal input state, with a ``when`` that names every
+       input. Their mean is the ``cell_leakage_power``.
    * - ``max_capacitance``
      - the load at which the largest output slew of the output's tables, over
        all input slews and both edges, reaches the library's
-       ``max_transition``, interpolated between two loads of the grid
+       ``max_transition``, interpolated between two loads of the grid, and for
+       a DCVSL output no more than its partner load
 
-The energy of a group belongs to the whole cell, so a DCVSL cell's groups on
-X and on X_N each hold the energy of the event in which both outputs switch.
-Each output pin's energy is what sign-off's arcs check compares.
+Both outputs of a DCVSL cell switch on every input edge, and a power tool adds
+the internal energy of every output that switches. Each output's
+``rise_power`` and ``fall_power`` therefore hold half of the edge's energy, so
+that the two outputs' shares of one edge add up to the edge and the tool
+counts it once. The inverter's single output holds the whole edge. The
+library's ``comment`` says how the energy is split. The share of a rising
+output is measured on the copy that loads it and holds its partner at
+max_capacitance, and the share of a falling output on the copy that loads it
+and leaves its partner free. A heavy partner lowers the energy of an edge. The
+deck of ``dxor2_1`` at tt of the characteriser of commit fdb3b45, run by hand
+with every partner load at 1e-21 F, gave 164.0 fJ for the edge in which B
+falls with A high, at 0.01 ns and 16 fF on X, against 151.9 fJ with X_N at
+244 fF, so X's share there is 7.4% less than with a light partner. The second
+opinion in the section Second opinions compares the sum of the shares with
+the supplies' charge of one edge.
 
 The tie cell has no arcs. Its ``max_capacitance`` is the load on which an
 output, moved off its rail, returns from 20% to 80% within ``max_transition``.
@@ -226,26 +330,42 @@ Simulation
 ----------
 
 Each cell and corner is one ngspice process, in its own run folder
-``build/characterise/CORNER/CELL``, with one thread and ``.option seed=1``.
-The process holds every table point of the cell. Each transient carries the
-seven loads of one input slew as seven copies of the extracted cell on one set
-of input sources, as finding 11 of the second round of the design review
-asks. A DCVSL cell
-has two groups of copies, one with X loaded and one with X_N loaded, so a DCVSL
-transient holds 14 copies. Each copy has a supply source of its own, which
-feeds VPWR and VPB, so that its charge can be counted. The input pair rises at
-1 ns and falls one window later, a window being the ramp and 25 ns in which
-even the largest load settles. The copy of the first group with the first load
-carries a current meter on each input pin for the pin capacitance, read at the
-slew of 0.4 ns. The leakage states follow as DC operating points in the same
-process.
+``build/characterise/CORNER/CELL``, with one thread, ``.option seed=1`` and
+``.option gmin=1e-15``. A DCVSL cell first runs its partner run, in the run
+folder's ``partner`` folder. The process holds every table point of the cell.
+Each transient carries the seven loads of one input slew as seven copies of
+the extracted cell, as finding 11 of the second round of the design review
+asks.
+
+Every copy starts from its DC operating point, and its input pair switches
+once, at 1 ns, followed by 25 ns in which even the largest load settles. Each
+output has one group of seven copies for its rising edge and one for its
+falling edge. Each group has input sources of its own, whose pair rises or
+falls in each case as the group's edge needs, so that copies of both edges run
+side by side in one transient. The copies of a rising edge carry the other
+outputs at their partner loads. A DCVSL transient therefore holds 28 copies,
+and the inverter's 14. Each copy has a supply source of its own, which feeds
+VPWR and VPB, so that its charge can be counted. The first output's two copies
+with the first load carry a current meter on each input pin for the pin
+capacitance, one for each edge of the pair, read at the slew of 0.4 ns. The
+leakage states follow as DC operating points in the same process, read from
+the supply of the first output's falling copy with the first load. The partner
+run is the same deck at the largest slew alone, without partner loads and
+without operating points.
+
+Until commit fdb3b45 each copy switched twice in one transient, up and then
+down one ramp and 25 ns later, so that half the edges came shortly after an
+opposite one. Sign-off's arcs check and the second opinions switch each copy
+once from its operating point, as the characteriser now does. The XOR2's
+delays depend on the time since its previous edge (section Second opinions,
+Findings), so its tables moved with the change by up to 2.8%.
 
 The light loads switch during the input ramp or just after it, and their
 outputs change within a few tens of picoseconds, while the heavy loads switch
 for nanoseconds and settle for many more. ngspice allows one step limit for a
 whole transient, so the limit is 0.2 ns and eight sources of 0 V, with a
 corner at each time where a step must end, set the smaller steps. From the
-start of each ramp to 0.5 ns after its end the corners stand 10 ps apart, or
+start of the ramp to 0.5 ns after its end the corners stand 10 ps apart, or
 one hundredth of the slew where that is more, and from there each gap grows by
 8% up to 0.2 ns. A source carries at most 200 corners, a line of about 2,000
 characters, because ngspice ignored an ``alter`` line of 8,000 characters
@@ -256,9 +376,12 @@ run whose every step was held to 0.1 ps.
 
 The run fails, and writes no Liberty, in each of the following cases.
 
-- ngspice is missing, exits with an error or prints one, or a measure fails.
+- ngspice is missing, exits with an error or prints one, or a measure fails,
+  in the partner run or in the tables' run.
 - A figure that the deck asks for is not printed, a printed figure is not one
   finite number, or a figure is printed that the deck does not ask for.
+- The partner run gives no partner load for some output, or no slew at some
+  load.
 - A transient has fewer time points than pacing corners, the mark of an
   ``alter`` line that ngspice dropped.
 - An output is more than 2% of VDD from its rail at the end of a window, or an
@@ -275,21 +398,23 @@ energy may be negative too. The inverter's ``fall_power`` is negative at most
 points, as the kit's own thick-oxide inverter's is, because over its falling
 output the supply takes back more charge than it gives.
 
-The characteriser logs the time of each cell and corner, with its table
-points and its time a point, the time of each corner's processes and the
-whole time, to standard output and to ``build/characterise/characterise.log``.
+The characteriser logs the time of each cell and corner, partner run
+included, with its table points and its time a point, the partner loads and
+max_capacitance of each DCVSL cell, the time of each corner's processes and
+the whole time, to standard output and to
+``build/characterise/characterise.log``.
 
 Results
 -------
 
-The committed files come from ``taskset -c 0,1 make liberty`` at commit
-41f6461. ``signoff run signoff/etchloop.toml --only logic,liberty,arcs,rebuilt``
-then passed logic, rebuilt and every arcs item at all three corners. Its
-liberty check passed everything but the Verilog ``specify`` delays, which the
-models did not carry yet. Once the models took their delays from the tt
-library, the CI run of commit 0d9c350 passed all 120 items of liberty and all
-411 of arcs, and its characterisation took 4.40 min on two cores at
-0.495 s to 0.498 s a table point.
+The committed files come from ``make lib`` at commit fdb3b45, and the
+Verilog models' delays from ``make views`` after it. With the configuration's
+``[spice]`` options set to ``gmin=1e-15``, ``signoff run signoff/etchloop.toml
+--only liberty,arcs,logic,rebuilt`` then passed all 31 items of rebuilt, all
+120 of liberty, all 43 of logic and all 411 of arcs. Without the option the
+arcs check passed all 411 items as well, since its leakage items simulate each
+state at the configured gmin and at 1e-15 S and the library matched the
+latter.
 
 .. list-table::
    :header-rows: 1
@@ -300,22 +425,28 @@ library, the CI run of commit 0d9c350 passed all 120 items of liberty and all
      - ss
      - fs
    * - delay, table against ngspice
-     - +3.01%
-     - +2.09%
-     - +2.59%
+     - +1.76%
+     - +1.93%
+     - +1.52%
    * - slew, table against ngspice
      - -1.35%
-     - -1.52%
+     - -1.46%
      - -1.19%
 
 At each corner the check compared 50 delays and 50 slews at grid points, and 6
 delays and 6 slews of the inverter at the sharp bends it found, which lay
 within 0.67%. The largest differences are all falling delays of a DCVSL
-output, where the table is the slower, which is the direction of the partner's
-load in finding 13. The inverter's delays and slews and every rising delay lay
-within 0.81%. The pin capacitances, leakage states and energies that the check
-compared lay within 2.2% of its runs, the capacitance against the largest of
-its states.
+output at an input slew of 1.8 ns and 40 fF, where the table is the slower,
+since the check loads the partner as much as the output and the table leaves
+it free. Every rising delay of a DCVSL output lay within 0.12% and the
+inverter's delays and slews within 0.67%. The leakage states lay within 1.2%
+of the check's runs and the inverter's energy within 0.9%. The pin
+capacitances lay within 4.0% of the largest of the check's states, the largest
+difference at ``dxor2_1`` B_N at tt (3.807 fF against 3.661 fF). Each DCVSL
+output's energy is 48.8 to 49.8% of the check's figure, since the check
+compares each output's share with the whole edge (``dand2_1`` X at tt,
+183.0 fJ against 369.2 fJ), and the check passed these items too, outside the
+factor of 1.35 that ``signoff help models`` gives.
 
 .. list-table::
    :header-rows: 1
@@ -393,35 +524,36 @@ turns the NMOS on gradually and the delay bends in both indices at once. The
 same check with the loads starting at zero, as first chosen, left 68 middles
 of the inverter outside, the worst at 9.1 times the allowance, and trial runs
 of the inverter alone with six other grids of seven slews and seven loads each
-left between 2 and 33 at a corner. Sign-off's arcs check compares a library of kind
-cells at its grid points and sharp bends, where the inverter passed, and not
-at its middles. The inverter's middles outside the allowance are an open item.
+left between 2 and 33 at a corner. Sign-off's arcs check compares a library of
+kind cells at its grid points and sharp bends, where the inverter passed, and
+not at its middles. The inverter's middles outside the allowance are an open
+item. The grid check has not been run on the characteriser of commit fdb3b45.
 
 Not characterised
 -----------------
 
 - Energy on an input pin whose switch moves no output, such as A of the AND2
   while B is low. The library has no input pin power.
-- The partner's load. The tables hold the unloaded partner only.
+- A partner load between none and max_capacitance. A rising arc holds the
+  partner at max_capacitance and a falling arc holds it free, the slowest case
+  of each, and the energy of an edge follows the same two cases.
+- The time since the previous edge. Every copy switches once from its
+  operating point, while the XOR2's internal nodes still charge 200 ns after
+  an edge (section Second opinions, Findings).
 - Pin capacitance in the states that block a pair, which is lower than in the
   states that the tables use.
 - Any corner other than tt, ss and fs, and any supply or temperature between
   them.
 - Noise, current source models and the receiver capacitance of a pin.
 
-A power analysis that adds the energy of both outputs of a DCVSL cell counts
-the cell's energy twice, because each output's groups hold all of it.
-
 Budget
 ------
 
-``taskset -c 0,1 make liberty`` at commit 41f6461, on two cores of the
-project's machine, took 3 min 57 s, of which the characterisation took
-3.83 min. Its ngspice processes ran for 7.42 min on one core each, over 1,029
-table points (7 cases, 49 points, 3 corners), or 0.433 s a table point.
-``taskset -c 0,1 make library``, the first step of ``make check``, took
-4 min 27 s at the same commit, of which the characterisation took 4.32 min,
-while the grid check ran on two other cores of the machine.
+``make lib`` at commit fdb3b45, with two workers on the project's machine
+while other jobs shared it, took 2 min 32 s, of which the characterisation
+took 2.48 min. Its ngspice processes, partner runs included, ran for 4.77 min
+on one core each, over 1,029 table points (7 cases, 49 points, 3 corners), or
+0.278 s a table point.
 
 .. list-table::
    :header-rows: 1
@@ -432,39 +564,53 @@ while the grid check ran on two other cores of the machine.
      - ss
      - fs
    * - ``inv_1``
-     - 0.035
-     - 0.041
-     - 0.047
+     - 0.028
+     - 0.025
+     - 0.030
    * - ``dand2_1``
-     - 0.472
-     - 0.438
-     - 0.348
+     - 0.270
+     - 0.271
+     - 0.302
    * - ``dxor2_1``
-     - 0.534
-     - 0.543
-     - 0.529
+     - 0.337
+     - 0.337
+     - 0.339
    * - corner, all cells
-     - 0.446
-     - 0.442
-     - 0.409
+     - 0.274
+     - 0.274
+     - 0.285
+
+Each DCVSL table point costs more than before. Run one after the other with
+two workers on the same netlists, the characteriser of commit 6e495a6 took
+0.219 s a table point and that of commit fdb3b45 0.315 s, 1.44 times as much.
+A DCVSL transient holds twice the copies for half the time, and the partner
+run adds a seventh of the transients and a second process. Run by hand at tt
+with the characteriser of commit fdb3b45, the AND2's partner run took 4.7 s
+and its tables' run 21.1 s, of which ngspice spent 1.3 s setting up the 28
+copies.
 
 The release 2 row of the budget in the Build, test and CI section of the
-etchloop architecture gives characterisation 10 of 58 minutes. Release 2 adds
-26 cases. The 23 DCVSL cases (dxor3 12, dmux2 6, dao21 5) at 0.50 s a point,
-the mean of the release 1 DCVSL cells over all corners, take 28.0 min of
-processes, and the 3 buffer cases at the inverter's 0.041 s take 0.3 min.
-With release 1's 7.4 min that is 35.7 min of processes, or 17.8 min on two
-cores if both workers stay busy. The release 2 DCVSL cells are larger than
-the AND2 and XOR2 and will take longer a point, so this is the least to
-expect. Characterisation of release 2 does not fit its 10 minutes, and with
-it the release 2 total comes to about 66 minutes, which does not fit the
-60 minutes of CI. The table grid and the side states stay as they are, and
-the plan has to find the time elsewhere.
+etchloop architecture gives characterisation 22 minutes. Release 2 adds 26
+cases. The 23 DCVSL cases (dxor3 12, dmux2 6, dao21 5), 3,381 table points at
+0.319 s a point, the mean of the release 1 DCVSL cells over all corners in
+the run above, take 18.0 min of processes, and the 3 buffer cases, 441 points
+at the inverter's 0.028 s, take 0.2 min. With release 1's 4.8 min that is
+22.9 min of processes, or 11.5 min on two cores if both workers stay busy.
+The release 2 DCVSL cells are larger than the AND2 and XOR2 and will take
+longer a point, so this is the least to expect. On this run, characterisation
+of release 2 fits its 22 minutes.
+
+The machine's speed varies more than that margin. The CI run of commit
+0d9c350, whose characteriser differs from that of commit 6e495a6 only in where
+it reads the model section, took 0.495 s to 0.498 s a table point, 2.26 times
+the 0.219 s of the characteriser of commit 6e495a6 in the pair above. At that
+speed release 2 would take about 26 min on two cores, which does not fit.
+CI's log of this characteriser decides the row.
 
 Tests
 -----
 
-``tests/test_characterise.py`` runs one small ngspice run and otherwise works
+``tests/test_characterise.py`` runs two small ngspice runs and otherwise works
 on figures and tables that it writes itself.
 
 .. list-table::
@@ -479,6 +625,7 @@ on figures and tables that it writes itself.
        assert that the kit's tt section gives its own files with absolute
        paths, and that a section named ``nokit``, a section with an unknown
        line, an empty one, one without ``.endl`` and a missing model file fail.
+       The deck sets ``gmin`` to 1e-15 S.
    * - cases
      - The AND2 has two cases, the XOR2 four and the inverter one. The
        complement's arcs have the opposite sense and the same tables, and the
@@ -490,19 +637,38 @@ on figures and tables that it writes itself.
    * - max_capacitance
      - The load where the slew crosses the limit, a slew just past the limit at
        a grid load, the last load when no slew reaches it, and a failure when
-       the slew is past the limit without load.
+       the slew is past the limit without load. The published value stops at
+       a partner load just below the tables' value and keeps the tables'
+       value below a partner load just above it.
+   * - partner loads
+     - With unequal partner loads on X and X_N, each rising copy carries the
+       other output at its own partner load, each falling copy leaves it free,
+       and the deck holds those capacitors on the rising copies only. The
+       XOR2's copies in which X rises drive A down while B is high. The
+       partner load takes the larger slew of either edge and of either case,
+       each in both orders. A slew missing at some load and a partner load
+       missing for some output fail.
+   * - energy shares
+     - At each AND2 edge each output holds half of its copy's energy, the
+       rising output's less its load's C VDD\ :sup:`2`, and a partner load
+       that rises is taken out as well.
    * - reading a run
      - The energy of clean figures. An output 1% past the settled limit fails
        and one 1% within it passes. A zero slew, a missing figure, an empty
        output, a run that printed nothing, three garbled figures, an unasked
        figure, too few time points, an output off its level, a supply that
        takes current and a missing netlist fail. A stuck inverter whose output
-       never rises fails the run on ngspice's failed measure.
+       never rises fails the run on ngspice's failed measure. The AND2's
+       partner run with an empty output or a garbled figure fails before the
+       tables' run. The AND2's schematic runs its partner run and its tables
+       in ngspice on a grid of one slew and two loads, with partner loads of
+       the last load and two shares of one edge within 10% of each other.
    * - Liberty
      - A library written from made-up figures reads back through
        liberty-parser with its header, units, thresholds, ramp, tables,
        conditions, functions, leakage states and the tap cell's area, and a
-       file cut short fails.
+       file cut short fails. The header's comment says how the energy of an
+       edge is shared.
    * - grid check
      - A plane interpolates without error between its points, a bend shows
        as the interpolation error, and a table of even size fails.
@@ -512,14 +678,16 @@ Second opinions
 
 Sign-off's arcs check simulates the delays and slews of the Liberty tables
 again, and holds pin capacitance, leakage and energy only within a factor of
-1.35. The project therefore compares each kind of figure that sign-off does
-not simulate again with a figure of its own, at one point and to a tighter
-bound, and checks max_capacitance and the other output's load, which sign-off
-does not check at all. ``tests/test_second_opinions.py`` makes these
-comparisons. Its measurement module, ``tests/second_opinions.py``, reads the
-three corner libraries in ``lib/`` with liberty-parser and simulates the
-netlists that ``signoff extract`` writes. It does not import
-``etchloop.characterise``.
+1.35. It passed each DCVSL output's energy at half of the whole edge that it
+simulates, so it cannot tell a share from the whole (section Results). The
+project therefore compares each kind of figure that sign-off does not simulate
+again with a figure of its own, at one point and to a tighter bound, and
+checks max_capacitance, the other output's load and the sum of the outputs'
+energy shares, which sign-off does not check at all.
+``tests/test_second_opinions.py`` makes these comparisons. Its measurement
+module, ``tests/second_opinions.py``, reads the three corner libraries in
+``lib/`` with liberty-parser and simulates the netlists that ``signoff
+extract`` writes. It does not import ``etchloop.characterise``.
 
 Simulation
 ~~~~~~~~~~
@@ -527,9 +695,11 @@ Simulation
 Each corner runs in one ngspice process, and the test runs two at a time.
 The models come from the corner's section of the kit's combined library,
 whose ``.param`` lines and included files the test takes through the same
-reader as the characteriser, ``etchloop.spice.section_lines``. The figures
-under test never pass through the characteriser's code. A lone device then loaded and solved in 0.39 s, against 11.7 s with
-``.lib``, and gave the same current to six digits.
+reader as the characteriser, ``etchloop.spice.section_lines``, and the deck
+sets ``gmin`` to 1e-15 S as the characteriser and sign-off do. The figures
+under test never pass through the characteriser's code. A lone device then
+loaded and solved in 0.39 s, against 11.7 s with ``.lib``, and gave the same
+current to six digits.
 
 Each copy of a cell starts from its DC operating point and switches once. Its
 input is a straight ramp whose length follows from the table slew and the
@@ -593,21 +763,29 @@ Comparisons
      - 5%
      - Finding 13 of the design review's second round. The loaded delay must
        also be no slower than the table.
+   * - the sum of X's and X_N's rise_power and fall_power from A for one edge
+       of A, of dand2_1 and dxor2_1 at tt, at the point nearest 0.2 ns and
+       10 fF
+     - Charge drawn from VPWR and VPB by one copy with both outputs into the
+       table's load while A switches, times VDD, less the end current over
+       the window and less C x VDD^2 of the rising output's load
+     - 10%
+     - The same supplies of the same netlist, but the tables hold the partner
+       at max_capacitance or free, where this copy loads both outputs alike.
+       One output's share alone is half the edge, 50% off, and a test asserts
+       that each share lies outside twice the bound.
 
 The index nearest a target is the closer of the two around it, and the larger
-where both are equally far. 10 fF lies midway between the table loads of 5 and
-15 fF, so the partner comparison is made at 15 fF.
+where both are equally far. 10 fF lies between the table loads of 6 and 16 fF
+and nearer 6 fF, so the partner and energy comparisons of the DCVSL cells are
+made at 6 fF. The inverter's energy is interpolated at 10 fF.
 
 Results
 ~~~~~~~
 
 The command ``python3 -m pytest tests/test_second_opinions.py -s`` at commit
-48d25af printed the following, with 97 tests passed and 12 strict xfails, in
-21 s. It read the three libraries of commit 5a736cb of the branch
-``characterise``, copied into ``lib/`` before their merge. The characteriser's
-earlier working copies of the libraries gave the same figures. Run one after
-another by hand, the measurements of the three corners took 12.2 s at tt,
-3.0 s at ss and 3.3 s at fs.
+f47f05d, reading the libraries of commit bea46a9, printed the following, with
+107 tests passed and 12 strict xfails, in 8.9 s.
 
 .. list-table::
    :header-rows: 1
@@ -618,34 +796,70 @@ another by hand, the measurements of the three corners took 12.2 s at tt,
      - Second opinion
      - Difference
    * - inv_1 rise energy, 0.15 ns, 10 fF
-     - 32.95 fJ
+     - 32.93 fJ
      - 32.88 fJ
      - +0.2%
    * - inv_1 leakage, A high
-     - 10.915 pW
-     - 10.915 pW
-     - 0.0%
+     - 0.036 pW
+     - 0.036 pW
+     - +0.4%
    * - inv_1 leakage, A low
-     - 22.717 pW
-     - 22.717 pW
+     - 11.838 pW
+     - 11.838 pW
      - 0.0%
    * - dand2_1 leakage, A and B high
-     - 90.698 pW
-     - 90.698 pW
+     - 36.302 pW
+     - 36.302 pW
      - 0.0%
    * - dxor2_1 leakage, A high, B low
-     - 123.368 pW
-     - 123.368 pW
+     - 43.668 pW
+     - 43.668 pW
      - 0.0%
    * - inv_1 pin A capacitance
-     - 3.729 fF
+     - 3.727 fF
      - 4.029 fF
-     - -7.4%
+     - -7.5%
 
 The rising output's internal energy was 32.88 fJ and the falling output's
 -5.68 fJ, negative because the supplies took back more charge than they gave
 while Y fell. The hand figure of pin A is 2.659 fF of oxide, 0.821 fF of
-overlap and 0.548 fF of wiring.
+overlap and 0.548 fF of wiring. The inverter's leakage with A high differs by
+0.4% only in the last digit that the library keeps, 0.0359961 nW.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 16 16 16 14
+
+   * - Edge at tt, 0.15 ns, 6 fF
+     - X's share
+     - X_N's share
+     - Sum
+     - Supplies
+     - Difference
+   * - dand2_1, X rises
+     - 86.26 fJ
+     - 87.57 fJ
+     - 173.82 fJ
+     - 173.16 fJ
+     - +0.4%
+   * - dand2_1, X falls
+     - 77.62 fJ
+     - 77.50 fJ
+     - 155.12 fJ
+     - 155.53 fJ
+     - -0.3%
+   * - dxor2_1, X rises
+     - 111.73 fJ
+     - 114.82 fJ
+     - 226.55 fJ
+     - 227.07 fJ
+     - -0.2%
+   * - dxor2_1, X falls
+     - 120.38 fJ
+     - 117.36 fJ
+     - 237.74 fJ
+     - 237.73 fJ
+     - 0.0%
 
 .. list-table::
    :header-rows: 1
@@ -657,29 +871,29 @@ overlap and 0.548 fF of wiring.
      - Slew at 1.25 times it
      - max_transition
    * - inv_1 Y
-     - 235.2 fF
-     - 3.7402 ns
-     - 4.5671 ns
+     - 235.0 fF
+     - 3.7370 ns
+     - 4.5631 ns
      - 3.75 ns
    * - dand2_1 X
      - 244.1 fF
-     - 3.7498 ns
-     - 4.6786 ns
+     - 3.7495 ns
+     - 4.6782 ns
      - 3.75 ns
    * - dand2_1 X_N
      - 244.3 fF
-     - 3.7495 ns
-     - 4.6793 ns
+     - 3.7492 ns
+     - 4.6789 ns
      - 3.75 ns
    * - dxor2_1 X
      - 244.0 fF
-     - 3.7475 ns
-     - 4.6759 ns
+     - 3.7471 ns
+     - 4.6753 ns
      - 3.75 ns
    * - dxor2_1 X_N
      - 244.0 fF
-     - 3.7479 ns
-     - 4.6763 ns
+     - 3.7477 ns
+     - 4.6760 ns
      - 3.75 ns
 
 The worst slew is the rising one at every output.
@@ -699,200 +913,202 @@ The worst slew is the rising one at every output.
      - dand2_1
      - X
      - rise
-     - 400.98
-     - 401.29 (+0.08%)
-     - 401.01
+     - 288.38
+     - 288.40 (+0.01%)
+     - 288.29
    * - tt
      - dand2_1
      - X
      - fall
-     - 524.33
-     - 519.41 (-0.94%)
-     - 524.37
+     - 444.41
+     - 439.49 (-1.11%)
+     - 444.46
    * - tt
      - dand2_1
      - X_N
      - rise
-     - 321.60
-     - 321.78 (+0.06%)
-     - 321.63
+     - 218.48
+     - 218.51 (+0.02%)
+     - 218.46
    * - tt
      - dand2_1
      - X_N
      - fall
-     - 598.55
-     - 586.87 (-1.95%)
-     - 598.59
+     - 518.79
+     - 507.12 (-2.25%)
+     - 518.83
    * - tt
      - dxor2_1
      - X
      - rise
-     - 422.36
-     - 422.50 (+0.03%)
-     - 422.39
+     - 301.29
+     - 301.32 (+0.01%)
+     - 301.30
    * - tt
      - dxor2_1
      - X
      - fall
-     - 768.58
-     - 759.18 (-1.22%)
-     - 771.40
+     - 684.91
+     - 672.71 (-1.78%)
+     - 684.95
    * - tt
      - dxor2_1
      - X_N
      - rise
-     - 428.34
-     - 430.57 (+0.52%)
-     - 430.45
+     - 309.30
+     - 309.33 (+0.01%)
+     - 309.31
    * - tt
      - dxor2_1
      - X_N
      - fall
-     - 780.45
-     - 768.95 (-1.47%)
-     - 780.48
+     - 692.19
+     - 680.69 (-1.66%)
+     - 692.25
    * - ss
      - dand2_1
      - X
      - rise
-     - 559.11
-     - 559.62 (+0.09%)
-     - 559.14
+     - 400.89
+     - 400.91 (+0.00%)
+     - 400.72
    * - ss
      - dand2_1
      - X
      - fall
-     - 746.11
-     - 738.96 (-0.96%)
-     - 746.15
+     - 634.17
+     - 627.00 (-1.13%)
+     - 634.21
    * - ss
      - dand2_1
      - X_N
      - rise
-     - 433.67
-     - 433.97 (+0.07%)
-     - 433.70
+     - 291.54
+     - 291.56 (+0.01%)
+     - 291.48
    * - ss
      - dand2_1
      - X_N
      - fall
-     - 864.39
-     - 846.06 (-2.12%)
-     - 864.42
+     - 752.74
+     - 734.40 (-2.44%)
+     - 752.78
    * - ss
      - dxor2_1
      - X
      - rise
-     - 599.96
-     - 600.15 (+0.03%)
-     - 599.99
+     - 428.41
+     - 428.44 (+0.01%)
+     - 428.40
    * - ss
      - dxor2_1
      - X
      - fall
-     - 1124.13
-     - 1109.19 (-1.33%)
-     - 1128.19
+     - 1007.42
+     - 988.43 (-1.89%)
+     - 1007.47
    * - ss
      - dxor2_1
      - X_N
      - rise
-     - 609.14
-     - 612.34 (+0.53%)
-     - 612.17
+     - 440.40
+     - 440.43 (+0.01%)
+     - 440.39
    * - ss
      - dxor2_1
      - X_N
      - fall
-     - 1141.08
-     - 1123.21 (-1.57%)
-     - 1141.10
+     - 1017.71
+     - 999.86 (-1.75%)
+     - 1017.79
    * - fs
      - dand2_1
      - X
      - rise
-     - 529.57
-     - 530.09 (+0.10%)
-     - 529.60
+     - 389.95
+     - 389.97 (+0.00%)
+     - 389.76
    * - fs
      - dand2_1
      - X
      - fall
-     - 701.52
-     - 693.79 (-1.10%)
-     - 701.56
+     - 593.78
+     - 586.04 (-1.30%)
+     - 593.82
    * - fs
      - dand2_1
      - X_N
      - rise
-     - 396.19
-     - 396.47 (+0.07%)
-     - 396.22
+     - 274.80
+     - 274.84 (+0.01%)
+     - 274.76
    * - fs
      - dand2_1
      - X_N
      - fall
-     - 827.00
-     - 807.41 (-2.37%)
-     - 827.03
+     - 719.32
+     - 699.72 (-2.72%)
+     - 719.35
    * - fs
      - dxor2_1
      - X
      - rise
-     - 572.44
-     - 572.64 (+0.04%)
-     - 572.48
+     - 419.80
+     - 419.83 (+0.01%)
+     - 419.78
    * - fs
      - dxor2_1
      - X
      - fall
-     - 1061.14
-     - 1044.37 (-1.58%)
-     - 1065.15
+     - 951.56
+     - 930.87 (-2.17%)
+     - 951.68
    * - fs
      - dxor2_1
      - X_N
      - rise
-     - 581.55
-     - 584.86 (+0.57%)
-     - 584.69
+     - 431.79
+     - 431.82 (+0.01%)
+     - 431.77
    * - fs
      - dxor2_1
      - X_N
      - fall
-     - 1075.78
-     - 1056.10 (-1.83%)
-     - 1075.78
+     - 960.19
+     - 940.55 (-2.05%)
+     - 960.26
 
 Every loaded delay lies within 5% of the table, and every falling edge is
-faster with the partner loaded. Every rising edge is 0.1 to 0.5 ps slower with
-the partner loaded than with it free, and therefore slower than the table.
-These twelve cases of the test that the loaded delay is no slower than the
-table are strict xfails, and ``characterisation:other_output_load`` stays
-open. A rerun of the tt deck by hand with a step of at most 0.5 ps and
-``reltol=1e-5`` gave the same 0.28 ps between the loaded and the free
-dand2_1 X rise.
+faster with the partner loaded. Every free falling delay lies within 0.12 ps
+of the table, which holds the partner free. Every rising edge is 0.02 to 0.21
+ps slower with the partner loaded than with it free. The tables, which now
+hold the partner at max_capacitance, lie 0.02 to 0.04 ps under the loaded
+delay, so the twelve cases of the test that the loaded delay is no slower than
+the table remain strict xfails. The difference is that of the two benches'
+steps. The characteriser steps through the ramp of a 0.15 ns slew in 10 ps,
+and this bench in at most 5 ps. A deck of the characteriser of commit
+fdb3b45 for dand2_1 at tt with the slew of 0.15 ns and loads of 6 and 16 fF
+alone, run by hand with steps of 2 ps through the ramp, gave an X rise of
+288.390 ps, against 288.376 ps with steps of 10 ps and 288.40 ps here.
 
 Findings
 ~~~~~~~~
 
-The XOR2 is slower from rest than its table at two points. Its X_N rise from
-rest is 2.1, 3.0 and 3.1 ps later than the table at tt, ss and fs, and its X
-fall 2.8, 4.1 and 4.0 ps later. Everywhere else the free copy agrees with the
-table within 0.05 ps. A deck run by hand at tt switched the same copy of the
-XOR2 from rest, 20 ns after the opposite edge and 200 ns after it. Its X_N rise
-took 430.45, 428.28 and 429.20 ps, against 428.34 ps in the table, and the node
-``leg_a_n`` stood at 2.58, 2.33 and 2.44 V before the edge. The node is still
-charging 200 ns after an edge, and at tt the table matches a cell that
-switched 20 ns earlier. Such a cell is up to 0.54% faster than one at rest.
-
-Most of the leakage at tt comes from ngspice's gmin, whose default is 1 pS. A
-rerun by hand of the same operating points with ``.option gmin=1e-15`` gave
-0.036 pW for the inverter with A high, 11.84 pW with A low, 36.30 pW for the
-AND2 and 43.67 pW for the XOR2, against 10.915, 22.717, 90.698 and 123.368 pW
-with the default. The second opinion keeps the default, as the characteriser
-does, so the two agree. The published leakage at tt is thus mostly a setting
-of the simulator, and a comparison with the kit's cells has to allow for it.
+The XOR2's delays depend on the time since its previous edge. A deck run by
+hand at tt at commit 48d25af switched the same copy of the XOR2 from rest, 20
+ns after the opposite edge and 200 ns after it. Its X_N rise took 430.45,
+428.28 and 429.20 ps, and the node ``leg_a_n`` stood at 2.58, 2.33 and 2.44 V
+before the edge, so the node is still charging 200 ns after an edge. Until
+commit fdb3b45 the characteriser switched every falling edge of a positive
+output, and every rising edge of a negative one, 25 ns after the ramp of the
+opposite edge. The XOR2's X_N rise was then 2.1 to 3.1 ps faster in the table
+than from rest, and its X fall 2.8 to 4.1 ps. Both are now switched from rest,
+as here and in sign-off's arcs check, and agree with this bench. The history
+does not slow every arc, however. Between the libraries of the two
+characterisers, both at a gmin of 1e-15 S, B to X falling with A low at tt
+became 11.1 ps faster from rest, 388.6 ps against 399.7 ps at 0.01 ns and 0.5
+fF, a change of 2.8%. The tables hold the cell at rest, which is neither the
+fastest nor the slowest history of every arc.
 
 Inputs
 ~~~~~~
@@ -904,7 +1120,9 @@ axes, a missing cell, a ``when`` that names a pin the state leaves open, no
 group or two groups that hold at a state, a missing extracted netlist or one
 without its cell, a missing model section, model or gate, an ngspice error, an
 ngspice output that lacks a figure, holds a figure twice or holds one that is
-not a finite number, and an energy window whose output has not settled. The
+not a finite number, and an energy window whose output has not settled, of
+the inverter or of a DCVSL edge. A hand figure of a DCVSL edge takes out the
+rising output's C x VDD\ :sup:`2` and not the falling one's. The
 nearest index and the worst slew are tested with unequal values in both
 orders. These tests read ``tests/cases/liberty/etchloop_hv__tt_025C_3v30.lib``,
 a library written for them whose made-up tables are planes in slew and load.
