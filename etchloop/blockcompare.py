@@ -16,7 +16,7 @@ from etchloop.checks.verilog import NetlistError
 from etchloop.checks.verilog import read as read_verilog
 from etchloop.libcompare import (
     KIT, LINK_CHECK, MARKER, LibCompareError, Library, Power, Run, commit_of, heading, input_energy, list_table, listing,
-    power_copy, read_links, read_units, run_sta, section, sections, tcl_word,
+    read_links, read_units, run_sta, section, sections, tcl_word,
 )
 
 PROGRAM = "python -m etchloop.blockcompare"
@@ -491,9 +491,8 @@ def time_block(block, corner, dump, folder, root=".", liberty=None):
     for path in paths:
         if not (root / path).is_file():
             raise BlockCompareError(f"{path} is missing")
-    used, _ = power_copy(liberty, root / folder / "liberty", root)
     library = Library(liberty, root)
-    script = block_script((root / used).resolve(), (root / block.netlist).resolve(), block.top,
+    script = block_script((root / liberty).resolve(), (root / block.netlist).resolve(), block.top,
                           (root / block.spef[corner]).resolve() if block.spef else None, Path(dump).resolve())
     try:
         text = run_sta(script, root / folder, root)

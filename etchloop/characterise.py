@@ -869,10 +869,14 @@ def library_group(corner):
     conditions = Group("operating_conditions", args=[corner.name])
     conditions.attributes += [Attribute("process", 1.0), Attribute("voltage", corner.vdd), Attribute("temperature", corner.temp)]
     library.groups.append(conditions)
-    for kind, name in (("lu_table_template", "delay_template_7x7"), ("power_lut_template", "energy_template_7x7")):
+    # a power table's slew is input_transition_time, the one name OpenSTA's report_power takes
+    for kind, name, slew in (
+        ("lu_table_template", "delay_template_7x7", "input_net_transition"),
+        ("power_lut_template", "energy_template_7x7", "input_transition_time"),
+    ):
         template = Group(kind, args=[name])
         template.attributes += [
-            Attribute("variable_1", "input_net_transition"),
+            Attribute("variable_1", slew),
             Attribute("variable_2", "total_output_net_capacitance"),
             Attribute("index_1", listed(SLEWS)),
             Attribute("index_2", listed(LOADS)),

@@ -803,54 +803,24 @@ def read_chains(text, corner, chains, cells):
                   power[stage_name(name, MEASURED)]) for name, stage in chains]
 
 
-def power_copy(library_path, folder, root="."):
-    """The path of a Liberty file whose power tables OpenSTA takes: the file itself, or a copy with only that axis renamed.
-
-    OpenSTA 3.1 refuses an internal power table whose slew axis is
-    input_net_transition with 'unsupported table axes'. The copy names that
-    axis input_transition_time, the power variable of the Liberty reference,
-    and leaves every value as it is.
-    """
-    path = Path(root) / library_path
-    text = read_text(path, "Liberty file", LibCompareError, library_path)
-    try:
-        group = parse_liberty(text)
-    except Exception as error:
-        raise LibCompareError(f"Liberty file {library_path} cannot be read: {error}") from None
-    renamed = 0
-    for template in group.get_groups("power_lut_template"):
-        for attribute in template.attributes:
-            if attribute.name.startswith("variable_") and text_of(attribute.value) == SLEW_VARIABLE:
-                attribute.value = POWER_SLEW_VARIABLE
-                renamed += 1
-    if not renamed:
-        return Path(library_path), False
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    copy = folder / Path(library_path).name
-    copy.write_text(f"/* {Path(library_path).name} with its power tables' slew axis named {POWER_SLEW_VARIABLE}, written by {PROGRAM} */\n{group}\n")
-    return copy.resolve(), True
-
-
 def all_chains():
     return [(prefix("own", short), stage) for short, stage in OWN_STAGES.items()] + \
            [(prefix("kit", short), stage) for short, stage in KIT_STAGES.items()]
 
 
 def run_chains(corner, own_path, kit_path, folder, root=".", chains=None):
-    """Both libraries' chains at one corner in one sta process; gives the chains and whether the power copy was used."""
+    """Both libraries' chains at one corner in one sta process."""
     chains = chains or all_chains()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     own = Library(own_path, root)
     kit = Library(kit_path, root)
-    copied, renamed = power_copy(own_path, folder / "liberty", root)
     netlist = folder / "chains.v"
     netlist.write_text(chain_module(chains))
-    script = chain_script(chains, [(Path(root) / kit_path).resolve(), (Path(root) / copied).resolve()], netlist.resolve())
+    script = chain_script(chains, [(Path(root) / kit_path).resolve(), (Path(root) / own_path).resolve()], netlist.resolve())
     text = run_sta(script, folder, root)
     cells = {stage.cell: own if stage.cell.startswith(OWN) else kit for _, stage in chains}
-    return read_chains(text, corner, chains, cells), renamed
+    return read_chains(text, corner, chains, cells)
 
 
 @dataclass(frozen=True)
@@ -1047,14 +1017,11 @@ def input_energy(kit, cells):
                    if text_of(pin.get("direction")) == "input")]
 
 
-def chain_section(delays, energies, run, libraries, renamed, inputs=None):
+def chain_section(delays, energies, run, libraries, inputs=None):
     """Delays and energies of the chains; `inputs` maps a corner to the kit cells whose input pins carry energy."""
     named = ", ".join(f"{corner} ``{own}`` and ``{kit}``" for corner, (own, kit) in libraries.items())
     energy_note = "".join(f" At {corner} the kit's tables give an energy on the input pins of {listing(cells)}, which "
                    "the kit's figures there include." for corner, cells in (inputs or {}).items() if cells)
-    axis = (" OpenSTA 3.1 refuses the etchloop files' internal power tables, whose slew axis is named "
-            f"{SLEW_VARIABLE}, so the run read a copy of each in which only that name is {POWER_SLEW_VARIABLE}."
-            if renamed else "")
     parts = [
         heading("Liberty chains in OpenSTA"),
         "",
@@ -1065,9 +1032,9 @@ def chain_section(delays, energies, run, libraries, renamed, inputs=None):
         f"stage's internal and switching power from ``report_power``, with every chain pin toggling "
         f"{DENSITY:g} times a ns, over one rise and one fall of each output, leakage left out. An etchloop output's "
         "delay is compared with the kit cell that makes that rail, and a cell's energy with the sum of the kit cells "
-        f"that make both rails. The libraries are {named}.{axis} Until the DCVSL cells' event energy is split between "
-        "their two outputs' tables, a power tool counts it on both outputs, so the internal energy of dand2_1 and "
-        f"dxor2_1 stands here twice.{energy_note} The figures were made by {run.cite()}.",
+        f"that make both rails. The libraries are {named}. Each output of a DCVSL cell holds half of an event's "
+        f"internal energy in its tables, so a power tool that adds both outputs counts the event once.{energy_note} "
+        f"The figures were made by {run.cite()}.",
         "",
         list_table(["Corner", "etchloop output", "Kit output", "etchloop (ps)", "Kit (ps)", "Ratio"],
                    [[item.corner, f"{item.pairing.own} {item.pairing.output}", f"{item.pairing.kit} {item.pairing.kit_output}",
@@ -1132,11 +1099,8 @@ def main(argv=None):
         points = datasheet(libraries)
         area_rows = areas(*libraries[corners[0]])
         chains = []
-        renamed = False
         for corner, (own, kit) in chosen.items():
-            found, copied = run_chains(corner, own, kit, out / corner, args.root)
-            chains += found
-            renamed = renamed or copied
+            chains += run_chains(corner, own, kit, out / corner, args.root)
         delays, energies = chain_comparison(chains)
     except LibCompareError as error:
         print(f"Liberty comparison: FAIL, {error}")
@@ -1154,7 +1118,7 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
     (out / "datasheet.rst").write_text(datasheet_section(points, area_rows, run, chosen))
     inputs = {corner: input_energy(kit, KIT_STAGES) for corner, (_, kit) in libraries.items()}
-    (out / "chains.rst").write_text(chain_section(delays, energies, run, chosen, renamed, inputs))
+    (out / "chains.rst").write_text(chain_section(delays, energies, run, chosen, inputs))
     print(f"Liberty comparison: ok, sections in {args.out}, in {time.monotonic() - started:.1f} s")
     return 0
 

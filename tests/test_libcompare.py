@@ -261,12 +261,12 @@ def test_stage_whose_outputs_cannot_drive_its_inputs_fails():
 @pytest.fixture(scope="module")
 def chains(tmp_path_factory):
     chosen = [("kit_inv_1", libcompare.KIT_STAGES["inv_1"]), ("own_dand2_1", libcompare.OWN_STAGES["dand2_1"])]
-    found, renamed = libcompare.run_chains("tt", OWN_TT, KIT_TT, tmp_path_factory.mktemp("chains"), ROOT, chosen)
-    return {chain.name: chain for chain in found}, renamed
+    found = libcompare.run_chains("tt", OWN_TT, KIT_TT, tmp_path_factory.mktemp("chains"), ROOT, chosen)
+    return {chain.name: chain for chain in found}
 
 
 def test_chain_delay_against_the_table_by_hand(chains):
-    found, _ = chains
+    found = chains
     kit = Library(KIT_TT, ROOT)
     inverter = found["kit_inv_1"]
     # the fourth stage drives the fifth's A, 4.37 fF in the kit's JSON, and 2 fF of wire
@@ -288,8 +288,7 @@ def test_chain_delay_against_the_table_by_hand(chains):
 
 
 def test_chain_energy_by_hand(chains):
-    found, renamed = chains
-    assert renamed
+    found = chains
     kit = Library(KIT_TT, ROOT)
     inverter = found["kit_inv_1"]
     density = libcompare.DENSITY * 1e9
@@ -304,27 +303,19 @@ def test_chain_energy_by_hand(chains):
     assert inverter.energy() == pytest.approx(2 * (inverter.power.internal + inverter.power.switching) / density)
 
 
-def test_power_table_that_opensta_refuses_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(libcompare, "power_copy", lambda path, folder, root: (Path(path), False))
+def test_power_table_that_opensta_refuses_fails(tmp_path):
+    # OpenSTA's report_power takes a power table's slew only as input_transition_time
+    refused = tmp_path / "refused.lib"
+    refused.write_text((ROOT / OWN_TT).read_text().replace("variable_1 : input_transition_time", "variable_1 : input_net_transition"))
     chosen = [("own_inv_1", libcompare.OWN_STAGES["inv_1"])]
     with pytest.raises(LibCompareError, match="Critical 226.*unsupported table axes"):
-        libcompare.run_chains("tt", OWN_TT, KIT_TT, tmp_path, ROOT, chosen)
+        libcompare.run_chains("tt", refused, KIT_TT, tmp_path / "run", ROOT, chosen)
 
 
 def test_missing_sta_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(libcompare.shutil, "which", lambda name: None)
     with pytest.raises(LibCompareError, match="sta is not on PATH"):
         libcompare.run_sta("exit\n", tmp_path)
-
-
-def test_power_copy_renames_only_the_power_axis(tmp_path):
-    copy, renamed = libcompare.power_copy(OWN_TT, tmp_path, ROOT)
-    assert renamed
-    before, after = Library(OWN_TT, ROOT), Library(copy)
-    arc = libcompare.arcs_of(before, "etchloop_hv__dxor2_1", "X")[0]
-    assert libcompare.delay(after, "etchloop_hv__dxor2_1", "X", arc) == libcompare.delay(before, "etchloop_hv__dxor2_1", "X", arc)
-    assert "input_net_transition" not in "".join(str(group) for group in after.group.get_groups("power_lut_template"))
-    assert libcompare.power_copy(KIT_TT, tmp_path, ROOT) == (Path(KIT_TT), False)
 
 
 @pytest.mark.parametrize("first, second", [(1e-13, 3e-13), (3e-13, 1e-13)])
