@@ -68,16 +68,6 @@ SETTLED = 0.02
 # the largest time step; 5 ps moved no delay by more than 0.1 ps
 STEP = 10e-12
 
-# The charge that a measured copy draws is mirrored into a capacitor, which
-# ngspice integrates as it does every charge of the circuit, and leakage is
-# that charge's rate over the last LEAK_SPAN of each window. The supply
-# current at a single time point rang by tens of nA from step to step, which
-# over a window put up to 13 fJ on a chain stage of about 80 fJ. The
-# resistor only gives the node a DC path.
-METER = 1e-12
-METER_LEAK = 1e9
-LEAK_SPAN = 1e-9
-
 # ratios are printed to DIGITS decimals, rounded up
 DIGITS = 4
 RATCHET = Decimal("1.01")
@@ -250,11 +240,10 @@ class Deck:
         self.control.append(f"meas tran {name} {text}")
 
     def sources(self):
-        ramp = [0.0, 0.0, START, 0.0, START + RAMP, self.vdd, START + HALF, self.vdd, START + HALF + RAMP, 0.0]
-        complement = [value if index % 2 == 0 else self.vdd - value for index, value in enumerate(ramp)]
+        # the operating points and the transient alter the ramps' waveforms
         self.lines += [
-            f"vramp ramp 0 pwl({' '.join(g(value) for value in ramp)})",
-            f"vramp_n ramp_n 0 pwl({' '.join(g(value) for value in complement)})",
+            f"vramp ramp 0 pwl(0 0 {g(START)} 0)",
+            f"vramp_n ramp_n 0 pwl(0 {g(self.vdd)} {g(START)} {g(self.vdd)})",
             f"vhigh high 0 {g(self.vdd)}",
             f"vrail rail 0 {g(self.vdd)}",
         ]
@@ -265,12 +254,7 @@ class Deck:
 
     def own_supply(self, copy):
         supply = f"supply_{copy}"
-        self.lines += [
-            f"v{supply} {supply} 0 {g(self.vdd)}",
-            f"fmeter_{copy} meter_{copy} 0 v{supply} 1",
-            f"cmeter_{copy} meter_{copy} 0 {g(METER)}",
-            f"rmeter_{copy} meter_{copy} 0 {g(METER_LEAK)}",
-        ]
+        self.lines.append(f"v{supply} {supply} 0 {g(self.vdd)}")
         return supply
 
     def place(self, part, copy, inputs, supply, load):
@@ -362,11 +346,38 @@ class Deck:
                 self.measure(f"{stem}_d{event}", f"trig v({reference}) val={g(half)} {trig}=1 targ v({net}) val={g(half)} {targ}=1")
                 self.measure(f"{stem}_v{event}", f"find v({net}) at={g(windows[event - 1][1])}")
             edges[output] = after
-        self.measure(f"{copy}_m0", f"find v(meter_{copy}) at={g(windows[0][0])}")
-        for event, (_, end) in enumerate(windows, 1):
-            self.measure(f"{copy}_m{event}", f"find v(meter_{copy}) at={g(end)}")
-            self.measure(f"{copy}_l{event}", f"find v(meter_{copy}) at={g(end - LEAK_SPAN)}")
+        for event, (begin, end) in enumerate(windows, 1):
+            self.measure(f"{copy}_q{event}", f"integ i(vsupply_{copy}) from={g(begin)} to={g(end)}")
+            self.names.append(f"{copy}_k{event}")
         self.probes.append(Probe(part.label, bench, case.label(part.logic), copy, edges))
+
+    def leakage(self):
+        """An operating point with the ramps low, the state after the second edge, and one with them high, after the first.
+
+        The supply current at a window's end is no measure of leakage: a node
+        that approaches its rail through a device in weak inversion still drew
+        tens of nA 5 ns after the edge, which over a window came to as much as
+        1.3% of a chain stage's energy. That tail is counted as switching.
+        """
+        ramps = {"ramp": (0.0, self.vdd), "ramp_n": (self.vdd, 0.0)}
+        lines = []
+        for event, level in ((2, 0), (1, 1)):
+            for net, levels in ramps.items():
+                lines.append(f"alter @v{net}[pwl] = [ 0 {g(levels[level])} {g(START)} {g(levels[level])} ]")
+            lines.append("op")
+            for probe in self.probes:
+                lines += [f"let {probe.copy}_k{event} = i(vsupply_{probe.copy})", f"print {probe.copy}_k{event}"]
+            lines.append("destroy all")
+        return "\n".join(lines)
+
+    def transient(self):
+        ramp = [0.0, 0.0, START, 0.0, START + RAMP, self.vdd, START + HALF, self.vdd, START + HALF + RAMP, 0.0]
+        lines = [
+            f"alter @vramp[pwl] = [ {' '.join(g(value) for value in ramp)} ]",
+            f"alter @vramp_n[pwl] = [ {' '.join(g(value if index % 2 == 0 else self.vdd - value) for index, value in enumerate(ramp))} ]",
+            f"tran {g(STEP)} {g(START + 2 * HALF)} 0 {g(STEP)}",
+        ]
+        return "\n".join(lines + self.control)
 
     def windows(self):
         first = START - QUIET
@@ -379,8 +390,7 @@ class Deck:
             netlist += [" ".join(words) for words in item.subcircuit.elements]
             netlist.append(f".ends {item.label}")
         netlist += self.lines
-        run = [f"tran {g(STEP)} {g(START + 2 * HALF)} 0 {g(STEP)}", *self.control]
-        return spice.deck("\n".join(netlist), "\n".join(run), title=f"{PROGRAM}: same-bench comparison at {self.corner.name}")
+        return spice.deck("\n".join(netlist), self.leakage(), self.transient(), title=f"{PROGRAM}: same-bench comparison at {self.corner.name}")
 
 
 def header(corner, models=None):
@@ -475,8 +485,9 @@ def results(deck, figures):
                 edges[edge] = delay * 1e12
             arc["delay_ps"][output] = edges
         for event, (begin, end) in enumerate(deck.windows(), 1):
-            drawn = (figures[f"{probe.copy}_m{event}"] - figures[f"{probe.copy}_m{event - 1}"]) * METER
-            leaking = (figures[f"{probe.copy}_m{event}"] - figures[f"{probe.copy}_l{event}"]) * METER / LEAK_SPAN
+            # the supply's current is negative while it delivers
+            drawn = -figures[f"{probe.copy}_q{event}"]
+            leaking = -figures[f"{probe.copy}_k{event}"]
             arc["energy_fj"] += (drawn - leaking * (end - begin)) * vdd * 1e15
         if not arc["energy_fj"] > 0:
             raise CompareError(f"{where}: the supply delivers {arc['energy_fj']:.3g} fJ, not a positive energy")
@@ -737,7 +748,8 @@ def sections(report, command, revision):
     lines += paragraph("""A rail's delay is the mean of its rise and fall over these arcs. Energy
         is the charge drawn from the measured cell's own supply over one rise and
         one fall of each output, less its leakage over the same time, times VDD,
-        and a cell's energy is its mean over the arcs. A DCVSL cell's energy and area are set against
+        and a cell's energy is its mean over the arcs. The leakage is the supply
+        current of an operating point in the state that follows each edge. A DCVSL cell's energy and area are set against
         the sum of the two kit cells that make its rails, and the tie cell's area
         against ``conb_1``. Area is the width in each LEF's SIZE times 4.07 um.
         A ratio is etchloop's figure over the kit's, so a ratio below 1 beats

@@ -425,7 +425,7 @@ def test_kit_cells_take_the_rail_functions():
 # reading a run
 
 def synthetic(deck, **changes):
-    """Figures of a quiet, well-behaved run of `deck`: 100 ps delays, outputs at their rails, 0.1 V on each meter a window."""
+    """Figures of a well-behaved run of `deck`: 100 ps delays, outputs at their rails, 100 fC drawn in each window and 1 uA in each state."""
     found = {}
     for probe in deck.probes:
         for output, first in probe.outputs.items():
@@ -433,17 +433,17 @@ def synthetic(deck, **changes):
             found[f"{stem}_d1"] = found[f"{stem}_d2"] = 100e-12
             found[f"{stem}_v1"] = deck.vdd if first > 0 else 0.0
             found[f"{stem}_v2"] = 0.0 if first > 0 else deck.vdd
-        found[f"{probe.copy}_m0"] = 0.0
-        found[f"{probe.copy}_m1"], found[f"{probe.copy}_l1"] = 0.1, 0.099
-        found[f"{probe.copy}_m2"], found[f"{probe.copy}_l2"] = 0.2, 0.199
+        for event in (1, 2):
+            found[f"{probe.copy}_q{event}"] = -100e-15
+            found[f"{probe.copy}_k{event}"] = -1e-6
     found.update(changes)
     return found
 
 
-def test_energy_is_the_metered_charge_less_leakage_times_vdd_by_hand():
+def test_energy_is_the_charge_less_leakage_times_vdd_by_hand():
     deck = deck_of(INV, "a", "datasheet")
-    # each window draws 0.1 V on 1 pF, 100 fC, and 1 mV in its last 1 ns,
-    # 1 fC/ns, which over the 6 ns window is 6 fC: 2 x 94 fC x 3.3 V
+    # each window draws 100 fC, and 1 uA of leakage over its 6 ns is 6 fC:
+    # 2 x 94 fC x 3.3 V
     found = compare.results(deck, synthetic(deck))[INV]["datasheet"]
     assert found["energy_fj"] == pytest.approx(2 * 94 * 3.3)
     assert found["delay_ps"]["Y"] == pytest.approx(100.0)
@@ -464,7 +464,7 @@ def test_negative_delay_fails():
 def test_energy_that_is_not_positive_fails():
     deck = deck_of(INV, "a", "datasheet")
     with pytest.raises(CompareError, match="not a positive energy"):
-        compare.results(deck, synthetic(deck, c1_m1=0.0, c1_l1=0.0, c1_m2=0.0, c1_l2=0.0))
+        compare.results(deck, synthetic(deck, c1_q1=0.0, c1_k1=0.0, c1_q2=0.0, c1_k2=0.0))
 
 
 def test_garbled_ngspice_figure_fails():
