@@ -69,6 +69,27 @@ meas tran hand_rise trig v(y3) val=1.65 fall=1 targ v(y4) val=1.65 rise=1
 meas tran hand_fall trig v(y3) val=1.65 rise=1 targ v(y4) val=1.65 fall=1
 meas tran hand_charge integ i(vfourth) from=0.5n to=12.5n
 """
+# The extracted AND2 alone at tt with B at 1 and A_N the mirror of A, 10 fF
+# on each output and its own supply.
+HAND_AND2 = """
+.temp 25
+.include "{netlist}"
+vdd vdd 0 3.3
+vhigh high 0 3.3
+va a 0 pwl(0 0 1n 0 1.333333n 3.3 7n 3.3 7.333333n 0)
+van a_n 0 pwl(0 3.3 1n 3.3 1.333333n 0 7n 0 7.333333n 3.3)
+xand a a_n high 0 0 0 vdd vdd x x_n etchloop_hv__dand2_1
+cx x 0 10f
+cxn x_n 0 10f
+"""
+HAND_AND2_RUN = """
+tran 2p 13n 0 2p
+meas tran hand_x_rise trig v(a) val=1.65 rise=1 targ v(x) val=1.65 rise=1
+meas tran hand_x_fall trig v(a) val=1.65 fall=1 targ v(x) val=1.65 fall=1
+meas tran hand_x_n_fall trig v(a) val=1.65 rise=1 targ v(x_n) val=1.65 fall=1
+meas tran hand_x_n_rise trig v(a) val=1.65 fall=1 targ v(x_n) val=1.65 rise=1
+meas tran hand_charge integ i(vdd) from=0.5n to=12.5n
+"""
 # The two runs of each share the netlist and models and differ in their stimulus
 # code, time step and charge count. The inverter's rise and fall at tt lie
 # about 20% apart, so a swapped edge misses these bounds, as does a factor
@@ -102,11 +123,15 @@ def run_bench(folder, netlist):
     return subprocess.run([sys.executable, "-m", "etchloop.compare", "--bench"], cwd=ROOT, env=environment, capture_output=True, text=True)
 
 
-def run_hand(folder, circuit, control):
-    netlist = ROOT / "tests" / "fixtures" / "sky130_fd_sc_hvl" / "inv_1" / "sky130_fd_sc_hvl__inv_1.spice"
+KIT_INV_NETLIST = ROOT / "tests" / "fixtures" / "sky130_fd_sc_hvl" / "inv_1" / "sky130_fd_sc_hvl__inv_1.spice"
+
+
+def run_hand(folder, circuit, control, netlist=KIT_INV_NETLIST):
     text = "\n".join(spice.section_lines("tt")) + circuit.format(netlist=netlist)
-    found = spice.figures(spice.run(spice.deck(text, control, title="kit inv_1 by hand"), folder))
-    return {"rise": found["hand_rise"] * 1e12, "fall": found["hand_fall"] * 1e12, "energy": -found["hand_charge"] * 3.3 * 1e15}
+    found = spice.figures(spice.run(spice.deck(text, control, title="one cell by hand"), folder))
+    result = {name.removeprefix("hand_"): value * 1e12 for name, value in found.items() if name != "hand_charge"}
+    result["energy"] = -found["hand_charge"] * 3.3 * 1e15
+    return result
 
 
 def printed(text):
@@ -126,14 +151,16 @@ def runs(tmp_path_factory):
         bench = executor.submit(run_bench, folder / "bench", signoff_netlist(folder / "bench"))
         hand = executor.submit(run_hand, folder / "hand", HAND, HAND_RUN)
         chain = executor.submit(run_hand, folder / "chain", HAND_CHAIN, HAND_CHAIN_RUN)
-        done, hand, chain = bench.result(), hand.result(), chain.result()
+        and2 = executor.submit(run_hand, folder / "and2", HAND_AND2, HAND_AND2_RUN, EXTRACTED / f"{AND2}.spice")
+        done, hand, chain, and2 = bench.result(), hand.result(), chain.result(), and2.result()
     assert done.returncode == 0, done.stderr
     report = json.loads((folder / "bench" / "run" / "samebench.json").read_text())
     print()
     print(done.stdout)
     print(f"hand: {hand}")
     print(f"hand chain: {chain}")
-    return {"stdout": done.stdout, "report": report, "hand": hand, "chain": chain}
+    print(f"hand and2: {and2}")
+    return {"stdout": done.stdout, "report": report, "hand": hand, "chain": chain, "and2": and2}
 
 
 # against the separate run
@@ -164,6 +191,17 @@ def test_kit_inverter_chain_delay_matches_the_hand_run(runs, edge):
 def test_kit_inverter_chain_energy_matches_the_hand_run(runs):
     energy = runs["report"]["figures"]["tt"][KIT_INV]["chain"]["energy_fj"]
     assert energy == pytest.approx(runs["chain"]["energy"], rel=ENERGY_BOUND)
+
+
+@pytest.mark.parametrize("output, edge", [("X", "rise"), ("X", "fall"), ("X_N", "rise"), ("X_N", "fall")])
+def test_and2_datasheet_delay_matches_the_hand_run(runs, output, edge):
+    arc = runs["report"]["figures"]["tt"][AND2]["datasheet"]["arcs"]["a_b1"]
+    assert arc["delay_ps"][output][edge] == pytest.approx(runs["and2"][f"{output.lower()}_{edge}"], rel=DELAY_BOUND)
+
+
+def test_and2_datasheet_energy_matches_the_hand_run(runs):
+    arc = runs["report"]["figures"]["tt"][AND2]["datasheet"]["arcs"]["a_b1"]
+    assert arc["energy_fj"] == pytest.approx(runs["and2"]["energy"], rel=ENERGY_BOUND)
 
 
 def test_kit_inverter_datasheet_energy_lies_above_its_load_and_below_twice_it(runs):
