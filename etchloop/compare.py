@@ -68,6 +68,10 @@ SETTLED = 0.02
 # the largest time step; 5 ps moved no delay by more than 0.1 ps
 STEP = 10e-12
 
+# the gmin of sign-off's [spice] options and of the characteriser, since
+# ngspice's default of 1e-12 S puts picoamperes on every reversed junction
+GMIN = 1e-15
+
 # ratios are printed to DIGITS decimals, rounded up
 DIGITS = 4
 RATCHET = Decimal("1.01")
@@ -395,9 +399,10 @@ class Deck:
 
 def header(corner, models=None):
     try:
-        return "\n".join([f"* section {corner.section} of the combined models", *spice.section_lines(corner.section, models)])
+        lines = [f"* section {corner.section} of the combined models", *spice.section_lines(corner.section, models)]
     except spice.SpiceError as error:
         raise CompareError(str(error)) from None
+    return "\n".join([*lines, f".option gmin={g(GMIN)}"])
 
 
 def build(parts, corner, models=None):
@@ -608,23 +613,22 @@ def compare(names, netlists, folder, root=".", workers=1, models=None):
 
 
 def arc_words(label):
-    """The switching pin and the held pins as a Liberty condition, from an arc label such as a_b1."""
+    """The switching pin and each held pin with its level, from an arc label such as a_b1."""
     words = label.split("_")
     held = []
     for word in words[1:]:
         if len(word) < 2 or word[-1] not in "01":
             raise CompareError(f"arc label {label} is not understood")
-        pin = word[:-1].upper()
-        held.append(pin if word[-1] == "1" else f"!{pin}")
-    return words[0].upper(), "&".join(held)
+        held.append((word[:-1].upper(), int(word[-1])))
+    return words[0].upper(), held
 
 
 def kit_datasheet_delays(report):
     """The kit cells' datasheet delays in ns, as {(kit cell, arc, corner): ns}, for the Liberty bias table.
 
-    An arc reads "A to X rise when B": the switching input, the output and
-    its edge, and the other input's level as a Liberty condition. The
-    inverter's arcs have no condition.
+    The kit cell is its short name (xor2_1), and the arc reads as the
+    Liberty comparison labels it: "A to X rise, B=0", the switching input,
+    the output and its edge, and each held input with its level.
     """
     found = {}
     for corner, parts in report["figures"].items():
@@ -632,11 +636,11 @@ def kit_datasheet_delays(report):
             if not label.startswith(f"{KIT}__"):
                 continue
             for arc, values in benches["datasheet"]["arcs"].items():
-                pin, condition = arc_words(arc)
+                pin, held = arc_words(arc)
                 for output, edges in values["delay_ps"].items():
                     for edge, delay in edges.items():
-                        key = f"{pin} to {output} {edge}" + (f" when {condition}" if condition else "")
-                        found[label, key, corner] = delay / 1000
+                        key = f"{pin} to {output} {edge}" + "".join(f", {other}={level}" for other, level in held)
+                        found[short(label), key, corner] = delay / 1000
     return found
 
 
@@ -711,9 +715,8 @@ def short(name):
 
 
 def arc_phrase(label):
-    pin, condition = arc_words(label)
-    held = [f"{word.lstrip('!')} at {0 if word.startswith('!') else 1}" for word in condition.split("&") if word]
-    return f"{pin} with {' and '.join(held)}" if held else pin
+    pin, held = arc_words(label)
+    return f"{pin} with {' and '.join(f'{other} at {level}' for other, level in held)}" if held else pin
 
 
 def sections(report, command, revision):

@@ -29,6 +29,7 @@ TT = Corner("tt", "tt", 3.3, 25.0)
 # 0.5 ns to 12.5 ns, in which Y rises and falls once.
 HAND = """
 .temp 25
+.option gmin=1e-15
 .include "{netlist}"
 vdd vdd 0 3.3
 va a 0 pwl(0 0 1n 0 1.333333n 3.3 7n 3.3 7.333333n 0)
@@ -46,6 +47,7 @@ meas tran hand_charge integ i(vdd) from=0.5n to=12.5n
 # the ramp rises.
 HAND_CHAIN = """
 .temp 25
+.option gmin=1e-15
 .include "{netlist}"
 vdd vdd 0 3.3
 vfourth fourth 0 3.3
@@ -73,6 +75,7 @@ meas tran hand_charge integ i(vfourth) from=0.5n to=12.5n
 # on each output and its own supply.
 HAND_AND2 = """
 .temp 25
+.option gmin=1e-15
 .include "{netlist}"
 vdd vdd 0 3.3
 vhigh high 0 3.3
@@ -211,11 +214,11 @@ def test_kit_inverter_datasheet_energy_lies_above_its_load_and_below_twice_it(ru
 
 def test_bias_table_figures_are_the_datasheet_delays_in_ns(runs):
     delays = compare.kit_datasheet_delays(runs["report"])
-    assert delays[KIT_INV, "A to Y rise", "tt"] == pytest.approx(runs["hand"]["rise"] / 1000, rel=DELAY_BOUND)
-    assert {key for key in delays if key[0] == "sky130_fd_sc_hvl__xor2_1" and key[2] == "ss"} == {
-        ("sky130_fd_sc_hvl__xor2_1", f"{pin} to X {edge} when {condition}", "ss")
+    assert delays["inv_1", "A to Y rise", "tt"] == pytest.approx(runs["hand"]["rise"] / 1000, rel=DELAY_BOUND)
+    assert {key for key in delays if key[0] == "xor2_1" and key[2] == "ss"} == {
+        ("xor2_1", f"{pin} to X {edge}, {other}={level}", "ss")
         for pin, other in (("A", "B"), ("B", "A"))
-        for condition in (other, f"!{other}")
+        for level in (0, 1)
         for edge in ("rise", "fall")
     }
 
