@@ -3,7 +3,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 SIGNOFF := signoff
 
-.PHONY: all library install cells views arrays extract liberty lib block check-block check-devices check-full-deck check-margins check-contacts test signoff testrows signoff-run pending check study clean
+.PHONY: all library install cells views arrays extract liberty lib block check-block compare check-devices check-full-deck check-margins check-contacts test signoff testrows signoff-run pending check study clean
 
 all: library block
 
@@ -49,6 +49,18 @@ block: cells
 	openroad -exit -no_init -threads 2 block/flow.tcl > $(BLOCK)/flow.log 2>&1 || { tail -n 20 $(BLOCK)/flow.log; exit 1; }
 	grep -E '^Design area' $(BLOCK)/flow.log
 	$(PY) block/gds.py $(BLOCK)/final.def $(BLOCK)/comparator.gds --top comparator --lef $(BLOCK)/platform/etchloop_hv.tlef $(patsubst %,--lef %,$(filter-out cells/etchloop_hv_site.lef,$(wildcard cells/*.lef)))
+
+# the comparison with the kit's thick-oxide cells: the extracted cells and the
+# kit's netlists on one ngspice bench at tt and ss, both libraries' tables and
+# OpenSTA chains, and the block synthesised onto the kit's cells beside the
+# routed one, joined into doc/results.rst, whose figures name this run
+COMMIT = $(shell git describe --always --dirty --abbrev=7)
+compare: extract block
+	$(PY) -m etchloop.compare --workers 2 --rst build/compare/samebench.rst --commit $(COMMIT)
+	$(PY) -m etchloop.kitliberty --check
+	$(PY) -m etchloop.libcompare --command "make compare" --commit $(COMMIT)
+	$(PY) -m etchloop.blockcompare --command "make compare" --commit $(COMMIT)
+	$(PY) -m etchloop.results doc/results.rst --command "make compare" --commit $(COMMIT)
 
 # the block's own checks: complementary DCVSL pairs, taps within 12 um of every
 # diffusion in the placed and the routed DEF, every input vector against the
@@ -115,7 +127,7 @@ pending:
 BLOCK_BUDGET_MINUTES := 6
 check: install
 	@block=0; \
-	for step in cells arrays liberty test check-devices testrows block check-block check-full-deck check-margins check-contacts signoff-run pending; do \
+	for step in cells arrays liberty test check-devices testrows block check-block compare check-full-deck check-margins check-contacts signoff-run pending; do \
 		start=$$(date +%s); \
 		$(MAKE) --no-print-directory $$step || exit 1; \
 		took=$$(( $$(date +%s) - start )); \
