@@ -2,8 +2,9 @@ Design review findings
 ======================
 
 The etchloop architecture was examined in a design review before any design
-work, in a second review, and in the design review's second round after the
-first cells had landed. This document keeps the project's own
+work, in a second review, in the design review's second round after the
+first cells had landed, and in a third round after the DCVSL cells and their
+Liberty files had landed. This document keeps the project's own
 record of each finding. It gives the failing case, the severity, the fix in the
 design or the reason why there is none yet, and the test or run that covers it
 now. A finding that nothing covers yet says so. The open items named here are
@@ -167,16 +168,21 @@ Second review
    * - 2
      - Nothing requires the cells to beat the kit's own cells on area, delay
        and energy.
-     - Each compared cell is to get area, delay and energy limits below those
-       of its kit equivalent, as constraints of the sizing loop, gated in CI.
-     - Partly. Sign-off's goals check holds three areas to the kit's. The
-       inverter measures 5.8608 um2 against a goal of 5.86 um2, level with
-       the kit's inv_1, both three sites wide. The AND2 measures 29.304 um2
-       against 23.4432 um2 for the kit's and2_1 and nand2_1 together. Both
-       goals stand open in ``signoff/pending``. The XOR2 meets its goal, with
-       39.072 um2 against 42.9792 um2 for the kit's xor2_1 and xnor2_1. Delay
-       and energy against the kit are not compared yet, listed as
-       ``goals:delay_energy_against_kit``.
+     - Each compared cell has two sign-off rows for each of its area, delay
+       and energy ratios against its kit equivalent, measured on one bench
+       (design review finding 17). The sizing loop is to take the kit's
+       figures as its scores.
+     - Partly. The same-bench comparison, ``etchloop.compare``, simulates the
+       extracted cells beside the kit's published netlists at tt and ss, and
+       sign-off's command bench ``samebench`` prints the ratios in the loop's
+       form. None of the three cells beats its kit cells on delay or energy in
+       the chain: inv_1 is 1.33 times its delay and 1.11 times its energy,
+       dand2_1 2.19 and 3.00 times, dxor2_1 1.48 and 2.20 times. On area
+       dxor2_1 beats the kit with 0.91 and inv_1 ties it, while dand2_1 and
+       tie_1 are 1.25 and 1.40 times. Every miss is a row of
+       ``signoff/pending`` with its ratio (the Comparison with the kit's cells
+       document). The sizing loop that is to close the gap is not built,
+       listed as ``checks:sizing_loop``.
    * - 3
      - A block that feeds a DCVSL cell a pair that is not complementary, a
        rail swapped or tied, still passes a logic simulation if the cell's
@@ -265,3 +271,72 @@ enclosure of the N band. The project's margin deck checks hvntm.3 to .6a on HV
 N+ and P+ diffusion inside HVI at 0.235 um, on the same layouts, with
 ``make check-margins`` (the Rule table document, section Margin deck). Both
 decks were clean in the CI run of commit bb73643.
+
+Design review, third round
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 8 32 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - Kit figures taken from the kit's Liberty files beside etchloop's from
+       ngspice carry a bias that differs by cell, so a slower cell can score
+       below 1.
+     - high
+     - The sign-off rows and the loop take the kit's figures from its
+       published netlists, simulated in the same ngspice runs as the etchloop
+       cells. The Liberty comparisons go to the report alone, with the bias
+       of each compared kit cell and corner beside them.
+     - The same-bench comparison, ``etchloop.compare``, and its tests in
+       ``tests/test_compare.py``, whose second opinions run the kit's inv_1
+       and the extracted dand2_1 alone and agree with the bench within 0.3%.
+       The section Bias of the kit's tables of the Comparison with the kit's
+       cells document, written by ``make compare``, finds the kit's tables
+       1.03 to 1.23 times ngspice on its netlists at tt and 1.11 to 1.42 times
+       at ss.
+   * - 15
+     - A dand2_1 compared with and2_1 alone hides a NAND rail far slower than
+       nand2_1.
+     - high
+     - Each output is compared with the kit cell that makes that rail, over
+       the same arcs on both sides, and a cell's delay ratio is the larger of
+       its two rails'.
+     - ``etchloop.compare``, whose tests pick the worse rail in both orders,
+       and the rows ``dand2_x_delay_kit`` and ``dand2_x_n_delay_kit`` and
+       those of dxor2_1. The X_N rail of dand2_1 is 2.19 times nand2_1 in the
+       chain, its X rail 1.33 times and2_1.
+   * - 16
+     - A choice rule that minimises the largest ratio trades a delay that
+       beats the kit for 0.7% of energy.
+     - high
+     - The loop is to rank by the number of figures that miss the kit, then
+       by the largest missed ratio, then by the product.
+     - None yet. The sizing loop is not built, listed as
+       ``checks:sizing_loop``.
+   * - 17
+     - A row bounded by the kit's figure and listed in pending cannot stop a
+       change that makes a cell worse.
+     - high
+     - Two rows a figure and cell from one command bench in the loop's form:
+       one bounded by 1 and listed where it misses, one bounded by the
+       committed figure plus 1% and never listed.
+     - The 28 rows of the bench ``samebench`` in ``signoff/etchloop.toml``.
+       Twelve rows bounded by 1 are listed in ``signoff/pending`` with their
+       ratios, and no row bounded by the committed figure is listed, so CI
+       fails on a cell made worse by more than 1%.
+   * - 18
+     - Budget rows that were guessed rather than counted overrun CI's
+       60 minutes at release 2.
+     - high
+     - The rows are counted from measured events, and CI's log gives each
+       step's minutes.
+     - The Makefile's ``check`` target prints each step's minutes and the
+       block's minutes against its row of 6. The characterisation row for
+       release 2 stays open until CI's log of the present characteriser
+       decides it, listed as ``characterisation:release2_budget``.

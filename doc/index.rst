@@ -5,8 +5,9 @@ This manual describes ``etchloop_hv``, the library of DCVSL standard cells for
 SKY130 thick-oxide rows that etchloop sizes and draws. It begins with the rules
 and the row template that every cell is drawn on, goes on to the cells, the
 corners they are simulated at, the benches that judge them, their
-characterisation into Liberty and the block that uses them, and ends with the
-project's record of the design review findings.
+characterisation into Liberty, the block that uses them and their comparison
+with the kit's own cells, and ends with the project's record of the design
+review findings.
 
 .. list-table::
    :header-rows: 1
@@ -38,6 +39,10 @@ project's record of the design review findings.
      - The dual-rail comparator with parity that OpenROAD places and routes
        from the row cells: its function, platform, flow, own checks and
        results.
+   * - Comparison with the kit's cells
+     - Area, delay and energy against the kit's thick-oxide cells on
+       one ngspice bench, the two libraries' tables and chains, and the block
+       synthesised onto the kit's cells, written by ``make compare``.
    * - Design review findings
      - The findings of the design review and of the second review, each with
        its fix and what covers it.
