@@ -37,6 +37,8 @@ UNIT = re.compile(r"^\s*(?P<number>[0-9.]+)\s*(?P<unit>[a-zA-Z]+)\s*$")
 
 
 SLEW = "input_net_transition"
+# the slew of a power table, the one name OpenSTA's report_power takes
+POWER_SLEW = "input_transition_time"
 LOAD = "total_output_net_capacitance"
 
 EPSILON_0 = 8.8541878128e-12
@@ -283,11 +285,12 @@ class Library:
                 raise OpinionError(f"{where}: no index_{axis}")
             indices.append(self.array(source, f"index_{axis}", where).ravel())
         values = self.array(table, "values", where)
-        if variables == [LOAD, SLEW]:
+        slew = POWER_SLEW if name.endswith("_power") else SLEW
+        if variables == [LOAD, slew]:
             indices.reverse()
             values = values.T
-        elif variables != [SLEW, LOAD]:
-            raise OpinionError(f"{where}: the axes are {variables}, not {SLEW} and {LOAD}")
+        elif variables != [slew, LOAD]:
+            raise OpinionError(f"{where}: the axes are {variables}, not {slew} and {LOAD}")
         slews, loads = indices
         if values.shape != (len(slews), len(loads)):
             raise OpinionError(f"{where}: {values.shape[0]} x {values.shape[1]} values for {len(slews)} slews and {len(loads)} loads")

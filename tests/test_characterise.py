@@ -539,6 +539,15 @@ def test_header_states_units_thresholds_and_the_ramp(written):
     assert times[0][2] == pytest.approx(characterise.SLEWS[0] / 0.6 / 2, rel=1e-5)
 
 
+def test_power_tables_name_the_slew_that_report_power_takes(written):
+    # OpenSTA's report_power refuses a power table whose slew is input_net_transition
+    _, library, _ = written
+    power = library.get_group("power_lut_template", "energy_template_7x7")
+    delay = library.get_group("lu_table_template", "delay_template_7x7")
+    assert text_of(power["variable_1"]) == "input_transition_time"
+    assert text_of(delay["variable_1"]) == "input_net_transition"
+
+
 def test_tables_read_back_as_written(written):
     _, library, pairs = written
     arc = next(arc for arc in pairs[XOR2]["arcs"] if (arc.output, arc.related, arc.when) == ("X", "A_N", "B"))
