@@ -1,7 +1,6 @@
 import argparse
 import math
 import re
-import shutil
 import subprocess
 import sys
 import textwrap
@@ -13,6 +12,7 @@ from pathlib import Path
 
 from liberty.parser import parse_boolean_function, parse_liberty
 
+from etchloop import checks
 from etchloop.checks import read_text
 
 PROGRAM = "python -m etchloop.libcompare"
@@ -451,27 +451,7 @@ def tcl_word(text):
 
 def run_sta(script, folder, root=".", limit=TIME_LIMIT):
     """Runs one OpenSTA script from `root`; an error, a warning or a critical message fails it."""
-    program = shutil.which("sta")
-    if program is None:
-        raise LibCompareError("sta is not on PATH")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "run.tcl"
-    path.write_text(script)
-    log = folder / "sta.log"
-    log.unlink(missing_ok=True)
-    try:
-        done = subprocess.run([program, "-no_splash", "-no_init", "-exit", str(path.resolve())], cwd=root,
-                              stdin=subprocess.DEVNULL, capture_output=True, text=True, errors="replace", timeout=limit)
-    except subprocess.TimeoutExpired:
-        raise LibCompareError(f"sta did not finish {path} within {limit} s") from None
-    output = done.stdout + done.stderr
-    log.write_text(output)
-    problems = [line for line in output.splitlines() if line.startswith(("Error", "Warning", "Critical"))]
-    if done.returncode or problems:
-        quoted = problems[:5] or output.strip().splitlines()[-3:] or ["no output"]
-        raise LibCompareError(f"sta failed on {path} with exit code {done.returncode}: {'; '.join(quoted)} (log {log})")
-    return output
+    return checks.run_sta(script, folder, root, LibCompareError, limit)
 
 
 def sections(text, names):

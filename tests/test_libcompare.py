@@ -313,7 +313,7 @@ def test_power_table_that_opensta_refuses_fails(tmp_path):
 
 
 def test_missing_sta_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(libcompare.shutil, "which", lambda name: None)
+    monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(LibCompareError, match="sta is not on PATH"):
         libcompare.run_sta("exit\n", tmp_path)
 

@@ -1,3 +1,5 @@
+import shutil
+import subprocess
 from pathlib import Path
 
 import klayout.db as db
@@ -57,3 +59,28 @@ def shapes(layout, cell, layer, error, shown):
         point = next(iter(off.each())).first.p1
         raise error(f"layout {shown} has {layer} off the 5 nm grid at x {um(point.x)}, y {um(point.y)} um")
     return region
+
+
+def run_sta(script, folder, root, error, limit, name="run.tcl"):
+    """Runs one OpenSTA script from `root` and returns what it printed; an error, a warning or a critical message fails it."""
+    program = shutil.which("sta")
+    if program is None:
+        raise error("sta is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / name
+    path.write_text(script)
+    log = folder / "sta.log"
+    log.unlink(missing_ok=True)
+    try:
+        done = subprocess.run([program, "-no_splash", "-no_init", "-exit", str(path.resolve())], cwd=root,
+                              stdin=subprocess.DEVNULL, capture_output=True, text=True, errors="replace", timeout=limit)
+    except subprocess.TimeoutExpired:
+        raise error(f"sta did not finish {path} within {limit} s") from None
+    output = done.stdout + done.stderr
+    log.write_text(output)
+    problems = [line for line in output.splitlines() if line.startswith(("Error", "Warning", "Critical"))]
+    if done.returncode or problems:
+        quoted = problems[:5] or output.strip().splitlines()[-3:] or ["no output"]
+        raise error(f"sta failed on {path} with exit code {done.returncode}: {'; '.join(quoted)} (log {log})")
+    return output

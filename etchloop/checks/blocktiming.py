@@ -1,13 +1,12 @@
 import argparse
 import re
-import shutil
-import subprocess
 import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
 from etchloop.cells import SUPPLIES
+from etchloop import checks
 from etchloop.checks import pathspice
 
 PROGRAM = "python -m etchloop.checks.blocktiming"
@@ -125,27 +124,7 @@ def script(corner, netlist, top):
 
 def run_sta(text, folder, root, limit=TIME_LIMIT):
     """Runs one script with sta from `root` and returns what it printed."""
-    program = shutil.which("sta")
-    if program is None:
-        raise TimingError("sta is not on PATH")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "timing.tcl"
-    path.write_text(text)
-    log = folder / "sta.log"
-    log.unlink(missing_ok=True)
-    try:
-        done = subprocess.run([program, "-no_splash", "-no_init", "-exit", str(path.resolve())], cwd=root,
-                              stdin=subprocess.DEVNULL, capture_output=True, text=True, errors="replace", timeout=limit)
-    except subprocess.TimeoutExpired:
-        raise TimingError(f"sta did not finish {path} within {limit} s") from None
-    output = done.stdout + done.stderr
-    log.write_text(output)
-    problems = [line for line in output.splitlines() if line.startswith(("Error", "Warning", "Critical"))]
-    if done.returncode or problems:
-        quoted = problems[:5] or output.strip().splitlines()[-3:] or ["no output"]
-        raise TimingError(f"sta failed on {path} with exit code {done.returncode}: {'; '.join(quoted)} (log {log})")
-    return output
+    return checks.run_sta(text, folder, root, TimingError, limit, "timing.tcl")
 
 
 def sections(text):
