@@ -600,12 +600,44 @@ The release 2 DCVSL cells are larger than the AND2 and XOR2 and will take
 longer a point, so this is the least to expect. On this run, characterisation
 of release 2 fits its 22 minutes.
 
-The machine's speed varies more than that margin. The CI run of commit
-0d9c350, whose characteriser differs from that of commit 6e495a6 only in where
-it reads the model section, took 0.495 s to 0.498 s a table point, 2.26 times
-the 0.219 s of the characteriser of commit 6e495a6 in the pair above. At that
-speed release 2 would take about 26 min on two cores, which does not fit.
-CI's log of this characteriser decides the row.
+The machine's speed varies more than that margin, so the row is decided on
+CI's own log. In the CI run of commit 0d592ea, on two cores, the
+characterisation took 3.53 min with two workers, and its ngspice processes ran
+for 6.73 min over the 1,029 table points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Time a table point in CI (s)
+     - tt
+     - ss
+     - fs
+   * - ``inv_1``
+     - 0.045
+     - 0.033
+     - 0.034
+   * - ``dand2_1``
+     - 0.401
+     - 0.355
+     - 0.471
+   * - ``dxor2_1``
+     - 0.450
+     - 0.467
+     - 0.495
+   * - corner, all cells
+     - 0.379
+     - 0.374
+     - 0.423
+
+At CI's 0.440 s a point, the mean of the DCVSL cells over all corners, the 23
+release 2 DCVSL cases take 24.8 min of processes and the 3 buffer cases 0.3
+min at the inverter's 0.037 s. With release 1's 6.7 min that is 31.8 min of
+processes, which the two workers of that run, busy 1.9 times the wall time,
+would finish in about 16.7 min. Release 2's characterisation fits its
+22 minutes on this count. The count takes a release 2 DCVSL point at the
+release 1 cells' time, and the larger trees of dxor3, dmux2 and dao21 will
+take longer, so 16.7 min is the least to expect and the margin is 5.3 min.
 
 Tests
 -----
