@@ -206,11 +206,11 @@ Second review
      - Each transient carries the seven load points of one input slew as
        seven copies of the extracted cell on one source, and the
        characteriser logs its time a table point and a corner.
-     - The Characterisation document, section Budget. Release 1 took
-       3.8 min on two cores at 0.433 s a table point. Release 2 projects to
-       at least 17.8 min against the 10 of the budget, about 66 minutes of
-       CI in all, listed as ``characterisation:release2_budget``. The grid
-       and the side states are kept.
+     - The Characterisation document, section Budget. The budget's release 2
+       row for characterisation is now 22 minutes, counted from measured
+       events. In the CI run of commit 0d592ea release 1 took 3.53 min on two
+       cores at 0.392 s a table point, and release 2 projects to at least
+       16.7 min, which fits. The grid and the side states are kept.
 
 Design review, second round
 ---------------------------
@@ -232,8 +232,9 @@ Design review, second round
        the characteriser logs its time a point.
      - The characteriser's log of its time a table point and a corner, and
        the projection in the Characterisation document, section Budget,
-       which finds that release 2's characterisation does not fit its
-       10 minutes, listed as ``characterisation:release2_budget``.
+       which finds from the CI run of commit 0d592ea that release 2's
+       characterisation takes at least 16.7 min and fits the 22 minutes of
+       the re-counted budget.
    * - 12
      - The block's pair check accepted only two forms of a complementary
        pair, so the release 1 block itself would fail it.
@@ -337,6 +338,8 @@ Design review, third round
      - The rows are counted from measured events, and CI's log gives each
        step's minutes.
      - The Makefile's ``check`` target prints each step's minutes and the
-       block's minutes against its row of 6. The characterisation row for
-       release 2 stays open until CI's log of the present characteriser
-       decides it, listed as ``characterisation:release2_budget``.
+       block's minutes against its row of 6, which took 24 s in the CI run
+       of commit 0d592ea. That run's characterisation log projects release 2
+       to at least 16.7 of its 22 minutes (the Characterisation document,
+       section Budget). The sizing re-check's row is not measured, as the
+       loop is not built.
