@@ -225,7 +225,8 @@ Results
 -------
 
 The figures below are from ``make block`` and ``make check-block`` at commit
-a98250a.
+a98250a, and the flow, the cells and the checks' figures of area, taps, pairs
+and logic were the same in the run at commit 431adb0.
 
 .. list-table::
    :header-rows: 1
@@ -249,7 +250,8 @@ a98250a.
      - 65,536 vectors, no mismatch, no output at x or z
 
 The worst path is the same at both corners, from A[0] falling to PAR_N
-falling through five cells.
+falling through five cells. Its delays are from ``make check-block`` at commit
+431adb0, with the Liberty files that the characteriser of that commit writes.
 
 .. list-table::
    :header-rows: 1
@@ -263,36 +265,36 @@ falling through five cells.
    * - a_inverter_0
      - etchloop_hv__inv_1
      - A fall to Y rise
-     - 0.1269
-     - 0.1555
+     - 0.1272
+     - 0.1558
    * - bit_0
      - etchloop_hv__dxor2_1
-     - A_N rise to X_N fall
-     - 0.6920
-     - 1.0245
+     - A_N rise to X fall
+     - 0.6940
+     - 1.0272
    * - parity_1_0
      - etchloop_hv__dxor2_1
-     - A_N fall to X fall
-     - 0.6636
-     - 0.9920
+     - A fall to X fall
+     - 0.6667
+     - 0.9960
    * - parity_2_0
      - etchloop_hv__dxor2_1
      - A fall to X fall
-     - 0.6538
-     - 0.9739
+     - 0.6570
+     - 0.9778
    * - parity_3_0
      - etchloop_hv__dxor2_1
      - A fall to X_N fall
-     - 0.7499
-     - 1.1084
+     - 0.7529
+     - 1.1120
    * - Arrival at PAR_N
      -
      -
-     - 2.8875
-     - 4.2557
+     - 2.8991
+     - 4.2705
 
-In the second opinion at tt, ngspice gives 0.8157 ns through the first two
-stages against OpenSTA's 0.8191 ns, 0.4% faster.
+In the second opinion at tt, ngspice gives 0.8146 ns through the first two
+stages against OpenSTA's 0.8213 ns, 0.8% faster.
 
 Sign-off's routed check, ``signoff run signoff/etchloop.toml``, finds every
 row cell in the block as now drawn and runs Magic's and KLayout's DRC and
