@@ -634,10 +634,17 @@ At CI's 0.440 s a point, the mean of the DCVSL cells over all corners, the 23
 release 2 DCVSL cases take 24.8 min of processes and the 3 buffer cases 0.3
 min at the inverter's 0.037 s. With release 1's 6.7 min that is 31.8 min of
 processes, which the two workers of that run, busy 1.9 times the wall time,
-would finish in about 16.7 min. Release 2's characterisation fits its
-22 minutes on this count. The count takes a release 2 DCVSL point at the
-release 1 cells' time, and the larger trees of dxor3, dmux2 and dao21 will
-take longer, so 16.7 min is the least to expect and the margin is 5.3 min.
+would finish in about 16.7 min.
+
+The next CI run, of commit 1cb4b81 with the same characteriser, took 4.49 min
+for release 1, with 8.74 min of processes at 0.510 s a table point and 0.546 s
+a DCVSL point. On the same count release 2 then takes 39.7 min of processes,
+about 20.4 min on the two workers. Both runs fit the 22 minutes, but the count
+takes a release 2 DCVSL point at the release 1 cells' time, and the larger
+trees of dxor3, dmux2 and dao21 will take longer, so these are the least to
+expect. A margin of 1.6 min in the slower run is inside the spread between two
+runs of one commit's characteriser, so the budget row is not shown to hold and
+stays open.
 
 Tests
 -----

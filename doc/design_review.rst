@@ -208,9 +208,11 @@ Second review
        characteriser logs its time a table point and a corner.
      - The Characterisation document, section Budget. The budget's release 2
        row for characterisation is now 22 minutes, counted from measured
-       events. In the CI run of commit 0d592ea release 1 took 3.53 min on two
-       cores at 0.392 s a table point, and release 2 projects to at least
-       16.7 min, which fits. The grid and the side states are kept.
+       events. Two CI runs with the present characteriser project release 2
+       to at least 16.7 and 20.4 min, and as the release 2 cells are larger
+       the budget is not shown to hold, listed as
+       ``characterisation:release2_budget``. The grid and the side states are
+       kept.
 
 Design review, second round
 ---------------------------
@@ -231,10 +233,10 @@ Design review, second round
      - Each transient carries the seven load points of one input slew, and
        the characteriser logs its time a point.
      - The characteriser's log of its time a table point and a corner, and
-       the projection in the Characterisation document, section Budget,
-       which finds from the CI run of commit 0d592ea that release 2's
-       characterisation takes at least 16.7 min and fits the 22 minutes of
-       the re-counted budget.
+       the projection in the Characterisation document, section Budget, which
+       finds from two CI runs that release 2's characterisation takes at least
+       16.7 and 20.4 min against the 22 of the re-counted budget, listed as
+       ``characterisation:release2_budget``.
    * - 12
      - The block's pair check accepted only two forms of a complementary
        pair, so the release 1 block itself would fail it.
@@ -339,7 +341,8 @@ Design review, third round
        step's minutes.
      - The Makefile's ``check`` target prints each step's minutes and the
        block's minutes against its row of 6, which took 24 s in the CI run
-       of commit 0d592ea. That run's characterisation log projects release 2
-       to at least 16.7 of its 22 minutes (the Characterisation document,
-       section Budget). The sizing re-check's row is not measured, as the
-       loop is not built.
+       of commit 0d592ea. The characterisation logs of two CI runs project
+       release 2 to at least 16.7 and 20.4 of its 22 minutes (the
+       Characterisation document, section Budget), listed as
+       ``characterisation:release2_budget``. The sizing re-check's row is not
+       measured, as the loop is not built.
