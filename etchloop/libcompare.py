@@ -34,7 +34,7 @@ WIRE = 0.002
 # transitions per ns on every pin of a chain
 DENSITY = 0.1
 EDGES = ("rise", "fall")
-MARKER = "== "
+MARKER = checks.STA_MARKER
 
 # OpenSTA reads the chains of one corner in well under a second
 TIME_LIMIT = 300
@@ -456,57 +456,18 @@ def run_sta(script, folder, root=".", limit=TIME_LIMIT):
 
 def sections(text, names):
     """The text after each marker line, in the order `names` gives, refusing a missing, repeated or unknown one."""
-    found = {}
-    current = None
-    for line in text.splitlines():
-        if line.startswith(MARKER):
-            name = line[len(MARKER):].strip()
-            if name not in names or name in found:
-                raise LibCompareError(f"the sta output has an unexpected section marker {line!r}")
-            found[name] = []
-            current = name
-        elif current is not None:
-            found[current].append(line)
-        elif line.strip():
-            raise LibCompareError(f"the sta output opens with a line outside every section: {line.strip()}")
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise LibCompareError(f"the sta output has no {', '.join(missing)} section")
-    if list(found) != list(names):
-        raise LibCompareError("the sta output gives its sections out of order")
-    return {name: "\n".join(lines) for name, lines in found.items()}
+    return checks.sta_sections(text, names, LibCompareError)
 
 
 def read_units(text):
-    found = {}
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) == 2:
-            found[words[0]] = words[1]
-    for quantity, unit in (("time", "1ns"), ("capacitance", "1pF")):
-        if found.get(quantity) != unit:
-            raise LibCompareError(f"sta reports {quantity} in {found.get(quantity, 'no unit')}, not {unit}")
+    checks.sta_units(text, LibCompareError)
 
 
 def read_links(text):
-    unlinked = []
-    for line in text.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0] != "unlinked" or len(words) != 3:
-            raise LibCompareError(f"link report line not understood: {line.strip()}")
-        unlinked.append(f"{words[1]} ({words[2]})")
-    if unlinked:
-        raise LibCompareError(f"{len(unlinked)} instances have no Liberty cell: {', '.join(unlinked[:5])}")
+    checks.sta_links(text, LibCompareError)
 
 
-LINK_CHECK = """\
-foreach instance [get_cells *] {
-  if {[get_lib_cells -quiet -of_objects $instance] eq ""} {
-    puts "unlinked [get_full_name $instance] [get_property $instance ref_name]"
-  }
-}"""
+LINK_CHECK = checks.STA_LINK_CHECK
 
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"

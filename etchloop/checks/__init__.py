@@ -84,3 +84,68 @@ def run_sta(script, folder, root, error, limit, name="run.tcl"):
         quoted = problems[:5] or output.strip().splitlines()[-3:] or ["no output"]
         raise error(f"sta failed on {path} with exit code {done.returncode}: {'; '.join(quoted)} (log {log})")
     return output
+
+
+# the line that opens each section a project's sta script prints
+STA_MARKER = "== "
+
+
+def sta_sections(text, names, error):
+    """The text after each marker line of an sta run, refusing a missing, repeated, unknown or misplaced section."""
+    found = {}
+    current = None
+    for line in text.splitlines():
+        if line.startswith(STA_MARKER):
+            name = line[len(STA_MARKER):].strip()
+            if name not in names or name in found:
+                raise error(f"the sta output has an unexpected section marker {line!r}")
+            found[name] = []
+            current = name
+        elif current is not None:
+            found[current].append(line)
+        elif line.strip():
+            raise error(f"the sta output opens with a line outside every section: {line.strip()}")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise error(f"the sta output has no {', '.join(missing)} section")
+    if list(found) != list(names):
+        raise error("the sta output gives its sections out of order")
+    return {name: "\n".join(lines) for name, lines in found.items()}
+
+
+# the units that the scripts set with set_cmd_units and read back
+STA_UNITS = {"time": "1ns", "capacitance": "1pF"}
+
+# a missing cell is linked as a black box without a Liberty cell
+STA_LINK_CHECK = """\
+foreach instance [get_cells *] {
+  if {[get_lib_cells -quiet -of_objects $instance] eq ""} {
+    puts "unlinked [get_full_name $instance] [get_property $instance ref_name]"
+  }
+}"""
+
+
+def sta_units(text, error):
+    """Refuses a report_units section that does not give ns and pF."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2:
+            found[words[0]] = words[1]
+    for quantity, unit in STA_UNITS.items():
+        if found.get(quantity) != unit:
+            raise error(f"sta reports {quantity} in {found.get(quantity, 'no unit')}, not {unit}")
+
+
+def sta_links(text, error):
+    """Refuses any instance that the link check lists as unlinked, and any line it cannot read."""
+    unlinked = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] != "unlinked" or len(words) != 3:
+            raise error(f"link report line not understood: {line.strip()}")
+        unlinked.append(f"{words[1]} ({words[2]})")
+    if unlinked:
+        raise error(f"{len(unlinked)} instances have no Liberty cell: {', '.join(unlinked[:5])}")

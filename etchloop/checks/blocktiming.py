@@ -22,8 +22,7 @@ TIME_LIMIT = 600
 
 EDGES = {"^": "rise", "v": "fall"}
 SECTIONS = ("units", "links", "annotation", "nets", "paths", "end")
-MARKER = "== "
-UNITS = {"time": "1ns", "capacitance": "1pF"}
+MARKER = checks.STA_MARKER
 
 
 class TimingError(Exception):
@@ -96,13 +95,8 @@ def script(corner, netlist, top):
         f"read_verilog {tcl_word(netlist)}",
         f"link_design {top}",
         "",
-        "# a missing cell is linked as a black box without a Liberty cell",
         f"puts \"{MARKER}links\"",
-        "foreach instance [get_cells *] {",
-        "  if {[get_lib_cells -quiet -of_objects $instance] eq \"\"} {",
-        "    puts \"unlinked [get_full_name $instance] [get_property $instance ref_name]\"",
-        "  }",
-        "}",
+        checks.STA_LINK_CHECK,
         f"read_spef {tcl_word(corner.spef)}",
         f"puts \"{MARKER}annotation\"",
         "report_parasitic_annotation -report_unannotated",
@@ -128,48 +122,16 @@ def run_sta(text, folder, root, limit=TIME_LIMIT):
 
 
 def sections(text):
-    """The text after each marker line, refusing a missing, repeated or unknown section."""
-    found = {}
-    current = None
-    for line in text.splitlines():
-        if line.startswith(MARKER):
-            name = line[len(MARKER):].strip()
-            if name not in SECTIONS or name in found:
-                raise TimingError(f"the sta output has an unexpected section marker {line!r}")
-            found[name] = []
-            current = name
-        elif current is not None:
-            found[current].append(line)
-        elif line.strip():
-            raise TimingError(f"the sta output opens with a line outside every section: {line.strip()}")
-    missing = [name for name in SECTIONS if name not in found]
-    if missing:
-        raise TimingError(f"the sta output has no {', '.join(missing)} section")
-    return {name: "\n".join(lines) for name, lines in found.items()}
+    """The text after each marker line, refusing a missing, repeated, unknown or misplaced section."""
+    return checks.sta_sections(text, SECTIONS, TimingError)
 
 
 def read_units(text):
-    found = {}
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) == 2:
-            found[words[0]] = words[1]
-    for quantity, unit in UNITS.items():
-        if found.get(quantity) != unit:
-            raise TimingError(f"sta reports {quantity} in {found.get(quantity, 'no unit')}, not {unit}")
+    checks.sta_units(text, TimingError)
 
 
 def read_links(text):
-    unlinked = []
-    for line in text.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0] != "unlinked" or len(words) != 3:
-            raise TimingError(f"link report line not understood: {line.strip()}")
-        unlinked.append(f"{words[1]} ({words[2]})")
-    if unlinked:
-        raise TimingError(f"{len(unlinked)} instances have no Liberty cell: {', '.join(unlinked[:5])}")
+    checks.sta_links(text, TimingError)
 
 
 ANNOTATION = re.compile(r"^Found (\d+) (unannotated|partially unannotated) drivers\.$")
