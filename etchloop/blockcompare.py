@@ -548,9 +548,9 @@ def block_section(results, activities, run, seed=SEED, inputs=None):
         "``comparator_model``. OpenSTA reads the dump with ``read_vcd`` under a virtual clock of that period, and the "
         f"energy per operation is ``report_power``'s total times the period of {PERIOD:g} ns. The simulation has no "
         "glitches, so neither block's figure holds glitch energy, and the energy that the block's input pins take from "
-        "their drivers is in neither, since no cell of the block drives them. Until the DCVSL cells' event energy is "
-        "split between their two outputs' tables, a power tool counts the internal energy of every dand2_1 and "
-        "dxor2_1 twice, and the etchloop figures here include that."
+        "their drivers is in neither, since no cell of the block drives them. Each output of a DCVSL cell holds half "
+        "of an event's internal energy in its tables, so ``report_power`` counts every dand2_1 and dxor2_1 event "
+        "once."
         + "".join(f" At {corner} the kit's tables give an energy on the input pins of {listing(cells)}, which the kit "
                   "block's figure there includes." for corner, cells in (inputs or {}).items() if cells),
         "",
