@@ -1,7 +1,7 @@
 Comparison with the kit's cells
 ===============================
 
-This document is written by ``python -m etchloop.results``, run as ``make compare`` at commit 3bdbef5, from the
+This document is written by ``python -m etchloop.results``, run as ``make compare`` at commit 866ca34, from the
 sections that the same-bench, Liberty and block comparisons write into
 ``build/``. Do not edit it by hand.
 
@@ -68,7 +68,7 @@ The sizing loop and the sign-off rows score the chain. Each delay and energy
 ratio is the geometric mean of its tt and ss ratios, and a DCVSL cell's delay
 ratio is that of its slower rail.
 
-.. list-table:: Chain, etchloop over kit, geometric mean of tt and ss (``python -m etchloop.compare --workers 2 --rst build/compare/samebench.rst --commit 3bdbef5`` at commit 3bdbef5)
+.. list-table:: Chain, etchloop over kit, geometric mean of tt and ss (``python -m etchloop.compare --workers 2 --rst build/compare/samebench.rst --commit 866ca34`` at commit 866ca34)
    :header-rows: 1
    :widths: 20 16 16 16 16 16
 
@@ -103,7 +103,7 @@ ratio is that of its slower rail.
      -
      - 1.4000
 
-.. list-table:: Datasheet point, etchloop over kit, geometric mean of tt and ss (``python -m etchloop.compare --workers 2 --rst build/compare/samebench.rst --commit 3bdbef5`` at commit 3bdbef5)
+.. list-table:: Datasheet point, etchloop over kit, geometric mean of tt and ss (``python -m etchloop.compare --workers 2 --rst build/compare/samebench.rst --commit 866ca34`` at commit 866ca34)
    :header-rows: 1
    :widths: 20 16 16 16 16 16
 
@@ -141,7 +141,7 @@ ratio is that of its slower rail.
 Figures at each corner
 ~~~~~~~~~~~~~~~~~~~~~~
 
-.. list-table:: Chain, fourth stage, delay (``python -m etchloop.compare --workers 2 --rst build/compare/samebench.rst --commit 3bdbef5`` at commit 3bdbef5)
+.. list-table:: Chain, fourth stage, delay (``python -m etchloop.compare --workers 2 --rst build/compare/samebench.rst --commit 866ca34`` at commit 866ca34)
    :header-rows: 1
    :widths: 22 10 16 20 14 18
 
@@ -212,7 +212,7 @@ Figures at each corner
      - 311.0
      - 1.4965
 
-.. list-table:: Chain, fourth stage, energy (``python -m etchloop.compare --workers 2 --rst build/compare/samebench.rst --commit 3bdbef5`` at commit 3bdbef5)
+.. list-table:: Chain, fourth stage, energy (``python -m etchloop.compare --workers 2 --rst build/compare/samebench.rst --commit 866ca34`` at commit 866ca34)
    :header-rows: 1
    :widths: 22 10 20 28 20
 
@@ -252,7 +252,7 @@ Figures at each corner
      - 134.9 + 133.5
      - 2.2025
 
-.. list-table:: Datasheet point, delay (``python -m etchloop.compare --workers 2 --rst build/compare/samebench.rst --commit 3bdbef5`` at commit 3bdbef5)
+.. list-table:: Datasheet point, delay (``python -m etchloop.compare --workers 2 --rst build/compare/samebench.rst --commit 866ca34`` at commit 866ca34)
    :header-rows: 1
    :widths: 22 10 16 20 14 18
 
@@ -323,7 +323,7 @@ Figures at each corner
      - 327.3
      - 2.2115
 
-.. list-table:: Datasheet point, energy (``python -m etchloop.compare --workers 2 --rst build/compare/samebench.rst --commit 3bdbef5`` at commit 3bdbef5)
+.. list-table:: Datasheet point, energy (``python -m etchloop.compare --workers 2 --rst build/compare/samebench.rst --commit 866ca34`` at commit 866ca34)
    :header-rows: 1
    :widths: 22 10 20 28 20
 
@@ -363,7 +363,7 @@ Figures at each corner
      - 150.0 + 149.6
      - 1.6995
 
-.. list-table:: Area (``python -m etchloop.compare --workers 2 --rst build/compare/samebench.rst --commit 3bdbef5`` at commit 3bdbef5)
+.. list-table:: Area (``python -m etchloop.compare --workers 2 --rst build/compare/samebench.rst --commit 866ca34`` at commit 866ca34)
    :header-rows: 1
    :widths: 18 18 24 22 18
 
@@ -405,7 +405,7 @@ the output's edge. The libraries are tt ``lib/etchloop_hv__tt_025C_3v30.lib``
 and ``tests/fixtures/sky130_fd_sc_hvl/sky130_fd_sc_hvl__tt_025C_3v30.lib``, ss
 ``lib/etchloop_hv__ss_100C_3v00.lib`` and
 ``tests/fixtures/sky130_fd_sc_hvl/sky130_fd_sc_hvl__ss_100C_3v00.lib``. The
-figures were made by ``make compare`` at commit 3bdbef5.
+figures were made by ``make compare`` at commit 866ca34.
 
 .. list-table::
    :header-rows: 1
@@ -488,7 +488,7 @@ figures were made by ``make compare`` at commit 3bdbef5.
      - 458.5
      - 1.57
 
-The arcs one by one, made by ``make compare`` at commit 3bdbef5:
+The arcs one by one, made by ``make compare`` at commit 866ca34:
 
 .. list-table::
    :header-rows: 1
@@ -973,7 +973,7 @@ The arcs one by one, made by ``make compare`` at commit 3bdbef5:
 
 Area is compared with the sum of the kit cells that make both rails. The tie
 cell and conb_1 have no timing arcs, so area is their only figure here. The
-areas were read by ``make compare`` at commit 3bdbef5.
+areas were read by ``make compare`` at commit 866ca34.
 
 .. list-table::
    :header-rows: 1
@@ -1026,7 +1026,7 @@ so a power tool that adds both outputs counts the event once. At tt the kit's
 tables give an energy on the input pins of and2_1 and nand2_1, which the kit's
 figures there include. At ss the kit's tables give an energy on the input pins
 of and2_1, nand2_1, xor2_1 and xnor2_1, which the kit's figures there include.
-The figures were made by ``make compare`` at commit 3bdbef5.
+The figures were made by ``make compare`` at commit 866ca34.
 
 .. list-table::
    :header-rows: 1
@@ -1151,8 +1151,8 @@ The kit's own characterisation used other tools and its own extraction, so its
 tables differ from the project's ngspice by an amount that varies from cell to
 cell. For each compared kit cell and corner, the kit's table at 0.2 ns and 10
 fF stands beside the project's ngspice on the kit's published netlist at the
-same point. The tables were read by ``make compare`` at commit 3bdbef5, and the
-ngspice figures were made by ``make compare`` at commit 3bdbef5. A ratio above
+same point. The tables were read by ``make compare`` at commit 866ca34, and the
+ngspice figures were made by ``make compare`` at commit 866ca34. A ratio above
 1 means that the kit's table is slower than ngspice.
 
 .. list-table::
@@ -1538,7 +1538,7 @@ block was read with ``lib/etchloop_hv__tt_025C_3v30.lib``,
 ``lib/etchloop_hv__ss_100C_3v00.lib`` and the kit's with
 ``tests/fixtures/sky130_fd_sc_hvl/sky130_fd_sc_hvl__tt_025C_3v30.lib``,
 ``tests/fixtures/sky130_fd_sc_hvl/sky130_fd_sc_hvl__ss_100C_3v00.lib``. The
-figures were made by ``make compare`` at commit 3bdbef5.
+figures were made by ``make compare`` at commit 866ca34.
 
 Icarus runs both netlists, without cell delays, over the same 1000 vectors
 drawn with seed 1, one every 20 ns, and checks each output against
@@ -1546,13 +1546,13 @@ drawn with seed 1, one every 20 ns, and checks each output against
 clock of that period, and the energy per operation is ``report_power``'s total
 times the period of 20 ns. The simulation has no glitches, so neither block's
 figure holds glitch energy, and the energy that the block's input pins take
-from their drivers is in neither, since no cell of the block drives them. Until
-the DCVSL cells' event energy is split between their two outputs' tables, a
-power tool counts the internal energy of every dand2_1 and dxor2_1 twice, and
-the etchloop figures here include that. At tt the kit's tables give an energy
-on the input pins of and2_1 and nand2_1, which the kit block's figure there
-includes. At ss the kit's tables give an energy on the input pins of and2_1,
-nand2_1, xnor2_1 and xor2_1, which the kit block's figure there includes.
+from their drivers is in neither, since no cell of the block drives them. Each
+output of a DCVSL cell holds half of an event's internal energy in its tables,
+so ``report_power`` counts every dand2_1 and dxor2_1 event once. At tt the
+kit's tables give an energy on the input pins of and2_1 and nand2_1, which the
+kit block's figure there includes. At ss the kit's tables give an energy on the
+input pins of and2_1, nand2_1, xnor2_1 and xor2_1, which the kit block's figure
+there includes.
 
 The logic area counts the cells that have signal pins. The routed block's taps
 stand apart, and its fill cells, which take up the rest of the floorplan, are
@@ -1602,7 +1602,7 @@ left out. The kit's block is not placed and has neither.
      - 34.7
      - 2.295
 
-The cells of each block, made by ``make compare`` at commit 3bdbef5:
+The cells of each block, made by ``make compare`` at commit 866ca34:
 
 .. list-table::
    :header-rows: 1
