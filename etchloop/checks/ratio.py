@@ -191,18 +191,25 @@ def cases(name, module):
     return found
 
 
-def deck(header, cells, names, vdd):
+def module_of(name, modules=None):
+    """The cell module of a subcircuit: a DCVSL cell by its own name, or a candidate by the sizing loop's map."""
+    module = (modules or {}).get(name) or CELLS.get(name)
+    if module is None:
+        raise BenchError(f"{name} is not a DCVSL cell of etchloop.cells")
+    return module
+
+
+def deck(header, cells, names, vdd, modules=None):
     lines = [f'.include "{header}"', f"vsupply vdd 0 {vdd!r}", f"vmid mid 0 {vdd / 2!r}"]
     lines += UNIT_DEVICES.strip().splitlines()
     measured = []
     for name in names:
-        if name not in CELLS:
-            raise BenchError(f"{name} is not a DCVSL cell of etchloop.cells")
+        module = module_of(name, modules)
         if name not in cells:
             raise BenchError(f"the netlist has no .subckt {name}")
         text, ports = split(cells[name])
         lines.append(text)
-        for case, inputs in cases(name, CELLS[name]):
+        for case, inputs in cases(name, module):
             index = len(measured)
             other = NODES[case.node][1]
             nets = dict(RAILS)
@@ -263,14 +270,28 @@ def report(names, values, found):
     return lines
 
 
-def measure(names, cells, header, folder, vdd):
-    text, measured = deck(header, cells, names, vdd)
-    output = spice.run(text, folder)
+def simulate(names, cells, header, folder, vdd, modules=None):
+    text, measured = deck(header, cells, names, vdd, modules)
+    try:
+        output = spice.run(text, folder)
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from None
     try:
         found = spice.figures(output)
     except ValueError as error:
         raise BenchError(f"ngspice output in {folder}: {error}") from None
-    return report(names, ratios(measured, found), found)
+    return ratios(measured, found), found
+
+
+def measure(names, cells, header, folder, vdd):
+    values, found = simulate(names, cells, header, folder, vdd)
+    return report(names, values, found)
+
+
+def least_margins(names, cells, header, folder, vdd, modules=None):
+    """Each subcircuit's least case and ratio, for the sizing loop."""
+    values, _ = simulate(names, cells, header, folder, vdd, modules)
+    return {name: least({case: value for case, value in values.items() if case.cell == name}) for name in names}
 
 
 def setting(args, key):
