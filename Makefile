@@ -3,7 +3,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 SIGNOFF := signoff
 
-.PHONY: all library install cells views arrays extract liberty lib block check-block compare check-devices check-full-deck check-margins check-contacts test signoff testrows signoff-run pending check study clean
+.PHONY: all library install cells views arrays extract liberty lib block check-block compare check-devices check-full-deck check-margins check-contacts test signoff testrows signoff-run pending check size check-sizing clean
 
 all: library block
 
@@ -114,9 +114,18 @@ signoff: library block signoff-run
 signoff-run:
 	$(SIGNOFF) run signoff/etchloop.toml
 
-# the short sizing study of the DCVSL cells, recorded in doc/cells.rst; not run by CI
-study: install
-	$(PY) -m etchloop.study --workers 2
+# the sizing loop over its whole grid, which writes cells/sizes.toml,
+# reports/sizing/CELL.csv and doc/sizing.rst, then the views and Liberty files
+# of the chosen sizes; not run by CI
+SIZE_WORKERS ?= 8
+size: install
+	$(PY) -m etchloop.sizing --workers $(SIZE_WORKERS)
+	$(MAKE) views lib
+
+# CI's re-check of the committed choices: each with its grid neighbours, drawn
+# and extracted in run folders of their own under build/sizing
+check-sizing: install
+	$(PY) -m etchloop.sizing --check --workers 2
 
 pending:
 	@echo "open items (signoff/pending):"
@@ -125,9 +134,10 @@ pending:
 # each step prints its minutes, so the budget of the design's build, test and CI
 # table can be followed; the block and its own checks share one row of it
 BLOCK_BUDGET_MINUTES := 6
+SIZING_BUDGET_MINUTES := 6
 check: install
 	@block=0; \
-	for step in cells arrays liberty test check-devices testrows block check-block compare check-full-deck check-margins check-contacts signoff-run pending; do \
+	for step in cells arrays check-sizing liberty test check-devices testrows block check-block compare check-full-deck check-margins check-contacts signoff-run pending; do \
 		start=$$(date +%s); \
 		$(MAKE) --no-print-directory $$step || exit 1; \
 		took=$$(( $$(date +%s) - start )); \
@@ -135,6 +145,9 @@ check: install
 		case $$step in block|check-block) block=$$(( block + took ));; esac; \
 		if [ $$step = check-block ]; then \
 			echo "block place and route and own block checks took $$(( block / 60 )) min $$(( block % 60 )) s of the budget's $(BLOCK_BUDGET_MINUTES) min on 2 cores"; \
+		fi; \
+		if [ $$step = check-sizing ]; then \
+			echo "sizing re-check took $$(( took / 60 )) min $$(( took % 60 )) s of the budget's $(SIZING_BUDGET_MINUTES) min on 2 cores"; \
 		fi; \
 	done
 

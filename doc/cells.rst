@@ -583,137 +583,14 @@ most of the AND2's width (3.515 um), and three over parts of the XOR2's
 (0.925, 2.775 and 3.515 um). The router sees these wires as obstructions in
 the LEF.
 
-Sizing study
-------------
+Sizes
+-----
 
-No sizing loop exists yet, so the widths of the trees and the loads were chosen
-by a short study of the extracted cells, ``python3 -m etchloop.study`` (``make
-study``). It draws each candidate of a fixed grid in a project root of its own
-under ``build/study``, extracts it with ``signoff extract``, and runs the
-outputs bench at tt and ss and the ratio bench at fs with
-``signoff sim``. The delay is the mean of the four delays of the outputs bench
-with the partner unloaded (X and X_N, rise and fall, into 10 fF, input edge
-0.2 ns), the energy is that bench's switching energy, and the margin is the
-least of the ratio bench over fs at -40 and 125 C and 3.0 and 3.6 V. A
-candidate is kept if its margin is at least 1.5, and the kept candidate with
-the least product of delay, energy and area is chosen, delay and energy taken
-as the geometric mean of tt and ss. The inverters keep the sizes of inv_1 and
-all lengths are 0.5 um.
-
-The following tables come from the run of ``python3 -m etchloop.study
---workers 3`` at commit 500bfb8.
-
-.. list-table:: ``etchloop_hv__dand2_1``, 7.20 um wide
-   :header-rows: 1
-
-   * - Tree W (um)
-     - Load W (um)
-     - Delay tt (ps)
-     - Delay ss (ps)
-     - Energy tt (fJ)
-     - Energy ss (fJ)
-     - Least margin
-   * - 0.75
-     - 0.42
-     - 430
-     - 611
-     - 549
-     - 454
-     - 1.999
-   * - 0.75
-     - 0.5
-     - 430
-     - 610
-     - 567
-     - 470
-     - 1.714
-   * - 0.75
-     - 0.6
-     - 436
-     - 619
-     - 593
-     - 493
-     - 1.441
-   * - 0.85
-     - 0.42
-     - 411
-     - 582
-     - 546
-     - 452
-     - 2.277 (chosen)
-   * - 0.85
-     - 0.5
-     - 409
-     - 577
-     - 562
-     - 466
-     - 1.953
-   * - 0.85
-     - 0.6
-     - 410
-     - 578
-     - 585
-     - 486
-     - 1.642
-
-.. list-table:: ``etchloop_hv__dxor2_1``, 9.60 um wide
-   :header-rows: 1
-
-   * - Tree W (um)
-     - Load W (um)
-     - Delay tt (ps)
-     - Delay ss (ps)
-     - Energy tt (fJ)
-     - Energy ss (fJ)
-     - Least margin
-   * - 0.75
-     - 0.42
-     - 569
-     - 832
-     - 679
-     - 565
-     - 1.999
-   * - 0.75
-     - 0.5
-     - 569
-     - 834
-     - 702
-     - 586
-     - 1.714
-   * - 0.75
-     - 0.6
-     - 580
-     - 855
-     - 738
-     - 619
-     - 1.441
-   * - 0.85
-     - 0.42
-     - 544
-     - 791
-     - 680
-     - 565
-     - 2.277 (chosen)
-   * - 0.85
-     - 0.5
-     - 539
-     - 783
-     - 700
-     - 582
-     - 1.953
-   * - 0.85
-     - 0.6
-     - 540
-     - 788
-     - 729
-     - 610
-     - 1.642
-
-Both cells keep the widest tree that the N band allows and the narrowest load.
-A wider load shortens the rise of a node but lengthens the fight that the
-falling node wins against it, so the mean delay hardly moves while the energy
-grows and the margin shrinks. The load of 0.6 um with the tree of 0.75 um falls
-under the 1.5 margin.
+The widths of the DCVSL cells and the inverter are the sizing loop's choice,
+which ``make size`` writes into ``cells/sizes.toml``. The Sizing loop document
+gives the grid, the constraints, the ranking against the kit and the run that
+made the choice. The tie cell's sizes are set by its own bench (section Tie
+cell above) and are not on the loop's grid.
 
 Outputs and ratio margin
 ------------------------

@@ -32,6 +32,9 @@ review findings.
        DCVSL cells, the tie cell's outputs after power-up, the DCVSL
        outputs' partner load and switching energy, and the cells' leakage
        against the kit's.
+   * - Sizing loop
+     - The grid of device widths, the constraints and the ranking against
+       the kit, the chosen sizes and the run of ``make size`` that chose them.
    * - Characterisation
      - The Liberty files of the three corners: what is simulated and how, the
        table grid, the side states, the results and the time it takes.

@@ -14,7 +14,7 @@ from dataclasses import dataclass, field
 from itertools import product
 from pathlib import Path
 
-from etchloop import build, characterise, compare, sizingdoc
+from etchloop import build, characterise, compare, sizingdoc, spice
 from etchloop.cells import cell_modules
 from etchloop.checks import contacts, ratio, switching
 from etchloop.pcell import MODELS
@@ -328,7 +328,7 @@ def fs_point(folder, cell, prepared, temp, vdd):
     try:
         margins = ratio.least_margins(names, cells, header.resolve(), folder / "ratio", vdd, modules)
         switched = switching.check(names, cells, header.resolve(), folder / "switching", vdd, modules)
-    except (ratio.BenchError, switching.BenchError) as error:
+    except (ratio.BenchError, spice.SpiceError) as error:
         raise SizingError(f"{cell} at fs {temp:g} C {vdd:g} V: {error}") from None
     point = f"{temp:g} C {vdd:g} V"
     found = {}
@@ -338,7 +338,7 @@ def fs_point(folder, cell, prepared, temp, vdd):
         case, value = margins[name]
         found[name] = {"margin": value, "margin_case": f"{case.node}, {case.words()}, {point}",
                        "switching": switched[name].ok, "switch_margin_v": switched[name].margin_v,
-                       "switch_worst": f"{switched[name].worst}, {point}"}
+                       "switch_worst": f"{switched[name].output}, {switched[name].worst.words()}, {point}"}
     return found
 
 

@@ -32,7 +32,7 @@ def document(outcomes, chosen, revision, workers, cores, minutes):
     by_cell = {}
     for result in outcomes:
         by_cell.setdefault(result.candidate.cell, []).append(result)
-    lines = [f".. written by {sizing.PROGRAM} (make size) at {revision}; rerun make size to change it", ""]
+    lines = [f".. written by {sizing.PROGRAM} (make size) at {revision}, and make size rewrites it", ""]
     lines += title("Sizing loop", "=")
     lines += paragraph(
         "The sizing loop chooses the device widths of the DCVSL cells and the inverter. Every candidate of a fixed "
@@ -40,7 +40,7 @@ def document(outcomes, chosen, revision, workers, cores, minutes):
         "simulated. The candidates are scored against the kit's cells on the bench of the comparison with the kit, "
         "and the committed choice is the best kept candidate of its cell. ``make size`` runs the whole grid and "
         "writes ``cells/sizes.toml``, the candidate tables ``reports/sizing/CELL.csv`` and this document. CI does "
-        "not rerun the grid; ``make check-sizing`` re-simulates the committed choices and their neighbours.")
+        "not rerun the grid. Its ``make check-sizing`` re-simulates each committed choice with its neighbours on the grid.")
     lines += title("Grid", "-")
     lines += paragraph(
         "A DCVSL cell varies the width of each level of its tree (``tree_a`` for the devices gated by A and A_N, "

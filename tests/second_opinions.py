@@ -693,3 +693,24 @@ def measure(corner, library, netlists, folder, parts):
     readers = {key: plan(bench) for key, plan in parts.items()}
     figures = bench.run(folder)
     return {key: read(figures) for key, read in readers.items()}
+
+
+SIGNOFF_FIGURES = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?P<point>( [\w.-]+=[\w.+-]+)*): (?P<pairs>.*)$")
+
+
+def signoff_figures(text, bench, corner, point=""):
+    """The figures that `signoff sim` printed for one bench, corner and sweep point ("cload=10f")."""
+    for line in text.splitlines():
+        match = SIGNOFF_FIGURES.match(line)
+        if match and (match["bench"], match["corner"], match["point"].strip()) == (bench, corner, point):
+            figures = {}
+            for pair in match["pairs"].split(", "):
+                name, sign, value = pair.partition("=")
+                try:
+                    figures[name] = float(value)
+                except ValueError:
+                    raise OpinionError(f"{bench} at {corner}: {pair!r} is not a figure") from None
+                if not sign or not math.isfinite(figures[name]):
+                    raise OpinionError(f"{bench} at {corner}: {pair!r} is not a figure")
+            return figures
+    raise OpinionError(f"signoff printed no figures of {bench} at {corner} {point}".rstrip())
