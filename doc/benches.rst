@@ -19,6 +19,10 @@ figure of one bench while working.
      - ``etchloop.checks.ratio``, a command
      - dand2_ratio, dxor2_ratio (locked), and the release 2 rows dmux2_ratio,
        dao21_ratio and dxor3_ratio, which wait for their cells
+   * - switching
+     - ``etchloop.checks.switching``, a command
+     - dand2_switching, dxor2_switching, and the stretch rows
+       dand2_switching_margin and dxor2_switching_margin (the project's own)
    * - tie
      - ``benches/tie.sp``
      - tie_hi, tie_lo (locked)
@@ -280,6 +284,259 @@ the extracted form (devices renumbered, some drains and sources exchanged,
 diffusion areas and wiring capacitors), and asserts the schematic's ratios
 within 0.1%. Further tests give the least ratio in both orders, across the two
 nodes and between cells, and the failures listed above.
+
+Switching bench
+---------------
+
+The switching bench asks whether each DCVSL cell flips in time where its
+trees fight their loads hardest. At fs, slow NMOS and fast PMOS, every legal
+input transition must bring both outputs to within 10% of VDD of their rails
+within 5 ns, at -40 C and 125 C and at 3.0 V and 3.6 V. This is the switching
+measure of the Sizing loop section of the etchloop architecture, one of the
+loop's two constraints beside the ratio margin, and the switching bench of its
+Own benches section.
+
+Testbench
+~~~~~~~~~
+
+The bench is ``etchloop.checks.switching``. A legal state sets every input
+pair of the cell's module to complementary levels, so a cell of two pairs has
+four states and twelve transitions, one for each ordered pair of distinct
+states. The bench drives all of them in one transient, in an order that takes
+every ordered pair once and starts each transition in the state where the one
+before ended. This order is an Euler circuit of the complete directed graph on
+the legal states, which exists because every state has as many transitions
+into it as out of it. The bench finds it by Hierholzer's walk from A 1 B 1.
+For both cells the states run A 1 B 1, A 1 B 0, A 1 B 1, A 0 B 1, A 1 B 1,
+A 0 B 0, A 1 B 0, A 0 B 1, A 1 B 0, A 0 B 0, A 0 B 1, A 0 B 0 and back to
+A 1 B 1.
+
+Each transition has a slot of 10 ns, the first starting at 1 ns from the DC
+operating point of the first state. At the start of its slot every input that
+changes ramps in a straight line for 0.333 ns, which is 0.2 ns from 20% to
+80%, the datasheet slew of the comparison with the kit's cells. Both rails of
+a pair ramp on the same edge, so no pair ever settles at two equal levels.
+Each output is read 5 ns after the ramp starts, with ``meas tran ... find
+v(...) at=``. Counting from the start of the ramp rather than its midpoint is
+the stricter reading. The second half of the slot lets a cell that passes
+settle before the next transition.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Terminal
+     - Connection
+   * - inputs
+     - piecewise-linear sources, one set for all the cells of one module
+   * - VPWR, VPB
+     - VDD
+   * - VGND, VNB
+     - 0
+   * - X, X_N
+     - 10 fF each to ground, the datasheet load
+
+The transient runs with a step of at most 10 ps. A reading on a moving edge at
+that step lay within 1.1 mV of one at 2 ps, while steps of 20 ps and 100 ps
+moved it by 2.5 mV and 72 mV.
+
+Judging
+~~~~~~~
+
+The cell's functions give the rail of each output in the new state. The
+figure of an output is 10% of VDD less its distance from that rail, in volts,
+so it is positive inside the band and negative outside. A transition's figure
+is that of its worse output, and the cell passes when every transition's
+figure is zero or more.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 42 10 48
+
+   * - Figure
+     - Unit
+     - Meaning
+   * - ``CELL_a1_b1_to_a1_b0_margin_v`` and the like
+     - V
+     - the figure of one transition, printed in the order driven
+   * - ``CELL_switch_margin_v``
+     - V
+     - the least figure over the transitions
+   * - ``CELL_fs_switch_ok``
+     - none
+     - 1 when every transition passed, else 0
+
+A line ``CELL worst at A 1 B 1 to A 1 B 0, X_N`` names the transition and
+output that give the margin. The flag is named for the corner that its rows
+judge, and the bench prints the same names at whatever corner it runs.
+
+A transition that misses is a figure, not a failure of the bench, which then
+prints a flag of 0 and exits with code 0. A cell that misses may carry the
+tail of a slow edge into the following slots, so the figures after a miss
+depend on the order. The bench exits with code 1 and a message on standard
+error when a variable is unset, the header or netlist is missing or empty, a
+netlist line is not understood, a cell is not a DCVSL cell or has no
+subcircuit, lacks a port or has one the bench does not know, ngspice reports
+an error or a failed measure, or a level is not printed or is not a number.
+
+Use by the sizing loop
+~~~~~~~~~~~~~~~~~~~~~~
+
+The sizing loop calls the bench's functions directly.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Function
+     - Returns
+   * - ``check(names, cells, header, folder, vdd, modules=None)``
+     - ``{name: Result}`` for every named cell, from one ngspice process run
+       in ``folder``
+   * - ``measure(names, cells, header, folder, vdd, modules=None)``
+     - the lines that the command prints
+   * - ``deck(names, cells, header, vdd, modules=None, deadline=5e-9)``
+     - the deck and its plan, each transition with the figure and rail of
+       each output
+   * - ``results(plan, figures, vdd)``
+     - ``{name: Result}`` from the plan and ngspice's printed figures
+   * - ``sequence(name, module)``
+     - the transitions in the order driven
+
+``cells`` maps a subcircuit name to the ``Subcircuit`` that
+``etchloop.checks.ratio.subcircuits`` reads, and ``modules`` maps the same
+name to its cell module, ``etchloop.cells.dand2`` or ``etchloop.cells.dxor2``.
+Without ``modules`` a name must be one of the DCVSL cells' ``NAMES``. So the
+loop can hand in thirty renamed candidates of one cell (``.subckt cand_0`` to
+``cand_29``, each mapped to ``dxor2``) and read every result from one process.
+All the cells of one module share one set of input sources. ``check`` raises
+``BenchError`` or ``spice.SpiceError`` where the command exits with code 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Field of Result
+     - Meaning
+   * - ``ok``
+     - every transition passed
+   * - ``margin_v``
+     - the least figure, in V
+   * - ``worst``
+     - the ``Transition`` that gives it, with ``before`` and ``after`` states
+   * - ``output``
+     - the output that gives it
+   * - ``margins``
+     - the figure of every transition, in the order driven
+
+Running under sign-off
+~~~~~~~~~~~~~~~~~~~~~~
+
+The bench is the command bench named ``switching`` in
+``signoff/etchloop.toml``, whose ``cell`` key lists both DCVSL cells, as the
+ratio bench's does. It reads the ratio bench's variables, ``SIGNOFF_HEADER``,
+``SIGNOFF_NETLIST``, ``SIGNOFF_DIR`` and ``SIGNOFF_VDD``, with the options
+``--header``, ``--netlist``, ``--folder`` and ``--vdd`` for runs by hand. The
+temperature comes from the header's ``.temp``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Row
+     - Figure
+     - Limit
+   * - dand2_switching, dxor2_switching
+     - ``switching.CELL_fs_switch_ok``
+     - at least 1
+   * - dand2_switching_margin, dxor2_switching_margin
+     - ``switching.CELL_switch_margin_v``
+     - none, a stretch row
+
+Every row names the corner fs alone, with the reason that the architecture
+defines the measure there, and sweeps ``temp`` over -40 and 125 and ``vdd``
+over 3.0 and 3.6, so sign-off runs the command four times.
+
+Results
+~~~~~~~
+
+The commands ``signoff sim signoff/etchloop.toml switching --corner fs`` and
+``signoff run signoff/etchloop.toml --only spec`` measured the extracted cells
+as drawn. Both cells pass every transition at all four points, and the
+switching rows are met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature (C)
+     - VDD (V)
+     - dand2_1 margin (V)
+     - dxor2_1 margin (V)
+   * - -40
+     - 3.0
+     - 0.3
+     - 0.3
+   * - -40
+     - 3.6
+     - 0.36
+     - 0.36
+   * - 125
+     - 3.0
+     - 0.3
+     - 0.3
+   * - 125
+     - 3.6
+     - 0.36
+     - 0.36
+
+At 5 ns every output of both cells lay within 1.7 uV of its rail, so each
+margin is the whole band of 10% of VDD. A sweep of the reading time in steps
+of 0.1 ns, made with the bench's ``deadline`` by a script that is not kept,
+found the slowest transition inside its band by 1.2 ns for dand2_1 and by
+1.4 ns for dxor2_1, both at 125 C and 3.0 V, where the ratio margin is also
+least.
+
+A point took about 5 s on one thread, 1.4 s of it to start Python and import
+the bench and 3.3 s for ngspice, model loading included. Thirty renamed copies
+of dxor2_1 in one call of ``check``, as the loop would hand them in, took
+82 s at fs, 125 C and 3.0 V.
+
+Tests
+~~~~~
+
+``tests/test_switching.py`` checks the order of both cells, every ordered pair
+of legal states once in one closed circuit, and the same for a module of three
+pairs (56 transitions). It reads the deck's sources back and asserts that the
+two rails of every pair stand at complementary levels at every breakpoint and
+move on the same 0.333 ns ramp at the start of each slot, and that every
+reading lies 5 ns after its ramp starts, with 10 fF on each output.
+
+The judging is tested on numbers alone: an output 0.1 mV outside the band
+fails and one 0.1 mV inside passes, at either rail, and the worst transition
+and the worse output are picked with unequal values in both orders.
+
+A second deck written by hand, ``tests/cases/switching/hand.spice``, drives
+the extracted dand2_1 at tt, 25 C and 3.3 V from A 0 B 1 to A 1 B 1 with
+sources of its own and reads X and X_N 5 ns and 0.45 ns after its ramp
+starts. The bench's own deck, run twice, with the reading at 5 ns and at
+0.45 ns, must give the same levels within 2 mV. The transition is the fourth
+of the sequence, and X is low before it and falls again in the next slot, so a
+reading in the wrong slot, of the wrong output or before the edge would differ
+by volts. At 0.45 ns X is rising at about 8 V/ns, so a shift of the bench's
+edges or readings by a picosecond would show. The bench and the hand deck
+agreed within 3 uV at 0.45 ns in the run that wrote this section. The same
+run holds a renamed copy of dand2_1, mapped to ``dand2``, which must give the
+cell's own figures.
+
+The command, run as sign-off runs it on the extracted cells at fs, 125 C and
+3.0 V, must print a flag of 1 for both cells. A copy of the dand2_1 schematic
+whose X inverter pulls down through an nfet of W 0.42 um and L 20 um,
+``tests/cases/switching/slow.spice``, must print a flag of 0, a negative
+margin worst when X falls from A 1 B 1, and exit with code 0. Further tests
+give the failures listed above, among them a missing and a garbled netlist, a
+missing header, an ngspice error and an ngspice run that prints no level.
+``make test`` runs ``signoff extract`` first, and a test that finds no
+extracted netlist in ``build/extracted`` fails.
 
 Tie bench
 ---------

@@ -28,10 +28,10 @@ review findings.
      - The process, voltage and temperature corners and how ngspice runs are
        made at them.
    * - Benches
-     - The project's own benches that sign-off runs: the ratio margin of the
-       DCVSL cells, the tie cell's outputs after power-up, the DCVSL
-       outputs' partner load and switching energy, and the cells' leakage
-       against the kit's.
+     - The project's own benches that sign-off runs: the ratio margin and
+       the switching at fs of the DCVSL cells, the tie cell's outputs after
+       power-up, the DCVSL outputs' partner load and switching energy, and
+       the cells' leakage against the kit's.
    * - Characterisation
      - The Liberty files of the three corners: what is simulated and how, the
        table grid, the side states, the results and the time it takes.
