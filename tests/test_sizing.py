@@ -193,7 +193,7 @@ def test_the_choice_agrees_with_its_committed_row_to_one_percent(tmp_path):
     assert sizing.agreement(tmp_path, now) == []
     now.delay = 0.98 * 1.0101
     assert len(sizing.agreement(tmp_path, now)) == 1
-    now.delay = 0.98 / 1.0101
+    now.delay = 0.98 * (1 - 0.0101)
     assert len(sizing.agreement(tmp_path, now)) == 1
 
 
