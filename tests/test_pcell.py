@@ -235,3 +235,121 @@ def test_bare_parameter_reads_region_indices():
     assert pcell.regions("0, 2") == (0, 2)
     with pytest.raises(ValueError):
         pcell.regions("left")
+
+
+# strips whose fingers differ in W, with the narrower finger on either side of a step
+STRIPS = [
+    ("n", (0.6, 0.85)),
+    ("n", (0.85, 0.6)),
+    ("n", (0.72, 0.85)),
+    ("n", (0.85, 0.72)),
+    ("n", (0.85, 0.6, 0.85, 0.6)),
+    ("p", (0.42, 1.05, 0.7)),
+]
+
+
+def strip_cases():
+    return [pytest.param(kind, widths, id=f"{kind}-" + "-".join(str(w) for w in widths)) for kind, widths in STRIPS]
+
+
+@functools.lru_cache(maxsize=None)
+def draw_strip(kind, widths):
+    layout = db.Layout()
+    layout.dbu = DBU
+    canvas = template.Canvas(layout, "strip", 12)
+    placed = pcell.place(canvas, kind, widths, 0.5, len(widths), *ORIGIN)
+    # regions of a layout's shapes read from it lazily, so the layout goes along with them
+    found = {name: db.Region(canvas.cell.begin_shapes_rec(layout.layer(*LAYERS[name]))) for name in ("diff", "poly", "licon1", "li1")}
+    return placed, found, layout
+
+
+def gate_boxes(placed):
+    """Each finger's channel as drawn, in database units."""
+    boxes = []
+    for finger in range(placed.device.fingers):
+        left, right = placed.gate(finger)
+        boxes.append(db.Box(units(left), units(placed.y), units(right), units(placed.finger_top(finger))))
+    return boxes
+
+
+@pytest.mark.parametrize("kind, widths", strip_cases())
+def test_each_channel_is_its_own_w(kind, widths):
+    placed, found, _ = draw_strip(kind, widths)
+    channels = (found["diff"] & found["poly"]).merged()
+    drawn = sorted((box.left, box.bottom, box.right, box.top) for box in (polygon.bbox() for polygon in channels.each()))
+    asked = sorted((box.left, box.bottom, box.right, box.top) for box in gate_boxes(placed))
+    assert drawn == asked, f"channels drawn {drawn}, fingers of W {widths} ask {asked}"
+    assert all(polygon.is_box() for polygon in channels.each())
+    assert found["diff"].merged().count() == 1, "a strip is one diffusion"
+
+
+@pytest.mark.parametrize("kind, widths", strip_cases())
+def test_no_diffusion_corner_under_poly(kind, widths):
+    _, found, _ = draw_strip(kind, widths)
+    corners = [point for polygon in found["diff"].merged().each() for point in polygon.each_point_hull()]
+    touched = [str(point) for point in corners for poly in found["poly"].each() if poly.bbox().contains(point)]
+    assert not touched, f"poly.10: diffusion corners on or under poly at {touched}"
+
+
+@pytest.mark.parametrize("kind, widths", strip_cases())
+def test_end_caps_keep_poly_4_from_the_wider_diffusion(kind, widths):
+    placed, found, _ = draw_strip(kind, widths)
+    space, cap = rule("poly.4"), rule("poly.8")
+    for box in gate_boxes(placed):
+        near = db.Region(db.Box(box.left - space + 1, box.top + 1, box.right + space - 1, box.top + cap + space - 1))
+        assert (near & found["diff"]).is_empty(), f"poly.4: diffusion within {space} nm of the end cap of the gate at {box}"
+
+
+@pytest.mark.parametrize("kind, widths", strip_cases())
+def test_every_gate_has_poly_7_of_its_own_width_on_both_sides(kind, widths):
+    placed, found, _ = draw_strip(kind, widths)
+    length = rule("poly.7")
+    for box in gate_boxes(placed):
+        for side in (db.Box(box.left - length, box.bottom, box.left, box.top), db.Box(box.right, box.bottom, box.right + length, box.top)):
+            assert (db.Region(side) - found["diff"]).is_empty(), f"poly.7: diffusion short of {length} nm beside the gate at {box}"
+
+
+@pytest.mark.parametrize("kind, widths", strip_cases())
+def test_licons_are_enclosed_and_clear_of_gates(kind, widths):
+    placed, found, _ = draw_strip(kind, widths)
+    every, one, to_gate = rule("licon.5a"), rule("licon.5c"), rule("licon.11")
+    channels = db.Region()
+    for box in gate_boxes(placed):
+        channels.insert(box)
+    for licon in found["licon1"].each():
+        box = db.Region(licon.bbox())
+        assert (box.sized(every) - found["diff"]).is_empty(), f"licon.5a: licon {licon} enclosed by less than {every} nm"
+        across, along = box.sized(0, one) - found["diff"], box.sized(one, 0) - found["diff"]
+        assert across.is_empty() or along.is_empty(), f"licon.5c: licon {licon} has less than {one} nm on a side of each pair"
+        assert (box.sized(to_gate - 1) & channels).is_empty(), f"licon.11: licon {licon} within {to_gate} nm of a gate"
+
+
+@pytest.mark.parametrize("kind, widths", strip_cases())
+def test_each_node_holds_what_its_wider_side_fits(kind, widths):
+    placed, found, _ = draw_strip(kind, widths)
+    counts = [len(placed.contacts(region)) for region in range(len(widths) + 1)]
+    sides = [widths[:1]] + [widths[k:k + 2] for k in range(len(widths) - 1)] + [widths[-1:]]
+    assert counts == [fitting(max(side)) for side in sides], f"licons per node {counts} for fingers of W {widths}"
+    assert found["licon1"].count() == sum(counts)
+
+
+@pytest.mark.parametrize("kind, widths", strip_cases())
+def test_manifest_gives_each_finger_its_w(kind, widths):
+    placed, _, _ = draw_strip(kind, widths)
+    manifest = placed.manifest("tree")
+    assert [entry["w"] for entry in manifest] == list(widths)
+    assert [entry["gate_y"] for entry in manifest] == [round(ORIGIN[1] + w / 2, 4) for w in widths]
+
+
+def test_equal_widths_draw_what_one_w_draws():
+    _, shapes = draw_device("n", 0.85, 0.5, 4)
+    placed, found, _ = draw_strip("n", (0.85,) * 4)
+    for name in ("diff", "poly", "licon1", "li1"):
+        assert sorted(str(box) for box in shapes[name]) == sorted(str(polygon.bbox()) for polygon in found[name].each()), name
+    assert placed.device.outline == [(0.0, placed.device.length, 0.85)]
+
+
+@pytest.mark.parametrize("widths", [(0.6, 0.85), (0.6, 0.85, 0.6, 0.85)])
+def test_a_width_for_each_finger_or_none(widths):
+    with pytest.raises(ValueError, match="widths"):
+        pcell.plan("n", widths, 0.5, 3)
