@@ -163,6 +163,15 @@ inverter is 5.86 um2, the kit's area as the architecture rounds it, and both
 cells measure 5.8608 um2. Why the AND2 needs its fifteen sites is told in the
 section DCVSL layout. Both open goals are rows of ``signoff/pending``.
 
+The widths of the DCVSL cells follow their sizes. The first table of this
+section gives them at the sizes of ``cells/sizes.toml``, where both levels of
+each tree have one W. The
+generator takes the fewest whole sites that leave 0.185 um between the
+diffusion and the right side, as on the left. A tree whose levels differ in W
+has longer strips (section DCVSL layout), and over the sizing grid of the
+section Devices and sizes this costs one site: the AND2 then takes 16 sites
+and the XOR2 21, whichever level is the wider.
+
 Devices and sizes
 -----------------
 
@@ -188,7 +197,7 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
    * - ``dand2_1``
      - x_a
      - nfet
-     - tree
+     - tree_a
      - 0.85
      - 0.5
      - 1
@@ -197,7 +206,7 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
    * - ``dand2_1``
      - x_b
      - nfet
-     - tree
+     - tree_b
      - 0.85
      - 0.5
      - 1
@@ -206,7 +215,7 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
    * - ``dand2_1``
      - x_n_a
      - nfet
-     - tree
+     - tree_a
      - 0.85
      - 0.5
      - 1
@@ -215,7 +224,7 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
    * - ``dand2_1``
      - x_n_b
      - nfet
-     - tree
+     - tree_b
      - 0.85
      - 0.5
      - 1
@@ -278,7 +287,7 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
    * - ``dxor2_1``
      - base_a
      - nfet
-     - tree
+     - tree_a
      - 0.85
      - 0.5
      - 1
@@ -287,7 +296,7 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
    * - ``dxor2_1``
      - base_a_n
      - nfet
-     - tree
+     - tree_a
      - 0.85
      - 0.5
      - 1
@@ -296,7 +305,7 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
    * - ``dxor2_1``
      - x_b_n
      - nfet
-     - tree
+     - tree_b
      - 0.85
      - 0.5
      - 1
@@ -305,7 +314,7 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
    * - ``dxor2_1``
      - x_b
      - nfet
-     - tree
+     - tree_b
      - 0.85
      - 0.5
      - 1
@@ -314,7 +323,7 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
    * - ``dxor2_1``
      - x_n_b
      - nfet
-     - tree
+     - tree_b
      - 0.85
      - 0.5
      - 1
@@ -323,7 +332,7 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
    * - ``dxor2_1``
      - x_n_b_n
      - nfet
-     - tree
+     - tree_b
      - 0.85
      - 0.5
      - 1
@@ -440,6 +449,41 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
 
 The tap and fill cells have no devices.
 
+Each level of a DCVSL tree, the set of its devices gated by one input pair, has
+a size entry of its own, so that the sizing loop can give the two levels
+different widths. The output stage has three more entries.
+
+.. list-table:: Size entries of the DCVSL cells
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - Entry
+     - ``dand2_1``
+     - ``dxor2_1``
+   * - tree_a
+     - x_a, x_n_a (gates A, A_N)
+     - base_a, base_a_n (gates A, A_N)
+   * - tree_b
+     - x_b, x_n_b (gates B, B_N)
+     - x_b_n, x_b, x_n_b, x_n_b_n (gates B, B_N)
+   * - load
+     - load_x, load_x_n
+     - load_x, load_x_n
+   * - inverter_n
+     - x_down, x_n_down
+     - x_down, x_n_down
+   * - inverter_p
+     - x_up, x_n_up
+     - x_up, x_n_up
+
+The generators draw both cells clean for every combination of the grid that
+the sizing loop is to search, with every L at 0.5 um: tree_a and tree_b each
+0.6, 0.72 and 0.85 um, load 0.42, 0.5 and 0.6 um, inverter_n 0.55, 0.7 and
+0.85 um, and inverter_p 0.7, 0.88 and 1.05 um. ``tests/test_levels.py`` draws
+every pair of level widths with the output stage at its least and at its
+greatest widths, runs the margin deck on them and checks their pins and the
+width of every tree finger.
+
 DCVSL cells
 ~~~~~~~~~~~
 
@@ -543,15 +587,48 @@ gates reach the height of the bar. This clearance, about 1.1 um on each side,
 is what makes the AND2 three sites wider than the kit's and2_1 and nand2_1
 together.
 
+The fingers of a tree strip take the W of their levels, each from the bottom
+of the N band up to its own W, so where two fingers of different W share a
+node, the diffusion steps. The step lies poly.4 (0.095 um) from the narrower
+gate, so that this gate's end cap keeps poly.4 from the taller diffusion and no
+diffusion corner lies under poly (poly.10), and at least poly.7 (0.27 um)
+from the wider gate, so that the wider finger keeps a source or drain of its
+full width. The node's contact column stands licon.11 from the wider gate.
+
+.. list-table:: Length of a node between two fingers (um)
+   :header-rows: 1
+   :widths: 40 18 42
+
+   * - Fingers
+     - Length
+     - Contact column
+   * - of one W
+     - 0.32
+     - the node's own, in its middle
+   * - of two W, the narrower holding as many licons as the wider (0.72 and 0.85 um)
+     - 0.365
+     - the narrower finger's, which lies below the step
+   * - of two W, the wider holding more licons (0.6 um beside 0.72 or 0.85 um)
+     - 0.42
+     - the wider finger's, licon.5c (0.08 um) clear of the step
+
+Each step therefore lengthens its strip by 0.045 or 0.1 um. The AND2's strip
+alternates B and A fingers, so it has three steps when the levels differ, and
+each of the XOR2's strips has one.
+
 The gate contact row is the only place for gate contacts, because the row
 template keeps every poly contact in nsdm and clear of psdm, and psdm covers
 the P band. Each input has one
 contact there. Its pin is the li1 around the contact, widened over the nearest
 li1 track on the side away from any node that rises past it, and reaches the
 met1 tracks at 2.035 and 2.405 um, which lie in the gap between the bands.
-Nodes that cannot stay on li1 without crossing another node use met1 on one of
-the free tracks above the gap. The output pins X_N and X are the straps that
-join each inverter's two drains, at the cell's ends.
+Because the steps move the gates against the tracks, two pins could reach for
+the same track, or a pin come within li.3 of a node. The generator then turns
+the fewest pins to the nearest track on their other side. Nodes that cannot
+stay on li1 without crossing another node use met1 on one of the free tracks
+above the gap. The output pins X_N and X are the straps that join each
+inverter's two drains, at the cell's ends, widened over the nearest li1 track
+on the outer side, away from the inverter's gate contact.
 
 .. list-table::
    :header-rows: 1
@@ -577,8 +654,8 @@ join each inverter's two drains, at the cell's ends.
        met1 from their tree regions to their inverter's gate and to the
        opposite half's load drain.
 
-Every diffusion node at least 0.65 um wide has two licons or more. The loads'
-drains, 0.42 um wide, have one. The cells' own met1 takes one free track over
+Every diffusion node at least 0.65 um wide, or with a part so wide beside a
+step, has two licons or more. The loads' drains, 0.42 um wide, have one. The cells' own met1 takes one free track over
 most of the AND2's width (3.515 um), and three over parts of the XOR2's
 (0.925, 2.775 and 3.515 um). The router sees these wires as obstructions in
 the LEF.
@@ -601,7 +678,10 @@ as the geometric mean of tt and ss. The inverters keep the sizes of inv_1 and
 all lengths are 0.5 um.
 
 The following tables come from the run of ``python3 -m etchloop.study
---workers 3`` at commit 500bfb8.
+--workers 3`` at commit 500bfb8. The study gave both levels of each tree the
+one W of its Tree W column, through the single size entry tree that
+``cells/sizes.toml`` then held. It reads that entry still, so ``make study``
+no longer runs on the present sizes file. The sizing loop is to take its place.
 
 .. list-table:: ``etchloop_hv__dand2_1``, 7.20 um wide
    :header-rows: 1

@@ -230,7 +230,10 @@ An NMOS is drawn from the bottom of the N band upward, and a PMOS from the top
 of the P band downward. A device narrower than its band leaves the rest of the
 band empty, on the side of the gap. One finger can therefore be at most
 0.865 um wide in the N band and 1.06 um wide in the P band, so W_N + W_P is at
-most 1.925 um a finger. Wider devices use fingers.
+most 1.925 um a finger. Wider devices use fingers. The fingers of one diffusion
+may differ in W, each drawn from the band's edge to its own width, and the
+diffusion then steps between them, as the Cells document describes in its
+section DCVSL layout.
 
 Every gate that needs a contact takes it in the gate contact row, where a poly
 column that crosses the gap carries a licon, its npc and an li1 pad. The gap

@@ -124,6 +124,28 @@ def test_difference_fails(tmp_path, capsys, cell, edits, expected):
     assert expected in out
 
 
+# the AND2's extracted devices of each level, by the start of their lines
+LEVELS = {"tree_a": ("X4 VGND A_N node_x_n ", "X7 node_x A stack "), "tree_b": ("X5 stack B VGND ", "X6 node_x_n B_N VGND ")}
+DAND2_SIZES = "[etchloop_hv__dand2_1]\ntree_a = {w = 0.85, l = 0.5}\ntree_b = {w = 0.85, l = 0.5}\n"
+DAND2_NETLIST = f"build/extracted/{DAND2}.spice"
+
+
+@pytest.mark.parametrize("narrow", sorted(LEVELS))
+@pytest.mark.parametrize("drawn", sorted(LEVELS))
+def test_each_level_is_held_to_its_own_w(tmp_path, capsys, narrow, drawn):
+    # the sizes ask one level at 0.6 um and the netlist draws one level so, the same or the other
+    path = root(tmp_path, [(SIZES, DAND2_SIZES, DAND2_SIZES.replace(f"{narrow} = {{w = 0.85", f"{narrow} = {{w = 0.6"))])
+    netlist = path / DAND2_NETLIST
+    lines = [line.replace("w=0.85", "w=0.6") if line.startswith(LEVELS[drawn]) else line for line in netlist.read_text().splitlines()]
+    netlist.write_text("\n".join(lines) + "\n")
+    code, out = run(capsys, path, DAND2)
+    if narrow == drawn:
+        assert code == 0, out
+        return
+    assert code == 1
+    assert out.count("W off:") == 4, out
+
+
 def test_sizes_agreeing_under_a_nanometre_pass(tmp_path, capsys):
     code, out = run(capsys, root(tmp_path, [(INV_NETLIST, INV_N, INV_N.replace("w=0.75 l=0.5", "w=0.7499 l=0.5001"))]), INV)
     assert code == 0, out

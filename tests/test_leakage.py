@@ -58,8 +58,8 @@ xnfet nfet_drain 0 0 0 {NFET} {size(INV, 'n')}
 vpfet pfet_source 0 {VDD}
 xpfet 0 high pfet_source well {PFET} {size(INV, 'p')}
 vand2 and2_top 0 {VDD}
-xtree_a and2_top 0 0 0 {NFET} {size(AND2, 'tree')}
-xtree_b and2_top 0 0 0 {NFET} {size(AND2, 'tree')}
+xtree_a and2_top 0 0 0 {NFET} {size(AND2, 'tree_a')}
+xtree_b and2_top 0 0 0 {NFET} {size(AND2, 'tree_b')}
 xdown and2_top 0 0 0 {NFET} {size(AND2, 'inverter_n')}
 xload 0 high and2_top well {PFET} {size(AND2, 'load')}
 xup 0 high and2_top well {PFET} {size(AND2, 'inverter_p')}

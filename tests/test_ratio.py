@@ -19,7 +19,7 @@ XOR2 = "etchloop_hv__dxor2_1"
 SECTION = "tt"
 VDD = 3.3
 
-# The second simulation: the AND2's true tree (two nfets of the tree size in
+# The second simulation: the AND2's true tree (the nfets of its two levels in
 # series, both gates high) against one load pfet with its gate low, each
 # drain held at VDD/2 by its own source.
 HAND = """

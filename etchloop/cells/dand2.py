@@ -7,7 +7,6 @@ INPUTS = dcvsl.INPUTS
 OUTPUTS = dcvsl.OUTPUTS
 PAIRS = dcvsl.PAIRS
 FUNCTIONS = {"X": "A&B", "X_N": "!(A&B)"}
-SITES = 15
 
 # the tree strip, left to right: VGND, B_N, node_x_n, A_N, VGND, B, stack, A, node_x
 FINGERS = ["x_n_b", "x_n_a", "x_b", "x_a"]
@@ -21,25 +20,38 @@ def topology(name):
     # node_x falls through the series pair when A and B are high, node_x_n
     # through either of the parallel pair when A_N or B_N is high
     return [
-        Device("x_a", "n", drain="node_x", gate="A", source="stack", bulk="VNB", size="tree"),
-        Device("x_b", "n", drain="stack", gate="B", source="VGND", bulk="VNB", size="tree"),
-        Device("x_n_a", "n", drain="node_x_n", gate="A_N", source="VGND", bulk="VNB", size="tree"),
-        Device("x_n_b", "n", drain="node_x_n", gate="B_N", source="VGND", bulk="VNB", size="tree"),
+        Device("x_a", "n", drain="node_x", gate="A", source="stack", bulk="VNB", size="tree_a"),
+        Device("x_b", "n", drain="stack", gate="B", source="VGND", bulk="VNB", size="tree_b"),
+        Device("x_n_a", "n", drain="node_x_n", gate="A_N", source="VGND", bulk="VNB", size="tree_a"),
+        Device("x_n_b", "n", drain="node_x_n", gate="B_N", source="VGND", bulk="VNB", size="tree_b"),
     ] + dcvsl.stage()
 
 
+def arrange(sizes):
+    """The tree strip's plan and x, and the left edge of the X half's gate."""
+    widths, length = dcvsl.levels(topology(NAMES[0]), FINGERS, sizes)
+    strip = pcell.plan("n", widths, length, 4)
+    left = dcvsl.EDGE + dcvsl.end_length(sizes) + sizes["inverter_n"]["l"]
+    x = template.snap(left + dcvsl.reach(sizes) - strip.gates[0][0])
+    return strip, x, template.snap(x + strip.gates[3][1] + dcvsl.reach(sizes))
+
+
+def sites(name, sizes):
+    cell = sizes[name]
+    return dcvsl.sites(arrange(cell)[2], cell)
+
+
 def draw(canvas, sizes):
-    tree = sizes["tree"]
-    reach = dcvsl.reach(sizes)
+    strip, x, right_gate = arrange(sizes)
 
     # X_N half, the tree and the X half, left to right
     left, manifest = dcvsl.half(canvas, sizes, dcvsl.EDGE + dcvsl.end_length(sizes), "X_N", +1, "load_x")
-    strip = pcell.plan("n", tree["w"], tree["l"], 4)
-    x = template.snap(left.gate[1] + reach - strip.gates[0][0])
-    nfet = pcell.place(canvas, "n", tree["w"], tree["l"], 4, x, template.N_BAND[0])
-    right, more = dcvsl.half(canvas, sizes, template.snap(nfet.gate(3)[1] + reach), "X", -1, "load_x_n")
+    nfet = pcell.place(canvas, "n", strip.widths, strip.l, 4, x, template.N_BAND[0])
+    right, more = dcvsl.half(canvas, sizes, right_gate, "X", -1, "load_x_n")
     manifest += more + dcvsl.tree_fingers(nfet, FINGERS)
-    pins = {name: dcvsl.input_pin(canvas, nfet, finger, name, side) for finger, (name, side) in enumerate(zip(GATES, SIDES))}
+    # node_x_n rises past the contact row, and node_x runs along it to the X gate
+    risers = [nfet.strap(1)[0:3:2], (nfet.strap(4)[0], right.pad[2])]
+    pins = dcvsl.input_pins(canvas, [(nfet, finger, name, side) for finger, (name, side) in enumerate(zip(GATES, SIDES))], risers)
 
     # tree regions: VGND, node_x_n, VGND, stack, node_x
     strap_to_rail(canvas, nfet, 0, "VGND")

@@ -1,3 +1,5 @@
+import itertools
+import math
 from dataclasses import dataclass
 
 from etchloop import pcell, rules, template
@@ -62,12 +64,28 @@ def shared_source(inverter_p):
     return template.snap(max(end[1] - end[0], rules.drawn("poly.7")) + rules.drawn("poly.4"))
 
 
+def load_of(sizes, gate_left, load_side):
+    """The load beside an inverter whose gate's left edge is at gate_left, placed but not yet drawn, and its bare region.
+
+    The load is a narrow PMOS that shares the inverter PMOS's source, on
+    load_side (-1 left, +1 right).
+    """
+    inverter_n, inverter_p, load = sizes["inverter_n"], sizes["inverter_p"], sizes["load"]
+    shared = shared_source(inverter_p)
+    bare = 1 if load_side < 0 else 0
+    lplan = pcell.plan("p", load["w"], load["l"], 1, (bare,))
+    if load_side < 0:
+        load_left = gate_left - shared - load["l"]
+    else:
+        load_left = gate_left + inverter_n["l"] + shared
+    return pcell.Placed(lplan, load_left - lplan.gates[0][0], template.P_BAND[1] - load["w"]), bare
+
+
 def half(canvas, sizes, gate_left, output, load_side, load_name):
     """Draw the inverter for `output` with its gate's left edge at gate_left and its load on load_side (-1 left, +1 right).
 
-    The load is a narrow PMOS that shares the inverter PMOS's source. Its
-    gate is the inverter's gate, joined to it by a poly bar below the P band,
-    so the pair needs a single gate contact in the gate contact row.
+    The load's gate is the inverter's gate, joined to it by a poly bar below
+    the P band, so the pair needs a single gate contact in the gate contact row.
     """
     inverter_n, inverter_p, load = sizes["inverter_n"], sizes["inverter_p"], sizes["load"]
     top = template.P_BAND[1]
@@ -78,14 +96,9 @@ def half(canvas, sizes, gate_left, output, load_side, load_name):
     gate_right = gate_left + inverter_n["l"]
     if abs(p.gate(0)[1] - gate_right) > 1e-9:
         raise ValueError("an output inverter's two gates must share one column")
-    shared = shared_source(inverter_p)
-    bare = 1 if load_side < 0 else 0
-    lplan = pcell.plan("p", load["w"], load["l"], 1, (bare,))
-    if load_side < 0:
-        load_left = gate_left - shared - load["l"]
-    else:
-        load_left = gate_right + shared
-    placed = pcell.place(canvas, "p", load["w"], load["l"], 1, load_left - lplan.gates[0][0], top - load["w"], (bare,))
+    beside, bare = load_of(sizes, gate_left, load_side)
+    load_left = beside.gate(0)[0]
+    placed = pcell.place(canvas, "p", load["w"], load["l"], 1, beside.x, beside.y, (bare,))
 
     # gate column, bar and load gate
     cap = rules.drawn("poly.8")
@@ -103,7 +116,8 @@ def half(canvas, sizes, gate_left, output, load_side, load_name):
     strap_to_rail(canvas, n, inner, "VGND")
     strap_to_rail(canvas, p, inner, "VPWR")
     low, high = n.strap(outer), p.strap(outer)
-    pin(canvas, (low[0], low[1], low[2], high[3]), output, "up")
+    # the output takes its track on the outer side, away from the gate contact
+    pin(canvas, (low[0], low[1], low[2], high[3]), output, "up", side=-load_side)
     name = output.lower()
     manifest = n.manifest(f"{name}_down") + p.manifest(f"{name}_up") + placed.manifest(load_name)
     return Half(n, p, placed, pad, column, 1 - bare), manifest
@@ -122,21 +136,59 @@ def pad_top():
 def column(canvas, placed, finger, top):
     """Poly from the top of a finger's end cap up to `top`."""
     left, right = placed.gate(finger)
-    canvas.box("poly", left, template.snap(placed.top + rules.drawn("poly.8")), right, top)
+    canvas.box("poly", left, template.snap(placed.finger_top(finger) + rules.drawn("poly.8")), right, top)
     return left, right
 
 
-def input_pin(canvas, placed, finger, name, side):
-    """A gate contact on a tree finger and its pin, on the nearest li1 track on `side` (-1 left, +1 right)."""
-    left, right = column(canvas, placed, finger, pad_top())
-    centre = template.snap((left + right) / 2)
-    pad = gate_contact(canvas, centre, template.GATE_ROW)
+def input_pins(canvas, entries, keep_clear=()):
+    """Gate contacts on tree fingers and their pins, one for each entry (placed, finger, name, side).
+
+    Each pin reaches the nearest li1 track on its side (-1 left, +1 right) or
+    on the other side. Of the choices whose pins keep li.3 from each other and
+    from the li1 spans (x1, x2) in keep_clear, which pass the gate contact row,
+    the one that turns the fewest pins to their other side is drawn. Returns
+    each pin's box by name.
+    """
+    space = rules.drawn("li.3")
+    half = rules.drawn("ct.1") / 2 + rules.drawn("ct.4")
     tracks = template.li1_tracks(canvas.width)
-    if side < 0:
-        track = max(t for t in tracks if t <= centre + 1e-9)
-    else:
-        track = min(t for t in tracks if t >= centre - 1e-9)
-    return gap_pin(canvas, pad, track, name)
+    pads = []
+    for placed, finger, name, side in entries:
+        left, right = column(canvas, placed, finger, pad_top())
+        centre = template.snap((left + right) / 2)
+        ahead = [t for t in tracks if (t - centre) * side >= -1e-9]
+        behind = [t for t in tracks if (t - centre) * side < -1e-9]
+        nearest = [min(group, key=lambda t: abs(t - centre), default=None) for group in (ahead, behind)]
+        pads.append((name, gate_contact(canvas, centre, template.GATE_ROW), nearest))
+
+    def apart(a, b):
+        return a[1] + space <= b[0] + 1e-9 or b[1] + space <= a[0] + 1e-9
+
+    for turns in sorted(itertools.product((0, 1), repeat=len(pads)), key=lambda turns: (sum(turns), turns)):
+        chosen = [nearest[turn] for (_, _, nearest), turn in zip(pads, turns)]
+        if None in chosen:
+            continue
+        spans = [(min(pad[0], track - half), max(pad[2], track + half)) for (_, pad, _), track in zip(pads, chosen)]
+        if all(apart(span, other) for k, span in enumerate(spans) for other in list(keep_clear) + spans[k + 1:]):
+            return {name: gap_pin(canvas, pad, track, name) for (name, pad, _), track in zip(pads, chosen)}
+    names = ", ".join(name for name, _, _ in pads)
+    raise ValueError(f"no choice of li1 tracks for the pins {names} keeps li.3 between them and from the wiring around them")
+
+
+def levels(devices, names, sizes):
+    """The W of each finger of a tree strip whose fingers are the devices `names`, and the strip's one L."""
+    size = {device.name: sizes[device.size] for device in devices}
+    lengths = {size[name]["l"] for name in names}
+    if len(lengths) != 1:
+        raise ValueError(f"the fingers {', '.join(names)} share one strip and so need one L, not {sorted(lengths)}")
+    return [size[name]["w"] for name in names], lengths.pop()
+
+
+def sites(gate_left, sizes):
+    """Sites of a cell whose right-hand inverter has its gate's left edge at gate_left, with EDGE clear of its diffusion on the right as on the left."""
+    ends = [pcell.plan(kind, size["w"], size["l"], 1) for kind, size in (("n", sizes["inverter_n"]), ("p", sizes["inverter_p"]))]
+    right = gate_left + max(device.length - device.gates[0][0] for device in ends) + EDGE
+    return math.ceil(round(right / template.SITE, 6))
 
 
 def tree_fingers(placed, names):

@@ -7,7 +7,6 @@ INPUTS = dcvsl.INPUTS
 OUTPUTS = dcvsl.OUTPUTS
 PAIRS = dcvsl.PAIRS
 FUNCTIONS = {"X": "A^B", "X_N": "!(A^B)"}
-SITES = 20
 
 # two tree strips, left to right:
 #   VGND, A, leg_a, B_N, node_x, B, leg_a_n | leg_a, B, node_x_n, B_N, leg_a_n, A_N, VGND
@@ -22,37 +21,50 @@ def topology(name):
     # A or A_N picks a leg, and B or B_N steers that leg to node_x (A != B)
     # or to node_x_n (A == B)
     return [
-        Device("base_a", "n", drain="leg_a", gate="A", source="VGND", bulk="VNB", size="tree"),
-        Device("base_a_n", "n", drain="leg_a_n", gate="A_N", source="VGND", bulk="VNB", size="tree"),
-        Device("x_b_n", "n", drain="node_x", gate="B_N", source="leg_a", bulk="VNB", size="tree"),
-        Device("x_b", "n", drain="node_x", gate="B", source="leg_a_n", bulk="VNB", size="tree"),
-        Device("x_n_b", "n", drain="node_x_n", gate="B", source="leg_a", bulk="VNB", size="tree"),
-        Device("x_n_b_n", "n", drain="node_x_n", gate="B_N", source="leg_a_n", bulk="VNB", size="tree"),
+        Device("base_a", "n", drain="leg_a", gate="A", source="VGND", bulk="VNB", size="tree_a"),
+        Device("base_a_n", "n", drain="leg_a_n", gate="A_N", source="VGND", bulk="VNB", size="tree_a"),
+        Device("x_b_n", "n", drain="node_x", gate="B_N", source="leg_a", bulk="VNB", size="tree_b"),
+        Device("x_b", "n", drain="node_x", gate="B", source="leg_a_n", bulk="VNB", size="tree_b"),
+        Device("x_n_b", "n", drain="node_x_n", gate="B", source="leg_a", bulk="VNB", size="tree_b"),
+        Device("x_n_b_n", "n", drain="node_x_n", gate="B_N", source="leg_a_n", bulk="VNB", size="tree_b"),
     ] + dcvsl.stage()
 
 
-def draw(canvas, sizes):
-    tree = sizes["tree"]
+def arrange(sizes):
+    """The plans and x of the two tree strips, and the left edge of the X half's gate."""
+    devices = topology(NAMES[0])
+    strips = [pcell.plan("n", *dcvsl.levels(devices, names, sizes), 3) for names in (FIRST, SECOND)]
+    gate_left = dcvsl.EDGE + dcvsl.end_length(sizes)
+    # the first gate contact also keeps li.3 from the X_N half's load drain,
+    # which reaches down to the node_x track
+    load, bare = dcvsl.load_of(sizes, gate_left, +1)
+    drain = load.strap(1 - bare)
+    clear = drain[2] + rules.drawn("li.3") + rules.drawn("licon.1") / 2 + rules.margin("li.5") - strips[0].l / 2
     reach = dcvsl.reach(sizes)
+    first = template.snap(max(gate_left + sizes["inverter_n"]["l"] + reach, clear) - strips[0].gates[0][0])
+    second = template.snap(first + strips[0].length + rules.drawn("hvdifftap.15a"))
+    return strips, (first, second), template.snap(second + strips[1].gates[2][1] + reach)
+
+
+def sites(name, sizes):
+    cell = sizes[name]
+    return dcvsl.sites(arrange(cell)[2], cell)
+
+
+def draw(canvas, sizes):
+    strips, (first_x, second_x), right_gate = arrange(sizes)
     space, width = rules.drawn("poly.2"), rules.drawn("poly.1a")
 
     # X_N half, two tree strips and the X half
     left, manifest = dcvsl.half(canvas, sizes, dcvsl.EDGE + dcvsl.end_length(sizes), "X_N", +1, "load_x")
-    strip = pcell.plan("n", tree["w"], tree["l"], 3)
-    # the first gate contact also keeps li.3 from the X_N half's load drain,
-    # which reaches down to the node_x track
-    clear = left.load_drain[2] + rules.drawn("li.3") + rules.drawn("licon.1") / 2 + rules.margin("li.5") - tree["l"] / 2
-    x = template.snap(max(left.gate[1] + reach, clear) - strip.gates[0][0])
-    first = pcell.place(canvas, "n", tree["w"], tree["l"], 3, x, template.N_BAND[0])
-    second = pcell.place(canvas, "n", tree["w"], tree["l"], 3, template.snap(first.right + rules.drawn("hvdifftap.15a")), template.N_BAND[0])
-    right, more = dcvsl.half(canvas, sizes, template.snap(second.gate(2)[1] + reach), "X", -1, "load_x_n")
+    first = pcell.place(canvas, "n", strips[0].widths, strips[0].l, 3, first_x, template.N_BAND[0])
+    second = pcell.place(canvas, "n", strips[1].widths, strips[1].l, 3, second_x, template.N_BAND[0])
+    right, more = dcvsl.half(canvas, sizes, right_gate, "X", -1, "load_x_n")
     manifest += more + dcvsl.tree_fingers(first, FIRST) + dcvsl.tree_fingers(second, SECOND)
 
-    # inputs, one contact each
-    dcvsl.input_pin(canvas, first, 0, "A", +1)
-    dcvsl.input_pin(canvas, second, 2, "A_N", +1)
-    dcvsl.input_pin(canvas, first, 1, "B_N", -1)
-    dcvsl.input_pin(canvas, first, 2, "B", +1)
+    # inputs, one contact each, clear of the node risers, the X_N half's load drain and the X gate
+    wiring = [first.strap(2)[0:3:2], second.strap(1)[0:3:2], left.load_drain[0:3:2], right.pad[0:3:2]]
+    dcvsl.input_pins(canvas, [(first, 0, "A", +1), (second, 2, "A_N", +1), (first, 1, "B_N", -1), (first, 2, "B", +1)], wiring)
 
     # second B gate, joined to the first across the break at the contact's height
     top = dcvsl.pad_top()

@@ -44,11 +44,12 @@ def reach(centre):
     return centre - half, centre + half
 
 
-def pin(canvas, box, name, toward):
-    """li1 stretched over its nearest li1 track and toward the row's middle until two free met1 tracks reach it."""
+def pin(canvas, box, name, toward, side=0):
+    """li1 stretched over its nearest li1 track, or the nearest on `side` (-1 left, +1 right), and toward the row's middle until two free met1 tracks reach it."""
     x1, y1, x2, y2 = box
-    width = canvas.width
-    track = min(template.li1_tracks(width), key=lambda x: abs(x - (x1 + x2) / 2))
+    centre = (x1 + x2) / 2
+    tracks = [t for t in template.li1_tracks(canvas.width) if (t - centre) * side >= -1e-9]
+    track = min(tracks, key=lambda x: abs(x - centre))
     x1, x2 = min(x1, reach(track)[0]), max(x2, reach(track)[1])
     tracks = template.free_met1_tracks()
     if toward == "up":
