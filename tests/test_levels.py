@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from etchloop import build, margins, rules, template
+from etchloop import build, margins, pcell, rules, template
 from etchloop.cells import cell_modules, dcvsl
 from etchloop.checks.drc import run
 from etchloop.layers import DBU, LAYERS
@@ -123,3 +123,39 @@ def grid(drawn, tmp_path_factory):
 def test_grid_draws_clean_in_the_margin_deck(grid):
     found = [f"{variant_id(VARIANTS[int(v.x // PITCH)])}: {v.rule} at {v.x % PITCH:.3f}, {v.y:.3f}" for v in grid]
     assert not found, "\n".join(found[:20])
+
+
+def pin_canvas():
+    """Two fingers whose gates, at x 2.2 and 3.02 um, hold one li1 track (2.64 um) between them."""
+    layout = db.Layout()
+    layout.dbu = DBU
+    canvas = template.Canvas(layout, "pins", 12)
+    strip = pcell.place(canvas, "n", 0.85, 0.5, 2, 1.645, template.N_BAND[0])
+    assert [round((x1 + x2) / 2, 3) for x1, x2 in (strip.gate(0), strip.gate(1))] == [2.2, 3.02]
+    return canvas, strip
+
+
+def tracks_under(canvas, box):
+    half = rules.drawn("ct.1") / 2 + rules.drawn("ct.4")
+    return [x for x in template.li1_tracks(canvas.width) if box[0] <= x - half + 1e-9 and x + half <= box[2] + 1e-9]
+
+
+def test_pins_keep_their_sides_where_the_tracks_allow():
+    canvas, strip = pin_canvas()
+    pins = dcvsl.input_pins(canvas, [(strip, 0, "A", -1), (strip, 1, "B", +1)])
+    assert (tracks_under(canvas, pins["A"]), tracks_under(canvas, pins["B"])) == ([2.16], [3.12])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pins_reaching_for_one_track_turn_the_fewest(order):
+    canvas, strip = pin_canvas()
+    entries = [(strip, 0, "A", +1), (strip, 1, "B", -1)][::order]
+    pins = dcvsl.input_pins(canvas, entries)
+    # B turned right would stand 0.17 um from A, so A turns left
+    assert (tracks_under(canvas, pins["A"]), tracks_under(canvas, pins["B"])) == ([2.16], [2.64])
+
+
+def test_pins_fail_where_no_track_keeps_clear_of_the_wiring():
+    canvas, strip = pin_canvas()
+    with pytest.raises(ValueError, match="no choice of li1 tracks"):
+        dcvsl.input_pins(canvas, [(strip, 0, "A", +1)], keep_clear=[(2.5, 2.6), (1.9, 2.0)])
