@@ -476,13 +476,11 @@ different widths. The output stage has three more entries.
      - x_up, x_n_up
      - x_up, x_n_up
 
-The sizing loop is to search a grid of these sizes, every L at 0.5 um: tree_a
-and tree_b each 0.6, 0.72 and 0.85 um, load 0.42, 0.5 and 0.6 um, inverter_n
-0.55, 0.7 and 0.85 um, and inverter_p 0.7, 0.88 and 1.05 um. The generators
-draw both cells at every combination of it. ``tests/test_levels.py`` draws
-every pair of level widths with the output stage at its least and at its
-greatest widths, runs the margin deck on them and checks their pins and the
-width of every tree finger.
+The sizing loop searches a grid of these sizes, every L at 0.5 um, which the
+Sizing loop document gives in its section Grid. ``tests/test_levels.py`` draws
+every pair of level widths of the grid with the output stage at its least and
+at its greatest widths, runs the margin deck on them and checks their pins and
+the width of every tree finger.
 
 DCVSL cells
 ~~~~~~~~~~~

@@ -17,7 +17,7 @@ SIZES = build.load_sizes(ROOT / "cells" / "sizes.toml")
 # the sizing loop's grid, every length 0.5 um: each level of the tree on its
 # own, and the output stage at its least and at its greatest widths
 LEVELS = [0.6, 0.72, 0.85]
-STAGE = {"load": [0.42, 0.5, 0.6], "inverter_n": [0.55, 0.7, 0.85], "inverter_p": [0.7, 0.88, 1.05]}
+STAGE = {"load": [0.42, 0.5, 0.6], "inverter_n": [0.55, 0.75, 0.85], "inverter_p": [0.7, 0.88, 1.05]}
 PITCH = 16.0
 
 

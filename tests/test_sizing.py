@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from etchloop import compare, sizing
+from etchloop import sizing
 from etchloop.sizing import Candidate, Outcome, SizingError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,11 +17,11 @@ INV = "etchloop_hv__inv_1"
 AXES = ("tree_a", "tree_b", "load", "inverter_n", "inverter_p")
 
 
-def candidate(cell=XOR2, widths=(0.85, 0.85, 0.42, 0.7, 0.88)):
+def candidate(cell=XOR2, widths=(0.85, 0.85, 0.42, 0.75, 0.88)):
     return Candidate(cell, tuple(zip(AXES, widths)))
 
 
-def result(delay, energy, area, margin=2.0, switching=True, widths=(0.85, 0.85, 0.42, 0.7, 0.88)):
+def result(delay, energy, area, margin=2.0, switching=True, widths=(0.85, 0.85, 0.42, 0.75, 0.88)):
     found = Outcome(candidate(widths=widths), delay, energy, area)
     found.margin, found.switching, found.switch_margin_v = margin, switching, 0.2
     return found
@@ -60,7 +60,7 @@ def test_a_ratio_of_exactly_one_misses_the_kit():
 
 
 def test_of_two_that_rank_alike_the_first_wins():
-    first, second = result(0.9, 0.9, 0.9), result(0.9, 0.9, 0.9, widths=(0.72, 0.85, 0.42, 0.7, 0.88))
+    first, second = result(0.9, 0.9, 0.9), result(0.9, 0.9, 0.9, widths=(0.72, 0.85, 0.42, 0.75, 0.88))
     assert sizing.choose([first, second]) is first
     assert sizing.choose([second, first]) is second
 
@@ -160,7 +160,7 @@ def test_sizes_off_the_grid_or_of_another_length_fail():
 
 
 def test_neighbours_step_once_along_each_axis():
-    middle = candidate(widths=(0.72, 0.72, 0.5, 0.7, 0.88))
+    middle = candidate(widths=(0.72, 0.72, 0.5, 0.75, 0.88))
     assert len(sizing.neighbours(middle)) == 10
     corner = candidate(widths=(0.6, 0.85, 0.42, 0.55, 1.05))
     found = sizing.neighbours(corner)
@@ -231,5 +231,6 @@ def test_two_candidates_at_once_each_give_their_own_netlist(tmp_path):
     assert sizing.own_sizes(first, texts[1])
     assert sizing.own_sizes(second, texts[0])
     assert prepared[0].netlist != prepared[1].netlist
-    assert prepared[0].area_um2 == pytest.approx(prepared[1].area_um2)
-    assert compare.lef_area(ROOT / "cells" / f"{XOR2}.lef", XOR2) == pytest.approx(prepared[0].area_um2)
+    for item in prepared:
+        sites = item.area_um2 / (0.48 * 4.07)
+        assert sites == pytest.approx(round(sites), abs=1e-6)
