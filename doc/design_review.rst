@@ -58,9 +58,15 @@ Design review
      - Parallel sizing workers that share the GDS, schematic and netlist
        paths can score one candidate on another's netlist.
      - medium
-     - Each worker is to have its own run folder laid out as a project root
-       (the architecture, section Sizing loop).
-     - None yet. The sizing loop is not built.
+     - The sizing loop, ``etchloop.sizing``, draws and extracts every
+       candidate in a run folder of its own under ``build/sizing``, laid out
+       as a project root and named by the candidate's widths, and matches
+       each extracted device to its topology device and the candidate's own
+       sizes to 1 nm before it simulates it. ``cells/sizes.toml`` is written
+       once, from the choice.
+     - ``tests/test_sizing.py`` prepares two candidates of dxor2_1 at once in
+       two processes and checks each netlist against its own sizes and
+       against the other's, which must fail.
    * - 5
      - A device check whose reference comes from the PCell misses a W one
        grid step off, and LVS's 1% misses it above 0.5 um.
@@ -72,6 +78,9 @@ Design review
        ``tests/test_devices.py``, and the planted fault
        ``tests/faults/pcell_width_step.patch``, which sign-off's faults check
        builds with ``make cells`` and requires ``make check-devices`` to fail on.
+       That build draws the committed sizes and never runs the sizing loop.
+       When the loop keeps no candidate it fails and names the best ratio
+       margin that it found, which a test in ``tests/test_sizing.py`` holds.
    * - 6
      - OpenROAD's ``tapcell -distance`` is a half pitch in interior rows, so a
        wrong value leaves diffusion about 24 um from its nearest tap.
@@ -91,7 +100,10 @@ Design review
      - high
      - Each deck batches the runs of one cell or candidate and corner in one
        ngspice process, as ``etchloop.spice`` and the corner test do now. The
-       full sizing grid is to run outside CI.
+       full sizing grid runs outside CI (``make size``). CI's
+       ``make check-sizing`` re-simulates each committed choice with its grid
+       neighbours, all of a cell's candidates and its kit cells in one
+       ngspice process a corner.
      - CI's log of each step's minutes, which the Makefile's ``check`` target
        prints. The log is not compared with the budget automatically.
    * - 8
@@ -107,7 +119,8 @@ Design review
        2.2768. The bench prints the unit currents in every run,
        ``tests/test_corners.py`` repeats them, and ``tests/test_ratio.py``
        compares the margin with a DC run of the same devices written in the
-       test.
+       test. The sizing loop takes every candidate's margin from the same
+       bench's code at the same four points.
    * - 9
      - The N to P gap used the thin-oxide 0.34 um where the kit's full
        KLayout deck asks 0.43 um (hvdifftap.18 and hvdifftap.24).
@@ -318,10 +331,13 @@ Design review, third round
      - A choice rule that minimises the largest ratio trades a delay that
        beats the kit for 0.7% of energy.
      - high
-     - The loop is to rank by the number of figures that miss the kit, then
-       by the largest missed ratio, then by the product.
-     - None yet. The sizing loop is not built, listed as
-       ``checks:sizing_loop``.
+     - The loop ranks by the number of figures that miss the kit, then by the
+       largest missed ratio, then by the product (``etchloop.sizing``,
+       ``rank_key``).
+     - ``tests/test_sizing.py`` reads the committed table
+       ``tests/cases/sizing/finding16.csv`` with P (0.95, 1.41, 1.25) and
+       Q (1.39, 1.40, 1.25), and P wins with the table in either order. Other
+       tests take each step of the rule with unequal values in both orders.
    * - 17
      - A row bounded by the kit's figure and listed in pending cannot stop a
        change that makes a cell worse.

@@ -31,9 +31,10 @@ FIGURES = ("delay", "energy", "area")
 CORNERS = ("tt", "ss")
 FS_TEMPERATURES = (-40.0, 125.0)
 FS_SUPPLIES = (3.0, 3.6)
-# candidates of one cell in one deck of the full grid; the re-check puts all
-# of a cell's candidates in one deck a corner
-BATCH = 16
+# Candidates of one cell in one deck of the fs points. The same bench runs
+# each candidate alone, because its transients share one time step, so a
+# deck of 16 candidates took 264 s at tt against 3.5 s for one candidate alone.
+BATCH = 8
 # the figures of the re-simulated choice may drift from its committed row by no more than this
 AGREEMENT = 0.01
 
@@ -304,12 +305,13 @@ def renamed(prepared):
     return found
 
 
-def same_bench(root, folder, cell, prepared, corner, kit):
-    """Each candidate's figures at tt or ss on the comparison's bench, with the kit cells in the same process if `kit`."""
+def same_bench(root, folder, cell, prepared, corner):
+    """Figures at tt or ss on the comparison's bench: of one candidate, or of the kit cells of `cell` when `prepared` is None."""
     (known,) = compare.corners_of(root, [corner])
-    parts = [compare.etchloop_part(cell, Path(item.netlist), label=item.candidate.label) for item in prepared]
-    if kit:
-        parts += compare.kit_parts([cell], root)
+    if prepared is None:
+        parts = compare.kit_parts([cell], root)
+    else:
+        parts = [compare.etchloop_part(cell, Path(prepared.netlist), label=prepared.candidate.label)]
     try:
         return compare.simulate(parts, known, Path(folder))
     except compare.CompareError as error:
@@ -401,28 +403,23 @@ class Loop:
         return [job.result() for job in jobs]
 
     def score(self, prepared):
-        """Every candidate's ratios against the kit; the kit cells share the first batch's process of each corner."""
-        by_cell = {}
-        for item in prepared:
-            by_cell.setdefault(item.candidate.cell, []).append(item)
-        jobs = {}
-        for cell, items in by_cell.items():
-            for index, group in enumerate(batches(items, self.batch)):
-                for corner in CORNERS:
-                    folder = self.work / "sims" / cell / f"{corner}_{index}"
-                    jobs[cell, corner, index] = self.executor.submit(same_bench, self.root, folder, cell, group, corner, index == 0)
-        figures = {key: job.result() for key, job in jobs.items()}
+        """Every candidate's ratios against the kit, each candidate and the kit cells in processes of their own."""
+        cells = list(dict.fromkeys(item.candidate.cell for item in prepared))
+        kit = {(cell, corner): self.executor.submit(same_bench, self.root, self.work / "sims" / cell / f"kit_{corner}", cell, None, corner)
+               for cell in cells for corner in CORNERS}
+        own = {(item.candidate.label, corner): self.executor.submit(same_bench, self.root, self.work / "sims" / item.candidate.cell / f"{item.candidate.label}_{corner}",
+                                                                    item.candidate.cell, item, corner)
+               for item in prepared for corner in CORNERS}
         found = []
-        for cell, items in by_cell.items():
-            area = kit_area(cell, self.root)
-            for index, group in enumerate(batches(items, self.batch)):
-                for item in group:
-                    by_corner = {}
-                    for corner in CORNERS:
-                        merged = dict(figures[cell, corner, 0])
-                        merged.update(figures[cell, corner, index])
-                        by_corner[corner] = merged
-                    found.append(outcome(item, by_corner, area))
+        areas = {cell: kit_area(cell, self.root) for cell in cells}
+        for item in prepared:
+            cell, label = item.candidate.cell, item.candidate.label
+            by_corner = {}
+            for corner in CORNERS:
+                merged = dict(kit[cell, corner].result())
+                merged.update(own[label, corner].result())
+                by_corner[corner] = merged
+            found.append(outcome(item, by_corner, areas[cell]))
         return found
 
     def sweep_fs(self, prepared, outcomes):
