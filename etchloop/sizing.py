@@ -22,6 +22,7 @@ from etchloop.pcell import MODELS
 PROGRAM = "python -m etchloop.sizing"
 SIZES = Path("cells/sizes.toml")
 REPORTS = Path("reports/sizing")
+RUN = REPORTS / "run.toml"
 DOCUMENT = Path("doc/sizing.rst")
 WORK = Path("build/sizing")
 CONFIGURATION = "signoff/etchloop.toml"
@@ -565,11 +566,38 @@ def size(root, cells, workers, executor_class=ProcessPoolExecutor):
         chosen[cell] = choose(own)
         write_table(root / REPORTS / f"{cell}.csv", own)
     table = tomllib.loads((root / SIZES).read_text())
-    (root / SIZES).write_text(f"# written by {PROGRAM} (make size) at {revision}; the loop's choice on its grid\n\n"
-                              + sizes_text({key: value for key, value in table.items()}, [result.candidate for result in chosen.values()]))
+    (root / SIZES).write_text(f"# written by {PROGRAM} (make size) at {revision} from the loop's choice on its grid\n\n"
+                              + sizes_text(table, [result.candidate for result in chosen.values()]))
     minutes = (time.monotonic() - started) / 60
-    (root / DOCUMENT).write_text(sizingdoc.document(outcomes, chosen, revision, workers, os.cpu_count(), minutes))
+    run = {"revision": revision, "workers": workers, "cores": os.cpu_count(), "minutes": round(minutes, 1), "cells": list(cells)}
+    (root / RUN).write_text(f"# written by {PROGRAM} (make size), the run that the candidate tables come from\n"
+                            + "".join(f"{key} = {toml_value(value)}\n" for key, value in run.items()))
+    document(root)
     return chosen, minutes
+
+
+def toml_value(value):
+    if isinstance(value, str):
+        return f'"{value}"'
+    if isinstance(value, list):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    return str(value)
+
+
+def document(root):
+    """doc/sizing.rst from the committed candidate tables and the record of their run."""
+    root = Path(root)
+    path = root / RUN
+    if not path.is_file():
+        raise SizingError(f"the record of the sizing run {path} is missing; make size writes it")
+    try:
+        run = tomllib.loads(path.read_text())
+        revision, workers, cores, minutes, cells = (run[key] for key in ("revision", "workers", "cores", "minutes", "cells"))
+    except (tomllib.TOMLDecodeError, KeyError) as error:
+        raise SizingError(f"{path} cannot be read: {error}") from None
+    outcomes = [result for cell in cells for result in read_table(root / REPORTS / f"{cell}.csv")]
+    chosen = {cell: choose([result for result in outcomes if result.candidate.cell == cell]) for cell in cells}
+    (root / DOCUMENT).write_text(sizingdoc.document(outcomes, chosen, revision, workers, cores, minutes))
 
 
 def recheck(root, cells, workers, executor_class=ProcessPoolExecutor):
@@ -634,6 +662,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog=PROGRAM)
     parser.add_argument("--check", action="store_true", help="re-simulate the committed choices and their neighbours, as CI does")
     parser.add_argument("--choose", metavar="TABLE", help="print the choice among the candidates of a committed table")
+    parser.add_argument("--document", action="store_true", help="write doc/sizing.rst from the committed candidate tables")
     parser.add_argument("--cells", nargs="+", default=list(GRID))
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--root", default=".")
@@ -647,6 +676,9 @@ def main(argv=None):
             result = choose(read_table(args.choose))
             print(f"chosen {result.candidate.words()}: delay {result.delay:.4f} energy {result.energy:.4f} "
                   f"area {result.area:.4f} margin {result.margin:.4f}")
+            return 0
+        if args.document:
+            document(args.root)
             return 0
         if args.check:
             failures, lines = recheck(args.root, args.cells, args.workers)

@@ -64,6 +64,11 @@ def document(outcomes, chosen, revision, workers, cores, minutes):
         "125 C and 3.0 V and 3.6 V, and the switching figure is the fs switching bench's at the same four points. "
         "The contacts of each candidate are counted by the contact check and recorded in its table.")
     lines += paragraph(
+        "Each candidate runs alone in an ngspice process at each corner, and the kit cells of its cell in another. "
+        "The transients of one deck share their time steps, so a deck of 16 candidates of dand2_1 took 264 s at tt "
+        "where one candidate alone takes about 3.5 s. Alone, a candidate gives the same figures in the re-check as "
+        "in the full grid. The fs points hold several candidates a deck, because they judge pass or fail.")
+    lines += paragraph(
         f"A DCVSL candidate is kept only if it switches at fs and its ratio margin is at least {sizing.MARGIN:g} "
         "at every vector. The inverter has no ratioed node, so both constraints leave it unbound. The kept "
         "candidates are ranked by the number of the three ratios at 1 or more (fewest first), then by the largest "
@@ -114,4 +119,4 @@ def rejected(cell, items):
     switching = sum(1 for result in items if not result.switching)
     least = min(items, key=lambda result: result.margin)
     return paragraph(f"Of the {len(items)} candidates of ``{cell}``, {margin} have a ratio margin under {sizing.MARGIN:g} "
-            f"(least {least.margin:.4f}, at {least.candidate.words()}) and {switching} fail to switch at fs.")
+                     f"(least {least.margin:.4f}, at {least.candidate.words()}) and {switching} fail to switch at fs.")
