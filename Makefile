@@ -116,11 +116,13 @@ signoff-run:
 
 # the sizing loop over its whole grid, which writes cells/sizes.toml,
 # reports/sizing/CELL.csv and doc/sizing.rst, then the views and Liberty files
-# of the chosen sizes; not run by CI
+# of the chosen sizes, the Verilog last since its delays come from the new tt
+# Liberty file; not run by CI
 SIZE_WORKERS ?= 8
 size: install
 	$(PY) -m etchloop.sizing --workers $(SIZE_WORKERS)
 	$(MAKE) views lib
+	$(MAKE) views
 
 # CI's re-check of the committed choices: each with its grid neighbours, drawn
 # and extracted in run folders of their own under build/sizing

@@ -78,7 +78,7 @@ MACRO etchloop_hv__dand2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 6.765 0.945 7.065 3.740 ;
+        RECT 6.765 1.025 7.065 3.735 ;
     END
   END X
   PIN X_N
@@ -86,7 +86,7 @@ MACRO etchloop_hv__dand2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.135 0.945 0.435 3.740 ;
+        RECT 0.135 1.025 0.435 3.735 ;
     END
   END X_N
   OBS
@@ -94,20 +94,20 @@ MACRO etchloop_hv__dand2_1
       RECT 0.000 -0.120 7.200 0.120 ;
       RECT 0.000 3.950 7.200 4.190 ;
       RECT 0.635 2.045 1.865 2.415 ;
-      RECT 1.045 0.120 1.255 1.675 ;
-      RECT 1.045 2.650 1.255 3.950 ;
+      RECT 1.045 0.120 1.255 1.395 ;
+      RECT 1.045 3.005 1.255 3.950 ;
       RECT 1.675 2.415 1.865 2.700 ;
       RECT 1.675 2.700 5.255 2.890 ;
       RECT 1.855 0.120 2.065 1.725 ;
-      RECT 1.945 3.325 2.155 3.695 ;
+      RECT 1.945 3.285 2.155 3.655 ;
       RECT 2.675 0.995 2.885 2.700 ;
       RECT 3.495 0.120 3.705 1.725 ;
       RECT 4.315 0.995 4.525 1.725 ;
-      RECT 5.045 2.890 5.255 3.695 ;
+      RECT 5.045 2.890 5.255 3.655 ;
       RECT 5.135 0.995 5.345 2.045 ;
       RECT 5.135 2.045 6.565 2.415 ;
-      RECT 5.945 0.120 6.155 1.675 ;
-      RECT 5.945 2.650 6.155 3.950 ;
+      RECT 5.945 0.120 6.155 1.395 ;
+      RECT 5.945 3.005 6.155 3.950 ;
       RECT 6.355 2.415 6.565 3.620 ;
     LAYER met1 ;
       RECT 1.885 3.380 6.625 3.650 ;

@@ -2,14 +2,14 @@
 .subckt etchloop_hv__dxor2_1 A A_N B B_N VGND VNB VPB VPWR X X_N
 Xbase_a leg_a A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.85 l=0.5
 Xbase_a_n leg_a_n A_N VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.85 l=0.5
-Xx_b_n node_x B_N leg_a VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.85 l=0.5
-Xx_b node_x B leg_a_n VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.85 l=0.5
-Xx_n_b node_x_n B leg_a VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.85 l=0.5
-Xx_n_b_n node_x_n B_N leg_a_n VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.85 l=0.5
-Xload_x node_x node_x_n VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
-Xload_x_n node_x_n node_x VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
-Xx_down X node_x VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-Xx_up X node_x VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.05 l=0.5
-Xx_n_down X_N node_x_n VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-Xx_n_up X_N node_x_n VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.05 l=0.5
+Xx_b_n node_x B_N leg_a VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.72 l=0.5
+Xx_b node_x B leg_a_n VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.72 l=0.5
+Xx_n_b node_x_n B leg_a VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.72 l=0.5
+Xx_n_b_n node_x_n B_N leg_a_n VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.72 l=0.5
+Xload_x node_x node_x_n VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5
+Xload_x_n node_x_n node_x VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=0.5
+Xx_down X node_x VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.55 l=0.5
+Xx_up X node_x VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.7 l=0.5
+Xx_n_down X_N node_x_n VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.55 l=0.5
+Xx_n_up X_N node_x_n VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.7 l=0.5
 .ends

@@ -54,15 +54,15 @@ MACRO etchloop_hv__inv_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.025 0.945 1.305 3.740 ;
+        RECT 1.025 1.050 1.305 3.635 ;
     END
   END Y
   OBS
     LAYER li1 ;
       RECT 0.000 -0.120 1.440 0.120 ;
       RECT 0.000 3.950 1.440 4.190 ;
-      RECT 0.205 0.120 0.415 1.675 ;
-      RECT 0.205 2.650 0.415 3.950 ;
+      RECT 0.205 0.120 0.415 1.420 ;
+      RECT 0.205 2.905 0.415 3.950 ;
   END
 END etchloop_hv__inv_1
 

@@ -10,6 +10,6 @@ module etchloop_hv__inv_1 (A, Y, VGND, VNB, VPB, VPWR);
   inout VPWR;
   assign Y = ~A;
   specify
-    (A => Y) = (0.146811, 0.0994103);
+    (A => Y) = (0.156274, 0.111089);
   endspecify
 endmodule

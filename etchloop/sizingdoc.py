@@ -95,8 +95,9 @@ def document(outcomes, chosen, revision, workers, cores, minutes):
     lines += list_table("The chosen candidates against the kit, geometric mean of tt and ss in the chain",
                         ["Cell", "Delay ratio", "Energy ratio", "Area ratio", "Least ratio margin", "fs switching margin"], rows)
     lines += paragraph(
-        "A ratio under 1 beats the kit. The sign-off configuration's same-bench rows hold the chosen cells to these "
-        "ratios, and every ratio at 1 or more is a listed miss in ``signoff/pending``.")
+        "A ratio under 1 beats the kit. The sign-off configuration's same-bench rows measure the chosen cells again, "
+        "all compared cells in one deck a corner, and hold each ratio to its committed figure plus 1%. A ratio at 1 or "
+        "more is a listed miss in ``signoff/pending``.")
     lines += title("Best candidates", "-")
     for cell, items in by_cell.items():
         order = sizing.ranked(items)[:SHOWN]

@@ -234,3 +234,32 @@ def test_two_candidates_at_once_each_give_their_own_netlist(tmp_path):
     for item in prepared:
         sites = item.area_um2 / (0.48 * 4.07)
         assert sites == pytest.approx(round(sites), abs=1e-6)
+
+
+# the document
+
+def run_record(folder, text):
+    (folder / sizing.REPORTS).mkdir(parents=True, exist_ok=True)
+    shutil.copy(CASES / "margin.csv", folder / sizing.REPORTS / f"{XOR2}.csv")
+    (folder / sizing.RUN).write_text(text)
+    (folder / "doc").mkdir(exist_ok=True)
+
+
+def test_the_document_names_the_run_and_the_choice(tmp_path):
+    run_record(tmp_path, f'revision = "abc1234"\nworkers = 7\ncores = 8\nminutes = 21.5\ncells = ["{XOR2}"]\n')
+    sizing.document(tmp_path)
+    text = (tmp_path / sizing.DOCUMENT).read_text()
+    assert "``make size`` at abc1234, with 7 workers on a machine of 8 cores" in text
+    assert "evaluated 5 candidates in 21.5 minutes" in text
+    assert "0.9800" in text and "1.0500" in text
+
+
+def test_a_missing_or_garbled_run_record_fails(tmp_path):
+    with pytest.raises(SizingError, match="missing"):
+        sizing.document(tmp_path)
+    run_record(tmp_path, 'revision = "abc1234"\nworkers = 7\n')
+    with pytest.raises(SizingError, match="cannot be read"):
+        sizing.document(tmp_path)
+    run_record(tmp_path, "revision = abc1234\n")
+    with pytest.raises(SizingError, match="cannot be read"):
+        sizing.document(tmp_path)
