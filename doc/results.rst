@@ -1,7 +1,7 @@
 Comparison with the kit's cells
 ===============================
 
-This document is written by ``python -m etchloop.results``, run as ``make compare`` at commit 866ca34, from the
+This document is written by ``python -m etchloop.results``, run as ``make compare`` at commit 8f885c2, from the
 sections that the same-bench, Liberty and block comparisons write into
 ``build/``. Do not edit it by hand.
 
@@ -68,7 +68,7 @@ The sizing loop and the sign-off rows score the chain. Each delay and energy
 ratio is the geometric mean of its tt and ss ratios, and a DCVSL cell's delay
 ratio is that of its slower rail.
 
-.. list-table:: Chain, etchloop over kit, geometric mean of tt and ss (``python -m etchloop.compare --workers 2 --rst build/compare/samebench.rst --commit 866ca34`` at commit 866ca34)
+.. list-table:: Chain, etchloop over kit, geometric mean of tt and ss (``python -m etchloop.compare --workers 2 --rst build/compare/samebench.rst --commit 8f885c2`` at commit 8f885c2)
    :header-rows: 1
    :widths: 20 16 16 16 16 16
 
@@ -79,23 +79,23 @@ ratio is that of its slower rail.
      - Energy
      - Area
    * - ``inv_1``
-     - 1.3264
-     - 1.3264
+     - 1.4278
+     - 1.4278
      -
-     - 1.1055
+     - 0.9970
      - 1.0000
    * - ``dand2_1``
-     - 2.1881
-     - 1.3339
-     - 2.1881
-     - 2.9989
+     - 2.3659
+     - 1.3782
+     - 2.3659
+     - 2.2654
      - 1.2500
    * - ``dxor2_1``
-     - 1.4844
-     - 1.3511
-     - 1.4844
-     - 2.2001
-     - 0.9091
+     - 1.5026
+     - 1.3677
+     - 1.5026
+     - 1.5104
+     - 0.9545
    * - ``tie_1``
      -
      -
@@ -103,7 +103,7 @@ ratio is that of its slower rail.
      -
      - 1.4000
 
-.. list-table:: Datasheet point, etchloop over kit, geometric mean of tt and ss (``python -m etchloop.compare --workers 2 --rst build/compare/samebench.rst --commit 866ca34`` at commit 866ca34)
+.. list-table:: Datasheet point, etchloop over kit, geometric mean of tt and ss (``python -m etchloop.compare --workers 2 --rst build/compare/samebench.rst --commit 8f885c2`` at commit 8f885c2)
    :header-rows: 1
    :widths: 20 16 16 16 16 16
 
@@ -114,23 +114,23 @@ ratio is that of its slower rail.
      - Energy
      - Area
    * - ``inv_1``
-     - 1.1757
-     - 1.1757
+     - 1.2955
+     - 1.2955
      -
-     - 1.0578
+     - 1.0292
      - 1.0000
    * - ``dand2_1``
-     - 2.4694
-     - 1.5334
-     - 2.4694
-     - 1.7384
+     - 2.5538
+     - 1.5907
+     - 2.5538
+     - 1.6537
      - 1.2500
    * - ``dxor2_1``
-     - 2.1579
-     - 1.9986
-     - 2.1579
-     - 1.6945
-     - 0.9091
+     - 2.2779
+     - 2.1096
+     - 2.2779
+     - 1.6087
+     - 0.9545
    * - ``tie_1``
      -
      -
@@ -141,7 +141,7 @@ ratio is that of its slower rail.
 Figures at each corner
 ~~~~~~~~~~~~~~~~~~~~~~
 
-.. list-table:: Chain, fourth stage, delay (``python -m etchloop.compare --workers 2 --rst build/compare/samebench.rst --commit 866ca34`` at commit 866ca34)
+.. list-table:: Chain, fourth stage, delay (``python -m etchloop.compare --workers 2 --rst build/compare/samebench.rst --commit 8f885c2`` at commit 8f885c2)
    :header-rows: 1
    :widths: 22 10 16 20 14 18
 
@@ -153,66 +153,66 @@ Figures at each corner
      - Ratio
    * - ``inv_1`` Y
      - tt
-     - 102.5
+     - 109.7
      - ``inv_1`` Y
      - 78.1
-     - 1.3126
+     - 1.4048
    * - ``inv_1`` Y
      - ss
-     - 144.7
+     - 156.7
      - ``inv_1`` Y
      - 108.0
-     - 1.3402
+     - 1.4512
    * - ``dand2_1`` X
      - tt
-     - 261.3
+     - 268.8
      - ``and2_1`` X
      - 195.8
-     - 1.3348
+     - 1.3730
    * - ``dand2_1`` X
      - ss
-     - 377.2
+     - 391.5
      - ``and2_1`` X
      - 283.0
-     - 1.3329
+     - 1.3835
    * - ``dand2_1`` X_N
      - tt
-     - 237.5
+     - 254.6
      - ``nand2_1`` Y
      - 108.8
-     - 2.1819
+     - 2.3394
    * - ``dand2_1`` X_N
      - ss
-     - 340.5
+     - 371.3
      - ``nand2_1`` Y
      - 155.2
-     - 2.1943
+     - 2.3927
    * - ``dxor2_1`` X
      - tt
-     - 310.4
+     - 310.9
      - ``xor2_1`` X
      - 232.7
-     - 1.3340
+     - 1.3360
    * - ``dxor2_1`` X
      - ss
-     - 449.2
+     - 459.6
      - ``xor2_1`` X
      - 328.3
-     - 1.3685
+     - 1.4002
    * - ``dxor2_1`` X_N
      - tt
-     - 321.6
+     - 322.2
      - ``xnor2_1`` Y
      - 218.4
-     - 1.4724
+     - 1.4750
    * - ``dxor2_1`` X_N
      - ss
-     - 465.4
+     - 476.0
      - ``xnor2_1`` Y
      - 311.0
-     - 1.4965
+     - 1.5308
 
-.. list-table:: Chain, fourth stage, energy (``python -m etchloop.compare --workers 2 --rst build/compare/samebench.rst --commit 866ca34`` at commit 866ca34)
+.. list-table:: Chain, fourth stage, energy (``python -m etchloop.compare --workers 2 --rst build/compare/samebench.rst --commit 8f885c2`` at commit 8f885c2)
    :header-rows: 1
    :widths: 22 10 20 28 20
 
@@ -223,36 +223,36 @@ Figures at each corner
      - Ratio
    * - ``inv_1``
      - tt
-     - 87.9
+     - 79.3
      - 80.0
-     - 1.0990
+     - 0.9911
    * - ``inv_1``
      - ss
-     - 72.5
+     - 65.4
      - 65.2
-     - 1.1121
+     - 1.0030
    * - ``dand2_1``
      - tt
-     - 595.8
+     - 450.6
      - 109.6 + 91.0
-     - 2.9697
+     - 2.2462
    * - ``dand2_1``
      - ss
-     - 492.7
+     - 371.7
      - 88.6 + 74.1
-     - 3.0285
+     - 2.2849
    * - ``dxor2_1``
      - tt
-     - 727.6
+     - 497.2
      - 166.4 + 164.7
-     - 2.1976
+     - 1.5018
    * - ``dxor2_1``
      - ss
-     - 591.2
+     - 407.8
      - 134.9 + 133.5
-     - 2.2025
+     - 1.5191
 
-.. list-table:: Datasheet point, delay (``python -m etchloop.compare --workers 2 --rst build/compare/samebench.rst --commit 866ca34`` at commit 866ca34)
+.. list-table:: Datasheet point, delay (``python -m etchloop.compare --workers 2 --rst build/compare/samebench.rst --commit 8f885c2`` at commit 8f885c2)
    :header-rows: 1
    :widths: 22 10 16 20 14 18
 
@@ -264,66 +264,66 @@ Figures at each corner
      - Ratio
    * - ``inv_1`` Y
      - tt
-     - 173.7
+     - 190.4
      - ``inv_1`` Y
      - 149.3
-     - 1.1639
+     - 1.2757
    * - ``inv_1`` Y
      - ss
-     - 219.3
+     - 242.9
      - ``inv_1`` Y
      - 184.6
-     - 1.1877
+     - 1.3155
    * - ``dand2_1`` X
      - tt
-     - 433.0
+     - 448.7
      - ``and2_1`` X
      - 287.5
-     - 1.5064
+     - 1.5609
    * - ``dand2_1`` X
      - ss
-     - 611.6
+     - 635.2
      - ``and2_1`` X
      - 391.8
-     - 1.5609
+     - 1.6211
    * - ``dand2_1`` X_N
      - tt
-     - 417.0
+     - 431.0
      - ``nand2_1`` Y
      - 176.2
-     - 2.3663
+     - 2.4460
    * - ``dand2_1`` X_N
      - ss
-     - 589.4
+     - 609.9
      - ``nand2_1`` Y
      - 228.7
-     - 2.5769
+     - 2.6663
    * - ``dxor2_1`` X
      - tt
-     - 498.9
+     - 525.5
      - ``xor2_1`` X
      - 256.3
-     - 1.9469
+     - 2.0507
    * - ``dxor2_1`` X
      - ss
-     - 709.3
+     - 750.3
      - ``xor2_1`` X
      - 345.7
-     - 2.0517
+     - 2.1702
    * - ``dxor2_1`` X_N
      - tt
-     - 508.7
+     - 535.9
      - ``xnor2_1`` Y
      - 241.6
-     - 2.1056
+     - 2.2181
    * - ``dxor2_1`` X_N
      - ss
-     - 723.8
+     - 765.6
      - ``xnor2_1`` Y
      - 327.3
-     - 2.2115
+     - 2.3393
 
-.. list-table:: Datasheet point, energy (``python -m etchloop.compare --workers 2 --rst build/compare/samebench.rst --commit 866ca34`` at commit 866ca34)
+.. list-table:: Datasheet point, energy (``python -m etchloop.compare --workers 2 --rst build/compare/samebench.rst --commit 8f885c2`` at commit 8f885c2)
    :header-rows: 1
    :widths: 22 10 20 28 20
 
@@ -334,36 +334,36 @@ Figures at each corner
      - Ratio
    * - ``inv_1``
      - tt
-     - 137.3
+     - 133.5
      - 130.8
-     - 1.0504
+     - 1.0208
    * - ``inv_1``
      - ss
-     - 112.6
+     - 109.7
      - 105.8
-     - 1.0652
+     - 1.0376
    * - ``dand2_1``
      - tt
-     - 557.6
+     - 529.8
      - 182.5 + 140.3
-     - 1.7274
+     - 1.6411
    * - ``dand2_1``
      - ss
-     - 460.0
+     - 438.1
      - 148.4 + 114.5
-     - 1.7496
+     - 1.6663
    * - ``dxor2_1``
      - tt
-     - 621.8
+     - 589.2
      - 183.9 + 184.1
-     - 1.6895
+     - 1.6009
    * - ``dxor2_1``
      - ss
-     - 509.2
+     - 484.3
      - 150.0 + 149.6
-     - 1.6995
+     - 1.6165
 
-.. list-table:: Area (``python -m etchloop.compare --workers 2 --rst build/compare/samebench.rst --commit 866ca34`` at commit 866ca34)
+.. list-table:: Area (``python -m etchloop.compare --workers 2 --rst build/compare/samebench.rst --commit 8f885c2`` at commit 8f885c2)
    :header-rows: 1
    :widths: 18 18 24 22 18
 
@@ -383,10 +383,10 @@ Figures at each corner
      - 13.6752 + 9.7680
      - 1.2500
    * - ``dxor2_1``
-     - 39.0720
+     - 41.0256
      - ``xor2_1``, ``xnor2_1``
      - 21.4896 + 21.4896
-     - 0.9091
+     - 0.9545
    * - ``tie_1``
      - 13.6752
      - ``conb_1``
@@ -405,7 +405,7 @@ the output's edge. The libraries are tt ``lib/etchloop_hv__tt_025C_3v30.lib``
 and ``tests/fixtures/sky130_fd_sc_hvl/sky130_fd_sc_hvl__tt_025C_3v30.lib``, ss
 ``lib/etchloop_hv__ss_100C_3v00.lib`` and
 ``tests/fixtures/sky130_fd_sc_hvl/sky130_fd_sc_hvl__ss_100C_3v00.lib``. The
-figures were made by ``make compare`` at commit 866ca34.
+figures were made by ``make compare`` at commit 8f885c2.
 
 .. list-table::
    :header-rows: 1
@@ -421,74 +421,74 @@ figures were made by ``make compare`` at commit 866ca34.
      - inv_1 Y
      - inv_1 Y
      - 2
-     - 169.8
+     - 187.0
      - 153.6
-     - 1.11
+     - 1.22
    * - tt
      - dand2_1 X
      - and2_1 X
      - 4
-     - 430.6
+     - 446.4
      - 336.3
-     - 1.28
+     - 1.33
    * - tt
      - dand2_1 X_N
      - nand2_1 Y
      - 4
-     - 417.3
+     - 431.3
      - 186.1
-     - 2.24
+     - 2.32
    * - tt
      - dxor2_1 X
      - xor2_1 X
      - 8
-     - 496.9
+     - 523.9
      - 296.2
-     - 1.68
+     - 1.77
    * - tt
      - dxor2_1 X_N
      - xnor2_1 Y
      - 8
-     - 506.4
+     - 534.0
      - 296.4
-     - 1.71
+     - 1.80
    * - ss
      - inv_1 Y
      - inv_1 Y
      - 2
-     - 217.0
+     - 241.4
      - 204.7
-     - 1.06
+     - 1.18
    * - ss
      - dand2_1 X
      - and2_1 X
      - 4
-     - 608.7
+     - 632.3
      - 556.0
-     - 1.09
+     - 1.14
    * - ss
      - dand2_1 X_N
      - nand2_1 Y
      - 4
-     - 591.2
+     - 611.5
      - 271.0
-     - 2.18
+     - 2.26
    * - ss
      - dxor2_1 X
      - xor2_1 X
      - 8
-     - 707.7
+     - 748.8
      - 444.0
-     - 1.59
+     - 1.69
    * - ss
      - dxor2_1 X_N
      - xnor2_1 Y
      - 8
-     - 721.6
+     - 763.6
      - 458.5
-     - 1.57
+     - 1.67
 
-The arcs one by one, made by ``make compare`` at commit 866ca34:
+The arcs one by one, made by ``make compare`` at commit 8f885c2:
 
 .. list-table::
    :header-rows: 1
@@ -508,472 +508,472 @@ The arcs one by one, made by ``make compare`` at commit 866ca34:
      - A
      - none
      - rise
-     - 205.6
+     - 221.9
      - 153.3
+     - 1.45
+   * - tt
+     - inv_1 Y
+     - inv_1 Y
+     - A
+     - none
+     - fall
+     - 152.0
+     - 153.9
+     - 0.99
+   * - tt
+     - dand2_1 X
+     - and2_1 X
+     - A
+     - B=1
+     - rise
+     - 416.1
+     - 294.5
+     - 1.41
+   * - tt
+     - dand2_1 X
+     - and2_1 X
+     - A
+     - B=1
+     - fall
+     - 457.9
+     - 368.0
+     - 1.24
+   * - tt
+     - dand2_1 X
+     - and2_1 X
+     - B
+     - A=1
+     - rise
+     - 404.9
+     - 287.1
+     - 1.41
+   * - tt
+     - dand2_1 X
+     - and2_1 X
+     - B
+     - A=1
+     - fall
+     - 506.7
+     - 395.8
+     - 1.28
+   * - tt
+     - dand2_1 X_N
+     - nand2_1 Y
+     - A
+     - B=1
+     - rise
+     - 331.9
+     - 167.0
+     - 1.99
+   * - tt
+     - dand2_1 X_N
+     - nand2_1 Y
+     - A
+     - B=1
+     - fall
+     - 535.1
+     - 205.5
+     - 2.60
+   * - tt
+     - dand2_1 X_N
+     - nand2_1 Y
+     - B
+     - A=1
+     - rise
+     - 332.8
+     - 174.6
+     - 1.91
+   * - tt
+     - dand2_1 X_N
+     - nand2_1 Y
+     - B
+     - A=1
+     - fall
+     - 525.4
+     - 197.1
+     - 2.67
+   * - tt
+     - dxor2_1 X
+     - xor2_1 X
+     - A
+     - B=0
+     - rise
+     - 448.9
+     - 335.5
      - 1.34
    * - tt
-     - inv_1 Y
-     - inv_1 Y
-     - A
-     - none
-     - fall
-     - 133.9
-     - 153.9
-     - 0.87
-   * - tt
-     - dand2_1 X
-     - and2_1 X
-     - A
-     - B=1
-     - rise
-     - 351.8
-     - 294.5
-     - 1.19
-   * - tt
-     - dand2_1 X
-     - and2_1 X
-     - A
-     - B=1
-     - fall
-     - 487.3
-     - 368.0
-     - 1.32
-   * - tt
-     - dand2_1 X
-     - and2_1 X
-     - B
-     - A=1
-     - rise
-     - 341.6
-     - 287.1
-     - 1.19
-   * - tt
-     - dand2_1 X
-     - and2_1 X
-     - B
-     - A=1
-     - fall
-     - 541.7
-     - 395.8
-     - 1.37
-   * - tt
-     - dand2_1 X_N
-     - nand2_1 Y
-     - A
-     - B=1
-     - rise
-     - 273.3
-     - 167.0
-     - 1.64
-   * - tt
-     - dand2_1 X_N
-     - nand2_1 Y
-     - A
-     - B=1
-     - fall
-     - 565.3
-     - 205.5
-     - 2.75
-   * - tt
-     - dand2_1 X_N
-     - nand2_1 Y
-     - B
-     - A=1
-     - rise
-     - 273.5
-     - 174.6
-     - 1.57
-   * - tt
-     - dand2_1 X_N
-     - nand2_1 Y
-     - B
-     - A=1
-     - fall
-     - 557.0
-     - 197.1
-     - 2.83
-   * - tt
-     - dxor2_1 X
-     - xor2_1 X
-     - A
-     - B=0
-     - rise
-     - 363.5
-     - 335.5
-     - 1.08
-   * - tt
      - dxor2_1 X
      - xor2_1 X
      - A
      - B=0
      - fall
-     - 728.0
+     - 690.8
      - 338.3
-     - 2.15
+     - 2.04
    * - tt
      - dxor2_1 X
      - xor2_1 X
      - A
      - B=1
      - rise
-     - 362.1
+     - 446.9
      - 297.2
-     - 1.22
+     - 1.50
    * - tt
      - dxor2_1 X
      - xor2_1 X
      - A
      - B=1
      - fall
-     - 725.0
+     - 687.9
      - 227.6
-     - 3.19
+     - 3.02
    * - tt
      - dxor2_1 X
      - xor2_1 X
      - B
      - A=0
      - rise
-     - 330.0
+     - 407.5
      - 329.5
-     - 1.00
+     - 1.24
    * - tt
      - dxor2_1 X
      - xor2_1 X
      - B
      - A=0
      - fall
-     - 566.0
+     - 547.8
      - 330.7
-     - 1.71
+     - 1.66
    * - tt
      - dxor2_1 X
      - xor2_1 X
      - B
      - A=1
      - rise
-     - 331.7
+     - 410.1
      - 276.9
-     - 1.20
+     - 1.48
    * - tt
      - dxor2_1 X
      - xor2_1 X
      - B
      - A=1
      - fall
-     - 568.9
+     - 551.5
      - 234.1
-     - 2.43
+     - 2.36
    * - tt
      - dxor2_1 X_N
      - xnor2_1 Y
      - A
      - B=0
      - rise
-     - 371.6
+     - 459.4
      - 318.4
-     - 1.17
+     - 1.44
    * - tt
      - dxor2_1 X_N
      - xnor2_1 Y
      - A
      - B=0
      - fall
-     - 735.9
+     - 697.6
      - 248.2
-     - 2.96
+     - 2.81
    * - tt
      - dxor2_1 X_N
      - xnor2_1 Y
      - A
      - B=1
      - rise
-     - 373.0
+     - 460.9
      - 288.0
-     - 1.29
+     - 1.60
    * - tt
      - dxor2_1 X_N
      - xnor2_1 Y
      - A
      - B=1
      - fall
-     - 735.9
+     - 697.1
      - 348.5
-     - 2.11
+     - 2.00
    * - tt
      - dxor2_1 X_N
      - xnor2_1 Y
      - B
      - A=0
      - rise
-     - 338.6
+     - 417.5
      - 307.8
-     - 1.10
+     - 1.36
    * - tt
      - dxor2_1 X_N
      - xnor2_1 Y
      - B
      - A=0
      - fall
-     - 576.0
+     - 557.7
      - 224.1
-     - 2.57
+     - 2.49
    * - tt
      - dxor2_1 X_N
      - xnor2_1 Y
      - B
      - A=1
      - rise
-     - 338.8
+     - 418.6
      - 295.9
-     - 1.14
+     - 1.41
    * - tt
      - dxor2_1 X_N
      - xnor2_1 Y
      - B
      - A=1
      - fall
-     - 581.3
+     - 563.1
      - 339.8
-     - 1.71
+     - 1.66
    * - ss
      - inv_1 Y
      - inv_1 Y
      - A
      - none
      - rise
-     - 257.7
+     - 281.4
      - 193.0
-     - 1.33
+     - 1.46
    * - ss
      - inv_1 Y
      - inv_1 Y
      - A
      - none
      - fall
-     - 176.3
+     - 201.4
      - 216.3
-     - 0.81
+     - 0.93
    * - ss
      - dand2_1 X
      - and2_1 X
      - A
      - B=1
      - rise
-     - 486.8
+     - 581.3
      - 489.8
-     - 0.99
-   * - ss
-     - dand2_1 X
-     - and2_1 X
-     - A
-     - B=1
-     - fall
-     - 693.4
-     - 593.7
-     - 1.17
-   * - ss
-     - dand2_1 X
-     - and2_1 X
-     - B
-     - A=1
-     - rise
-     - 484.5
-     - 495.0
-     - 0.98
-   * - ss
-     - dand2_1 X
-     - and2_1 X
-     - B
-     - A=1
-     - fall
-     - 770.2
-     - 645.3
      - 1.19
    * - ss
+     - dand2_1 X
+     - and2_1 X
+     - A
+     - B=1
+     - fall
+     - 650.4
+     - 593.7
+     - 1.10
+   * - ss
+     - dand2_1 X
+     - and2_1 X
+     - B
+     - A=1
+     - rise
+     - 578.7
+     - 495.0
+     - 1.17
+   * - ss
+     - dand2_1 X
+     - and2_1 X
+     - B
+     - A=1
+     - fall
+     - 718.9
+     - 645.3
+     - 1.11
+   * - ss
      - dand2_1 X_N
      - nand2_1 Y
      - A
      - B=1
      - rise
-     - 367.5
+     - 451.8
      - 212.7
-     - 1.73
+     - 2.12
    * - ss
      - dand2_1 X_N
      - nand2_1 Y
      - A
      - B=1
      - fall
-     - 814.8
+     - 771.1
      - 324.5
-     - 2.51
+     - 2.38
    * - ss
      - dand2_1 X_N
      - nand2_1 Y
      - B
      - A=1
      - rise
-     - 367.2
+     - 452.7
      - 222.0
-     - 1.65
+     - 2.04
    * - ss
      - dand2_1 X_N
      - nand2_1 Y
      - B
      - A=1
      - fall
-     - 815.3
+     - 770.6
      - 324.9
-     - 2.51
+     - 2.37
    * - ss
      - dxor2_1 X
      - xor2_1 X
      - A
      - B=0
      - rise
-     - 514.8
+     - 647.5
      - 492.6
-     - 1.05
+     - 1.31
    * - ss
      - dxor2_1 X
      - xor2_1 X
      - A
      - B=0
      - fall
-     - 1067.5
+     - 1019.9
      - 510.0
-     - 2.09
+     - 2.00
    * - ss
      - dxor2_1 X
      - xor2_1 X
      - A
      - B=1
      - rise
-     - 512.9
+     - 644.5
      - 425.9
-     - 1.20
+     - 1.51
    * - ss
      - dxor2_1 X
      - xor2_1 X
      - A
      - B=1
      - fall
-     - 1063.5
+     - 1015.7
      - 376.4
-     - 2.83
+     - 2.70
    * - ss
      - dxor2_1 X
      - xor2_1 X
      - B
      - A=0
      - rise
-     - 449.3
+     - 558.0
      - 492.2
-     - 0.91
-   * - ss
-     - dxor2_1 X
-     - xor2_1 X
-     - B
-     - A=0
-     - fall
-     - 798.5
-     - 485.7
-     - 1.64
-   * - ss
-     - dxor2_1 X
-     - xor2_1 X
-     - B
-     - A=1
-     - rise
-     - 451.9
-     - 395.4
-     - 1.14
-   * - ss
-     - dxor2_1 X
-     - xor2_1 X
-     - B
-     - A=1
-     - fall
-     - 803.3
-     - 373.8
-     - 2.15
-   * - ss
-     - dxor2_1 X_N
-     - xnor2_1 Y
-     - A
-     - B=0
-     - rise
-     - 526.8
-     - 465.0
      - 1.13
    * - ss
+     - dxor2_1 X
+     - xor2_1 X
+     - B
+     - A=0
+     - fall
+     - 768.6
+     - 485.7
+     - 1.58
+   * - ss
+     - dxor2_1 X
+     - xor2_1 X
+     - B
+     - A=1
+     - rise
+     - 561.8
+     - 395.4
+     - 1.42
+   * - ss
+     - dxor2_1 X
+     - xor2_1 X
+     - B
+     - A=1
+     - fall
+     - 774.5
+     - 373.8
+     - 2.07
+   * - ss
+     - dxor2_1 X_N
+     - xnor2_1 Y
+     - A
+     - B=0
+     - rise
+     - 663.3
+     - 465.0
+     - 1.43
+   * - ss
      - dxor2_1 X_N
      - xnor2_1 Y
      - A
      - B=0
      - fall
-     - 1079.1
+     - 1029.2
      - 415.9
-     - 2.59
+     - 2.47
    * - ss
      - dxor2_1 X_N
      - xnor2_1 Y
      - A
      - B=1
      - rise
-     - 528.9
+     - 665.4
      - 456.3
-     - 1.16
+     - 1.46
    * - ss
      - dxor2_1 X_N
      - xnor2_1 Y
      - A
      - B=1
      - fall
-     - 1078.9
+     - 1028.5
      - 533.9
-     - 2.02
+     - 1.93
    * - ss
      - dxor2_1 X_N
      - xnor2_1 Y
      - B
      - A=0
      - rise
-     - 461.4
+     - 572.1
      - 438.4
-     - 1.05
+     - 1.30
    * - ss
      - dxor2_1 X_N
      - xnor2_1 Y
      - B
      - A=0
      - fall
-     - 814.2
+     - 784.2
      - 374.7
-     - 2.17
+     - 2.09
    * - ss
      - dxor2_1 X_N
      - xnor2_1 Y
      - B
      - A=1
      - rise
-     - 461.8
+     - 573.8
      - 455.2
-     - 1.01
+     - 1.26
    * - ss
      - dxor2_1 X_N
      - xnor2_1 Y
      - B
      - A=1
      - fall
-     - 822.2
+     - 792.1
      - 528.4
-     - 1.56
+     - 1.50
 
 Area is compared with the sum of the kit cells that make both rails. The tie
 cell and conb_1 have no timing arcs, so area is their only figure here. The
-areas were read by ``make compare`` at commit 866ca34.
+areas were read by ``make compare`` at commit 8f885c2.
 
 .. list-table::
    :header-rows: 1
@@ -994,10 +994,10 @@ areas were read by ``make compare`` at commit 866ca34.
      - 23.443
      - 1.25
    * - dxor2_1
-     - 39.072
+     - 41.026
      - xor2_1 and xnor2_1
      - 42.979
-     - 0.91
+     - 0.95
    * - tie_1
      - 13.675
      - conb_1
@@ -1026,7 +1026,7 @@ so a power tool that adds both outputs counts the event once. At tt the kit's
 tables give an energy on the input pins of and2_1 and nand2_1, which the kit's
 figures there include. At ss the kit's tables give an energy on the input pins
 of and2_1, nand2_1, xor2_1 and xnor2_1, which the kit's figures there include.
-The figures were made by ``make compare`` at commit 866ca34.
+The figures were made by ``make compare`` at commit 8f885c2.
 
 .. list-table::
    :header-rows: 1
@@ -1040,63 +1040,63 @@ The figures were made by ``make compare`` at commit 866ca34.
    * - tt
      - inv_1 Y
      - inv_1 Y
-     - 103.4
+     - 109.9
      - 91.5
-     - 1.13
+     - 1.20
    * - tt
      - dand2_1 X
      - and2_1 X
-     - 333.1
+     - 335.4
      - 246.8
-     - 1.35
+     - 1.36
    * - tt
      - dand2_1 X_N
      - nand2_1 Y
-     - 336.9
+     - 334.3
      - 132.8
-     - 2.54
+     - 2.52
    * - tt
      - dxor2_1 X
      - xor2_1 X
-     - 459.7
+     - 466.2
      - 353.5
-     - 1.30
+     - 1.32
    * - tt
      - dxor2_1 X_N
      - xnor2_1 Y
-     - 467.0
+     - 471.9
      - 302.8
-     - 1.54
+     - 1.56
    * - ss
      - inv_1 Y
      - inv_1 Y
-     - 143.6
+     - 153.6
      - 147.6
-     - 0.97
+     - 1.04
    * - ss
      - dand2_1 X
      - and2_1 X
-     - 483.9
+     - 491.0
      - 440.1
-     - 1.10
+     - 1.12
    * - ss
      - dand2_1 X_N
      - nand2_1 Y
-     - 492.6
+     - 492.4
      - 221.7
      - 2.22
    * - ss
      - dxor2_1 X
      - xor2_1 X
-     - 679.6
+     - 696.0
      - 562.3
-     - 1.21
+     - 1.24
    * - ss
      - dxor2_1 X_N
      - xnor2_1 Y
-     - 690.3
+     - 704.4
      - 497.8
-     - 1.39
+     - 1.42
 
 .. list-table::
    :header-rows: 1
@@ -1110,39 +1110,39 @@ The figures were made by ``make compare`` at commit 866ca34.
    * - tt
      - inv_1
      - inv_1
-     - 88.8
+     - 80.0
      - 100.5
-     - 0.88
+     - 0.80
    * - tt
      - dand2_1
      - and2_1 and nand2_1
-     - 437.7
+     - 408.3
      - 272.9
-     - 1.60
+     - 1.50
    * - tt
      - dxor2_1
      - xor2_1 and xnor2_1
-     - 482.2
+     - 448.4
      - 457.9
-     - 1.05
+     - 0.98
    * - ss
      - inv_1
      - inv_1
-     - 73.0
+     - 65.8
      - 119.8
-     - 0.61
+     - 0.55
    * - ss
      - dand2_1
      - and2_1 and nand2_1
-     - 361.4
+     - 339.0
      - 296.2
-     - 1.22
+     - 1.14
    * - ss
      - dxor2_1
      - xor2_1 and xnor2_1
-     - 397.9
+     - 372.2
      - 844.0
-     - 0.47
+     - 0.44
 
 Bias of the kit's tables
 ------------------------
@@ -1151,8 +1151,8 @@ The kit's own characterisation used other tools and its own extraction, so its
 tables differ from the project's ngspice by an amount that varies from cell to
 cell. For each compared kit cell and corner, the kit's table at 0.2 ns and 10
 fF stands beside the project's ngspice on the kit's published netlist at the
-same point. The tables were read by ``make compare`` at commit 866ca34, and the
-ngspice figures were made by ``make compare`` at commit 866ca34. A ratio above
+same point. The tables were read by ``make compare`` at commit 8f885c2, and the
+ngspice figures were made by ``make compare`` at commit 8f885c2. A ratio above
 1 means that the kit's table is slower than ngspice.
 
 .. list-table::
@@ -1538,7 +1538,7 @@ block was read with ``lib/etchloop_hv__tt_025C_3v30.lib``,
 ``lib/etchloop_hv__ss_100C_3v00.lib`` and the kit's with
 ``tests/fixtures/sky130_fd_sc_hvl/sky130_fd_sc_hvl__tt_025C_3v30.lib``,
 ``tests/fixtures/sky130_fd_sc_hvl/sky130_fd_sc_hvl__ss_100C_3v00.lib``. The
-figures were made by ``make compare`` at commit 866ca34.
+figures were made by ``make compare`` at commit 8f885c2.
 
 Icarus runs both netlists, without cell delays, over the same 1000 vectors
 drawn with seed 1, one every 20 ns, and checks each output against
@@ -1587,22 +1587,22 @@ left out. The kit's block is not placed and has neither.
      - 1.773
    * - etchloop
      - tt
-     - 928.0
+     - 957.3
      - 240.3
-     - 2.899
+     - 2.757
      - A[0] fall to PAR_N fall, 5 stages
      - 34.7
-     - 2.771
+     - 2.576
    * - etchloop
      - ss
-     - 928.0
+     - 957.3
      - 240.3
-     - 4.270
+     - 4.088
      - A[0] fall to PAR_N fall, 5 stages
      - 34.7
-     - 2.295
+     - 2.140
 
-The cells of each block, made by ``make compare`` at commit 866ca34:
+The cells of each block, made by ``make compare`` at commit 8f885c2:
 
 .. list-table::
    :header-rows: 1
@@ -1634,19 +1634,19 @@ The cells of each block, made by ``make compare`` at commit 866ca34:
    * - etchloop
      - etchloop_hv__dxor2_1
      - 15
-     - 586.1
+     - 615.4
    * - etchloop
      - etchloop_hv__fill_1
-     - 28
-     - 54.7
+     - 15
+     - 29.3
    * - etchloop
      - etchloop_hv__fill_2
-     - 25
-     - 97.7
+     - 22
+     - 86.0
    * - etchloop
      - etchloop_hv__fill_4
-     - 17
-     - 132.8
+     - 18
+     - 140.7
    * - etchloop
      - etchloop_hv__fill_8
      - 39
