@@ -188,14 +188,14 @@ Second review
      - Partly. The same-bench comparison, ``etchloop.compare``, simulates the
        extracted cells beside the kit's published netlists at tt and ss, and
        sign-off's command bench ``samebench`` prints the ratios in the loop's
-       form. None of the three cells beats its kit cells on delay or energy in
-       the chain: inv_1 is 1.33 times its delay and 1.11 times its energy,
-       dand2_1 2.19 and 3.00 times, dxor2_1 1.48 and 2.20 times. On area
-       dxor2_1 beats the kit with 0.91 and inv_1 ties it, while dand2_1 and
-       tie_1 are 1.25 and 1.40 times. Every miss is a row of
-       ``signoff/pending`` with its ratio (the Comparison with the kit's cells
-       document). The sizing loop that is to close the gap is not built,
-       listed as ``checks:sizing_loop``.
+       form. The sizing loop chose the present sizes against those ratios
+       (the Sizing loop document). In the chain, inv_1 now beats the kit's
+       energy at 0.997 and is 1.43 times its delay, dand2_1 is 2.37 and 2.27
+       times, and dxor2_1 1.50 and 1.51 times. On area dxor2_1 beats the kit
+       with 0.95 and inv_1 ties it, while dand2_1 and tie_1 are 1.25 and 1.40
+       times. Every miss is a row of ``signoff/pending`` with its ratio (the
+       Comparison with the kit's cells document, written by ``make compare``
+       at 8f885c2).
    * - 3
      - A block that feeds a DCVSL cell a pair that is not complementary, a
        rail swapped or tied, still passes a logic simulation if the cell's
@@ -346,9 +346,15 @@ Design review, third round
        one bounded by 1 and listed where it misses, one bounded by the
        committed figure plus 1% and never listed.
      - The 28 rows of the bench ``samebench`` in ``signoff/etchloop.toml``.
-       Twelve rows bounded by 1 are listed in ``signoff/pending`` with their
+       Eleven rows bounded by 1 are listed in ``signoff/pending`` with their
        ratios, and no row bounded by the committed figure is listed, so CI
-       fails on a cell made worse by more than 1%.
+       fails on a cell made worse by more than 1%. The ratchets moved with the
+       sizing loop's choice to its figures plus 1%. The loop's rule traded
+       delay for energy, so the delay ratchets of all three cells rose (inv_1
+       from 1.3397 to 1.4422, dand2_1 from 2.2100 to 2.3896, dxor2_1 from
+       1.4994 to 1.5178) while their energy ratchets fell (1.1166 to 1.0070,
+       3.0290 to 2.2882, 2.2222 to 1.5257). dxor2_1's area ratchet rose from
+       0.9182 to 0.9642, as its unequal tree levels take a 21st site.
    * - 18
      - Budget rows that were guessed rather than counted overrun CI's
        60 minutes at release 2.
@@ -360,5 +366,7 @@ Design review, third round
        of commit 0d592ea. The characterisation logs of two CI runs project
        release 2 to at least 16.7 and 20.4 of its 22 minutes (the
        Characterisation document, section Budget), listed as
-       ``characterisation:release2_budget``. The sizing re-check's row is not
-       measured, as the loop is not built.
+       ``characterisation:release2_budget``. The sizing re-check,
+       ``make check-sizing``, prints its minutes against its row of 6. It took
+       3.1 minutes with 2 workers pinned to two cores at 8f885c2. The full
+       grid of ``make size`` took 38.8 minutes with 7 workers on 8 cores.

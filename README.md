@@ -13,7 +13,7 @@ On a fresh machine, from the repository root:
 
 `.ci/run` installs the Debian packages it needs and calls `make check`.
 
-The committed sizes in cells/sizes.toml are the sizing loop's choice. `make size` runs the loop over its whole grid, which takes about half an hour on 8 cores (`SIZE_WORKERS=8`, the default), writes cells/sizes.toml, reports/sizing/ and doc/sizing.rst, and then rebuilds the views and the Liberty files of the chosen sizes. CI does not run it.
+The committed sizes in cells/sizes.toml are the sizing loop's choice. `make size` runs the loop over its whole grid (the last run took 38.8 minutes with 7 workers on 8 cores; `SIZE_WORKERS` sets the workers, 8 by default), writes cells/sizes.toml, reports/sizing/ and doc/sizing.rst, and then rebuilds the views and the Liberty files of the chosen sizes. CI does not run it.
 
 ## Tools
 
