@@ -40,25 +40,20 @@ BATCH = 8
 AGREEMENT = 0.01
 
 # the grid, in the order that names a candidate; the committed sizes lie on it
+DCVSL_AXES = {
+    "tree_a": (0.6, 0.72, 0.85),
+    "tree_b": (0.6, 0.72, 0.85),
+    "load": (0.42, 0.5, 0.6),
+    "inverter_n": (0.55, 0.75, 0.85),
+    "inverter_p": (0.7, 0.88, 1.05),
+}
 GRID = {
     "etchloop_hv__inv_1": {
         "n": (0.42, 0.5, 0.6, 0.75, 0.85),
         "p": (0.6, 0.75, 0.9, 1.05),
     },
-    "etchloop_hv__dand2_1": {
-        "tree_a": (0.6, 0.72, 0.85),
-        "tree_b": (0.6, 0.72, 0.85),
-        "load": (0.42, 0.5, 0.6),
-        "inverter_n": (0.55, 0.75, 0.85),
-        "inverter_p": (0.7, 0.88, 1.05),
-    },
-    "etchloop_hv__dxor2_1": {
-        "tree_a": (0.6, 0.72, 0.85),
-        "tree_b": (0.6, 0.72, 0.85),
-        "load": (0.42, 0.5, 0.6),
-        "inverter_n": (0.55, 0.75, 0.85),
-        "inverter_p": (0.7, 0.88, 1.05),
-    },
+    "etchloop_hv__dand2_1": DCVSL_AXES,
+    "etchloop_hv__dxor2_1": DCVSL_AXES,
 }
 
 

@@ -714,3 +714,13 @@ def signoff_figures(text, bench, corner, point=""):
                     raise OpinionError(f"{bench} at {corner}: {pair!r} is not a figure")
             return figures
     raise OpinionError(f"signoff printed no figures of {bench} at {corner} {point}".rstrip())
+
+
+def printed(text):
+    """The `name = value` lines that a command bench printed."""
+    found = {}
+    for line in text.splitlines():
+        name, sign, value = line.partition(" = ")
+        if sign:
+            found[name] = float(value)
+    return found

@@ -13,6 +13,7 @@ from etchloop import spice
 from etchloop.cells import dand2, inv, tie
 from etchloop.checks import leakage
 from etchloop.checks.ratio import BenchError
+from second_opinions import printed
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "leakage"
@@ -99,15 +100,6 @@ def arguments(folder, cells_file, *cells, kit=KIT, corner=CORNER):
         "--kit", str(kit),
         "--kit-corner", corner,
     ]
-
-
-def printed(text):
-    found = {}
-    for line in text.splitlines():
-        name, sign, value = line.partition(" = ")
-        if sign:
-            found[name] = float(value)
-    return found
 
 
 def run_bench(folder, source, gmin=leakage.GMIN, *more):

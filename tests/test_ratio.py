@@ -9,6 +9,7 @@ import pytest
 from etchloop import spice
 from etchloop.checks import ratio
 from etchloop.checks.ratio import Case
+from second_opinions import printed
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "ratio"
@@ -53,15 +54,6 @@ def bench(folder, netlist, *cells, vdd=VDD):
     folder.mkdir(exist_ok=True)
     arguments = [*cells, "--header", str(header(folder)), "--netlist", str(netlist), "--folder", str(folder / "run"), "--vdd", str(vdd)]
     return ratio.main(arguments)
-
-
-def printed(text):
-    found = {}
-    for line in text.splitlines():
-        name, sign, value = line.partition(" = ")
-        if sign:
-            found[name] = float(value)
-    return found
 
 
 def run_bench(folder, netlist, *cells):

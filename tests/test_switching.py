@@ -13,6 +13,7 @@ from etchloop import characterise, spice
 from etchloop.cells import dand2, dxor2
 from etchloop.checks import ratio, switching
 from etchloop.checks.switching import Result, Transition
+from second_opinions import printed
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "switching"
@@ -43,15 +44,6 @@ def extracted(*names):
     missing = [str(path) for path in paths if not path.is_file()]
     assert not missing, f"run signoff extract signoff/etchloop.toml first: {', '.join(missing)} missing"
     return "\n".join(path.read_text() for path in paths)
-
-
-def printed(text):
-    found = {}
-    for line in text.splitlines():
-        name, sign, value = line.partition(" = ")
-        if sign:
-            found[name] = float(value)
-    return found
 
 
 # the runs, each in its own folder, two at a time

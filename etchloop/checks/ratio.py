@@ -303,31 +303,41 @@ def setting(args, key):
     return value
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m etchloop.checks.ratio")
+def arguments(program, argv):
+    parser = argparse.ArgumentParser(prog=program)
     parser.add_argument("cells", nargs="*")
     for key, variable in ENVIRONMENT.items():
         parser.add_argument(f"--{key}", help=f"default ${variable}")
-    args = parser.parse_args(argv)
+    return parser.parse_args(argv)
+
+
+def bench_inputs(args):
+    """The cells, header, subcircuits, run folder and supply of one command bench run."""
+    names = list(dict.fromkeys(args.cells)) or sorted(CELLS)
+    header = setting(args, "header")
+    read(header, "header")
+    netlist = setting(args, "netlist")
+    text = read(netlist, "netlist")
     try:
-        names = list(dict.fromkeys(args.cells)) or sorted(CELLS)
-        header = setting(args, "header")
-        read(header, "header")
-        netlist = setting(args, "netlist")
-        text = read(netlist, "netlist")
-        try:
-            cells = subcircuits(text)
-        except BenchError as error:
-            raise BenchError(f"{netlist}: {error}") from None
-        folder = setting(args, "folder")
-        supply = setting(args, "vdd")
-        try:
-            vdd = float(supply)
-        except ValueError:
-            vdd = math.nan
-        if not (math.isfinite(vdd) and vdd > 0):
-            raise BenchError(f"supply {supply!r} is not a positive number of volts")
-        lines = measure(names, cells, Path(header).resolve(), folder, vdd)
+        cells = subcircuits(text)
+    except BenchError as error:
+        raise BenchError(f"{netlist}: {error}") from None
+    folder = setting(args, "folder")
+    supply = setting(args, "vdd")
+    try:
+        vdd = float(supply)
+    except ValueError:
+        vdd = math.nan
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise BenchError(f"supply {supply!r} is not a positive number of volts")
+    return names, Path(header).resolve(), cells, folder, vdd
+
+
+def main(argv=None):
+    args = arguments("python3 -m etchloop.checks.ratio", argv)
+    try:
+        names, header, cells, folder, vdd = bench_inputs(args)
+        lines = measure(names, cells, header, folder, vdd)
     except (BenchError, spice.SpiceError) as error:
         print(f"ratio bench: {error}", file=sys.stderr)
         return 1

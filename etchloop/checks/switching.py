@@ -1,4 +1,3 @@
-import argparse
 import math
 import sys
 from dataclasses import dataclass, field
@@ -7,8 +6,7 @@ from pathlib import Path
 
 from etchloop import spice
 from etchloop.cells import SUPPLIES
-from etchloop.checks.leakage import positive
-from etchloop.checks.ratio import CELLS, ENVIRONMENT, BenchError, evaluate, read, setting, subcircuits
+from etchloop.checks.ratio import CELLS, BenchError, arguments, bench_inputs, evaluate
 from etchloop.compare import DATASHEET_LOAD, RAMP
 
 # every output must lie within BOUND of VDD of its rail DEADLINE after its input ramp starts
@@ -259,23 +257,9 @@ def measure(names, cells, header, folder, vdd, modules=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m etchloop.checks.switching")
-    parser.add_argument("cells", nargs="*")
-    for key, variable in ENVIRONMENT.items():
-        parser.add_argument(f"--{key}", help=f"default ${variable}")
-    args = parser.parse_args(argv)
+    args = arguments("python3 -m etchloop.checks.switching", argv)
     try:
-        names = list(dict.fromkeys(args.cells)) or sorted(CELLS)
-        header = setting(args, "header")
-        read(header, "header")
-        netlist = setting(args, "netlist")
-        text = read(netlist, "netlist")
-        try:
-            cells = subcircuits(text)
-        except BenchError as error:
-            raise BenchError(f"{netlist}: {error}") from None
-        folder = setting(args, "folder")
-        vdd = positive(setting(args, "vdd"), "supply")
+        names, header, cells, folder, vdd = bench_inputs(args)
         lines = measure(names, cells, header, folder, vdd)
     except (BenchError, spice.SpiceError) as error:
         print(f"switching bench: {error}", file=sys.stderr)
