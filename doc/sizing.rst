@@ -1,4 +1,4 @@
-.. written by python -m etchloop.sizing (make size) at 90549b9, and make size rewrites it
+.. written by python -m etchloop.sizing from the candidate tables of make size at 90549b9, which make size rewrites
 
 Sizing loop
 ===========
@@ -161,6 +161,11 @@ Chosen sizes
      - 0.300 V
 
 A ratio under 1 beats the kit. The sign-off configuration's same-bench rows measure the chosen cells again, all compared cells in one deck a corner, and hold each ratio to its committed figure plus 1%. A ratio at 1 or more is a listed miss in ``signoff/pending``.
+
+Re-check in CI
+--------------
+
+``make check-sizing`` locates each committed choice on the grid, draws and extracts it with its neighbours one step up and down on each axis, and scores them all at tt and ss. The fs points run for the committed choice and for any neighbour that would outrank it on its ratios. The re-check fails if the committed choice is not kept, if a kept neighbour outranks it, or if one of its three ratios has moved by more than 1% from its row in ``reports/sizing``. It prints its minutes against its budget row of 6 minutes on 2 cores.
 
 Best candidates
 ---------------

@@ -32,7 +32,7 @@ def document(outcomes, chosen, revision, workers, cores, minutes):
     by_cell = {}
     for result in outcomes:
         by_cell.setdefault(result.candidate.cell, []).append(result)
-    lines = [f".. written by {sizing.PROGRAM} (make size) at {revision}, and make size rewrites it", ""]
+    lines = [f".. written by {sizing.PROGRAM} from the candidate tables of make size at {revision}, which make size rewrites", ""]
     lines += title("Sizing loop", "=")
     lines += paragraph(
         "The sizing loop chooses the device widths of the DCVSL cells and the inverter. Every candidate of a fixed "
@@ -98,6 +98,14 @@ def document(outcomes, chosen, revision, workers, cores, minutes):
         "A ratio under 1 beats the kit. The sign-off configuration's same-bench rows measure the chosen cells again, "
         "all compared cells in one deck a corner, and hold each ratio to its committed figure plus 1%. A ratio at 1 or "
         "more is a listed miss in ``signoff/pending``.")
+    lines += title("Re-check in CI", "-")
+    lines += paragraph(
+        "``make check-sizing`` locates each committed choice on the grid, draws and extracts it with its neighbours one "
+        "step up and down on each axis, and scores them all at tt and ss. The fs points run for the committed choice "
+        "and for any neighbour that would outrank it on its ratios. The re-check fails if the committed choice is not "
+        "kept, if a kept neighbour outranks it, or if one of its three ratios has moved by more than "
+        f"{sizing.AGREEMENT:.0%} from its row in ``reports/sizing``. It prints its minutes against its budget row of "
+        "6 minutes on 2 cores.")
     lines += title("Best candidates", "-")
     for cell, items in by_cell.items():
         order = sizing.ranked(items)[:SHOWN]
