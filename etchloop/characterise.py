@@ -1201,7 +1201,7 @@ def main(argv=None):
             path.write_text(liberty_text(corner, [(cell, found) for cell, found, *_ in results]))
             read_liberty(path)
             each = f", {seconds / points:.3f} s a table point" if points else ""
-            log(f"corner {corner.name}: {points} table points, {seconds / 60:.2f} min of ngspice processes over {span / 60:.2f} min{each}; wrote {path.relative_to(root)}")
+            log(f"corner {corner.name}: {points} table points, {seconds / 60:.2f} min of ngspice processes over {span / 60:.2f} min{each}; wrote {path}")
     except CharacteriseError as error:
         log(f"characterisation failed: {error}")
         return 1
