@@ -157,9 +157,11 @@ current into its node.
 Results
 ~~~~~~~
 
-The command ``signoff sim signoff/etchloop.toml ratio`` measured the following
-on the extracted netlists of the cells as drawn (tree W 0.85 um, load W
-0.42 um, both L 0.5 um). Both rows are met at every corner and sweep point.
+The command ``signoff sim signoff/etchloop.toml ratio`` at commit 8f885c2
+measured the following on the extracted netlists of the cells as drawn with
+the sizes that the sizing loop chose. Both levels of the AND2's trees are
+0.85 um wide, the XOR2's tree_a 0.85 um and tree_b 0.72 um, the loads 0.5 um,
+and every L is 0.5 um. Both rows are met at every corner and sweep point.
 
 .. list-table::
    :header-rows: 1
@@ -176,95 +178,98 @@ on the extracted netlists of the cells as drawn (tree W 0.85 um, load W
      - 3.0
      - 327.0
      - 142.9
-     - 3.1471
-     - 3.1471
+     - 2.7232
+     - 2.4653
    * - tt
      - -40
      - 3.6
      - 437.8
      - 208.4
-     - 3.0238
-     - 3.0238
+     - 2.6227
+     - 2.3661
    * - tt
      - 125
      - 3.0
      - 250.7
      - 117.9
-     - 2.7258
-     - 2.7258
+     - 2.3368
+     - 2.1318
    * - tt
      - 125
      - 3.6
      - 337.8
      - 168.8
-     - 2.6658
-     - 2.6658
+     - 2.2915
+     - 2.0877
    * - ss
      - -40
      - 3.0
      - 299.1
      - 127.6
-     - 3.2737
-     - 3.2737
+     - 2.8172
+     - 2.5447
    * - ss
      - -40
      - 3.6
      - 404.4
      - 188.9
-     - 3.1276
-     - 3.1276
+     - 2.7038
+     - 2.4326
    * - ss
      - 125
      - 3.0
      - 227.3
      - 105.1
-     - 2.8039
-     - 2.8039
+     - 2.3945
+     - 2.1776
    * - ss
      - 125
      - 3.6
      - 309.6
      - 152.7
-     - 2.7370
-     - 2.7370
+     - 2.3485
+     - 2.1332
    * - fs
      - -40
      - 3.0
      - 302.4
      - 156.9
-     - 2.6024
-     - 2.6024
+     - 2.2549
+     - 2.0388
    * - fs
      - -40
      - 3.6
      - 412.4
      - 224.0
-     - 2.6167
-     - 2.6167
+     - 2.2716
+     - 2.0471
    * - fs
      - 125
      - 3.0
      - 230.2
      - 128.6
-     - 2.2768
-     - 2.2768
+     - 1.9529
+     - 1.7787
    * - fs
      - 125
      - 3.6
      - 316.0
      - 181.0
-     - 2.3152
-     - 2.3152
+     - 1.9903
+     - 1.8106
 
-The least margin of both cells is 2.2768, at fs, 125 C and 3.0 V, where the
-Corners section of the architecture places it. The AND2 is least at ``node_x``
-with A and B high, its series pair. Every vector of the XOR2 drives a two-high
-stack of the same size, so its four ratios agree to five digits and the
-bench names the first of them. At each point the fs nfet carries less current
+The least margin of each cell lies at fs, 125 C and 3.0 V, where the Corners
+section of the architecture places it, 1.9529 for the AND2 and 1.7787 for the
+XOR2. The AND2 is least at ``node_x`` with A and B high, its series pair.
+Every vector of the XOR2 drives a two-high stack of one tree_a and one tree_b
+device, so its four ratios agree to five digits and the bench names the first
+of them. The XOR2's narrower second level makes its margin the lower of the
+two at every point. At each point the fs nfet carries less current
 than the tt nfet and the fs pfet more, so the printed unit currents show that
 sign-off's fs corner is slow NMOS and fast PMOS. The ratio is a DC figure, and
-the same bench on the schematics, before the layouts existed, gave the same
-margins to the fourth decimal.
+the same bench on the schematics, ``signoff sim signoff/etchloop.toml ratio
+--schematic`` at the same commit, gave the same margins to the fourth decimal
+at every point.
 
 Each run took 1.1 to 1.5 s on one thread, model loading included, when the
 twelve runs were repeated one after another by hand with sign-off's headers
@@ -276,14 +281,16 @@ Tests
 ``tests/test_ratio.py`` runs the bench at tt, 25 C and 3.3 V on the schematics
 of ``tests/cases/ratio/schematic.spice``, and runs a second deck written by
 hand in the test: two nfets of W 0.85 um in series, both gates high, against
-one pfet of W 0.42 um with its gate low, each drain held at 1.65 V. The AND2
-margin must agree with the hand ratio within 1%. Both gave 2.979 in the run
-that wrote this section. The test also runs the command as sign-off does, with
-its variables set, on ``tests/cases/ratio/extracted.spice``, an AND2 written in
-the extracted form (devices renumbered, some drains and sources exchanged,
-diffusion areas and wiring capacitors), and asserts the schematic's ratios
-within 0.1%. Further tests give the least ratio in both orders, across the two
-nodes and between cells, and the failures listed above.
+one pfet of W 0.42 um with its gate low, each drain held at 1.65 V. The case
+keeps the sizes that the cells had before the sizing loop chose the present
+ones. The AND2 margin must agree with the hand ratio within 1%. Both gave
+2.979 in ``python3 -m pytest tests/test_ratio.py -s`` at commit 8f885c2, in
+which all 38 tests passed. The test also runs the command as sign-off does,
+with its variables set, on ``tests/cases/ratio/extracted.spice``, an AND2
+written in the extracted form (devices renumbered, some drains and sources
+exchanged, diffusion areas and wiring capacitors), and asserts the schematic's
+ratios within 0.1%. Further tests give the least ratio in both orders, across
+the two nodes and between cells, and the failures listed above.
 
 Switching bench
 ---------------
@@ -460,10 +467,10 @@ over 3.0 and 3.6, so sign-off runs the command four times.
 Results
 ~~~~~~~
 
-The commands ``signoff sim signoff/etchloop.toml switching --corner fs`` and
-``signoff run signoff/etchloop.toml --only spec`` measured the extracted cells
-as drawn. Both cells pass every transition at all four points, and the
-switching rows are met.
+The command ``signoff sim signoff/etchloop.toml switching --corner fs`` at
+commit 8f885c2 measured the extracted cells as drawn with the sizes that the
+sizing loop chose. Both cells pass every transition at all four points, and
+the switching rows are met.
 
 .. list-table::
    :header-rows: 1
@@ -489,12 +496,14 @@ switching rows are met.
      - 0.36
      - 0.36
 
-At 5 ns every output of both cells lay within 1.7 uV of its rail, so each
-margin is the whole band of 10% of VDD. A sweep of the reading time in steps
-of 0.1 ns, made with the bench's ``deadline`` by a script that is not kept,
-found the slowest transition inside its band by 1.2 ns for dand2_1 and by
-1.4 ns for dxor2_1, both at 125 C and 3.0 V, where the ratio margin is also
-least.
+At 5 ns every output of both cells lay within 1.6 uV of its rail, so each
+margin is the whole band of 10% of VDD. A sweep of the reading time down from
+5 ns in steps of 0.1 ns, made at the same commit on the same headers and
+netlists with the bench's ``deadline`` by a script that is not kept, found
+every transition of dand2_1 inside its band 1.2 ns after its ramp started and
+every transition of dxor2_1 at 1.4 ns, both at 125 C and 3.0 V, where the
+ratio margin is also least. At the other three points both cells were inside
+their bands sooner, within 0.8 to 1.2 ns.
 
 A point took about 5 s on one thread, 1.4 s of it to start Python and import
 the bench and 3.3 s for ngspice, model loading included. Thirty renamed copies
@@ -522,9 +531,11 @@ starts. The bench's own deck, run twice, with the reading at 5 ns and at
 0.45 ns, must give the same levels within 2 mV. The transition is the fourth
 of the sequence, and X is low before it and falls again in the next slot, so a
 reading in the wrong slot, of the wrong output or before the edge would differ
-by volts. At 0.45 ns X is rising at about 8 V/ns, so a shift of the bench's
-edges or readings by a picosecond would show. The bench and the hand deck
-agreed within 3 uV at 0.45 ns in the run that wrote this section. The same
+by volts. At 0.45 ns X is rising at about 7 V/ns, so a shift of the bench's
+edges or readings by a picosecond would show. In ``python3 -m pytest
+tests/test_switching.py -s`` at commit 8f885c2 the bench and the hand deck
+agreed within 2 uV at 0.45 ns, and all 46 tests passed. The slope is that of
+the hand deck run once more by hand at 0.44 and 0.46 ns. The same
 run holds a renamed copy of dand2_1, mapped to ``dand2``, which must give the
 cell's own figures.
 
@@ -625,15 +636,23 @@ Settling
 The gate of drive_hi is held down by the diode-connected hold_low, and the gate
 of drive_lo is held up by hold_high. As a gate nears its rail the holder falls
 into subthreshold conduction, so the last part of the settling is slow, and
-slowest at the lowest temperature. At tt, 25 C, the LO rise still fell by
-22 uV between 10 ms and 20 ms, while at ss and fs it was settled to 0.1 uV by
-10 ms. The run therefore lasts 20 ms.
+slowest at the lowest temperature. At ss and fs the outputs are settled to
+0.1 uV by 10 ms. At tt, 25 C, the settling depends on the gmin of the run. At
+ngspice's default of 1e-12 S, with which ``tests/test_tie.py`` runs, the LO rise
+fell by 22 uV between 10 ms and 20 ms. At the 1e-15 S of sign-off's
+``[spice]`` options, the bench's deck from ``signoff sim
+signoff/etchloop.toml tie --corner tt`` at commit 8f885c2, run by hand to
+200 ms, read a LO rise of 34.96, 34.72, 34.48, 34.39 and 34.37 mV at 10, 20,
+50, 100 and 200 ms on the extracted cell. The run lasts 20 ms, so at tt under
+sign-off the LO rise is read 0.35 mV above the level it settles to, an error
+toward the limit.
 
 Results
 ~~~~~~~
 
-The command ``signoff run signoff/etchloop.toml --only spec`` measured the
-following figures on the extracted netlist. Both rows are met at every corner.
+The command ``signoff sim signoff/etchloop.toml tie`` at commit 8f885c2
+measured the following figures on the extracted netlist. Both rows are met at
+every corner.
 
 .. list-table::
    :header-rows: 1
@@ -648,7 +667,7 @@ following figures on the extracted netlist. Both rows are met at every corner.
      - 3.3
      - 25
      - 56.64
-     - 34.37
+     - 34.72
    * - ss
      - 3.0
      - 100
@@ -662,8 +681,10 @@ following figures on the extracted netlist. Both rows are met at every corner.
 
 The HI drop is largest at ss, where drive_hi, two fingers of 0.65 um, is
 slowest. The LO rise is largest at fs, whose NMOS is slow. On the schematic,
-``signoff sim signoff/etchloop.toml tie --schematic`` gave the same figures to
-within 1 uV.
+``signoff sim signoff/etchloop.toml tie --schematic`` at the same commit gave
+the same figures to within 1 uV at ss and fs and for the HI drop at tt, and a
+LO rise of 34.40 mV at tt, where neither netlist has settled at 20 ms
+(section Settling).
 
 Tests
 ~~~~~
@@ -692,9 +713,12 @@ Tests
 The four-device case uses ``build/extracted/etchloop_hv__tie_1.spice`` when it
 exists, and otherwise ``cells/etchloop_hv__tie_1.spice``, and prints which.
 ``make test`` extracts the cells first, so in ``make check`` the case uses the
-extracted cell. The command ``python3 -m pytest tests/test_tie.py -s`` printed
-the same figures as the sign-off run above on both netlists, and the DC
-operating point agreed with them to within 0.4 uV. With the two-device tie, HI
+extracted cell. The command ``python3 -m pytest tests/test_tie.py -s`` at
+commit 8f885c2, on the extracted cell, printed the figures of the sign-off run
+above to within 1 uV at ss and fs and for the HI drop at tt. At tt it printed
+a LO rise of 34.37 mV, against sign-off's 34.72 mV, because the test runs at
+ngspice's default gmin, and its DC operating point agreed with its 20 ms
+figures to within 0.4 uV. All 34 tests passed. With the two-device tie, HI
 ended at 1 mV or less and LO within 1 mV of VDD at every corner and ramp.
 
 The test also fails on a missing netlist, a netlist without the cell or with
@@ -747,7 +771,8 @@ placed four times.
      - X_N
      - X at 383 fF
 
-383 fF is the max_capacitance of a driver of the inv_1's size. A delay runs
+383 fF is the max_capacitance of the kit's own inv_1 in its tt_025C_3v30
+Liberty data. A delay runs
 from A at VDD/2 to the output at VDD/2. The bench prints the rise and fall
 delay of each copy, and for each cell ``CELL_spread_pct``, the largest of
 ``abs(free - loaded) / loaded`` over both outputs and both edges, in percent. The
@@ -763,8 +788,9 @@ one rise and one fall of A, less the leakage current at 21 ns over the same
 Results
 ~~~~~~~
 
-The command ``signoff sim signoff/etchloop.toml outputs`` gave these figures
-on the extracted cells as drawn. Delays are in ps.
+The command ``signoff sim signoff/etchloop.toml outputs`` at commit 8f885c2
+gave these figures on the extracted cells as drawn with the sizes that the
+sizing loop chose. Delays are in ps.
 
 .. list-table::
    :header-rows: 1
@@ -777,88 +803,88 @@ on the extracted cells as drawn. Delays are in ps.
      - fs
    * - dand2_1
      - X rise, partner free
-     - 341
-     - 475
-     - 456
+     - 405
+     - 570
+     - 536
    * -
      - X fall, partner free
-     - 482
-     - 689
-     - 645
+     - 452
+     - 644
+     - 609
    * -
      - X fall, partner loaded
-     - 477
-     - 681
-     - 637
+     - 448
+     - 638
+     - 603
    * -
      - X_N rise, partner free
-     - 265
-     - 356
-     - 330
+     - 324
+     - 441
+     - 399
    * -
      - X_N fall, partner free
-     - 557
-     - 807
-     - 770
+     - 525
+     - 761
+     - 734
    * -
      - X_N fall, partner loaded
-     - 545
-     - 788
-     - 750
+     - 516
+     - 746
+     - 719
    * -
      - spread (%)
+     - 1.75
+     - 1.94
      - 2.17
-     - 2.37
-     - 2.65
    * -
      - energy (fJ)
-     - 546
-     - 452
-     - 470
+     - 518
+     - 430
+     - 445
    * - dxor2_1
      - X rise, partner free
-     - 357
-     - 508
-     - 491
+     - 446
+     - 645
+     - 619
    * -
      - X fall, partner free
-     - 723
-     - 1062
-     - 1000
+     - 686
+     - 1014
+     - 971
    * -
      - X fall, partner loaded
-     - 711
-     - 1042
-     - 979
+     - 675
+     - 994
+     - 950
    * -
      - X_N rise, partner free
-     - 363
-     - 516
-     - 499
+     - 454
+     - 658
+     - 631
    * -
      - X_N fall, partner free
-     - 735
-     - 1078
-     - 1015
+     - 697
+     - 1028
+     - 984
    * -
      - X_N fall, partner loaded
-     - 723
-     - 1060
-     - 995
+     - 686
+     - 1011
+     - 965
    * -
      - spread (%)
-     - 1.74
-     - 1.93
-     - 2.22
+     - 1.70
+     - 1.98
+     - 2.27
    * -
      - energy (fJ)
-     - 680
-     - 565
-     - 591
+     - 648
+     - 542
+     - 567
 
 The rising delays agree between the two partner loads to within 1 ps, and the
 falling delays are the longer with the partner unloaded, as finding 13 found.
-Both rows are met at every corner, the largest spread being 2.65%, of the AND2
+Both rows are met at every corner, the largest spread being 2.27%, of the XOR2
 at fs.
 
 Energy check
@@ -866,9 +892,11 @@ Energy check
 
 ``tests/test_outputs.py`` runs the bench at tt with ``energy_load`` at 10 fF and
 at 50 fF. Both outputs rise and fall once in the window, so the 40 fF added to
-each output must add 2 x 40 fF x VDD^2 = 871.2 fJ. The test allows 3%. In the
-run made when this section was written the energy grew by 873.8 fJ for the AND2
-and 868.4 fJ for the XOR2.
+each output must add 2 x 40 fF x VDD^2 = 871.2 fJ. The test allows 3%. At
+commit 8f885c2 ``signoff sim signoff/etchloop.toml outputs --corner tt --at
+energy_load=10f,50f`` gave the same two points on the extracted cells, and the
+energy grew by 874.1 fJ for the AND2 and 871.2 fJ for the XOR2. The test
+passed in the same commit.
 
 Leakage bench
 -------------
@@ -927,7 +955,7 @@ states. A single ``op`` solves them all in one ngspice process, run through
 
 The leakage of a state is VDD times the current that the instance's VPWR source
 gives. The current of VPB is left out. In the inverter with A high it is
-3.3 fA, the gmin across the PMOS drain junction, 0.011 pW against 0.025 pW
+3.3 fA, the gmin across the PMOS drain junction, 0.011 pW against 0.028 pW
 from VPWR, and the characteriser, which feeds VPWR and VPB from one source,
 counts both. Each output must lie within 2% of VDD of the level that the cell's
 function gives in that state, so that a cell cut off from its supply cannot
@@ -1036,8 +1064,8 @@ these rows sign-off runs the command at tt only.
 Results
 ~~~~~~~
 
-The command ``signoff run signoff/etchloop.toml --only spec`` measured the
-following at tt on the extracted cells at commit 12f7291, with the kit's
+The command ``signoff sim signoff/etchloop.toml leakage --corner tt`` measured
+the following at tt on the extracted cells at commit 8f885c2, with the kit's
 figures read in 1uW. Figures are in pW.
 
 .. list-table::
@@ -1053,53 +1081,53 @@ figures read in 1uW. Figures are in pW.
      - Ratio
    * - inv_1
      - A 1
-     - 0.02491
-     - 5.931
+     - 0.02845
+     - 5.679
      - 129.8
      - 115.6
-     - 0.05131
+     - 0.04913
    * -
      - A 0
-     - 11.84
+     - 11.33
      -
      - 101.4
      -
      -
    * - dand2_1
      - A 1 B 1
-     - 36.28
-     - 23.92
+     - 35.73
+     - 23.37
      - 369.4
      - 311.8
-     - 0.07672
+     - 0.07496
    * -
      - A 1 B 0
-     - 21.78
+     - 21.24
      -
      - 364.6
      -
      -
    * -
      - A 0 B 1
-     - 24.09
+     - 23.54
      -
      - 354.1
      -
      -
    * -
      - A 0 B 0
-     - 13.52
+     - 12.97
      -
      - 158.9
      -
      -
    * - dxor2_1
      - each state
-     - 43.65
-     - 43.65
+     - 42.20
+     - 42.20
      - 305.2 to 623.9
      - 501.8
-     - 0.08698
+     - 0.08411
    * - tie_1
      - rest
      - 0
@@ -1108,31 +1136,39 @@ figures read in 1uW. Figures are in pW.
      - 11.9
      - 0
 
-The NMOS off current sets these figures. One nfet_g5v0d10v5 of W 0.75 um and
-L 0.5 um, gate and source at 0 V and drain at 3.3 V, carries 3.58 pA at tt and
-25 C, 11.8 pW at VDD, where the pfet of the inverter leaks 7.5 fA. In every
+The NMOS off current sets these figures. The inverter's nfet_g5v0d10v5, of
+W 0.6 um and L 0.5 um, with gate and source at 0 V and drain at 3.3 V, carries
+3.44 pA at tt and 25 C, 11.4 pW at VDD, where the inverter's pfet, of W 0.9 um,
+leaks 8.6 fA from its source. These two figures come from an operating point
+run by hand on sign-off's tt header, whose deck is not kept. The off current
+hardly follows W, since a device of W 0.75 um carried 3.60 pA in the same
+run. In every
 state of the dxor2_1 the high internal node leaks through one tree NMOS that
 is off into the grounded leg, and through one that is on and one that is off
 in series, and one NMOS and one PMOS of the inverters are off, so its four
 states agree. The tie cell has no path from VPWR to VGND, and reads 0.
 
-The kit's published figures are 11 to 20 times the cells' own, but they do not
+The kit's published figures are 12 to 20 times the cells' own, but they do not
 come from the same bench. The kit's own netlists from the fixtures, run once
-through the same deck and gmin by a script that is not kept, leaked 5.945 pW
-for inv_1, 14.57 pW for and2_1 and nand2_1 together and 30.86 pW for xor2_1 and
-xnor2_1, so that on one bench the cells leak 1.00, 1.64 and 1.41 times as much
-as the kit's. The bias between the kit's characterisation and ngspice is
-larger here than for any delay (design review finding 14).
+through the same deck and gmin by a script that is not kept, before the sizing
+loop chose the present sizes, leaked 5.945 pW for inv_1, 14.57 pW for and2_1
+and nand2_1 together and 30.86 pW for xor2_1 and xnor2_1. The kit's netlists
+have not changed since, so on one bench the present cells leak 0.96, 1.60 and
+1.37 times as much as the kit's. The bias between the kit's characterisation
+and ngspice is larger here than for any delay (design review finding 14).
 
-The same run with ``--gmin 1e-12``, on sign-off's header and netlist, raised
-the inverter with A low from 11.84 to 22.72 pW and left A high at 0.02491 pW,
-so the mean went from 5.931 to 11.37 pW. The dand2_1 mean went from 23.92 to
-52.76 pW and the dxor2_1 mean from 43.65 to 101.6 pW. Each run took 0.73 s,
-model loading included.
+The bench run by hand with ``--gmin 1e-12`` on the header and netlist of the
+same sign-off run raised the inverter with A low from 11.33 to 22.21 pW and
+left A high at 0.02845 pW, so the mean went from 5.679 to 11.12 pW. The
+dand2_1 mean went from 23.37 to 52.21 pW and the dxor2_1 mean from 42.20 to
+100.1 pW. In an earlier run of the bench, on the cells before the sizing loop,
+each run took 0.73 s, model loading included.
 
-At ss and fs the bench has no kit figure and fails. Run by hand with
-sign-off's headers of those corners and ``--kit-corner tt_025C_3v30``, it gave
-these means in pW, which no row records.
+At ss and fs the bench has no kit figure and fails, as ``signoff sim
+signoff/etchloop.toml leakage --corner ss`` and ``--corner fs`` did at commit
+8f885c2. Run by hand with the headers and netlists of those runs and
+``--kit-corner tt_025C_3v30``, it gave these means in pW, which no row
+records.
 
 .. list-table::
    :header-rows: 1
@@ -1143,14 +1179,14 @@ these means in pW, which no row records.
      - dxor2_1
      - tie_1
    * - ss, 3.0 V, 100 C
-     - 79.24
-     - 329.9
-     - 601.7
+     - 69.22
+     - 304.2
+     - 545.7
      - 0
    * - fs, 3.0 V, 125 C
-     - 218.7
-     - 940.6
-     - 1295
+     - 213.5
+     - 950.5
+     - 1258
      - 0
 
 Tests
@@ -1163,8 +1199,9 @@ is off in a state alone, its gate on its source and a whole VDD across it:
 the inverter's nfet for A low, its pfet for A high, and for the AND2 with A and
 B high both node_x_n trees, the X inverter's nfet, the node_x load and the X_N
 inverter's pfet on one source. Each of these states must agree with the
-second deck within 5% on both netlists. In the run that wrote this section the
-second deck gave 11.87, 0.02491 and 36.38 pW. The AND2's four states lie more
+second deck within 5% on both netlists. In ``python3 -m pytest
+tests/test_leakage.py -s`` at commit 8f885c2 the second deck gave 11.36,
+0.02845 and 35.83 pW, and all 77 tests passed. The AND2's four states lie more
 than 10% apart, so a state printed under another's name fails the comparison.
 A run at gmin 1e-12 S must add (1e-12 - 1e-15) S times VDD squared to the
 inverter with A low, within 5%, and leave A high within 1%, and a header that

@@ -81,7 +81,7 @@ the bits' X rails gives the parity.
      - 41
      - tap at each row end and between, placed by ``tapcell``
    * - etchloop_hv__fill_1, _2, _4, _8
-     - 28, 25, 17, 39
+     - 15, 22, 18, 39
      - filler, placed by ``filler_placement``
 
 Every DCVSL input pair of the block is complementary in one of the forms that
@@ -224,9 +224,8 @@ margin deck also run on ``build/block/comparator.gds``, in
 Results
 -------
 
-The figures below are from ``make block`` and ``make check-block`` at commit
-a98250a, and the flow, the cells and the checks' figures of area, taps, pairs
-and logic were the same in the run at commit 431adb0.
+The figures below are from ``make check-block``, which builds the block first,
+at commit 8f885c2, on the cells of the sizes that the sizing loop chose.
 
 .. list-table::
    :header-rows: 1
@@ -239,19 +238,19 @@ and logic were the same in the run at commit 431adb0.
    * - Core
      - 46.08 um by 44.77 um, 2,063 um2
    * - Logic cells, 40 instances
-     - 928.0 um2
+     - 957.3 um2
    * - Logic and tap cells
-     - 1,168 um2, 57% of the core
+     - 1,198 um2, 58% of the core
    * - Worst diffusion to tap distance
-     - 5.778 um in the P well, 5.710 um in the N well
+     - 5.778 um in the P well, 5.653 um in the N well
    * - Pair check
      - 46 pairs, all complementary
    * - Block logic
      - 65,536 vectors, no mismatch, no output at x or z
 
 The worst path is the same at both corners, from A[0] falling to PAR_N
-falling through five cells. Its delays are from ``make check-block`` at commit
-431adb0, with the Liberty files that the characteriser of that commit writes.
+falling through five cells. Its delays are from the same run, with the
+committed Liberty files of the present sizes.
 
 .. list-table::
    :header-rows: 1
@@ -265,41 +264,42 @@ falling through five cells. Its delays are from ``make check-block`` at commit
    * - a_inverter_0
      - etchloop_hv__inv_1
      - A fall to Y rise
-     - 0.1272
-     - 0.1558
+     - 0.1277
+     - 0.1570
    * - bit_0
      - etchloop_hv__dxor2_1
      - A_N rise to X fall
-     - 0.6940
-     - 1.0272
+     - 0.6589
+     - 0.9810
    * - parity_1_0
      - etchloop_hv__dxor2_1
      - A fall to X fall
-     - 0.6667
-     - 0.9960
+     - 0.6217
+     - 0.9364
    * - parity_2_0
      - etchloop_hv__dxor2_1
      - A fall to X fall
-     - 0.6570
-     - 0.9778
+     - 0.6190
+     - 0.9282
    * - parity_3_0
      - etchloop_hv__dxor2_1
      - A fall to X_N fall
-     - 0.7529
-     - 1.1120
+     - 0.7290
+     - 1.0842
    * - Arrival at PAR_N
      -
      -
-     - 2.8991
-     - 4.2705
+     - 2.7575
+     - 4.0883
 
-In the second opinion at tt, ngspice gives 0.8146 ns through the first two
-stages against OpenSTA's 0.8213 ns, 0.8% faster.
+In the second opinion at tt, ngspice gives 0.7791 ns through the first two
+stages against OpenSTA's 0.7868 ns, 1.0% faster.
 
 Sign-off's routed check, ``signoff run signoff/etchloop.toml``, finds every
 row cell in the block as now drawn and runs Magic's and KLayout's DRC and
-LVS on the GDS. It passed on this block with 190 instances, and both the
-full deck and the margin deck found no violation on it.
+LVS on the GDS. ``signoff run signoff/etchloop.toml --only routed`` passed on
+this block at commit 8f885c2, with 175 instances, and ``make check-full-deck``
+and ``make check-margins`` at the same commit found no violation on it.
 
 Limits of the checks
 --------------------

@@ -101,9 +101,9 @@ A cell is a whole number of 0.48 um sites wide and 4.07 um tall.
      - 7.20
      - 29.304
    * - ``etchloop_hv__dxor2_1``
-     - 20
-     - 9.60
-     - 39.072
+     - 21
+     - 10.08
+     - 41.0256
    * - ``etchloop_hv__inv_1``
      - 3
      - 1.44
@@ -163,14 +163,14 @@ inverter is 5.86 um2, the kit's area as the architecture rounds it, and both
 cells measure 5.8608 um2. Why the AND2 needs its fifteen sites is told in the
 section DCVSL layout. Both open goals are rows of ``signoff/pending``.
 
-The widths of the DCVSL cells follow their sizes. The first table of this
-section gives them at the sizes of ``cells/sizes.toml``, where both levels of
-each tree have one W. The
-generator takes the fewest whole sites that leave 0.185 um between the
-diffusion and the right side, as on the left. A tree whose levels differ in W
-has longer strips (section DCVSL layout), and over the sizing grid of the
-section Devices and sizes this costs one site: the AND2 then takes 16 sites
-and the XOR2 21, whichever level is the wider.
+The widths of the DCVSL cells follow their sizes. The generator takes the
+fewest whole sites that leave 0.185 um between the diffusion and the right
+side, as on the left. A tree whose levels differ in W has longer strips
+(section DCVSL layout), and over the sizing grid of the section Devices and
+sizes this costs one site, whichever level is the wider. Both levels of the
+AND2 are 0.85 um wide in ``cells/sizes.toml``, so it takes 15 sites. The
+XOR2's levels differ, 0.85 um for tree_a and 0.72 um for tree_b, so it takes
+21 sites, one more than with both levels at one W.
 
 Devices and sizes
 -----------------
@@ -234,7 +234,7 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
      - load_x
      - pfet
      - load
-     - 0.42
+     - 0.5
      - 0.5
      - 1
      - node_x, node_x_n, VPWR
@@ -243,7 +243,7 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
      - load_x_n
      - pfet
      - load
-     - 0.42
+     - 0.5
      - 0.5
      - 1
      - node_x_n, node_x, VPWR
@@ -252,7 +252,7 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
      - x_down
      - nfet
      - inverter_n
-     - 0.75
+     - 0.55
      - 0.5
      - 1
      - X, node_x, VGND
@@ -261,7 +261,7 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
      - x_up
      - pfet
      - inverter_p
-     - 1.05
+     - 0.7
      - 0.5
      - 1
      - X, node_x, VPWR
@@ -270,7 +270,7 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
      - x_n_down
      - nfet
      - inverter_n
-     - 0.75
+     - 0.55
      - 0.5
      - 1
      - X_N, node_x_n, VGND
@@ -279,7 +279,7 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
      - x_n_up
      - pfet
      - inverter_p
-     - 1.05
+     - 0.7
      - 0.5
      - 1
      - X_N, node_x_n, VPWR
@@ -306,7 +306,7 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
      - x_b_n
      - nfet
      - tree_b
-     - 0.85
+     - 0.72
      - 0.5
      - 1
      - node_x, B_N, leg_a
@@ -315,7 +315,7 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
      - x_b
      - nfet
      - tree_b
-     - 0.85
+     - 0.72
      - 0.5
      - 1
      - node_x, B, leg_a_n
@@ -324,7 +324,7 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
      - x_n_b
      - nfet
      - tree_b
-     - 0.85
+     - 0.72
      - 0.5
      - 1
      - node_x_n, B, leg_a
@@ -333,7 +333,7 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
      - x_n_b_n
      - nfet
      - tree_b
-     - 0.85
+     - 0.72
      - 0.5
      - 1
      - node_x_n, B_N, leg_a_n
@@ -342,7 +342,7 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
      - load_x
      - pfet
      - load
-     - 0.42
+     - 0.5
      - 0.5
      - 1
      - node_x, node_x_n, VPWR
@@ -351,7 +351,7 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
      - load_x_n
      - pfet
      - load
-     - 0.42
+     - 0.5
      - 0.5
      - 1
      - node_x_n, node_x, VPWR
@@ -360,7 +360,7 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
      - x_down
      - nfet
      - inverter_n
-     - 0.75
+     - 0.55
      - 0.5
      - 1
      - X, node_x, VGND
@@ -369,7 +369,7 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
      - x_up
      - pfet
      - inverter_p
-     - 1.05
+     - 0.7
      - 0.5
      - 1
      - X, node_x, VPWR
@@ -378,7 +378,7 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
      - x_n_down
      - nfet
      - inverter_n
-     - 0.75
+     - 0.55
      - 0.5
      - 1
      - X_N, node_x_n, VGND
@@ -387,7 +387,7 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
      - x_n_up
      - pfet
      - inverter_p
-     - 1.05
+     - 0.7
      - 0.5
      - 1
      - X_N, node_x_n, VPWR
@@ -396,7 +396,7 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
      - n
      - nfet
      - n
-     - 0.75
+     - 0.6
      - 0.5
      - 1
      - Y, A, VGND
@@ -405,7 +405,7 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
      - p
      - pfet
      - p
-     - 1.05
+     - 0.9
      - 0.5
      - 1
      - Y, A, VPWR
@@ -493,8 +493,9 @@ PMOS loads pull the other node up: ``load_x`` holds ``node_x`` high while
 ``node_x_n`` is low, and ``load_x_n`` the reverse. A static inverter from each
 node drives an output, ``x_down`` and ``x_up`` from ``node_x`` to X, and
 ``x_n_down`` and ``x_n_up`` from ``node_x_n`` to X_N, so each output's delay
-depends on its own load rather than on its partner's. The inverters have the
-sizes of ``inv_1``.
+depends on its own load rather than on its partner's. The output inverters
+take their own size entries, inverter_n and inverter_p, and are narrower than
+``inv_1``.
 
 The AND2's true tree is A over B in series (``x_a``, ``x_b``, through the node
 ``stack``), and its false tree is A_N and B_N in parallel (``x_n_a``,
@@ -537,9 +538,9 @@ drive_hi is two fingers of 0.65 um, 1.3 um in all, against the architecture's
 about 1.2 um for holding HI within 0.1 V of VPWR with 10 uA drawn at ss. The
 tie bench (the Benches document, section Tie bench) starts the supply from 0 V
 with a 10 uA pull on each output toward the other rail. On the extracted cell,
-``signoff run signoff/etchloop.toml --only spec`` measured a drop of HI of
-56.6, 82.3 and 73.0 mV and a rise of LO of 34.4, 51.9 and 54.2 mV at tt, ss
-and fs, against a limit of 0.1 V.
+``signoff sim signoff/etchloop.toml tie`` at commit 8f885c2 measured a drop of
+HI of 56.6, 82.3 and 73.0 mV and a rise of LO of 34.7, 51.9 and 54.1 mV at tt,
+ss and fs, against a limit of 0.1 V.
 
 Tap and fill cells
 ~~~~~~~~~~~~~~~~~~
@@ -576,7 +577,7 @@ cell, with the pull-down trees between them.
    * - X half, right
      - The mirror image, ``x_down`` and ``x_up`` with ``load_x_n``.
 
-The load is 0.42 um wide and the inverter PMOS 1.05 um, so the shared source
+The load is 0.5 um wide and the inverter PMOS 0.7 um, so the shared source
 steps down from the full PMOS height to the load's. The step lies 0.305 um from
 the inverter's gate, far enough for poly.7 and for the source's own contact
 column, and the load's gate keeps poly.4 from the taller part. The nearest tree
@@ -653,7 +654,10 @@ on the outer side, away from the inverter's gate contact.
        opposite half's load drain.
 
 Every diffusion node at least 0.65 um wide, or with a part so wide beside a
-step, has two licons or more. The loads' drains, 0.42 um wide, have one. The cells' own met1 takes one free track over
+step, has two licons or more. The loads' drains, 0.5 um wide, and the drains
+and sources of the inverter NMOS, 0.55 um wide, have one each, which
+``make check-contacts`` counts in ``reports/contacts.md`` as too narrow for
+two. The cells' own met1 takes one free track over
 most of the AND2's width (3.515 um), and three over parts of the XOR2's
 (0.925, 2.775 and 3.515 um). The router sees these wires as obstructions in
 the LEF.
@@ -671,11 +675,14 @@ Outputs and ratio margin
 ------------------------
 
 The benches of the Benches document measure the chosen cells on their
-extracted netlists. The ratio margin of both cells is least at fs, 125 C and
-3.0 V, at 2.2768, against the limit of 1.5. Each output's delay into 10 fF,
-with its partner unloaded and with its partner at 383 fF, the max_capacitance
-of a driver of inv_1's size, came out as follows in the run of
-``signoff sim signoff/etchloop.toml outputs``. Delays are in ps.
+extracted netlists. The figures of this section come from runs at commit
+8f885c2, whose cells are those of ``cells/sizes.toml`` as the sizing loop
+chose them. ``signoff sim signoff/etchloop.toml ratio`` put the ratio margin
+of each cell least at fs, 125 C and 3.0 V, 1.9529 for the AND2 and 1.7787 for
+the XOR2, against the limit of 1.5. ``signoff sim signoff/etchloop.toml
+outputs`` measured each output's delay into 10 fF, with its partner unloaded
+and with its partner at 383 fF, the max_capacitance of the kit's own inv_1 at
+tt. Delays are in ps.
 
 .. list-table::
    :header-rows: 1
@@ -689,67 +696,69 @@ of a driver of inv_1's size, came out as follows in the run of
      - Partner 383 fF, fs
    * - dand2_1
      - X rise
-     - 341
-     - 475
-     - 456
-     - 456
+     - 405
+     - 570
+     - 536
+     - 537
    * -
      - X fall
-     - 482
-     - 689
-     - 645
-     - 637
+     - 452
+     - 644
+     - 609
+     - 603
    * -
      - X_N rise
-     - 265
-     - 356
-     - 330
-     - 330
+     - 324
+     - 441
+     - 399
+     - 399
    * -
      - X_N fall
-     - 557
-     - 807
-     - 770
-     - 750
+     - 525
+     - 761
+     - 734
+     - 719
    * - dxor2_1
      - X rise
-     - 357
-     - 508
-     - 491
-     - 491
+     - 446
+     - 645
+     - 619
+     - 620
    * -
      - X fall
-     - 723
-     - 1062
-     - 1000
-     - 979
+     - 686
+     - 1014
+     - 971
+     - 950
    * -
      - X_N rise
-     - 363
-     - 516
-     - 499
-     - 499
+     - 454
+     - 658
+     - 631
+     - 631
    * -
      - X_N fall
-     - 735
-     - 1078
-     - 1015
-     - 995
+     - 697
+     - 1028
+     - 984
+     - 965
 
 An unloaded partner is the slower case for every falling edge, and the rising
-edges do not move. The largest spread between the two partner loads is 2.65%
-(AND2, X_N fall, fs) against the 5% that the rows dand2_partner_load and
-dxor2_partner_load allow at every corner, tt, ss and fs.
+edges move by less than 1 ps. The largest spread between the two partner
+loads is 2.27% (XOR2, X fall, fs) against the 5% that the rows
+dand2_partner_load and dxor2_partner_load allow at every corner, tt, ss and
+fs.
 
 The falling outputs are slow. An output falls when its node rises, and the
-node rises only through the 0.42 um load once the other node has fallen. At
-tt the AND2's X falls in 482 ps, where the architecture's schematic-level study
+node rises only through the 0.5 um load once the other node has fallen. At
+tt the AND2's X falls in 452 ps, where the architecture's schematic-level study
 gave 336 ps, and the kit's and2_1 373 ps. On the cell's schematic, with no
 wiring and no diffusion areas, ``signoff sim signoff/etchloop.toml outputs
---corner tt --schematic`` gives 344 ps, so about 140 ps come from the layout.
-The extraction puts 2.1 fF of wiring on ``node_x`` and 1.8 fF on ``node_x_n``,
-besides the junctions of the tree and load drains. Delay and energy against the
-kit's cells are not compared yet, which is a row of ``signoff/pending``.
+--corner tt --schematic`` gives 318 ps, so about 135 ps come from the layout.
+The extraction puts 2.1 fF of wiring on ``node_x`` and 1.7 fF on ``node_x_n``,
+besides the junctions of the tree and load drains. The comparison of delay and
+energy with the kit's cells is the subject of the document Comparison with
+the kit's cells.
 
 Known shortfall
 ---------------

@@ -80,7 +80,10 @@ configuration's ``[spice]`` options, ``options = "gmin=1e-15"``.
 The command ``python3 -m etchloop.characterise --corners tt,ss,fs --workers 2``
 at commit 6e495a6 gave the libraries of that commit unchanged, and the same
 command with only the ``gmin`` option added to the decks gave the following
-leakage at tt.
+leakage at tt. These runs were of the cells before the sizing loop chose their
+present sizes, with an inverter of W 0.75 and 1.05 um, and the figures of this
+section are a record of them. The leakage of the present cells is given in the
+section Second opinions and in the Benches document, section Leakage bench.
 
 .. list-table::
    :header-rows: 1
@@ -220,8 +223,8 @@ Partner loads
 
 The other output of a DCVSL cell, its partner, reaches an output's edge
 through the partner inverter's gate-drain capacitance. At 0.15 ns and 6 fF a
-partner at max_capacitance slows a rising output by 0.02 to 0.21 ps against a
-free one, and an unloaded partner slows a falling output by 1.1 to 2.7%
+partner at max_capacitance slows a rising output by 0.09 to 0.45 ps against a
+free one, and an unloaded partner slows a falling output by 0.9 to 2.3%
 against one at max_capacitance (finding 13 of the second round of the design
 review of the etchloop plan, and the section Second opinions). Each output's
 rising arcs are therefore characterised with every other output of the cell at
@@ -243,16 +246,22 @@ tables, but never more than the partner run's, so that every rising arc holds
 the largest load that the library allows on the partner. Both runs are
 deterministic, so a rebuild gives the same loads.
 
-In the run of the section Results the tables gave up to 0.07 fF more than the
-partner run in 11 of the 12 DCVSL outputs, whose published max_capacitance is
-therefore the partner run's. For ``dand2_1`` X_N at tt the tables gave
-244.30 fF against the partner run's 244.32 fF.
+The characteriser logs both loads of every DCVSL output. The log of the run
+that wrote the committed files, the ``make lib`` step of ``make size`` at
+commit 90549b9, is not in the repository, so the partner loads of the present
+cells are known only through their published max_capacitance, which is never
+more than the partner run's (section Results). The figures below are from the
+characteriser's run at commit fdb3b45, on the cells before the sizing loop. In
+that run the tables gave up to 0.07 fF more than the partner run in 11 of the
+12 DCVSL outputs, whose published max_capacitance was therefore the partner
+run's. For ``dand2_1`` X_N at tt the tables gave 244.30 fF against the partner
+run's 244.32 fF.
 
 .. list-table::
    :header-rows: 1
    :widths: 34 22 22 22
 
-   * - Partner load (fF)
+   * - Partner load at commit fdb3b45 (fF)
      - tt
      - ss
      - fs
@@ -308,10 +317,11 @@ library's ``comment`` says how the energy is split. The share of a rising
 output is measured on the copy that loads it and holds its partner at
 max_capacitance, and the share of a falling output on the copy that loads it
 and leaves its partner free. A heavy partner lowers the energy of an edge. The
-deck of ``dxor2_1`` at tt of the characteriser of commit fdb3b45, run by hand
-with every partner load at 1e-21 F, gave 164.0 fJ for the edge in which B
-falls with A high, at 0.01 ns and 16 fF on X, against 151.9 fJ with X_N at
-244 fF, so X's share there is 7.4% less than with a light partner. The second
+deck of ``dxor2_1`` at tt of the characteriser of commit fdb3b45, on the cell
+before the sizing loop, run by hand with every partner load at 1e-21 F, gave
+164.0 fJ for the edge in which B falls with A high, at 0.01 ns and 16 fF on X,
+against 151.9 fJ with X_N at 244 fF, so X's share there was 7.4% less than
+with a light partner. The second
 opinion in the section Second opinions compares the sum of the shares with
 the supplies' charge of one edge.
 
@@ -407,13 +417,18 @@ the whole time, to standard output and to
 Results
 -------
 
-The committed files come from ``make lib`` at commit fdb3b45, and the
-Verilog models' delays from ``make views`` after it. With the configuration's
-``[spice]`` options set to ``gmin=1e-15``, ``signoff run signoff/etchloop.toml
---only liberty,arcs,logic,rebuilt`` then passed all 31 items of rebuilt, all
-120 of liberty, all 43 of logic and all 411 of arcs. Without the option the
-arcs check passed all 411 items as well, since its leakage items simulate each
-state at the configured gmin and at 1e-15 S and the library matched the
+The committed files come from the ``make lib`` step of ``make size`` at commit
+90549b9, which characterised the cells of the sizes that the loop chose, and
+the Verilog models' delays from the ``make views`` after it. At commit
+8f885c2, which holds them, ``signoff run signoff/etchloop.toml --only
+liberty,arcs,logic,rebuilt`` passed all 120 items of liberty, all 43 of logic
+and all 405 of arcs. Its rebuilt check passed 28 of its 29 items, those of
+the views, and ended in an error on the Liberty files, since ``make liberty``
+was not run before it and ``build/lib`` held none to compare. The
+configuration's ``[spice]`` options set ``gmin=1e-15``. In an earlier run, on
+the libraries of commit fdb3b45 before the sizing loop, the arcs check passed
+all its items without that option as well, since its leakage items simulate
+each state at the configured gmin and at 1e-15 S and the library matched the
 latter.
 
 .. list-table::
@@ -425,28 +440,30 @@ latter.
      - ss
      - fs
    * - delay, table against ngspice
-     - +1.76%
-     - +1.93%
+     - +1.46%
      - +1.52%
+     - +1.49%
    * - slew, table against ngspice
-     - -1.35%
-     - -1.46%
-     - -1.19%
+     - -0.69%
+     - -0.79%
+     - -1.13%
 
-At each corner the check compared 50 delays and 50 slews at grid points, and 6
-delays and 6 slews of the inverter at the sharp bends it found, which lay
-within 0.67%. The largest differences are all falling delays of a DCVSL
-output at an input slew of 1.8 ns and 40 fF, where the table is the slower,
-since the check loads the partner as much as the output and the table leaves
-it free. Every rising delay of a DCVSL output lay within 0.12% and the
-inverter's delays and slews within 0.67%. The leakage states lay within 1.2%
-of the check's runs and the inverter's energy within 0.9%. The pin
-capacitances lay within 4.0% of the largest of the check's states, the largest
-difference at ``dxor2_1`` B_N at tt (3.807 fF against 3.661 fF). Each DCVSL
-output's energy is 48.8 to 49.8% of the check's figure, since the check
-compares each output's share with the whole edge (``dand2_1`` X at tt,
-183.0 fJ against 369.2 fJ), and the check passed these items too, outside the
-factor of 1.35 that ``signoff help models`` gives.
+At each corner the check compared 50 delays and 50 slews at grid points, and
+delays and slews of the inverter at the sharp bends it found, 6 of each at tt
+and fs and 3 at ss, which lay within 0.30%. The largest delay differences are
+all falling delays of a DCVSL output, where the table is the slower, since the
+check loads the partner as much as the output and the table leaves it free.
+Every rising delay of a DCVSL output lay within 0.13% and the inverter's
+delays and slews within 0.41%. The leakage states lay within 0.1% of the
+check's runs and the inverter's energy within 0.9%. The pin capacitances lay
+within 4.6% of the largest of the check's states, the largest difference at
+``dxor2_1`` B_N at tt (3.538 fF against 3.384 fF). Each DCVSL output's energy
+is 49.5 to 50.2% of the check's figure, since the check compares each output's
+share with the whole edge (``dand2_1`` X at tt, 167.1 fJ against 334.2 fJ),
+and the check passed these items too, outside the factor of 1.35 that
+``signoff help models`` gives.
+
+The committed files give these max_capacitance figures.
 
 .. list-table::
    :header-rows: 1
@@ -457,17 +474,17 @@ factor of 1.35 that ``signoff help models`` gives.
      - ss
      - fs
    * - ``inv_1`` Y
-     - 235.0
-     - 168.2
-     - 193.5
+     - 200.0
+     - 142.7
+     - 164.3
    * - ``dand2_1`` X, X_N
-     - 244.1, 244.3
-     - 177.3, 177.5
-     - 207.3, 207.6
+     - 160.6, 160.8
+     - 114.4, 114.5
+     - 135.2, 135.3
    * - ``dxor2_1`` X, X_N
-     - 244.0, 244.0
-     - 177.0, 177.1
-     - 207.2, 207.2
+     - 160.6, 160.6
+     - 114.4, 114.4
+     - 135.2, 135.2
    * - ``tie_1`` HI, LO
      - 477.6, 787.0
      - 328.5, 520.8
@@ -476,7 +493,9 @@ factor of 1.35 that ``signoff help models`` gives.
 The command ``python3 -m etchloop.characterise --between --cells
 etchloop_hv__inv_1 etchloop_hv__dand2_1 etchloop_hv__dxor2_1`` at commit
 41f6461 simulated the three logic cells at all 13 by 13 points of the grid
-with its middles, at each corner, in 20.1 min with two workers. The table
+with its middles, at each corner, in 20.1 min with two workers. Those were the
+cells before the sizing loop chose their present sizes, and the figures that
+follow are a record of that run. The table
 gives the largest difference between a table's interpolation and the
 simulation at a middle, as a share of the arcs check's allowance of 5% or
 2 ps, whichever is more.
@@ -527,7 +546,8 @@ of the inverter alone with six other grids of seven slews and seven loads each
 left between 2 and 33 at a corner. Sign-off's arcs check compares a library of
 kind cells at its grid points and sharp bends, where the inverter passed, and
 not at its middles. The inverter's middles outside the allowance are an open
-item. The grid check has not been run on the characteriser of commit fdb3b45.
+item. The grid check has not been run on the characteriser of commit fdb3b45,
+nor on the present sizes.
 
 Not characterised
 -----------------
@@ -823,8 +843,8 @@ Results
 ~~~~~~~
 
 The command ``python3 -m pytest tests/test_second_opinions.py -s`` at commit
-f47f05d, reading the libraries of commit bea46a9, printed the following, with
-107 tests passed and 12 strict xfails, in 8.9 s.
+8f885c2, reading the committed libraries of the present sizes, printed the
+following, with 107 tests passed and 12 strict xfails, in 29.9 s.
 
 .. list-table::
    :header-rows: 1
@@ -835,35 +855,36 @@ f47f05d, reading the libraries of commit bea46a9, printed the following, with
      - Second opinion
      - Difference
    * - inv_1 rise energy, 0.15 ns, 10 fF
-     - 32.93 fJ
-     - 32.88 fJ
-     - +0.2%
+     - 28.79 fJ
+     - 28.76 fJ
+     - +0.1%
    * - inv_1 leakage, A high
-     - 0.036 pW
-     - 0.036 pW
-     - +0.4%
+     - 0.039 pW
+     - 0.039 pW
+     - +0.2%
    * - inv_1 leakage, A low
-     - 11.838 pW
-     - 11.838 pW
+     - 11.331 pW
+     - 11.330 pW
      - 0.0%
    * - dand2_1 leakage, A and B high
-     - 36.302 pW
-     - 36.302 pW
+     - 35.755 pW
+     - 35.755 pW
      - 0.0%
    * - dxor2_1 leakage, A high, B low
-     - 43.668 pW
-     - 43.668 pW
+     - 42.225 pW
+     - 42.225 pW
      - 0.0%
    * - inv_1 pin A capacitance
-     - 3.727 fF
-     - 4.029 fF
-     - -7.5%
+     - 3.240 fF
+     - 3.475 fF
+     - -6.8%
 
-The rising output's internal energy was 32.88 fJ and the falling output's
--5.68 fJ, negative because the supplies took back more charge than they gave
-while Y fell. The hand figure of pin A is 2.659 fF of oxide, 0.821 fF of
-overlap and 0.548 fF of wiring. The inverter's leakage with A high differs by
-0.4% only in the last digit that the library keeps, 0.0359961 nW.
+The rising output's internal energy was 28.76 fJ and the falling output's
+-5.11 fJ, negative because the supplies took back more charge than they gave
+while Y fell. The hand figure of pin A is 2.216 fF of oxide, 0.680 fF of
+overlap and 0.580 fF of wiring. The inverter's leakage with A high, 3.94079e-05
+nW in the library, is the smallest figure compared and the only one that
+differs by more than 0.05%.
 
 .. list-table::
    :header-rows: 1
@@ -876,29 +897,29 @@ overlap and 0.548 fF of wiring. The inverter's leakage with A high differs by
      - Supplies
      - Difference
    * - dand2_1, X rises
-     - 86.26 fJ
-     - 87.57 fJ
-     - 173.82 fJ
-     - 173.16 fJ
-     - +0.4%
+     - 79.68 fJ
+     - 80.35 fJ
+     - 160.03 fJ
+     - 158.76 fJ
+     - +0.8%
    * - dand2_1, X falls
-     - 77.62 fJ
-     - 77.50 fJ
-     - 155.12 fJ
-     - 155.53 fJ
-     - -0.3%
+     - 70.05 fJ
+     - 70.37 fJ
+     - 140.42 fJ
+     - 139.97 fJ
+     - +0.3%
    * - dxor2_1, X rises
-     - 111.73 fJ
-     - 114.82 fJ
-     - 226.55 fJ
-     - 227.07 fJ
-     - -0.2%
+     - 104.59 fJ
+     - 106.41 fJ
+     - 211.01 fJ
+     - 209.41 fJ
+     - +0.8%
    * - dxor2_1, X falls
-     - 120.38 fJ
-     - 117.36 fJ
-     - 237.74 fJ
-     - 237.73 fJ
-     - 0.0%
+     - 112.48 fJ
+     - 110.58 fJ
+     - 223.06 fJ
+     - 221.70 fJ
+     - +0.6%
 
 .. list-table::
    :header-rows: 1
@@ -910,29 +931,29 @@ overlap and 0.548 fF of wiring. The inverter's leakage with A high differs by
      - Slew at 1.25 times it
      - max_transition
    * - inv_1 Y
-     - 235.0 fF
-     - 3.7370 ns
-     - 4.5631 ns
+     - 200.0 fF
+     - 3.7130 ns
+     - 4.5287 ns
      - 3.75 ns
    * - dand2_1 X
-     - 244.1 fF
+     - 160.6 fF
      - 3.7495 ns
-     - 4.6782 ns
+     - 4.6774 ns
      - 3.75 ns
    * - dand2_1 X_N
-     - 244.3 fF
-     - 3.7492 ns
-     - 4.6789 ns
+     - 160.8 fF
+     - 3.7489 ns
+     - 4.6779 ns
      - 3.75 ns
    * - dxor2_1 X
-     - 244.0 fF
-     - 3.7471 ns
+     - 160.6 fF
+     - 3.7473 ns
      - 4.6753 ns
      - 3.75 ns
    * - dxor2_1 X_N
-     - 244.0 fF
-     - 3.7477 ns
-     - 4.6760 ns
+     - 160.6 fF
+     - 3.7478 ns
+     - 4.6757 ns
      - 3.75 ns
 
 The worst slew is the rising one at every output.
@@ -952,192 +973,196 @@ The worst slew is the rising one at every output.
      - dand2_1
      - X
      - rise
-     - 288.38
-     - 288.40 (+0.01%)
-     - 288.29
+     - 333.19
+     - 333.22 (+0.01%)
+     - 332.96
    * - tt
      - dand2_1
      - X
      - fall
-     - 444.41
-     - 439.49 (-1.11%)
-     - 444.46
+     - 408.66
+     - 405.02 (-0.89%)
+     - 408.71
    * - tt
      - dand2_1
      - X_N
      - rise
-     - 218.48
-     - 218.51 (+0.02%)
-     - 218.46
+     - 256.16
+     - 256.20 (+0.01%)
+     - 256.06
    * - tt
      - dand2_1
      - X_N
      - fall
-     - 518.79
-     - 507.12 (-2.25%)
-     - 518.83
+     - 481.84
+     - 472.95 (-1.84%)
+     - 481.89
    * - tt
      - dxor2_1
      - X
      - rise
-     - 301.29
-     - 301.32 (+0.01%)
-     - 301.30
+     - 365.29
+     - 365.31 (+0.01%)
+     - 365.22
    * - tt
      - dxor2_1
      - X
      - fall
-     - 684.91
-     - 672.71 (-1.78%)
-     - 684.95
+     - 643.24
+     - 632.12 (-1.73%)
+     - 643.28
    * - tt
      - dxor2_1
      - X_N
      - rise
-     - 309.30
-     - 309.33 (+0.01%)
-     - 309.31
+     - 376.27
+     - 376.29 (+0.01%)
+     - 376.19
    * - tt
      - dxor2_1
      - X_N
      - fall
-     - 692.19
-     - 680.69 (-1.66%)
-     - 692.25
+     - 649.08
+     - 638.77 (-1.59%)
+     - 649.12
    * - ss
      - dand2_1
      - X
      - rise
-     - 400.89
-     - 400.91 (+0.00%)
-     - 400.72
+     - 469.20
+     - 469.22 (+0.00%)
+     - 468.79
    * - ss
      - dand2_1
      - X
      - fall
-     - 634.17
-     - 627.00 (-1.13%)
-     - 634.21
+     - 582.35
+     - 577.01 (-0.92%)
+     - 582.39
    * - ss
      - dand2_1
      - X_N
      - rise
-     - 291.54
-     - 291.56 (+0.01%)
-     - 291.48
+     - 347.21
+     - 347.24 (+0.01%)
+     - 347.02
    * - ss
      - dand2_1
      - X_N
      - fall
-     - 752.74
-     - 734.40 (-2.44%)
-     - 752.78
+     - 699.65
+     - 685.48 (-2.03%)
+     - 699.69
    * - ss
      - dxor2_1
      - X
      - rise
-     - 428.41
-     - 428.44 (+0.01%)
-     - 428.40
+     - 530.31
+     - 530.33 (+0.00%)
+     - 530.19
    * - ss
      - dxor2_1
      - X
      - fall
-     - 1007.42
-     - 988.43 (-1.89%)
-     - 1007.47
+     - 952.92
+     - 935.35 (-1.84%)
+     - 953.02
    * - ss
      - dxor2_1
      - X_N
      - rise
-     - 440.40
-     - 440.43 (+0.01%)
-     - 440.39
+     - 546.96
+     - 546.98 (+0.00%)
+     - 546.82
    * - ss
      - dxor2_1
      - X_N
      - fall
-     - 1017.71
-     - 999.86 (-1.75%)
-     - 1017.79
+     - 960.78
+     - 944.48 (-1.70%)
+     - 960.83
    * - fs
      - dand2_1
      - X
      - rise
-     - 389.95
-     - 389.97 (+0.00%)
-     - 389.76
+     - 449.64
+     - 449.66 (+0.00%)
+     - 449.21
    * - fs
      - dand2_1
      - X
      - fall
-     - 593.78
-     - 586.04 (-1.30%)
-     - 593.82
+     - 549.61
+     - 543.78 (-1.06%)
+     - 549.65
    * - fs
      - dand2_1
      - X_N
      - rise
-     - 274.80
-     - 274.84 (+0.01%)
-     - 274.76
+     - 319.82
+     - 319.85 (+0.01%)
+     - 319.66
    * - fs
      - dand2_1
      - X_N
      - fall
-     - 719.32
-     - 699.72 (-2.72%)
-     - 719.35
+     - 674.39
+     - 659.14 (-2.26%)
+     - 674.43
    * - fs
      - dxor2_1
      - X
      - rise
-     - 419.80
-     - 419.83 (+0.01%)
-     - 419.78
+     - 518.34
+     - 518.36 (+0.00%)
+     - 518.18
    * - fs
      - dxor2_1
      - X
      - fall
-     - 951.56
-     - 930.87 (-2.17%)
-     - 951.68
+     - 913.47
+     - 893.95 (-2.14%)
+     - 913.51
    * - fs
      - dxor2_1
      - X_N
      - rise
-     - 431.79
-     - 431.82 (+0.01%)
-     - 431.77
+     - 534.95
+     - 534.97 (+0.00%)
+     - 534.78
    * - fs
      - dxor2_1
      - X_N
      - fall
-     - 960.19
-     - 940.55 (-2.05%)
-     - 960.26
+     - 919.93
+     - 901.67 (-1.99%)
+     - 919.97
 
 Every loaded delay lies within 5% of the table, and every falling edge is
-faster with the partner loaded. Every free falling delay lies within 0.12 ps
-of the table, which holds the partner free. Every rising edge is 0.02 to 0.21
-ps slower with the partner loaded than with it free. The tables, which now
-hold the partner at max_capacitance, lie 0.02 to 0.04 ps under the loaded
-delay, so the twelve cases of the test that the loaded delay is no slower than
-the table remain strict xfails. The difference is that of the two benches'
-steps. The characteriser steps through the ramp of a 0.15 ns slew in 10 ps,
-and this bench in at most 5 ps. A deck of the characteriser of commit
-fdb3b45 for dand2_1 at tt with the slew of 0.15 ns and loads of 6 and 16 fF
-alone, run by hand with steps of 2 ps through the ramp, gave an X rise of
-288.390 ps, against 288.376 ps with steps of 10 ps and 288.40 ps here.
+faster with the partner loaded. Every free falling delay lies within 0.10 ps
+of the table, which holds the partner free. Every rising edge is 0.09 to 0.45
+ps slower with the partner loaded than with it free. The tables, which hold
+the partner at max_capacitance, lie 0.02 to 0.04 ps under the loaded delay, so
+the twelve cases of the test that the loaded delay is no slower than the table
+remain strict xfails. The difference is that of the two benches' steps. The
+characteriser steps through the ramp of a 0.15 ns slew in 10 ps, and this
+bench in at most 5 ps. A deck of the characteriser of commit fdb3b45 for
+dand2_1 at tt with the slew of 0.15 ns and loads of 6 and 16 fF alone, run by
+hand with steps of 2 ps through the ramp on the cell before the sizing loop,
+gave an X rise of 288.390 ps, against 288.376 ps with steps of 10 ps and
+288.40 ps from this bench on the same cell. The step has not been tried again
+on the present sizes.
 
 Findings
 ~~~~~~~~
 
 The XOR2's delays depend on the time since its previous edge. A deck run by
-hand at tt at commit 48d25af switched the same copy of the XOR2 from rest, 20
-ns after the opposite edge and 200 ns after it. Its X_N rise took 430.45,
-428.28 and 429.20 ps, and the node ``leg_a_n`` stood at 2.58, 2.33 and 2.44 V
-before the edge, so the node is still charging 200 ns after an edge. Until
+hand at tt at commit 48d25af, on the XOR2 before the sizing loop, switched the
+same copy of the cell from rest, 20 ns after the opposite edge and 200 ns after
+it. Its X_N rise took 430.45, 428.28 and 429.20 ps, and the node ``leg_a_n``
+stood at 2.58, 2.33 and 2.44 V before the edge, so the node was still charging
+200 ns after an edge. The figures of this section are of those earlier sizes,
+and the deck has not been run on the present XOR2. Until
 commit fdb3b45 the characteriser switched every falling edge of a positive
 output, and every rising edge of a negative one, 25 ns after the ramp of the
 opposite edge. The XOR2's X_N rise was then 2.1 to 3.1 ps faster in the table
