@@ -76,7 +76,11 @@ def test_levels_of_unequal_width_cost_one_site(name):
         for a, b in itertools.product(LEVELS, LEVELS):
             equal = module.sites(name, sizes_of(name, a, a, end))
             assert module.sites(name, sizes_of(name, a, b, end)) == equal + (a != b), (a, b, end)
-    assert module.sites(name, SIZES) == module.sites(name, sizes_of(name, 0.85, 0.85, 0))
+    committed = SIZES[name]
+    level = copy.deepcopy(SIZES)
+    level[name]["tree_b"] = dict(committed["tree_a"])
+    unequal = committed["tree_a"]["w"] != committed["tree_b"]["w"]
+    assert module.sites(name, SIZES) == module.sites(name, level) + unequal
 
 
 @pytest.mark.parametrize("variant", VARIANTS, ids=variant_id)
