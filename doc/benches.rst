@@ -739,8 +739,7 @@ unloaded, the slowest case of a falling edge, and its rising arcs with the
 partner at max_capacitance (the Characterisation document, section Partner
 loads). One table for each edge stands only while the spread between an
 unloaded partner and one at its max_capacitance stays small. The outputs bench
-measures that spread on both DCVSL cells, and their switching energy into
-10 fF and 50 fF.
+measures that spread on both DCVSL cells, and their switching energy.
 
 Circuit
 ~~~~~~~
