@@ -19,3 +19,13 @@ def built(tmp_path_factory):
     build.build(root)
     build.models(root, liberty=LIBERTY_CASE)
     return root
+
+
+@pytest.fixture(scope="session")
+def listed(tmp_path_factory):
+    """A project root in which every cell is drawn at the sizes of tests/cases/listed, which the contact and tap tests' figures come from."""
+    root = tmp_path_factory.mktemp("listed")
+    (root / "cells").mkdir()
+    shutil.copy(ROOT / "tests" / "cases" / "listed" / "sizes.toml", root / "cells" / "sizes.toml")
+    build.build(root)
+    return root

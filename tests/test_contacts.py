@@ -225,8 +225,8 @@ DAND2_NODES = [
 STACK = (4.26, 0.935, 4.58, 1.785)
 
 
-def test_dand2_count_matches_its_drawing(built):
-    result = contacts.count(built / "build" / "gds" / f"{DAND2}.gds", DAND2, devices=10)
+def test_dand2_count_matches_its_drawing(listed):
+    result = contacts.count(listed / "build" / "gds" / f"{DAND2}.gds", DAND2, devices=10)
     assert sorted((box_um(node), node.licons) for node in result.nodes) == sorted(DAND2_NODES)
     assert result.licons == 32
     assert tally(result) == (15, 13, 2, 0, 0)
@@ -246,15 +246,15 @@ def layout_of(root, name):
     return root / "build" / "gds" / f"{name}.gds"
 
 
-def copied(built, tmp_path):
-    shutil.copytree(built / "build" / "gds", tmp_path / "build" / "gds")
+def copied(listed, tmp_path):
+    shutil.copytree(listed / "build" / "gds", tmp_path / "build" / "gds")
     return tmp_path
 
 
 # the inverter's numbers come from the same kind of listing: two diffusion
 # boxes cut by one gate column into four nodes, and 10 of its 11 licons on them
-def test_built_cells_pass(built, capsys):
-    code, out = run(capsys, built, INV, DAND2, TAP)
+def test_built_cells_pass(listed, capsys):
+    code, out = run(capsys, listed, INV, DAND2, TAP)
     assert code == 0, out
     assert out.splitlines() == [
         f"{INV}: ok, 4 nodes with 10 licons, 4 with two or more, 0 too narrow or short for two, 0 uncontacted series, 0 failing",
@@ -271,8 +271,8 @@ def test_failing_node_fails_the_run_with_its_place(tmp_path, capsys):
                    "0 uncontacted series, 1 failing; node at x 0 to 0.305, y 0 to 0.65 um, W 0.65 um: 1 licon, room for 2\n")
 
 
-def test_one_failing_cell_fails_the_run_and_the_other_still_reports(built, tmp_path, capsys):
-    root = copied(built, tmp_path)
+def test_one_failing_cell_fails_the_run_and_the_other_still_reports(listed, tmp_path, capsys):
+    root = copied(listed, tmp_path)
     layout_of(root, DAND2).unlink()
     code, out = run(capsys, root, DAND2, INV)
     assert code == 1
@@ -336,9 +336,9 @@ def test_unknown_cell_fails(tmp_path, capsys):
 
 # the report
 
-def test_report_names_its_command_and_commit(built, tmp_path, capsys, monkeypatch):
+def test_report_names_its_command_and_commit(listed, tmp_path, capsys, monkeypatch):
     monkeypatch.setattr(contacts, "commit", lambda: "0123abc")
-    root = copied(built, tmp_path)
+    root = copied(listed, tmp_path)
     layout_of(root, TAP).unlink()
     report = tmp_path / "reports" / "contacts.md"
     code, _ = run(capsys, root, INV, TAP, "--report", str(report))
@@ -358,10 +358,10 @@ def test_report_lists_each_failing_node(tmp_path):
     assert text.endswith(f"- {INV}: node at x 0 to 0.305, y 0 to 0.65 um, W 0.65 um, 1 licon, room for 2\n")
 
 
-def test_report_without_a_commit_is_not_written(built, tmp_path, capsys, monkeypatch):
+def test_report_without_a_commit_is_not_written(listed, tmp_path, capsys, monkeypatch):
     monkeypatch.setattr(contacts, "REPOSITORY", tmp_path / "nowhere")
     report = tmp_path / "contacts.md"
-    code, out = run(capsys, built, INV, "--report", str(report))
+    code, out = run(capsys, listed, INV, "--report", str(report))
     assert code == 1
     assert "not written: git cannot name the commit" in out
     assert not report.exists()

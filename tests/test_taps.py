@@ -15,17 +15,17 @@ TIE = "etchloop_hv__tie_1"
 LIMIT = 12000 ** 2
 
 
-def cells(built):
-    return built / "build" / "gds"
+def cells(listed):
+    return listed / "build" / "gds"
 
 
-def run(capsys, built, case, *arguments):
-    code = taps.main([str(case), "--cells", str(cells(built)), *arguments])
+def run(capsys, listed, case, *arguments):
+    code = taps.main([str(case), "--cells", str(cells(listed)), *arguments])
     return code, capsys.readouterr().out.splitlines()
 
 
-def checked(built, name):
-    return taps.check(CASES / name, cells(built))
+def checked(listed, name):
+    return taps.check(CASES / name, cells(listed))
 
 
 def figure(result, owner, well):
@@ -34,10 +34,10 @@ def figure(result, owner, well):
 
 # the cells' own geometry, placed without the check's code
 
-def drawing(built, name):
+def drawing(listed, name):
     """The outline and the diffusion, tap and nwell boxes of a built cell, in nanometres."""
     layout = db.Layout()
-    layout.read(str(cells(built) / f"{name}.gds"))
+    layout.read(str(cells(listed) / f"{name}.gds"))
     cell = layout.cell(name)
     found = {}
     for layer in ("prboundary", "diff", "tap", "nwell"):
@@ -61,11 +61,11 @@ def placed(box, item, outline):
     return (item.x + xs[0], item.y + ys[0], item.x + xs[1], item.y + ys[1])
 
 
-def layout_of(built, case):
+def layout_of(listed, case):
     """Each component's diffusion and tap, by well, as placed boxes."""
     found = {}
     for item in taps.read_def(CASES / case):
-        outline, wells = drawing(built, item.cell)
+        outline, wells = drawing(listed, item.cell)
         found[item.name] = {layer: {well: placed(box, item, outline) for well, box in boxes.items()}
                             for layer, boxes in wells.items()}
     return found
@@ -97,13 +97,13 @@ def farthest(diffusion, serving):
 # 23.99 - 12.47 = 11.52 um from the other, 4.295 - 0.935 = 3.36 um below both:
 # sqrt(11.52^2 + 3.36^2) = sqrt(132.7104 + 11.2896) = sqrt(144) = 12 um.
 
-def test_hand_calculation_of_the_p_well_case(built):
-    parts = layout_of(built, "p_well_12000.def")
+def test_hand_calculation_of_the_p_well_case(listed):
+    parts = layout_of(listed, "p_well_12000.def")
     assert parts["tap_left"]["tap"]["P well"] == (490, 4295, 950, 4585)
     assert parts["tap_right"]["tap"]["P well"] == (23990, 4295, 24450, 4585)
     assert parts["inverter"]["diff"]["P well"] == (11915, 935, 13025, 1685)
     assert 11520 ** 2 + 3360 ** 2 == 12000 ** 2
-    result = checked(built, "p_well_12000.def")
+    result = checked(listed, "p_well_12000.def")
     worst = figure(result, "inverter", "P well")
     assert (worst.point, worst.squared, worst.problem) == ((12470, 935), 12000 ** 2, "")
 
@@ -120,21 +120,21 @@ def test_hand_calculation_of_the_p_well_case(built):
         ("n_well_12005.def", "N well", 12005 ** 2, 1),
     ],
 )
-def test_limit_on_either_side(built, capsys, case, well, squared, code):
-    parts = layout_of(built, case)
+def test_limit_on_either_side(listed, capsys, case, well, squared, code):
+    parts = layout_of(listed, case)
     owner = "inverter" if well == "P well" else "tie"
     serving = [parts[name]["tap"][well] for name in ("tap_left", "tap_right")]
     assert farthest(parts[owner]["diff"][well], serving) == squared
-    result = checked(built, case)
+    result = checked(listed, case)
     assert figure(result, owner, well).squared == squared
     assert [item.problem for item in result.failing] == ([] if squared <= LIMIT else ["over 12 um"])
-    returned, lines = run(capsys, built, CASES / case)
+    returned, lines = run(capsys, listed, CASES / case)
     assert returned == code
     assert lines[-1].startswith(f"{CASES / case}: {'FAIL' if code else 'ok'}, ")
 
 
-def test_one_grid_step_past_the_limit_prints_the_miss(built, capsys):
-    code, lines = run(capsys, built, CASES / "n_well_12005.def")
+def test_one_grid_step_past_the_limit_prints_the_miss(listed, capsys):
+    code, lines = run(capsys, listed, CASES / "n_well_12005.def")
     assert code == 1
     diffusion = "N well diffusion x 11.555 to 14.345, y 3.07 to 3.72 um, farthest point x 12.955, y 3.07 um, 12.005 um from a tap of tap_left"
     assert lines == [
@@ -147,76 +147,76 @@ def test_one_grid_step_past_the_limit_prints_the_miss(built, capsys):
     ]
 
 
-def test_lower_limit_fails_the_passing_case(built, capsys):
-    code, lines = run(capsys, built, CASES / "p_well_12000.def", "--limit", "11.995")
+def test_lower_limit_fails_the_passing_case(listed, capsys):
+    code, lines = run(capsys, listed, CASES / "p_well_12000.def", "--limit", "11.995")
     assert code == 1
     assert lines[-2].endswith("12.000 um from a tap of tap_left, over 11.995 um")
 
 
-def test_farthest_point_between_grid_points_is_undecided(built, tmp_path, capsys):
+def test_farthest_point_between_grid_points_is_undecided(listed, tmp_path, capsys):
     # the right tap cell 5 nm farther puts the middle between the taps at
     # x 12.4725 um, off the grid: both grid points beside it lie 12 um from
     # their nearer tap, the middle itself sqrt(11.5225^2 + 3.36^2) = 12.0024 um
     case = tmp_path / "between.def"
     case.write_text((CASES / "p_well_12000.def").read_text().replace("( 23500 690 )", "( 23505 690 )"))
-    result = taps.check(case, cells(built))
+    result = taps.check(case, cells(listed))
     worst = figure(result, "inverter", "P well")
     assert worst.squared == 12000 ** 2
     assert worst.bound > LIMIT
     assert worst.problem.startswith("undecided, every 5 nm grid point lies within 12 um")
-    code, lines = run(capsys, built, case)
+    code, lines = run(capsys, listed, case)
     assert code == 1
     assert lines[-1].endswith("1 failing")
 
 
-def test_box_count_reached_fails(built, capsys):
-    code, lines = run(capsys, built, CASES / "p_well_12000.def", "--boxes", "2")
+def test_box_count_reached_fails(listed, capsys):
+    code, lines = run(capsys, listed, CASES / "p_well_12000.def", "--boxes", "2")
     assert code == 1
     assert "inverter (etchloop_hv__inv_1): FAIL, P well diffusion x 11.915 to 13.025, y 0.935 to 1.685 um, undecided after 2 boxes" in lines
 
 
 # wells across rows
 
-def test_tap_of_the_row_mirrored_about_vpwr_serves_the_nwell(built, capsys):
-    parts = layout_of(built, "shared_vpwr.def")
+def test_tap_of_the_row_mirrored_about_vpwr_serves_the_nwell(listed, capsys):
+    parts = layout_of(listed, "shared_vpwr.def")
     serving = [parts[name]["tap"]["N well"] for name in ("tap_left", "tap_above")]
     pmos = parts["inverter"]["diff"]["N well"]
     assert farthest(pmos, serving) == 325 ** 2 + 2005 ** 2
     assert farthest(pmos, serving[:1]) > LIMIT
-    result = checked(built, "shared_vpwr.def")
+    result = checked(listed, "shared_vpwr.def")
     worst = figure(result, "inverter", "N well")
     assert (worst.squared, worst.tap, result.regions) == (325 ** 2 + 2005 ** 2, "tap_above", 1)
     assert figure(result, "inverter", "P well").tap == "tap_above"
-    code, _ = run(capsys, built, CASES / "shared_vpwr.def")
+    code, _ = run(capsys, listed, CASES / "shared_vpwr.def")
     assert code == 0
 
 
-def test_tap_of_the_row_mirrored_about_vgnd_does_not_serve_the_nwell(built, capsys):
-    result = checked(built, "across_vgnd.def")
+def test_tap_of_the_row_mirrored_about_vgnd_does_not_serve_the_nwell(listed, capsys):
+    result = checked(listed, "across_vgnd.def")
     worst = figure(result, "inverter", "N well")
     assert (worst.squared, worst.tap, worst.problem) == (14325 ** 2 + 255 ** 2, "tap_left", "over 12 um")
     assert figure(result, "inverter", "P well").tap == "tap_below"
-    code, _ = run(capsys, built, CASES / "across_vgnd.def")
+    code, _ = run(capsys, listed, CASES / "across_vgnd.def")
     assert code == 1
 
 
-def test_n_tap_only_in_another_nwell_fails(built, capsys):
-    result = checked(built, "separate_nwell.def")
+def test_n_tap_only_in_another_nwell_fails(listed, capsys):
+    result = checked(listed, "separate_nwell.def")
     assert result.regions == 2
     assert [(item.well, item.problem) for item in result.failing] == [("N well", "no N tap in its nwell region")]
-    code, lines = run(capsys, built, CASES / "separate_nwell.def")
+    code, lines = run(capsys, listed, CASES / "separate_nwell.def")
     assert code == 1
     assert "inverter (etchloop_hv__inv_1): FAIL, N well diffusion x 0.165 to 1.275, y 2.67 to 3.72 um, no N tap in its nwell region" in lines
 
 
-def test_block_without_any_tap_fails_in_both_wells(built, tmp_path, capsys):
+def test_block_without_any_tap_fails_in_both_wells(listed, tmp_path, capsys):
     case = tmp_path / "alone.def"
     text = (CASES / "separate_nwell.def").read_text()
     case.write_text(text.replace("COMPONENTS 2 ;", "COMPONENTS 1 ;").replace(
         "    - tap_below etchloop_hv__tap_1 + FIXED ( 0 -4070 ) FS ;\n", ""))
-    result = taps.check(case, cells(built))
+    result = taps.check(case, cells(listed))
     assert [item.problem for item in result.failing] == ["no P tap in the block", "no N tap in its nwell region"]
-    code, lines = run(capsys, built, case)
+    code, lines = run(capsys, listed, case)
     assert code == 1
     assert lines[-1].endswith("0 P taps, 0 N taps, 1 nwell region, limit 12 um, 2 failing")
 
@@ -224,7 +224,7 @@ def test_block_without_any_tap_fails_in_both_wells(built, tmp_path, capsys):
 # the worst pick
 
 @pytest.mark.parametrize("order", ["as written", "reversed"])
-def test_worst_diffusion_is_picked_in_either_order(built, tmp_path, capsys, order):
+def test_worst_diffusion_is_picked_in_either_order(listed, tmp_path, capsys, order):
     text = (CASES / "worst_pick.def").read_text()
     lines = text.splitlines(keepends=True)
     components = [line for line in lines if line.startswith("    - ")]
@@ -233,8 +233,8 @@ def test_worst_diffusion_is_picked_in_either_order(built, tmp_path, capsys, orde
         lines[start:start + len(components)] = components[::-1]
     case = tmp_path / "worst_pick.def"
     case.write_text("".join(lines))
-    parts = layout_of(built, "worst_pick.def")
-    result = taps.check(case, cells(built))
+    parts = layout_of(listed, "worst_pick.def")
+    result = taps.check(case, cells(listed))
     for well in taps.WELLS:
         serving = [parts["tap"]["tap"][well]]
         near, far = (farthest(parts[name]["diff"][well], serving) for name in ("near", "far"))
@@ -242,7 +242,7 @@ def test_worst_diffusion_is_picked_in_either_order(built, tmp_path, capsys, orde
         assert (figure(result, "near", well).squared, figure(result, "far", well).squared) == (near, far)
         assert result.worst(well).owner == "far"
     assert result.worst() is figure(result, "far", "P well")
-    code, out = run(capsys, built, case)
+    code, out = run(capsys, listed, case)
     assert code == 0
     assert out[0].startswith("worst in the P well: far (etchloop_hv__inv_1)")
     assert out[1].startswith("worst in the N well: far (etchloop_hv__inv_1)")
@@ -252,12 +252,12 @@ def test_worst_diffusion_is_picked_in_either_order(built, tmp_path, capsys, orde
 # orientations
 
 @pytest.mark.parametrize("case", ["orientation_fn.def", "orientation_fs.def", "orientation_s.def"])
-def test_orientation_places_the_diffusion(built, case):
-    parts = layout_of(built, case)
+def test_orientation_places_the_diffusion(listed, case):
+    parts = layout_of(listed, case)
     item = next(item for item in taps.read_def(CASES / case) if item.name == "tie")
-    outline, wells = drawing(built, TIE)
+    outline, wells = drawing(listed, TIE)
     unturned = taps.Placement(item.name, item.cell, item.x, item.y, "N")
-    result = checked(built, case)
+    result = checked(listed, case)
     differs = False
     for well in taps.WELLS:
         expected = farthest(parts["tie"]["diff"][well], [parts["tap"]["tap"][well]])
@@ -267,9 +267,9 @@ def test_orientation_places_the_diffusion(built, case):
     assert not result.failing
 
 
-def test_each_orientation_maps_the_outline_onto_its_location(built):
-    outline, _ = drawing(built, TIE)
-    cell = taps.read_cell(cells(built), TIE)
+def test_each_orientation_maps_the_outline_onto_its_location(listed):
+    outline, _ = drawing(listed, TIE)
+    cell = taps.read_cell(cells(listed), TIE)
     for orientation in taps.ORIENTATIONS:
         item = taps.Placement("tie", TIE, 1440, 4070, orientation)
         box = cell.outline.transformed(taps.transform(cell, item))
@@ -281,8 +281,8 @@ def test_each_orientation_maps_the_outline_onto_its_location(built):
 
 # inputs that cannot be judged
 
-def test_missing_def_fails(built, tmp_path, capsys):
-    code, lines = run(capsys, built, tmp_path / "placed.def")
+def test_missing_def_fails(listed, tmp_path, capsys):
+    code, lines = run(capsys, listed, tmp_path / "placed.def")
     assert code == 1
     assert lines == [f"{tmp_path / 'placed.def'}: FAIL, DEF {tmp_path / 'placed.def'} is missing"]
 
@@ -296,8 +296,8 @@ def test_missing_def_fails(built, tmp_path, capsys):
     ],
     ids=["garbled", "unknown cell", "orientation"],
 )
-def test_unusable_case_fails(built, capsys, case, expected):
-    code, lines = run(capsys, built, CASES / case)
+def test_unusable_case_fails(listed, capsys, case, expected):
+    code, lines = run(capsys, listed, CASES / case)
     assert code == 1
     assert len(lines) == 1
     assert lines[0].startswith(f"{CASES / case}: FAIL, ")
@@ -326,28 +326,28 @@ def test_unusable_case_fails(built, capsys, case, expected):
     ids=["count", "count word", "no units", "units", "no end", "end design", "no semicolon", "fraction", "off grid",
          "FE", "R0", "unplaced", "not placed", "unknown keyword", "twice"],
 )
-def test_garbled_def_fails(built, tmp_path, capsys, old, new, expected):
+def test_garbled_def_fails(listed, tmp_path, capsys, old, new, expected):
     text = (CASES / "separate_nwell.def").read_text()
     assert old in text
     case = tmp_path / "garbled.def"
     case.write_text(text.replace(old, new, 1))
-    code, lines = run(capsys, built, case)
+    code, lines = run(capsys, listed, case)
     assert code == 1
     assert len(lines) == 1 and expected in lines[0], lines
 
 
 @pytest.mark.parametrize("content", ["", "VERSION 5.8 ;\n"], ids=["empty", "no components"])
-def test_def_without_components_fails(built, tmp_path, capsys, content):
+def test_def_without_components_fails(listed, tmp_path, capsys, content):
     case = tmp_path / "placed.def"
     case.write_text(content)
-    code, lines = run(capsys, built, case)
+    code, lines = run(capsys, listed, case)
     assert code == 1
     assert lines[0].startswith(f"{case}: FAIL, DEF {case} ")
 
 
-def test_cell_with_diffusion_but_no_outline_fails(built, tmp_path, capsys):
+def test_cell_with_diffusion_but_no_outline_fails(listed, tmp_path, capsys):
     folder = tmp_path / "gds"
-    shutil.copytree(cells(built), folder)
+    shutil.copytree(cells(listed), folder)
     layout = db.Layout()
     layout.read(str(folder / f"{INV}.gds"))
     layout.clear_layer(layout.find_layer(*LAYERS["prboundary"]))
