@@ -101,9 +101,9 @@ A cell is a whole number of 0.48 um sites wide and 4.07 um tall.
      - 7.20
      - 29.304
    * - ``etchloop_hv__dxor2_1``
-     - 20
-     - 9.60
-     - 39.072
+     - 21
+     - 10.08
+     - 41.0256
    * - ``etchloop_hv__inv_1``
      - 3
      - 1.44
@@ -163,6 +163,15 @@ inverter is 5.86 um2, the kit's area as the architecture rounds it, and both
 cells measure 5.8608 um2. Why the AND2 needs its fifteen sites is told in the
 section DCVSL layout. Both open goals are rows of ``signoff/pending``.
 
+The widths of the DCVSL cells follow their sizes. The generator takes the
+fewest whole sites that leave 0.185 um between the diffusion and the right
+side, as on the left. A tree whose levels differ in W has longer strips
+(section DCVSL layout), and over the sizing grid of the section Devices and
+sizes this costs one site, whichever level is the wider. Both levels of the
+AND2 are 0.85 um wide in ``cells/sizes.toml``, so it takes 15 sites. The
+XOR2's levels differ, 0.85 um for tree_a and 0.72 um for tree_b, so it takes
+21 sites, one more than with both levels at one W.
+
 Devices and sizes
 -----------------
 
@@ -188,7 +197,7 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
    * - ``dand2_1``
      - x_a
      - nfet
-     - tree
+     - tree_a
      - 0.85
      - 0.5
      - 1
@@ -197,7 +206,7 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
    * - ``dand2_1``
      - x_b
      - nfet
-     - tree
+     - tree_b
      - 0.85
      - 0.5
      - 1
@@ -206,7 +215,7 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
    * - ``dand2_1``
      - x_n_a
      - nfet
-     - tree
+     - tree_a
      - 0.85
      - 0.5
      - 1
@@ -215,7 +224,7 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
    * - ``dand2_1``
      - x_n_b
      - nfet
-     - tree
+     - tree_b
      - 0.85
      - 0.5
      - 1
@@ -225,7 +234,7 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
      - load_x
      - pfet
      - load
-     - 0.42
+     - 0.5
      - 0.5
      - 1
      - node_x, node_x_n, VPWR
@@ -234,7 +243,7 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
      - load_x_n
      - pfet
      - load
-     - 0.42
+     - 0.5
      - 0.5
      - 1
      - node_x_n, node_x, VPWR
@@ -243,7 +252,7 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
      - x_down
      - nfet
      - inverter_n
-     - 0.75
+     - 0.55
      - 0.5
      - 1
      - X, node_x, VGND
@@ -252,7 +261,7 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
      - x_up
      - pfet
      - inverter_p
-     - 1.05
+     - 0.7
      - 0.5
      - 1
      - X, node_x, VPWR
@@ -261,7 +270,7 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
      - x_n_down
      - nfet
      - inverter_n
-     - 0.75
+     - 0.55
      - 0.5
      - 1
      - X_N, node_x_n, VGND
@@ -270,7 +279,7 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
      - x_n_up
      - pfet
      - inverter_p
-     - 1.05
+     - 0.7
      - 0.5
      - 1
      - X_N, node_x_n, VPWR
@@ -278,7 +287,7 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
    * - ``dxor2_1``
      - base_a
      - nfet
-     - tree
+     - tree_a
      - 0.85
      - 0.5
      - 1
@@ -287,7 +296,7 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
    * - ``dxor2_1``
      - base_a_n
      - nfet
-     - tree
+     - tree_a
      - 0.85
      - 0.5
      - 1
@@ -296,8 +305,8 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
    * - ``dxor2_1``
      - x_b_n
      - nfet
-     - tree
-     - 0.85
+     - tree_b
+     - 0.72
      - 0.5
      - 1
      - node_x, B_N, leg_a
@@ -305,8 +314,8 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
    * - ``dxor2_1``
      - x_b
      - nfet
-     - tree
-     - 0.85
+     - tree_b
+     - 0.72
      - 0.5
      - 1
      - node_x, B, leg_a_n
@@ -314,8 +323,8 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
    * - ``dxor2_1``
      - x_n_b
      - nfet
-     - tree
-     - 0.85
+     - tree_b
+     - 0.72
      - 0.5
      - 1
      - node_x_n, B, leg_a
@@ -323,8 +332,8 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
    * - ``dxor2_1``
      - x_n_b_n
      - nfet
-     - tree
-     - 0.85
+     - tree_b
+     - 0.72
      - 0.5
      - 1
      - node_x_n, B_N, leg_a_n
@@ -333,7 +342,7 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
      - load_x
      - pfet
      - load
-     - 0.42
+     - 0.5
      - 0.5
      - 1
      - node_x, node_x_n, VPWR
@@ -342,7 +351,7 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
      - load_x_n
      - pfet
      - load
-     - 0.42
+     - 0.5
      - 0.5
      - 1
      - node_x_n, node_x, VPWR
@@ -351,7 +360,7 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
      - x_down
      - nfet
      - inverter_n
-     - 0.75
+     - 0.55
      - 0.5
      - 1
      - X, node_x, VGND
@@ -360,7 +369,7 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
      - x_up
      - pfet
      - inverter_p
-     - 1.05
+     - 0.7
      - 0.5
      - 1
      - X, node_x, VPWR
@@ -369,7 +378,7 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
      - x_n_down
      - nfet
      - inverter_n
-     - 0.75
+     - 0.55
      - 0.5
      - 1
      - X_N, node_x_n, VGND
@@ -378,7 +387,7 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
      - x_n_up
      - pfet
      - inverter_p
-     - 1.05
+     - 0.7
      - 0.5
      - 1
      - X_N, node_x_n, VPWR
@@ -387,7 +396,7 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
      - n
      - nfet
      - n
-     - 0.75
+     - 0.6
      - 0.5
      - 1
      - Y, A, VGND
@@ -396,7 +405,7 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
      - p
      - pfet
      - p
-     - 1.05
+     - 0.9
      - 0.5
      - 1
      - Y, A, VPWR
@@ -440,6 +449,39 @@ names one size entry. All widths and lengths lie inside the 3.3 V model range
 
 The tap and fill cells have no devices.
 
+Each level of a DCVSL tree, the set of its devices gated by one input pair, has
+a size entry of its own, so that the sizing loop can give the two levels
+different widths. The output stage has three more entries.
+
+.. list-table:: Size entries of the DCVSL cells
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - Entry
+     - ``dand2_1``
+     - ``dxor2_1``
+   * - tree_a
+     - x_a, x_n_a (gates A, A_N)
+     - base_a, base_a_n (gates A, A_N)
+   * - tree_b
+     - x_b, x_n_b (gates B, B_N)
+     - x_b_n, x_b, x_n_b, x_n_b_n (gates B, B_N)
+   * - load
+     - load_x, load_x_n
+     - load_x, load_x_n
+   * - inverter_n
+     - x_down, x_n_down
+     - x_down, x_n_down
+   * - inverter_p
+     - x_up, x_n_up
+     - x_up, x_n_up
+
+The sizing loop searches a grid of these sizes, every L at 0.5 um, which the
+Sizing loop document gives in its section Grid. ``tests/test_levels.py`` draws
+every pair of level widths of the grid with the output stage at its least and
+at its greatest widths, runs the margin deck on them and checks their pins and
+the width of every tree finger.
+
 DCVSL cells
 ~~~~~~~~~~~
 
@@ -451,8 +493,9 @@ PMOS loads pull the other node up: ``load_x`` holds ``node_x`` high while
 ``node_x_n`` is low, and ``load_x_n`` the reverse. A static inverter from each
 node drives an output, ``x_down`` and ``x_up`` from ``node_x`` to X, and
 ``x_n_down`` and ``x_n_up`` from ``node_x_n`` to X_N, so each output's delay
-depends on its own load rather than on its partner's. The inverters have the
-sizes of ``inv_1``.
+depends on its own load rather than on its partner's. The output inverters
+take their own size entries, inverter_n and inverter_p, and are narrower than
+``inv_1``.
 
 The AND2's true tree is A over B in series (``x_a``, ``x_b``, through the node
 ``stack``), and its false tree is A_N and B_N in parallel (``x_n_a``,
@@ -495,9 +538,9 @@ drive_hi is two fingers of 0.65 um, 1.3 um in all, against the architecture's
 about 1.2 um for holding HI within 0.1 V of VPWR with 10 uA drawn at ss. The
 tie bench (the Benches document, section Tie bench) starts the supply from 0 V
 with a 10 uA pull on each output toward the other rail. On the extracted cell,
-``signoff run signoff/etchloop.toml --only spec`` measured a drop of HI of
-56.6, 82.3 and 73.0 mV and a rise of LO of 34.4, 51.9 and 54.2 mV at tt, ss
-and fs, against a limit of 0.1 V.
+``signoff sim signoff/etchloop.toml tie`` at commit 8f885c2 measured a drop of
+HI of 56.6, 82.3 and 73.0 mV and a rise of LO of 34.7, 51.9 and 54.1 mV at tt,
+ss and fs, against a limit of 0.1 V.
 
 Tap and fill cells
 ~~~~~~~~~~~~~~~~~~
@@ -534,7 +577,7 @@ cell, with the pull-down trees between them.
    * - X half, right
      - The mirror image, ``x_down`` and ``x_up`` with ``load_x_n``.
 
-The load is 0.42 um wide and the inverter PMOS 1.05 um, so the shared source
+The load is 0.5 um wide and the inverter PMOS 0.7 um, so the shared source
 steps down from the full PMOS height to the load's. The step lies 0.305 um from
 the inverter's gate, far enough for poly.7 and for the source's own contact
 column, and the load's gate keeps poly.4 from the taller part. The nearest tree
@@ -543,15 +586,48 @@ gates reach the height of the bar. This clearance, about 1.1 um on each side,
 is what makes the AND2 three sites wider than the kit's and2_1 and nand2_1
 together.
 
+The fingers of a tree strip take the W of their levels, each from the bottom
+of the N band up to its own W, so where two fingers of different W share a
+node, the diffusion steps. The step lies poly.4 (0.095 um) from the narrower
+gate, so that this gate's end cap keeps poly.4 from the taller diffusion and no
+diffusion corner lies under poly (poly.10), and at least poly.7 (0.27 um)
+from the wider gate, so that the wider finger keeps a source or drain of its
+full width. The node's contact column stands licon.11 from the wider gate.
+
+.. list-table:: Length of a node between two fingers (um)
+   :header-rows: 1
+   :widths: 40 18 42
+
+   * - Fingers
+     - Length
+     - Contact column
+   * - of one W
+     - 0.32
+     - the node's own, in its middle
+   * - of two W, the narrower holding as many licons as the wider (0.72 and 0.85 um)
+     - 0.365
+     - the narrower finger's, which lies below the step
+   * - of two W, the wider holding more licons (0.6 um beside 0.72 or 0.85 um)
+     - 0.42
+     - the wider finger's, licon.5c (0.08 um) clear of the step
+
+Each step therefore lengthens its strip by 0.045 or 0.1 um. The AND2's strip
+alternates B and A fingers, so it has three steps when the levels differ, and
+each of the XOR2's strips has one.
+
 The gate contact row is the only place for gate contacts, because the row
 template keeps every poly contact in nsdm and clear of psdm, and psdm covers
 the P band. Each input has one
 contact there. Its pin is the li1 around the contact, widened over the nearest
 li1 track on the side away from any node that rises past it, and reaches the
 met1 tracks at 2.035 and 2.405 um, which lie in the gap between the bands.
-Nodes that cannot stay on li1 without crossing another node use met1 on one of
-the free tracks above the gap. The output pins X_N and X are the straps that
-join each inverter's two drains, at the cell's ends.
+Because the steps move the gates against the tracks, two pins could reach for
+the same track, or a pin come within li.3 of a node. The generator then turns
+the fewest pins to the nearest track on their other side. Nodes that cannot
+stay on li1 without crossing another node use met1 on one of the free tracks
+above the gap. The output pins X_N and X are the straps that join each
+inverter's two drains, at the cell's ends, widened over the nearest li1 track
+on the outer side, away from the inverter's gate contact.
 
 .. list-table::
    :header-rows: 1
@@ -577,153 +653,36 @@ join each inverter's two drains, at the cell's ends.
        met1 from their tree regions to their inverter's gate and to the
        opposite half's load drain.
 
-Every diffusion node at least 0.65 um wide has two licons or more. The loads'
-drains, 0.42 um wide, have one. The cells' own met1 takes one free track over
+Every diffusion node at least 0.65 um wide, or with a part so wide beside a
+step, has two licons or more. The loads' drains, 0.5 um wide, and the drains
+and sources of the inverter NMOS, 0.55 um wide, have one each, which
+``make check-contacts`` counts in ``reports/contacts.md`` as too narrow for
+two. The cells' own met1 takes one free track over
 most of the AND2's width (3.515 um), and three over parts of the XOR2's
 (0.925, 2.775 and 3.515 um). The router sees these wires as obstructions in
 the LEF.
 
-Sizing study
-------------
+Sizes
+-----
 
-No sizing loop exists yet, so the widths of the trees and the loads were chosen
-by a short study of the extracted cells, ``python3 -m etchloop.study`` (``make
-study``). It draws each candidate of a fixed grid in a project root of its own
-under ``build/study``, extracts it with ``signoff extract``, and runs the
-outputs bench at tt and ss and the ratio bench at fs with
-``signoff sim``. The delay is the mean of the four delays of the outputs bench
-with the partner unloaded (X and X_N, rise and fall, into 10 fF, input edge
-0.2 ns), the energy is that bench's switching energy, and the margin is the
-least of the ratio bench over fs at -40 and 125 C and 3.0 and 3.6 V. A
-candidate is kept if its margin is at least 1.5, and the kept candidate with
-the least product of delay, energy and area is chosen, delay and energy taken
-as the geometric mean of tt and ss. The inverters keep the sizes of inv_1 and
-all lengths are 0.5 um.
-
-The following tables come from the run of ``python3 -m etchloop.study
---workers 3`` at commit 500bfb8.
-
-.. list-table:: ``etchloop_hv__dand2_1``, 7.20 um wide
-   :header-rows: 1
-
-   * - Tree W (um)
-     - Load W (um)
-     - Delay tt (ps)
-     - Delay ss (ps)
-     - Energy tt (fJ)
-     - Energy ss (fJ)
-     - Least margin
-   * - 0.75
-     - 0.42
-     - 430
-     - 611
-     - 549
-     - 454
-     - 1.999
-   * - 0.75
-     - 0.5
-     - 430
-     - 610
-     - 567
-     - 470
-     - 1.714
-   * - 0.75
-     - 0.6
-     - 436
-     - 619
-     - 593
-     - 493
-     - 1.441
-   * - 0.85
-     - 0.42
-     - 411
-     - 582
-     - 546
-     - 452
-     - 2.277 (chosen)
-   * - 0.85
-     - 0.5
-     - 409
-     - 577
-     - 562
-     - 466
-     - 1.953
-   * - 0.85
-     - 0.6
-     - 410
-     - 578
-     - 585
-     - 486
-     - 1.642
-
-.. list-table:: ``etchloop_hv__dxor2_1``, 9.60 um wide
-   :header-rows: 1
-
-   * - Tree W (um)
-     - Load W (um)
-     - Delay tt (ps)
-     - Delay ss (ps)
-     - Energy tt (fJ)
-     - Energy ss (fJ)
-     - Least margin
-   * - 0.75
-     - 0.42
-     - 569
-     - 832
-     - 679
-     - 565
-     - 1.999
-   * - 0.75
-     - 0.5
-     - 569
-     - 834
-     - 702
-     - 586
-     - 1.714
-   * - 0.75
-     - 0.6
-     - 580
-     - 855
-     - 738
-     - 619
-     - 1.441
-   * - 0.85
-     - 0.42
-     - 544
-     - 791
-     - 680
-     - 565
-     - 2.277 (chosen)
-   * - 0.85
-     - 0.5
-     - 539
-     - 783
-     - 700
-     - 582
-     - 1.953
-   * - 0.85
-     - 0.6
-     - 540
-     - 788
-     - 729
-     - 610
-     - 1.642
-
-Both cells keep the widest tree that the N band allows and the narrowest load.
-A wider load shortens the rise of a node but lengthens the fight that the
-falling node wins against it, so the mean delay hardly moves while the energy
-grows and the margin shrinks. The load of 0.6 um with the tree of 0.75 um falls
-under the 1.5 margin.
+The widths of the DCVSL cells and the inverter are the sizing loop's choice,
+which ``make size`` writes into ``cells/sizes.toml``. The Sizing loop document
+gives the grid, the constraints, the ranking against the kit and the run that
+made the choice. The tie cell's sizes are set by its own bench (section Tie
+cell above) and are not on the loop's grid.
 
 Outputs and ratio margin
 ------------------------
 
 The benches of the Benches document measure the chosen cells on their
-extracted netlists. The ratio margin of both cells is least at fs, 125 C and
-3.0 V, at 2.2768, against the limit of 1.5. Each output's delay into 10 fF,
-with its partner unloaded and with its partner at 383 fF, the max_capacitance
-of a driver of inv_1's size, came out as follows in the run of
-``signoff sim signoff/etchloop.toml outputs``. Delays are in ps.
+extracted netlists. The figures of this section come from runs at commit
+8f885c2, whose cells are those of ``cells/sizes.toml`` as the sizing loop
+chose them. ``signoff sim signoff/etchloop.toml ratio`` put the ratio margin
+of each cell least at fs, 125 C and 3.0 V, 1.9529 for the AND2 and 1.7787 for
+the XOR2, against the limit of 1.5. ``signoff sim signoff/etchloop.toml
+outputs`` measured each output's delay into 10 fF, with its partner unloaded
+and with its partner at 383 fF, the max_capacitance of the kit's own inv_1 at
+tt. Delays are in ps.
 
 .. list-table::
    :header-rows: 1
@@ -737,67 +696,69 @@ of a driver of inv_1's size, came out as follows in the run of
      - Partner 383 fF, fs
    * - dand2_1
      - X rise
-     - 341
-     - 475
-     - 456
-     - 456
+     - 405
+     - 570
+     - 536
+     - 537
    * -
      - X fall
-     - 482
-     - 689
-     - 645
-     - 637
+     - 452
+     - 644
+     - 609
+     - 603
    * -
      - X_N rise
-     - 265
-     - 356
-     - 330
-     - 330
+     - 324
+     - 441
+     - 399
+     - 399
    * -
      - X_N fall
-     - 557
-     - 807
-     - 770
-     - 750
+     - 525
+     - 761
+     - 734
+     - 719
    * - dxor2_1
      - X rise
-     - 357
-     - 508
-     - 491
-     - 491
+     - 446
+     - 645
+     - 619
+     - 620
    * -
      - X fall
-     - 723
-     - 1062
-     - 1000
-     - 979
+     - 686
+     - 1014
+     - 971
+     - 950
    * -
      - X_N rise
-     - 363
-     - 516
-     - 499
-     - 499
+     - 454
+     - 658
+     - 631
+     - 631
    * -
      - X_N fall
-     - 735
-     - 1078
-     - 1015
-     - 995
+     - 697
+     - 1028
+     - 984
+     - 965
 
 An unloaded partner is the slower case for every falling edge, and the rising
-edges do not move. The largest spread between the two partner loads is 2.65%
-(AND2, X_N fall, fs) against the 5% that the rows dand2_partner_load and
-dxor2_partner_load allow at every corner, tt, ss and fs.
+edges move by less than 1 ps. The largest spread between the two partner
+loads is 2.27% (XOR2, X fall, fs) against the 5% that the rows
+dand2_partner_load and dxor2_partner_load allow at every corner, tt, ss and
+fs.
 
 The falling outputs are slow. An output falls when its node rises, and the
-node rises only through the 0.42 um load once the other node has fallen. At
-tt the AND2's X falls in 482 ps, where the architecture's schematic-level study
+node rises only through the 0.5 um load once the other node has fallen. At
+tt the AND2's X falls in 452 ps, where the architecture's schematic-level study
 gave 336 ps, and the kit's and2_1 373 ps. On the cell's schematic, with no
 wiring and no diffusion areas, ``signoff sim signoff/etchloop.toml outputs
---corner tt --schematic`` gives 344 ps, so about 140 ps come from the layout.
-The extraction puts 2.1 fF of wiring on ``node_x`` and 1.8 fF on ``node_x_n``,
-besides the junctions of the tree and load drains. Delay and energy against the
-kit's cells are not compared yet, which is a row of ``signoff/pending``.
+--corner tt --schematic`` gives 318 ps, so about 135 ps come from the layout.
+The extraction puts 2.1 fF of wiring on ``node_x`` and 1.7 fF on ``node_x_n``,
+besides the junctions of the tree and load drains. The comparison of delay and
+energy with the kit's cells is the subject of the document Comparison with
+the kit's cells.
 
 Known shortfall
 ---------------

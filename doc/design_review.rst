@@ -58,9 +58,15 @@ Design review
      - Parallel sizing workers that share the GDS, schematic and netlist
        paths can score one candidate on another's netlist.
      - medium
-     - Each worker is to have its own run folder laid out as a project root
-       (the architecture, section Sizing loop).
-     - None yet. The sizing loop is not built.
+     - The sizing loop, ``etchloop.sizing``, draws and extracts every
+       candidate in a run folder of its own under ``build/sizing``, laid out
+       as a project root and named by the candidate's widths, and matches
+       each extracted device to its topology device and the candidate's own
+       sizes to 1 nm before it simulates it. ``cells/sizes.toml`` is written
+       once, from the choice.
+     - ``tests/test_sizing.py`` prepares two candidates of dxor2_1 at once in
+       two processes and checks each netlist against its own sizes and
+       against the other's, which must fail.
    * - 5
      - A device check whose reference comes from the PCell misses a W one
        grid step off, and LVS's 1% misses it above 0.5 um.
@@ -72,6 +78,9 @@ Design review
        ``tests/test_devices.py``, and the planted fault
        ``tests/faults/pcell_width_step.patch``, which sign-off's faults check
        builds with ``make cells`` and requires ``make check-devices`` to fail on.
+       That build draws the committed sizes and never runs the sizing loop.
+       When the loop keeps no candidate it fails and names the best ratio
+       margin that it found, which a test in ``tests/test_sizing.py`` holds.
    * - 6
      - OpenROAD's ``tapcell -distance`` is a half pitch in interior rows, so a
        wrong value leaves diffusion about 24 um from its nearest tap.
@@ -91,7 +100,10 @@ Design review
      - high
      - Each deck batches the runs of one cell or candidate and corner in one
        ngspice process, as ``etchloop.spice`` and the corner test do now. The
-       full sizing grid is to run outside CI.
+       full sizing grid runs outside CI (``make size``). CI's
+       ``make check-sizing`` re-simulates each committed choice with its grid
+       neighbours, all of a cell's candidates and its kit cells in one
+       ngspice process a corner.
      - CI's log of each step's minutes, which the Makefile's ``check`` target
        prints. The log is not compared with the budget automatically.
    * - 8
@@ -107,7 +119,8 @@ Design review
        2.2768. The bench prints the unit currents in every run,
        ``tests/test_corners.py`` repeats them, and ``tests/test_ratio.py``
        compares the margin with a DC run of the same devices written in the
-       test.
+       test. The sizing loop takes every candidate's margin from the same
+       bench's code at the same four points.
    * - 9
      - The N to P gap used the thin-oxide 0.34 um where the kit's full
        KLayout deck asks 0.43 um (hvdifftap.18 and hvdifftap.24).
@@ -175,14 +188,14 @@ Second review
      - Partly. The same-bench comparison, ``etchloop.compare``, simulates the
        extracted cells beside the kit's published netlists at tt and ss, and
        sign-off's command bench ``samebench`` prints the ratios in the loop's
-       form. None of the three cells beats its kit cells on delay or energy in
-       the chain: inv_1 is 1.33 times its delay and 1.11 times its energy,
-       dand2_1 2.19 and 3.00 times, dxor2_1 1.48 and 2.20 times. On area
-       dxor2_1 beats the kit with 0.91 and inv_1 ties it, while dand2_1 and
-       tie_1 are 1.25 and 1.40 times. Every miss is a row of
-       ``signoff/pending`` with its ratio (the Comparison with the kit's cells
-       document). The sizing loop that is to close the gap is not built,
-       listed as ``checks:sizing_loop``.
+       form. The sizing loop chose the present sizes against those ratios
+       (the Sizing loop document). In the chain, inv_1 now beats the kit's
+       energy at 0.997 and is 1.43 times its delay, dand2_1 is 2.37 and 2.27
+       times, and dxor2_1 1.50 and 1.51 times. On area dxor2_1 beats the kit
+       with 0.95 and inv_1 ties it, while dand2_1 and tie_1 are 1.25 and 1.40
+       times. Every miss is a row of ``signoff/pending`` with its ratio (the
+       Comparison with the kit's cells document, written by ``make compare``
+       at 8f885c2).
    * - 3
      - A block that feeds a DCVSL cell a pair that is not complementary, a
        rail swapped or tied, still passes a logic simulation if the cell's
@@ -318,10 +331,13 @@ Design review, third round
      - A choice rule that minimises the largest ratio trades a delay that
        beats the kit for 0.7% of energy.
      - high
-     - The loop is to rank by the number of figures that miss the kit, then
-       by the largest missed ratio, then by the product.
-     - None yet. The sizing loop is not built, listed as
-       ``checks:sizing_loop``.
+     - The loop ranks by the number of figures that miss the kit, then by the
+       largest missed ratio, then by the product (``etchloop.sizing``,
+       ``rank_key``).
+     - ``tests/test_sizing.py`` reads the committed table
+       ``tests/cases/sizing/finding16.csv`` with P (0.95, 1.41, 1.25) and
+       Q (1.39, 1.40, 1.25), and P wins with the table in either order. Other
+       tests take each step of the rule with unequal values in both orders.
    * - 17
      - A row bounded by the kit's figure and listed in pending cannot stop a
        change that makes a cell worse.
@@ -330,9 +346,15 @@ Design review, third round
        one bounded by 1 and listed where it misses, one bounded by the
        committed figure plus 1% and never listed.
      - The 28 rows of the bench ``samebench`` in ``signoff/etchloop.toml``.
-       Twelve rows bounded by 1 are listed in ``signoff/pending`` with their
+       Eleven rows bounded by 1 are listed in ``signoff/pending`` with their
        ratios, and no row bounded by the committed figure is listed, so CI
-       fails on a cell made worse by more than 1%.
+       fails on a cell made worse by more than 1%. The ratchets moved with the
+       sizing loop's choice to its figures plus 1%. The loop's rule traded
+       delay for energy, so the delay ratchets of all three cells rose (inv_1
+       from 1.3397 to 1.4422, dand2_1 from 2.2100 to 2.3896, dxor2_1 from
+       1.4994 to 1.5178) while their energy ratchets fell (1.1166 to 1.0070,
+       3.0290 to 2.2882, 2.2222 to 1.5257). dxor2_1's area ratchet rose from
+       0.9182 to 0.9642, as its unequal tree levels take a 21st site.
    * - 18
      - Budget rows that were guessed rather than counted overrun CI's
        60 minutes at release 2.
@@ -344,5 +366,7 @@ Design review, third round
        of commit 0d592ea. The characterisation logs of two CI runs project
        release 2 to at least 16.7 and 20.4 of its 22 minutes (the
        Characterisation document, section Budget), listed as
-       ``characterisation:release2_budget``. The sizing re-check's row is not
-       measured, as the loop is not built.
+       ``characterisation:release2_budget``. The sizing re-check,
+       ``make check-sizing``, prints its minutes against its row of 6. It took
+       3.1 minutes with 2 workers pinned to two cores at 8f885c2. The full
+       grid of ``make size`` took 38.8 minutes with 7 workers on 8 cores.

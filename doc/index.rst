@@ -4,8 +4,8 @@ etchloop reference manual
 This manual describes ``etchloop_hv``, the library of DCVSL standard cells for
 SKY130 thick-oxide rows that etchloop sizes and draws. It begins with the rules
 and the row template that every cell is drawn on, goes on to the cells, the
-corners they are simulated at, the benches that judge them, their
-characterisation into Liberty, the block that uses them and their comparison
+corners they are simulated at, the benches that judge them, the loop that
+sizes them, their characterisation into Liberty, the block that uses them and their comparison
 with the kit's own cells, and ends with the project's record of the design
 review findings.
 
@@ -32,6 +32,9 @@ review findings.
        the switching at fs of the DCVSL cells, the tie cell's outputs after
        power-up, the DCVSL outputs' partner load and switching energy, and
        the cells' leakage against the kit's.
+   * - Sizing loop
+     - The grid of device widths, the constraints and the ranking against
+       the kit, the chosen sizes and the run of ``make size`` that chose them.
    * - Characterisation
      - The Liberty files of the three corners: what is simulated and how, the
        table grid, the side states, the results and the time it takes.

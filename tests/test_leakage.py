@@ -13,6 +13,7 @@ from etchloop import spice
 from etchloop.cells import dand2, inv, tie
 from etchloop.checks import leakage
 from etchloop.checks.ratio import BenchError
+from second_opinions import printed
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "leakage"
@@ -58,8 +59,8 @@ xnfet nfet_drain 0 0 0 {NFET} {size(INV, 'n')}
 vpfet pfet_source 0 {VDD}
 xpfet 0 high pfet_source well {PFET} {size(INV, 'p')}
 vand2 and2_top 0 {VDD}
-xtree_a and2_top 0 0 0 {NFET} {size(AND2, 'tree')}
-xtree_b and2_top 0 0 0 {NFET} {size(AND2, 'tree')}
+xtree_a and2_top 0 0 0 {NFET} {size(AND2, 'tree_a')}
+xtree_b and2_top 0 0 0 {NFET} {size(AND2, 'tree_b')}
 xdown and2_top 0 0 0 {NFET} {size(AND2, 'inverter_n')}
 xload 0 high and2_top well {PFET} {size(AND2, 'load')}
 xup 0 high and2_top well {PFET} {size(AND2, 'inverter_p')}
@@ -99,15 +100,6 @@ def arguments(folder, cells_file, *cells, kit=KIT, corner=CORNER):
         "--kit", str(kit),
         "--kit-corner", corner,
     ]
-
-
-def printed(text):
-    found = {}
-    for line in text.splitlines():
-        name, sign, value = line.partition(" = ")
-        if sign:
-            found[name] = float(value)
-    return found
 
 
 def run_bench(folder, source, gmin=leakage.GMIN, *more):

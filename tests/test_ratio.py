@@ -9,6 +9,7 @@ import pytest
 from etchloop import spice
 from etchloop.checks import ratio
 from etchloop.checks.ratio import Case
+from second_opinions import printed
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "ratio"
@@ -19,7 +20,7 @@ XOR2 = "etchloop_hv__dxor2_1"
 SECTION = "tt"
 VDD = 3.3
 
-# The second simulation: the AND2's true tree (two nfets of the tree size in
+# The second simulation: the AND2's true tree (the nfets of its two levels in
 # series, both gates high) against one load pfet with its gate low, each
 # drain held at VDD/2 by its own source.
 HAND = """
@@ -53,15 +54,6 @@ def bench(folder, netlist, *cells, vdd=VDD):
     folder.mkdir(exist_ok=True)
     arguments = [*cells, "--header", str(header(folder)), "--netlist", str(netlist), "--folder", str(folder / "run"), "--vdd", str(vdd)]
     return ratio.main(arguments)
-
-
-def printed(text):
-    found = {}
-    for line in text.splitlines():
-        name, sign, value = line.partition(" = ")
-        if sign:
-            found[name] = float(value)
-    return found
 
 
 def run_bench(folder, netlist, *cells):
