@@ -10,7 +10,7 @@ from pathlib import Path
 from etchloop import spice
 from etchloop.cells import SUPPLIES, cell_modules
 from etchloop.checks import read_text
-from etchloop.checks.ratio import BenchError, evaluate, subcircuits
+from etchloop.checks.ratio import BenchError, evaluate, positive, subcircuits
 
 # each compared cell and the kit's cells that make the same rails
 KIT_CELLS = {
@@ -306,16 +306,6 @@ def setting(args, key):
         value = os.environ.get(ENVIRONMENT[key])
     if not value:
         raise BenchError(f"{ENVIRONMENT[key]} is not set and --{key} is not given")
-    return value
-
-
-def positive(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        value = math.nan
-    if not (math.isfinite(value) and value > 0):
-        raise BenchError(f"{what} {text!r} is not a positive number")
     return value
 
 

@@ -303,6 +303,16 @@ def setting(args, key):
     return value
 
 
+def positive(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not (math.isfinite(value) and value > 0):
+        raise BenchError(f"{what} {text!r} is not a positive number")
+    return value
+
+
 def arguments(program, argv):
     parser = argparse.ArgumentParser(prog=program)
     parser.add_argument("cells", nargs="*")
@@ -323,13 +333,7 @@ def bench_inputs(args):
     except BenchError as error:
         raise BenchError(f"{netlist}: {error}") from None
     folder = setting(args, "folder")
-    supply = setting(args, "vdd")
-    try:
-        vdd = float(supply)
-    except ValueError:
-        vdd = math.nan
-    if not (math.isfinite(vdd) and vdd > 0):
-        raise BenchError(f"supply {supply!r} is not a positive number of volts")
+    vdd = positive(setting(args, "vdd"), "supply")
     return names, Path(header).resolve(), cells, folder, vdd
 
 
