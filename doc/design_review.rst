@@ -368,5 +368,6 @@ Design review, third round
        Characterisation document, section Budget), listed as
        ``characterisation:release2_budget``. The sizing re-check,
        ``make check-sizing``, prints its minutes against its row of 6. It took
-       3.1 minutes with 2 workers pinned to two cores at 8f885c2. The full
-       grid of ``make size`` took 38.8 minutes with 7 workers on 8 cores.
+       3.1 minutes with 2 workers pinned to two cores at 8f885c2, and
+       3 min 38 s in the CI run of cb85d31. The full grid of ``make size``
+       took 38.8 minutes with 7 workers on 8 cores.
