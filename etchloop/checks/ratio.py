@@ -337,16 +337,21 @@ def bench_inputs(args):
     return names, Path(header).resolve(), cells, folder, vdd
 
 
-def main(argv=None):
-    args = arguments("python3 -m etchloop.checks.ratio", argv)
+def run_command(program, bench, measured, argv):
+    """One command bench run on the DCVSL cells: its figures on stdout, or its failure on stderr and exit 1."""
+    args = arguments(program, argv)
     try:
         names, header, cells, folder, vdd = bench_inputs(args)
-        lines = measure(names, cells, header, folder, vdd)
+        lines = measured(names, cells, header, folder, vdd)
     except (BenchError, spice.SpiceError) as error:
-        print(f"ratio bench: {error}", file=sys.stderr)
+        print(f"{bench} bench: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
     return 0
+
+
+def main(argv=None):
+    return run_command("python3 -m etchloop.checks.ratio", "ratio", measure, argv)
 
 
 if __name__ == "__main__":

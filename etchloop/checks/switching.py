@@ -6,7 +6,7 @@ from pathlib import Path
 
 from etchloop import spice
 from etchloop.cells import SUPPLIES
-from etchloop.checks.ratio import CELLS, BenchError, arguments, bench_inputs, evaluate
+from etchloop.checks.ratio import CELLS, BenchError, evaluate, run_command
 from etchloop.compare import DATASHEET_LOAD, RAMP
 
 # every output must lie within BOUND of VDD of its rail DEADLINE after its input ramp starts
@@ -257,15 +257,7 @@ def measure(names, cells, header, folder, vdd, modules=None):
 
 
 def main(argv=None):
-    args = arguments("python3 -m etchloop.checks.switching", argv)
-    try:
-        names, header, cells, folder, vdd = bench_inputs(args)
-        lines = measure(names, cells, header, folder, vdd)
-    except (BenchError, spice.SpiceError) as error:
-        print(f"switching bench: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return run_command("python3 -m etchloop.checks.switching", "switching", measure, argv)
 
 
 if __name__ == "__main__":
