@@ -546,8 +546,17 @@ of the inverter alone with six other grids of seven slews and seven loads each
 left between 2 and 33 at a corner. Sign-off's arcs check compares a library of
 kind cells at its grid points and sharp bends, where the inverter passed, and
 not at its middles. The inverter's middles outside the allowance are an open
-item. The grid check has not been run on the characteriser of commit fdb3b45,
-nor on the present sizes.
+item.
+
+The present inverter, as the sizing loop sized it, fails between its points
+too. The same command for ``etchloop_hv__inv_1`` alone at commit eedea84 logged
+its worst falling delay at tt with a 2.775 ns input and 4 fF, at 5.26 times the
+allowance, and its worst at ss, with the same input and 1.25 fF, at 3.33
+times. Its worst slew lay outside the allowance at each corner, by at most 1.14
+times. The command logs only the worst of each kind of table, so the present
+inverter's middles outside the allowance have not been counted, and the AND2
+and the XOR2 have not been checked between their points at their present
+sizes.
 
 Not characterised
 -----------------
